@@ -51,8 +51,8 @@ Cloadf ifpf ifnf 2p
 XTPDF en_pdf vdd 0 sg13g2_tielo
 XTFCF en_fcf vdd 0 sg13g2_tielo
 XF vdd 0 rfinf lopf lonf ifpf ifnf en_pdf en_fcf ilorcn_analog
-.nodeset v(xf.xb.xref.vn)=0.35 v(xf.xb.xref.vp)={vdd-0.5} v(xf.vbpr)={vdd-0.55} v(xf.vbp)={vdd-0.55}
-.save v(en) v(ready) v(ifp) v(ifn) v(ifpf) v(ifnf) l.xi.xa.xt.l1#branch l.xf.xt.l1#branch
+.nodeset v(xf.xc.xb.xref.vn)=0.35 v(xf.xc.xb.xref.vp)={vdd-0.5} v(xf.xc.vbpr)={vdd-0.55} v(xf.xc.vbp)={vdd-0.55}
+.save v(en) v(ready) v(ifp) v(ifn) v(ifpf) v(ifnf) l.xi.xa.xc.xt.l1#branch l.xf.xc.xt.l1#branch
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,10 +61,10 @@ set wr_vecnames
 * start only once, so there is no separate .op)
 optran 1 1 1 0 1u 0
 tran 1n 3.6u
-let i_lna = l.xi.xa.xt.l1#branch
+let i_lna = l.xi.xa.xc.xt.l1#branch
 let v_cm = (v(ifp)+v(ifn))/2
 * the reference copy: its first sample is its operating point, the final state
-let i_lna_ref = l.xf.xt.l1#branch
+let i_lna_ref = l.xf.xc.xt.l1#branch
 let v_cm_ref = (v(ifpf)+v(ifnf))/2
 wrdata wakeup.dat v(en) i_lna v_cm v(ready) i_lna_ref v_cm_ref
 .endc
