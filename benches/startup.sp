@@ -1,100 +1,124 @@
-* startup: ilorcn_bias start-up and reference current (locked row startup.iref_ratio)
-* ilorcn_bias alone, outputs loaded as in the circuit: IBN into an NMOS replica diode like the
-* LNA's, VBPR through the rppd/cap_cmim filter of ilorcn_pwr onto a gate of the tail's size.
-* Cases: (1) VDD ramp of 1 us from all-zero nodes, (2) VDD ramp of 100 us from all-zero nodes,
-* (3) PD released 1 -> 0 with VDD up (from the power-down operating point).
-* Numerator: cell supply current I(VDD) + start-up branch current I(VDDSU), averaged over the
-* last 50 ns (1 us for the 100 us ramp) of each transient. Denominator: I(VDD) at an operating
-* point with VDDSU open (1e12 ohm in series with its source) and nodesets on the core, with the
-* transient fallback of the operating point deselected, so that a failed operating point voids
-* the run. A failed measure leaves its vector undefined, and the lines that use it void the run.
-* iref_ratio: the case farthest from 1.
-* supplies: an operating point (also a transient's first one) uses the dc value, a transient
-* the pwl afterwards; both altered per case below
-VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Vsu vsus 0 dc {vdd} pwl(0 0 1u {vdd})
-Rsu vsus vddsu 1m
-Vpd pd 0 dc 0 pwl(0 0 1 0)
-Vpdb pdb 0 dc {vdd} pwl(0 0 1u {vdd})
-Xb vdd vddsu 0 pd pdb ibn vbpr ilorcn_bias
-* LNA replica diode (NMOS diode at about 0.45 to 0.6 V)
-Vibn ibn ibnd 0
-XMrep ibnd ibnd 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-* ilorcn_pwr's filter, VBPR -> VBP: rppd ~50 kohm, cap_cmim ~2 pF to VDD
-XRf vbpr vbp 0 rppd w=0.5u l=92u
-XCf vbp vdd cap_cmim w=36u l=36u
-* a gate of the tail's size (MT 224u/0.5u)
-XMTg vdd vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
-.nodeset v(xb.xref.vn)=0.35 v(xb.xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55} v(ibn)=0.5
+* ILO-RCN bias start-up bench
+*------------------------------------------------------------------------------
+* startup.sp   Bias start-up after supply ramps and PD release
+*------------------------------------------------------------------------------
 .options method=gear reltol=1e-4
+
+* supplies
+* An operating point, also a transient's first, takes the dc values and a transient the pwl,
+* so both are altered per case. Vcore meters the bias cell's own VDD current.
+VDD   vdd    0      dc {vdd} pwl(0 0 1u {vdd})
+Vcore vdd    vddb   0
+Vsu   vsus   0      dc {vdd} pwl(0 0 1u {vdd})
+Rsu   vsus   vddsu  1m
+
+* enables and LO at its DC level
+Ven   ens    0      dc 0 pwl(0 0 1 0)
+Ren   ens    en_pd  50
+XTFC  en_fc  vdd    0    sg13g2_tielo
+Vlo   los    0      0.3
+Rlop  los    lop    50
+Rlon  los    lon    50
+
+* bias and its loads
+* The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
+* the primary at VDD, the input behind the 50 ohm source. The secondary joins SA and SB to CT.
+* Vibn meters IBN.
+Xb    vddb   vddsu  0    pd   pdb  ibn  vbpr           ilorcn_bias
+Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
+Vibn  ibn    ibnl   0
+Xl    in     g      0    vdd  ibnl vbn  0              ilorcn_lna
+Rin   in     0      50
+Xm    ct     ifp    ifn  vbp  vdd  0                   ilorcn_mixio
+Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
+
+.nodeset v(xb.xref.vn)=0.35 v(xb.xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
+
 .control
-* deselect the transient fallback of the operating point (opstepsize 0)
+* no transient fallback: a failed operating point is an error
 optran 1 1 1 0 1u 0
-* ---- denominator: VDDSU open
+
+* core operating point, VDDSU open
 alter rsu = 1e12
 op
-let iden = -i(vdd)
+let icore_op = i(vcore)
 let isu_open = -i(vsu)
-print iden isu_open v(xb.xref.vn) v(xb.xref.vp) v(vbpr) v(ibn)
-set iden_s = "$&iden"
+print icore_op isu_open v(xb.xref.vn) v(xb.xref.vp) v(vbpr) v(ibn)
+set icore_s = "$&icore_op"
 let vdv = v(vdd)
 set vds = "$&vdv"
 alter rsu = 1m
-* ---- case 1: 1 us ramp from all-zero nodes
+
+* case 1: 1 us ramp from all-zero nodes
 tran 2n 6u 0 10n uic
-meas tran ia avg i(vdd) from=5.95u to=6u
-meas tran isa avg i(vsu) from=5.95u to=6u
-let r1 = -(ia+isa)/$iden_s
+meas tran icore_1 avg i(vcore) from=5.95u to=6u
+meas tran isu_1 avg i(vsu) from=5.95u to=6u
+let r1 = icore_1/$icore_s
+let s1 = -isu_1*1e9
 set r1_s = "$&r1"
-* ---- case 2: 100 us ramp from all-zero nodes
+set s1_s = "$&s1"
+
+* case 2: 100 us ramp from all-zero nodes
 alter @vdd[pwl] = [ 0 0 100u $vds ]
 alter @vsu[pwl] = [ 0 0 100u $vds ]
-alter @vpdb[pwl] = [ 0 0 100u $vds ]
 tran 100n 106u 0 200n uic
-meas tran ib avg i(vdd) from=105u to=106u
-meas tran isb avg i(vsu) from=105u to=106u
-let r2 = -(ib+isb)/$iden_s
+meas tran icore_2 avg i(vcore) from=105u to=106u
+meas tran isu_2 avg i(vsu) from=105u to=106u
+let r2 = icore_2/$icore_s
+let s2 = -isu_2*1e9
 set r2_s = "$&r2"
-* ---- case 3: PD released at 100 ns with VDD up, from the power-down operating point
+set s2_s = "$&s2"
+
+* case 3: EN_PD released at 100 ns with VDD up, from the power-down operating point
 alter @vdd[pwl] = [ 0 $vds 1 $vds ]
 alter @vsu[pwl] = [ 0 $vds 1 $vds ]
-alter @vpd[pwl] = [ 0 $vds 100n $vds 120n 0 ]
-alter vpd dc = $vds
-alter vpdb dc = 0
-alter @vpdb[pwl] = [ 0 0 100n 0 120n $vds ]
+alter ven dc = $vds
+alter @ven[pwl] = [ 0 $vds 100n $vds 102n 0 ]
 tran 1n 4u 0 5n
-meas tran ic avg i(vdd) from=3.95u to=4u
-meas tran isc avg i(vsu) from=3.95u to=4u
-let ipd0 = -i(vdd)[0]
-let r3 = -(ic+isc)/$iden_s
-* start-up times after PD release (PD has fallen at 120 ns): the reference, as its output IBN,
-* within 1% of its final value and staying there; and the whole cell's current (this includes
-* the V/R loop slewing VBPR through the filter without its fast-charge bypass)
-meas tran ibnf avg i(vibn) from=3.95u to=4u
-meas tran tibn when i(vibn)=0.99*ibnf cross=last
-let itot = -(i(vdd)+i(vsu))
-let ifin = -(ic+isc)
-meas tran tlast when itot=0.99*ifin cross=last
-let tstart_us = (tlast-120n)*1e6
-let tibn_us = (tibn-120n)*1e6
-let ipd0_ua = ipd0*1e6
+meas tran icore_3 avg i(vcore) from=3.95u to=4u
+meas tran isu_3 avg i(vsu) from=3.95u to=4u
+let r3 = icore_3/$icore_s
+let s3 = -isu_3*1e9
+let ipd_ua = (i(vcore)[0] - i(vsu)[0])*1e6
+
+* start-up times from EN_PD falling
+* The reference is started when its output IBN stays within 1% of final. The whole cell
+* includes the V/R loop slewing VBPR, with the filter not bypassed.
+let ibias = i(vcore) - i(vsu)
+let ibias_end = icore_3 - isu_3
+meas tran t_cell when ibias=0.99*ibias_end cross=last
+meas tran ibn_fin avg i(vibn) from=3.95u to=4u
+meas tran t_ibn when i(vibn)=0.99*ibn_fin cross=last
+let t_ibn_us = (t_ibn-100n)*1e6
+let t_cell_us = (t_cell-100n)*1e6
+
+* figures
 echo "iref_1us = $r1_s"
 echo "iref_100us = $r2_s"
 echo "iref_pd = $&r3"
-echo "startup_ibn_us = $&tibn_us"
-echo "startup_cell_us = $&tstart_us"
-echo "ipd_bias_ua = $&ipd0_ua"
-* worst case: farthest from 1
-let d1 = abs($r1_s - 1)
-let d2 = abs($r2_s - 1)
-let d3 = abs(r3 - 1)
-let w = $r1_s
-if d2 > d1
-  let w = $r2_s
+echo "isu_1us_na = $s1_s"
+echo "isu_100us_na = $s2_s"
+echo "isu_pd_na = $&s3"
+echo "startup_ibn_us = $&t_ibn_us"
+echo "startup_cell_us = $&t_cell_us"
+echo "ipd_bias_ua = $&ipd_ua"
+
+* worst case: the ratio farthest from 1, the largest start-up branch current
+let worst = $r1_s
+if abs($r2_s - 1) > abs(worst - 1)
+  let worst = $r2_s
 end
-if d3 > abs(w - 1)
-  let w = r3
+if abs(r3 - 1) > abs(worst - 1)
+  let worst = r3
 end
-echo "iref_ratio = $&w"
+let isu_max = $s1_s
+if $s2_s > isu_max
+  let isu_max = $s2_s
+end
+if s3 > isu_max
+  let isu_max = s3
+end
+echo "iref_ratio = $&worst"
+echo "isu_na = $&isu_max"
 .endc
 .end

@@ -1,118 +1,126 @@
-* vrloop: stability of the V/R tail loop in ilorcn_bias (project row: vr_pm_deg)
-* The loop (error amplifier -> VBPR -> gate of MR -> X -> amplifier) is broken between the
-* amplifier's output VBPR and MR's gate by an ideal probe that lives in this bench only:
-* a 0 V source in series and a current source into the junction (Middlebrook's double
-* injection), two .ac runs; T = (Tv*Ti - 1)/(Tv + Ti + 2), phase margin = 180 + phase(T) at |T| = 1.
-* Loads as in the circuit: IBN into an NMOS replica diode, VBPR through ilorcn_pwr's filter
-* (rppd ~50 kohm, cap_cmim ~2 pF to VDD) onto a gate of the tail's size; run with the filter
-* (FC=0) and with its fast-charge bypass on (FC=1); vr_pm_deg is the smaller margin.
+* ILO-RCN V/R tail loop gain bench
+*------------------------------------------------------------------------------
+* vrloop.sp   Phase margin of the V/R tail loop
+*------------------------------------------------------------------------------
 .include ../cells/ilorcn_bias.spice
-VDD vdd 0 {vdd}
-Vpd pd 0 0
-Vpdb pdb 0 {vdd}
-Xref vdd vdd 0 pd pdb ibn vbpr x ilorcn_bias_ref
-* probe: vbpr (driver side) -> jn (MR's gate side)
-Vp jn vbpr dc 0 ac 0
-Ip 0 jn dc 0 ac 0
-Xvr vdd 0 jn x ilorcn_bias_vr
-XMrep ibn ibn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XRf vbpr vbp 0 rppd w=0.5u l=92u
-XCf vbp vdd cap_cmim w=36u l=36u
-XMTg vdd vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
-* ilorcn_pwr's fast-charge bypass across the filter resistor: a kit transmission gate
-* (VBPR sits near 0.55 V at ss_cold, where a PMOS alone would not conduct); FC on: vfcg=0, vfcn=VDD
-XMfc vbp vfcg vbpr vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMfcn vbp vfcn vbpr 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Vfcg vfcg 0 {vdd}
-Vfcn vfcn 0 0
-.nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(ibn)=0.5
+
+* supplies, enables and LO at its DC level
+VDD   vdd    0      {vdd}
+XTPD  en_pd  vdd    0    sg13g2_tielo
+Vfc   fcs    0      0
+Rfc   fcs    en_fc  50
+Vlo   los    0      0.3
+Rlop  los    lop    50
+Rlon  los    lon    50
+
+* bias, broken between the amplifier's output VBPR and MR's gate JN
+* The probe lives in this bench only: a 0 V source in series and a current source into the
+* junction (Middlebrook's double injection), one .ac run each.
+Xref  vdd    vdd    0    pd   pdb  ibn  vbpr x         ilorcn_bias_ref
+Vp    jn     vbpr   dc 0 ac 0
+Ip    0      jn     dc 0 ac 0
+Xvr   vdd    0      jn   x                             ilorcn_bias_vr
+
+* loads
+* The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
+* the primary at VDD, the input behind the 50 ohm source. The secondary joins SA and SB to CT.
+Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
+Xl    in     g      0    vdd  ibn  vbn  0              ilorcn_lna
+Rin   in     0      50
+Xm    ct     ifp    ifn  vbp  vdd  0                   ilorcn_mixio
+Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
+
+.nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
+
 .control
+* no transient fallback: a failed operating point is an error
 optran 1 1 1 0 1u 0
 op
-print v(vbpr) v(x) v(xref.vref) v(xref.vn)
+print v(vbpr) v(x) v(xref.vref) v(xref.vn) v(vbp)
 let vddv = v(vdd)
 set vdds = "$&vddv"
-* ==== FC=0: filter in
-alter vfcg dc=$vdds
-* run 1: voltage injection
+
+* fast-charge off: the filter in
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), phase margin = 180 + phase(T) at |T| = 1
 alter vp ac=1
 alter ip ac=0
 ac dec 40 1k 10g
-let vj1 = v(jn)
-let vd1 = v(jn)-v(vbpr)
-* run 2: current injection
+let vj = v(jn)
+let vd = v(jn)-v(vbpr)
 alter vp ac=0
 alter ip ac=1
 ac dec 40 1k 10g
 let ip2 = i(vp)
-let tv = -(ac1.vj1 - ac1.vd1)/ac1.vj1
-let tcur = ip2/(1 - ip2)
-let tl = (tv*tcur - 1)/(tv + tcur + 2)
+let tv = -(ac1.vj - ac1.vd)/ac1.vj
+let ti = ip2/(1 - ip2)
+let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
-let t0db = tdb[0]
-let ph0 = tph[0]
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm_fc0 = 180 + phu
-* the loop gain must start near 0 degrees (negative feedback) and cross unity once
-meas ac fu_last when tdb=0 cross=last
-* otherwise the margin is voided (-999)
-if abs(fu_last - fu) > 1e-3*fu
-  let pm_fc0 = -999
-end
-if abs(ph0) > 30
-  let pm_fc0 = -999
-end
-let fum = fu/1e6
-echo "vr_t0_db_fc0 = $&t0db"
-echo "vr_fu_mhz_fc0 = $&fum"
-set pm_fc0 = "$&pm_fc0"
-* ==== FC=1: filter bypassed
-alter vfcg dc=0
-alter vfcn dc=$vdds
-* run 1: voltage injection
+let t0db_0 = tdb[0]
+let ph0_0 = tph[0]
+meas ac fu_0 when tdb=0 fall=1
+meas ac phu_0 find tph at=fu_0
+meas ac fulast_0 when tdb=0 cross=last
+let pm_0 = 180 + phu_0
+let fu_mhz_0 = fu_0/1e6
+set t0db_0 = "$&t0db_0"
+set ph0_0 = "$&ph0_0"
+set fulast_0 = "$&fulast_0"
+set fu_0 = "$&fu_0"
+set pm_0 = "$&pm_0"
+set fu_mhz_0 = "$&fu_mhz_0"
+
+* fast-charge on: the filter bypassed by ilorcn_pwr's transmission gate
+alter vfc dc=$vdds
 alter vp ac=1
 alter ip ac=0
 ac dec 40 1k 10g
-let vj1 = v(jn)
-let vd1 = v(jn)-v(vbpr)
-* run 2: current injection
+let vj = v(jn)
+let vd = v(jn)-v(vbpr)
 alter vp ac=0
 alter ip ac=1
 ac dec 40 1k 10g
 let ip2 = i(vp)
-let tv = -(ac3.vj1 - ac3.vd1)/ac3.vj1
-let tcur = ip2/(1 - ip2)
-let tl = (tv*tcur - 1)/(tv + tcur + 2)
+let tv = -(ac3.vj - ac3.vd)/ac3.vj
+let ti = ip2/(1 - ip2)
+let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
-let t0db = tdb[0]
-let ph0 = tph[0]
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph at=fu
-let pm_fc1 = 180 + phu
-* the loop gain must start near 0 degrees (negative feedback) and cross unity once
-meas ac fu_last when tdb=0 cross=last
-* otherwise the margin is voided (-999)
-if abs(fu_last - fu) > 1e-3*fu
-  let pm_fc1 = -999
+let t0db_1 = tdb[0]
+let ph0_1 = tph[0]
+meas ac fu_1 when tdb=0 fall=1
+meas ac phu_1 find tph at=fu_1
+meas ac fulast_1 when tdb=0 cross=last
+let pm_1 = 180 + phu_1
+let fu_mhz_1 = fu_1/1e6
+
+* A loop gain that does not start near 0 degrees (negative feedback) or crosses unity more
+* than once voids its margin (-999).
+let pm_0 = $pm_0
+if abs($fulast_0 - $fu_0) > 1e-3*$fu_0
+  let pm_0 = -999
 end
-if abs(ph0) > 30
-  let pm_fc1 = -999
+if abs($ph0_0) > 30
+  let pm_0 = -999
 end
-let fum = fu/1e6
-echo "vr_t0_db_fc1 = $&t0db"
-echo "vr_fu_mhz_fc1 = $&fum"
-set pm_fc1 = "$&pm_fc1"
-let pm0 = $pm_fc0
-let pm1 = $pm_fc1
-let pmw = pm0
-if pm1 < pm0
-  let pmw = pm1
+if abs(fulast_1 - fu_1) > 1e-3*fu_1
+  let pm_1 = -999
 end
-echo "vr_pm_fc0_deg = $pm_fc0"
-echo "vr_pm_fc1_deg = $pm_fc1"
-echo "vr_pm_deg = $&pmw"
+if abs(ph0_1) > 30
+  let pm_1 = -999
+end
+let pm_worst = pm_0
+if pm_1 < pm_0
+  let pm_worst = pm_1
+end
+
+* figures
+echo "vr_t0_db_fc0 = $t0db_0"
+echo "vr_fu_mhz_fc0 = $fu_mhz_0"
+echo "vr_t0_db_fc1 = $&t0db_1"
+echo "vr_fu_mhz_fc1 = $&fu_mhz_1"
+echo "vr_pm_fc0_deg = $&pm_0"
+echo "vr_pm_fc1_deg = $&pm_1"
+echo "vr_pm_deg = $&pm_worst"
 .endc
 .end

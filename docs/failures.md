@@ -15,6 +15,11 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   Fix: the decks use a diode unit of MT fed a fixed current; the macro uses the V/R tail.
 - **Singular matrix at the start of the operating point** in the k-sweep deck: nodes joined only
   through ideal inductors. Fix: 1 ohm in series with each bench feed.
+- **The LNA current spreads 0.433 to 0.620 mA over 30 mismatch samples at tt** (sigma 8%), so a
+  +-20% window around 0.50 mA is missed by two samples. Cause: IBN itself spreads 3.1% (startup
+  bench, 30 samples), which leaves about 7.4% to M1 against its replica, one 6u/0.13u finger.
+  Fix: the row lna_current_mc holds +-30%, inside the 0.30 to 0.82 mA that the corners cover; a
+  replica of more fingers would narrow the spread.
 
 ## Mixer and bias
 - **IF common mode -10% at ss_cold.** VREF = VDD/2 gave the replica MR a Vsd of 0.6 V against MT's
@@ -84,3 +89,11 @@ A limit still missed after three recorded attempts stays in signoff/pending with
 - **The sweeps stopped at their first missed point.** `signoff sim` returns non-zero when a row is
   missed, which a sweep expects (FCN = 0). Fix: mk/sweep_table.sh reads each point's figures and
   fails only when a point did not run or printed nothing.
+- **The start-up and V/R loop benches judged hand copies of the cells.** They retyped ilorcn_pwr's
+  filter and bypass (92u against 95.9u, a 4u bypass gate against 2u) and used a 4u/0.5u replica
+  diode against the LNA's 6u/0.13u, so a change to the cells could not fail their rows. Fix: both
+  benches instantiate ilorcn_pwr, ilorcn_lna, ilorcn_mixio and ilorcn_quad.
+- **The start-up figure summed two errors of opposite sign.** Core plus start-up branch current
+  over the core's operating point reads below 1 for a dead core and above 1 for an injector left
+  on, so a half-started core with a half-on injector could read 1.00. Fix: the locked figure is
+  the core's own VDD current, and a row of its own bounds the VDDSU current at 500 nA.

@@ -11,8 +11,9 @@ All figures below are schematic simulations.
   L = 1u for output resistance; moderate inversion keeps Vgs,n + Vsg,p near 0.89 V at ss_cold.
 - Start-up, fed only from VDDSU: MS1 (0.15u/40u PMOS, gate PD) weakly pulls the sense node S up;
   while the core is dead (VN low) MS3 (NMOS, gate S) injects VDDSU current into VN; once VN rises,
-  MS2 pulls S low and MS3 is off with Vgs ~ -0.35 V. Static start-up current: MS1's ~0.14 uA
-  (0.1% of the cell). MS4 holds S low in power-down.
+  MS2 pulls S low and MS3 is off with Vgs ~ -0.35 V. What the branch still draws once started
+  is MS1's pull-up, 84 to 238 nA over the corners (under 0.2% of the core's own current). MS4
+  holds S low in power-down.
 - IBN: MPO (50u/1u) mirrors 2.5x the core branch: 25.8 uA at tt into the LNA's replica diode.
 - V/R tail generator: VREF = (2/3)*VDD from three equal rppd units. MR, one unit of MT
   (16u/0.5u), drives X into R_R = 20 segments of RL's geometry (2u x 5.2u) in series. An NMOS
@@ -30,24 +31,32 @@ All figures below are schematic simulations.
   ff_hot with Vgs = 0 (L = 0.13u: ~4 nA/um), and MN2 alone leaked 0.52 uA before MSWC.
 
 ## Figures (schematic)
-Block runs, from the repository root, one corner per run:
-`signoff sim char/ilorcn_char.toml BENCH --corner NAME` (benches listed in char/mixer.toml).
+The start-up and loop figures come from the sign-off benches, run one corner at a time from the
+repository root with `signoff sim signoff/ilorcn.toml BENCH --corner NAME`. The others come from
+the block runs `signoff sim char/ilorcn_char.toml BENCH --corner NAME` (benches listed in
+char/mixer.toml). Table 1 lists them at the five corners.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+Table 1. Bias figures at the five corners.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench, figure |
 |---|---|---|---|---|---|---|
-| iref_ratio (worst of 1 us ramp, 100 us ramp, PD release) | 1.0011 | 1.0014 | 1.0007 | 1.0017 | 1.0008 | mixer_startup (deck benches/startup.sp) |
-| Reference start after PD falls: IBN within 1% (us) | 0.161 | 0.233 | 0.204 | 0.128 | 0.113 | mixer_startup, startup_ibn_us |
-| Whole cell within 1%, filter not bypassed (us) | 0.517 | 0.726 | 0.624 | 0.419 | 0.366 | mixer_startup, startup_cell_us |
-| Cell current, active (uA; incl. IBN and I_R) | 132.5 | 98.6 | 128.1 | 141.0 | 180.9 | mixer_startup, iden |
-| Power-down current, VDD + VDDSU (uA; limit 0.1 at ff_hot) | 0.0005 | 0.00002 | 0.0058 | 0.0004 | 0.053 | mixer_startup, ipd_bias_ua (initial point of the PD-release transient) |
+| Core's own VDD current at the end of each case over its operating point, worst of three cases | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | startup, iref_ratio |
+| Start-up branch current from VDDSU once started, largest of three cases (nA) | 143 | 134 | 84 | 238 | 152 | startup, isu_na |
+| Core's own VDD current at its operating point (uA; incl. IBN and I_R) | 132.4 | 98.5 | 128.0 | 140.9 | 180.9 | startup, icore_op |
+| EN_PD falling to IBN within 1% of final (us) | 0.166 | 0.244 | 0.209 | 0.132 | 0.117 | startup, startup_ibn_us |
+| EN_PD falling to the cell's current within 1% of final, filter not bypassed (us) | 0.613 | 0.841 | 0.735 | 0.501 | 0.445 | startup, startup_cell_us |
+| Power-down current, VDD + VDDSU (uA; limit 0.1 at ff_hot) | 0.0005 | 0.00002 | 0.0059 | 0.0004 | 0.055 | startup, ipd_bias_ua (initial point of the PD-release case) |
 | Power-down current from a 2 us transient (uA) | 0.0005 | 0.00002 | 0.0058 | 0.0004 | 0.055 | mixer_pd, mix_pd_bias_ua |
 | IBN (uA) | 25.8 | 16.3 | 28.0 | 24.5 | 40.4 | mixer_dc, mix_ibn_ua |
-| V/R loop phase margin, FC=0 / FC=1 (deg) | 83.1 / 95.4 | 82.2 / 106.9 | 86.8 / 97.5 | 79.3 / 92.7 | 84.1 / 91.1 | mixer_vrloop (deck benches/vrloop.sp) |
-| V/R loop gain at DC (dB), unity gain FC=0 (MHz) | 36.7, 24.5 | 39.6, 22.7 | 33.8, 17.4 | 38.9, 34.1 | 33.9, 26.3 | mixer_vrloop |
+| V/R loop phase margin, FC=0 / FC=1 (deg) | 82.9 / 105.3 | 82.0 / 105.1 | 86.6 / 109.0 | 79.2 / 100.6 | 83.9 / 95.8 | vrloop, vr_pm_fc0_deg and vr_pm_fc1_deg |
+| V/R loop gain at DC (dB) | 36.7 | 39.6 | 33.8 | 38.9 | 34.0 | vrloop, vr_t0_db_fc0 |
+| V/R loop unity gain, FC=0 / FC=1 (MHz) | 24.5 / 9.4 | 22.7 / 17.8 | 17.4 / 7.2 | 34.0 / 12.3 | 26.3 / 9.0 | vrloop, vr_fu_mhz_fc0 and vr_fu_mhz_fc1 |
 | PD release to VN within 1% (us), FC stand-in | 0.168 | 0.232 | 0.211 | 0.134 | 0.125 | mixer_supd, bias_vn_start_us |
 | PD release to VBP within 1 mV of final (us), FC on | 0.337 | 0.557 | 0.429 | 0.264 | 0.230 | mixer_supd, bias_vbp_settle_us |
 
-IF common mode and I_tail over the corners: docs/blocks/mixer.md (mixer_dc).
+The core's own current ends equal to its operating point in every case (within 3e-6), so the
+start-up leaves no error of its own. IF common mode and I_tail over the corners are in
+docs/blocks/mixer.md (mixer_dc).
 
 mixer_supd (char/mixer/su_pd.sp) stands in for ilorcn_pwr's fast-charge bypass with a
 transmission gate on from PD release to 1.5 us. The amplifier pulls VBPR down with at most its
@@ -57,24 +66,63 @@ MR (and so each unit of MT) is 16u/0.5u: lengthened from 0.4u with MT, so that M
 leakage in power-down falls by ~20% (docs/blocks/mixer.md); I_R = VREF/R_R does not depend on
 MR's size, and the loop's figures above moved by at most 1 degree.
 
+### Mismatch
+Each mismatch row holds every one of 30 fixed-seed samples at tt, run with
+`signoff sim -j 2 signoff/ilorcn.toml BENCH --corner tt --samples 30`. Table 2 lists the spread
+of the samples.
+
+Table 2. Figures that rest on matching, 30 samples at tt.
+
+| Row | Figure | Limit | Least | Largest | Bench |
+|---|---|---|---|---|---|
+| bias_startup_mc | core's own current over its operating point | 0.99 to 1.01 | 0.999997 | 1.000000 | startup |
+| bias_startup_branch_mc | start-up branch current (nA) | at most 500 | 135.6 | 152.6 | startup |
+| vr_loop_stability_mc | V/R loop phase margin (deg) | at least 45 | 82.7 | 83.1 | vrloop |
+| if_common_mode_mc | IF common mode, LO at its DC level (mV) | 224 to 336 | 262.3 | 280.2 | offset |
+| lna_current_mc | LNA current in the primary, LO at its DC level (mA) | 0.35 to 0.65 | 0.433 | 0.620 | offset |
+
+The LNA current spreads with a sigma of 41 uA (8% of 0.51 mA). IBN spreads 3.1% over 30
+samples of the startup bench (ibn_fin), so most of it is M1 against its replica, one 6u/0.13u
+finger. Its limit is +-30% of the 0.50 mA design value, inside the 0.30 to 0.82 mA over which
+the five corners meet every row. A +-20% window would be missed by two samples (0.611 and
+0.620 mA).
+
 ## Benches
-- benches/startup.sp (locked row startup.iref_ratio): ilorcn_bias alone, IBN into an NMOS
-  replica diode, VBPR into the filter and a gate of MT's size. Numerator: I(VDD) + I(VDDSU) at
-  the end of each transient; denominator: I(VDD) at an operating point with VDDSU behind
-  1e12 ohm and nodesets on the core, transient fallback deselected (`optran 1 1 1 0 1u 0`),
-  so a failed operating point is an error that voids the run. Checked by hand with two slips in
-  a scratch copy of the cell: a start-up injector stuck on gives 1.84 (tt); no injector gives
-  0.091 (ss_cold), caught by the PD-release case while both supply ramps still started.
-  About 2 s a corner.
-- benches/vrloop.sp (row vr_pm_deg, the project's own): Middlebrook double injection between
-  the amplifier's output and MR's gate, T = (Tv*Ti - 1)/(Tv + Ti + 2) (checked on a loop of
-  known gain), with the filter in (FC=0) and bypassed by a transmission gate (FC=1). A loop gain
-  that does not start near 0 degrees or crosses unity more than once prints -999.
+Both benches instantiate the cells themselves: ilorcn_pwr (its inverters from EN_PD and EN_FC,
+the VBPR-to-VBP filter and its fast-charge bypass), ilorcn_lna (the replica diode on IBN, with
+the source at VSS, the drain at VDD and the input behind 50 ohm), ilorcn_mixio (the tail MT on
+VBP) and ilorcn_quad (SA and SB on CT, the LO at its DC level). A change to any of them moves the
+figures.
+- benches/startup.sp (locked row bias_startup, project row bias_startup_branch): three cases,
+  supply ramps of 1 us and 100 us from all-zero nodes and EN_PD released with VDD up from the
+  power-down operating point. The locked figure is the bias cell's own VDD current (a 0 V meter
+  in its VDD lead, without VDDSU) at the end of each case over the same current at an operating
+  point with VDDSU behind 1e12 ohm and nodesets on the core, the ratio farthest from 1. The
+  start-up branch's figure is its VDDSU current at the end of each case, the largest of the
+  three. A dead or half-started core pulls the first below 1, and an injector left on shows in
+  the second. The transient fallback of the operating point is deselected
+  (`optran 1 1 1 0 1u 0`), so a failed operating point is an error that voids the run. About
+  4 s a corner.
+- benches/vrloop.sp (locked row vr_loop_stability): Middlebrook double injection between the
+  amplifier's output VBPR and MR's gate, T = (Tv*Ti - 1)/(Tv + Ti + 2) (checked on a loop of
+  known gain), with EN_FC low (filter in) and high (filter bypassed by ilorcn_pwr's transmission
+  gate). A loop gain that does not start near 0 degrees or crosses unity more than once prints
+  -999. About 1.3 s a corner.
+
+Table 3 lists the planted faults of the start-up, each caught by the row of its cause
+(`signoff sim signoff/ilorcn.toml startup --corner NAME` on a patched copy).
+
+Table 3. Planted start-up faults.
+
+| Fault | Effect | Row | Caught at |
+|---|---|---|---|
+| startup_injector_to_vss | no injection: after PD release the core ends at 0.59 (tt) and 0.09 (ss_cold, ff_cold) of its current; at 105 C leakage starts it | bias_startup | tt, ss_cold, ff_cold |
+| startup_shutoff_gate_to_vss | injector never turns off: 5.9 uA (ss_cold) to 39 uA (ff_cold) from VDDSU | bias_startup_branch | every corner |
 
 ## Open points
 - IBN moves 16 to 40 uA over the corners, as a constant-gm current does (1/(mu*RS^2)).
 - benches/vrloop.sp instantiates ilorcn_bias_ref and ilorcn_bias_vr and .includes the cell file;
   once the bias is drawn, the extracted netlist needs the same two-part hierarchy (or a labelled
   break point) for this bench to run on it.
-- The nodesets in benches/startup.sp name inner nets (xb.xref.vn, xb.xref.vp): a layout must
-  label them.
+- The nodesets in benches/startup.sp and benches/vrloop.sp name inner nets (xb.xref.vn,
+  xb.xref.vp, xref.vn, xref.vp): a layout must label them.
