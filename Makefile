@@ -1,22 +1,34 @@
 # ILO-RCN: builds what the benches need, runs the main job and the tests.
 #   make            build the sequencer for Icarus (d_cosim) and as kit cells (Yosys)
 #   make function   the main job: the whole analog macro at the typical corner
-#   make test       the measurement tests, the sequencer's bench and the whole sign-off run
+#   make test       the measurement tests and the whole sign-off run (which holds the
+#                   sequencer's bench on its seq_bench row)
 # Other targets: make BENCH (one bench at tt), rcn-sweep, fcn-sweep, lo-cm-sweep, seq, seq-test,
 # datasheet (docs/img/*.png from the last sign-off run and rcn-sweep), clean.
 
 SHELL   := /bin/bash
 SIGNOFF ?= signoff
 CONFIG  := signoff/ilorcn.toml
-PYTHON  ?= python3
+
+# Python packages live in a virtual environment under build/, so that an externally managed
+# system Python is never touched; the benches' post scripts find it first on the PATH.
+VENV        := build/venv
+PYTHON      := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := function conv s11 nf idd pd wakeup stab startup offset vrloop seq_sim
 
-.PHONY: all test meas-test signoff datasheet $(BENCHES) clean
-all: seq
+.PHONY: all venv test meas-test signoff datasheet $(BENCHES) clean
+all: venv seq
+
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 -include mk/*.mk
 
-test: all meas-test seq-test signoff
+test: all meas-test signoff
 
 meas-test:
 	$(PYTHON) -m pytest -q tests

@@ -23,9 +23,9 @@ XCdc IN G cap_cmim w=36.5u l=36.5u
 * gm*Ls/Ct plus the coil losses is 50 ohm and (Lg+Ls) resonates Ct at 5.5 GHz; it also lowers
 * the gate's Miller share of Cgd (reactive stabilisation).
 XCex G S cap_cmim w=12u l=12u
-* Cd: drain tuning cap to VSS, 15.5u x 15.5u ~ 0.36 pF. With M1's drain capacitance, the wire and the
-* primary's shunt estimate it resonates L1 = 1.8 nH at 5.5 GHz (resonator 1 of the RCN).
-XCd D VSS cap_cmim w=15.5u l=15.5u
+* Cd: drain tuning cap to VSS, 13.5u x 13.5u ~ 0.28 pF. With M1's drain capacitance, the wire and the
+* primary's shunt estimate it resonates L1 = 2.0 nH at 5.5 GHz (resonator 1 of the RCN).
+XCd D VSS cap_cmim w=13.5u l=13.5u
 * estimated wire loads on the long nets (M1 is ~70 um wide; caps beside it)
 XCwG G VSS cparasitic c=10f
 XCwS S VSS cparasitic c=10f

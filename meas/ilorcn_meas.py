@@ -9,8 +9,9 @@ measured is never printed as a number.
   gain      coherent-window DFT gain: DFT bin of the differential IF over the RF bin, in dB
   wake      wake-up time (last entry into the 1% bands of LNA current and IF common mode) and
             READY time, both from the rising edge of EN
-  mu        least mu-factor (Edwards-Sinsky) of a two-port from its S-parameters
-  nf        DSB noise-figure estimate from the RF-band and IF-band .noise and .ac results
+  mu        least mu-factor (Edwards-Sinsky) of a two-port from its S-parameters (scikit-rf)
+  nf        DSB noise-figure estimate from the RF-band and IF-band .noise and .ac results, with the
+            conversion gain that it implies
 """
 
 import argparse
@@ -18,6 +19,7 @@ import math
 import sys
 
 import numpy as np
+import skrf
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0  # reference temperature of the noise figure, K
@@ -32,10 +34,11 @@ class MeasError(Exception):
 def read_wrdata(path, names=None):
     """Columns of a wrdata file (one scale column, a header of vector names) as a dict of arrays.
 
-    A complex vector has two columns under one name (real, imaginary) and comes back complex."""
+    A complex vector has two columns under one name (real, imaginary) and comes back complex.
+    Lines that start with '#' are comments (ngspice writes none; test cases carry their origin)."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise MeasError(f"{path}: {error.strerror}") from None
     if len(lines) < 2:
@@ -170,9 +173,16 @@ def reference(i_ref, v_ref, drift=0.001):
 
 # ---- two-port stability
 
-def mu_factor(s11, s12, s21, s22):
-    """Edwards-Sinsky mu (source side): unconditionally stable where mu > 1."""
-    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+def two_port(freq, s11, s12, s21, s22, z0=50.0):
+    """A scikit-rf Network of the two-port (frequency in Hz)."""
+    s = np.stack([np.stack([s11, s12], axis=-1), np.stack([s21, s22], axis=-1)], axis=-2)
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(freq, dtype=float), unit="hz"), s=s, z0=z0)
+
+
+def mu_factor(network):
+    """Edwards-Sinsky mu (source side) of a two-port Network: unconditionally stable where mu > 1."""
+    s = network.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
@@ -187,17 +197,18 @@ def noise_factor(inoise, rs=50.0):
     return 1 + inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs)
 
 
-def nf_dsb_db(sidebands, z_if, n_if, rs=50.0):
-    """DSB noise-figure estimate in dB, with the switches held in one state.
+def nf_dsb(sidebands, z_if, n_if, rs=50.0):
+    """DSB noise factor with the switches held in one state, as (F, F_RF part, F_IF part).
 
-    sidebands: (h, f_rf) for LO-IF and LO+IF: h the differential RF current into the quad per volt of
-    source EMF (A/V), f_rf the noise factor of the RF path up to the quad input (the source at T0).
+    sidebands: (h, f_rf) for LO-IF and LO+IF: h the differential RF current that the switch
+    channels deliver to the IF side per volt of source EMF (A/V), f_rf the noise factor of the RF
+    path up to the quad input (the source at T0).
     z_if: differential IF transimpedance (ohm), IF voltage per differential current into the IF nodes.
     n_if: IF-band output noise (V^2/Hz) from .noise at the IF, the source noiseless.
-    An ideal commutating quad passes 2/pi of the RF current to the IF from each sideband, so the
+    An ideal commutating quad passes 2/pi of the channel current to the IF from each sideband, so the
     source's own noise reaches the IF output as the sum over both sidebands of
     (2/pi |z_if| |h|)^2 4 k T0 rs; the RF path scales each by its factor f_rf; the IF band adds n_if.
-    F_DSB = (RF-band output noise + n_if) / (the source's output noise from both sidebands)."""
+    F = (RF-band output noise + n_if) / (the source's output noise from both sidebands)."""
     if len(sidebands) != 2:
         raise MeasError("a DSB figure needs both sidebands")
     if not np.isfinite(abs(z_if)) or abs(z_if) == 0:
@@ -209,8 +220,22 @@ def nf_dsb_db(sidebands, z_if, n_if, rs=50.0):
         if not np.isfinite(abs(h)) or abs(h) == 0 or not np.isfinite(factor) or factor < 1:
             raise MeasError(f"sideband out of range: h {h}, F {factor}")
         weights.append((2 / math.pi * abs(z_if) * abs(h)) ** 2 * 4 * K_BOLTZMANN * T0 * rs)
-    total = sum(w * f for w, (_, f) in zip(weights, sidebands)) + n_if
-    return 10 * math.log10(total / sum(weights))
+    f_rf = sum(w * f for w, (_, f) in zip(weights, sidebands)) / sum(weights)
+    f_if = n_if / sum(weights)
+    return f_rf + f_if, f_rf, f_if
+
+
+def nf_dsb_db(sidebands, z_if, n_if, rs=50.0):
+    """DSB noise-figure estimate in dB (see nf_dsb)."""
+    return 10 * math.log10(nf_dsb(sidebands, z_if, n_if, rs)[0])
+
+
+def implied_gain_db(h, v_in, z_if):
+    """Voltage conversion gain that the nf bench implies for one sideband: (2/pi) |z_if| |h| over
+    the RF voltage at the matched input, both per volt of source EMF."""
+    if not np.isfinite(abs(v_in)) or abs(v_in) == 0:
+        raise MeasError(f"the input voltage is {v_in}")
+    return 20 * math.log10(2 / math.pi * abs(z_if) * abs(h) / abs(v_in))
 
 
 def at(data, scale, freq, column):
@@ -247,7 +272,7 @@ def main(argv=None):
     m.add_argument("--fmin", type=float, required=True)
     m.add_argument("--fmax", type=float, required=True)
     n = sub.add_parser("nf", help="DSB noise figure estimate")
-    n.add_argument("--ac-rf", required=True, help="frequency, i_d: differential RF current into the quad per source volt")
+    n.add_argument("--ac-rf", required=True, help="frequency, v_rfin, i_ch, i_coil: input voltage, channel and coil currents per source volt")
     n.add_argument("--noise-rf", required=True, help="frequency, inoise_spectrum: RF path to the quad input")
     n.add_argument("--noise-if", required=True, help="frequency, onoise_spectrum: IF output, the source noiseless")
     n.add_argument("--z-if", required=True, help="frequency, z_if: IF voltage per differential test ampere")
@@ -283,28 +308,36 @@ def main(argv=None):
             keep = (f >= args.fmin * (1 - 1e-9)) & (f <= args.fmax * (1 + 1e-9))
             if np.count_nonzero(keep) < 2:
                 raise MeasError("fewer than two frequencies in the band")
-            mu = mu_factor(*(data[name][keep] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+            mu = mu_factor(two_port(f[keep], *(data[name][keep] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))))
             i = int(np.argmin(mu))
             _print("mu_min", float(mu[i]))
             _print("mu_min_freq_ghz", float(f[keep][i]) / 1e9)
         elif args.what == "nf":
-            ac_rf = read_wrdata(args.ac_rf, ["frequency", "i_d"])
+            ac_rf = read_wrdata(args.ac_rf, ["frequency", "v_rfin", "i_ch", "i_coil"])
             noise_rf = read_wrdata(args.noise_rf, ["frequency", "inoise_spectrum"])
             noise_if = read_wrdata(args.noise_if, ["frequency", "onoise_spectrum"])
             z_if = read_wrdata(args.z_if, ["frequency", "z_if"])
             if not any(abs(f - args.main_if) <= 1e-6 * f for f in args.ifs):
                 raise MeasError("--main-if is none of the --if frequencies")
             for f_if in args.ifs:
-                sidebands = [(at(ac_rf, "frequency", f, "i_d"),
+                sidebands = [(at(ac_rf, "frequency", f, "i_ch"),
                               float(noise_factor(at(noise_rf, "frequency", f, "inoise_spectrum").real)))
                              for f in (args.lo - f_if, args.lo + f_if)]
-                value = nf_dsb_db(sidebands, at(z_if, "frequency", f_if, "z_if"),
-                                  float(at(noise_if, "frequency", f_if, "onoise_spectrum").real) ** 2)
+                z = at(z_if, "frequency", f_if, "z_if")
+                factor, f_rf, f_if_part = nf_dsb(sidebands, z,
+                                                 float(at(noise_if, "frequency", f_if, "onoise_spectrum").real) ** 2)
+                value = 10 * math.log10(factor)
                 label = f"{f_if / 1e6:g}mhz"
                 _print(f"nf_dsb_{label}_db", value)
+                _print(f"f_rf_part_{label}", f_rf)
+                _print(f"f_if_part_{label}", f_if_part)
                 if abs(f_if - args.main_if) <= 1e-6 * f_if:
+                    upper = args.lo + f_if
+                    v_in = at(ac_rf, "frequency", upper, "v_rfin")
                     _print("nf_dsb_db", value)
-                _print(f"nf_rf_{label}_db", 10 * math.log10(sum(f for _, f in sidebands) / 2))
+                    _print("gain_implied_db", implied_gain_db(at(ac_rf, "frequency", upper, "i_ch"), v_in, z))
+                    _print("x_ch_ms", abs(at(ac_rf, "frequency", upper, "i_ch") / v_in) * 1e3)
+                    _print("x_coil_ms", abs(at(ac_rf, "frequency", upper, "i_coil") / v_in) * 1e3)
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -57,6 +57,14 @@ def test_gain_window_inside_longer_run():
     assert m.gain_db(t, rf, ifp, ifn, F_RF, F_IF, 100e-9, 200e-9) == pytest.approx(20.0, abs=1e-6)
 
 
+def test_tone_ignores_what_comes_before_the_window():
+    # the amplitude steps from 1 to 2 exactly at the window's start: only the 2 may count
+    t = np.arange(150000) * 2e-12
+    x = np.where(t < 100e-9, 1.0, 2.0) * np.cos(2 * np.pi * F_RF * t)
+    assert abs(m.tone(t, x, F_RF, 100e-9, 200e-9)) == pytest.approx(2.0, abs=1e-6)
+    assert abs(m.tone(t, x, F_RF, 0.0, 100e-9)) == pytest.approx(1.0, abs=1e-6)
+
+
 def test_incoherent_window_fails():
     t, rf, ifp, ifn = mixer_wave()
     with pytest.raises(m.MeasError, match="whole number"):
@@ -121,6 +129,24 @@ def test_command_line_gain(tmp_path):
                           "--length", "200e-9", "--tone", "gain_db", str(F_RF), str(F_IF)],
                          capture_output=True, text=True, check=True).stdout
     assert abs(float(out.split("=")[1]) - 20.0) < 1e-3
+
+
+def test_command_line_least_gain_in_either_order(tmp_path):
+    # 1 MHz tone at 20 dB, 5 MHz tone at 26 dB: the least is 20 dB whichever tone is listed first
+    t = np.arange(int(round(1e-6 / 5e-12))) * 5e-12
+    rf = 1e-3 * np.cos(2 * np.pi * 5.496e9 * t) + 1e-3 * np.cos(2 * np.pi * 5.500e9 * t)
+    diff = 10e-3 * np.cos(2 * np.pi * 1e6 * t) + 20e-3 * np.cos(2 * np.pi * 5e6 * t)
+    rows = "".join(f" {a:.12e} {b:.12e} {c:.12e} {-c:.12e}\n" for a, b, c in zip(t, rf, diff / 2))
+    path = write(tmp_path, "two.dat", " time v(rfin) v(ifp) v(ifn)\n" + rows)
+    tones = [["--tone", "gain_1mhz_db", "5.496e9", "1e6"], ["--tone", "gain_5mhz_db", "5.500e9", "5e6"]]
+    for order in (tones, tones[::-1]):
+        args = [sys.executable, str(ROOT / "meas" / "ilorcn_meas.py"), "gain", str(path), "--start", "0",
+                "--length", "1e-6"] + order[0] + order[1]
+        figures = dict(line.split(" = ") for line in subprocess.run(args, capture_output=True, text=True,
+                                                                     check=True).stdout.strip().split("\n"))
+        assert float(figures["gain_1mhz_db"]) == pytest.approx(20.0, abs=1e-3)
+        assert float(figures["gain_5mhz_db"]) == pytest.approx(26.0206, abs=1e-3)
+        assert float(figures["gain_min_db"]) == pytest.approx(20.0, abs=1e-3)
 
 
 def test_command_line_fails_on_missing_file(tmp_path):
@@ -216,9 +242,27 @@ def test_wake_no_enable_fails():
 
 # ---- stability
 
+def mu_of(s11, s12, s21, s22):
+    return float(m.mu_factor(m.two_port([1e9], [s11], [s12], [s21], [s22]))[0])
+
+
 def test_mu_known_answers():
-    assert m.mu_factor(0.5, 0.0, 2.0, 0.5) == pytest.approx(2.0)
-    assert m.mu_factor(0.5, 0.1, 2.0, 0.5) == pytest.approx(0.75 / 0.675)
+    assert mu_of(0.5, 0.0, 2.0, 0.5) == pytest.approx(2.0)
+    assert mu_of(0.5, 0.1, 2.0, 0.5) == pytest.approx(0.75 / 0.675)
+
+
+def test_mu_is_not_symmetric_in_s11_and_s22():
+    # with S12 = 0, mu = 1/|S22|: S11 = 0.5j, S22 = 0.8 - 0.2j gives 1/0.8246, swapped 1/0.5
+    assert mu_of(0.5j, 0.0, 2.0 + 1.0j, 0.8 - 0.2j) == pytest.approx(1 / abs(0.8 - 0.2j))
+    assert mu_of(0.8 - 0.2j, 0.0, 2.0 + 1.0j, 0.5j) == pytest.approx(2.0)
+
+
+def test_mu_complex_asymmetric_against_rollett():
+    # a conditionally stable case (K < 1) must give mu < 1, an unconditionally stable one mu > 1
+    unstable = m.two_port([1e9], [0.6 + 0.5j], [0.2 - 0.1j], [3.0 + 1.0j], [0.4 - 0.6j])
+    stable = m.two_port([1e9], [0.3 + 0.2j], [0.02 + 0.01j], [2.0 - 1.0j], [0.1 - 0.5j])
+    assert unstable.stability[0] < 1 and m.mu_factor(unstable)[0] < 1
+    assert stable.stability[0] > 1 and m.mu_factor(stable)[0] > 1
 
 
 def test_mu_command_picks_the_least_in_either_order(tmp_path):
@@ -261,6 +305,47 @@ def test_nf_weights_each_sideband_by_its_gain():
     a = m.nf_dsb_db([(0.02, 2.0), (0.01, 8.0)], 1000.0, 0.0)
     b = m.nf_dsb_db([(0.01, 8.0), (0.02, 2.0)], 1000.0, 0.0)
     assert a == pytest.approx(10 * math.log10((4 * 2 + 1 * 8) / 5), abs=1e-9) and b == pytest.approx(a)
+
+
+def test_nf_parts_add_up():
+    factor, f_rf, f_if = m.nf_dsb([(0.02, 2.0), (0.01, 8.0)], 1000.0, 3 * (source_weight(0.02, 1000.0) + source_weight(0.01, 1000.0)))
+    assert f_rf == pytest.approx(3.2) and f_if == pytest.approx(3.0) and factor == pytest.approx(6.2)
+
+
+NF_ARGS = ["--lo", "5.495e9", "--if", "1e6", "--if", "5e6", "--main-if", "5e6"]
+
+
+def nf_command(ac_rf=CASES / "nf_ac_rf.dat", noise_rf=CASES / "nf_noise_rf.dat", noise_if=CASES / "nf_noise_if.dat",
+               z_if=CASES / "nf_z_if.dat"):
+    args = [sys.executable, str(ROOT / "meas" / "ilorcn_meas.py"), "nf", "--ac-rf", str(ac_rf), "--noise-rf",
+            str(noise_rf), "--noise-if", str(noise_if), "--z-if", str(z_if)] + NF_ARGS
+    return subprocess.run(args, capture_output=True, text=True)
+
+
+def test_nf_command_line_known_answer():
+    # tests/cases/nf_case.py: channel currents 4 and 8 mA/V (coil currents twice that), RF factors
+    # 2 and 3, IF parts 7.2 and 17.2: F = 10 at 5 MHz and 20 at 1 MHz; implied gain (2/pi) 1k 8m / 0.5
+    done = nf_command()
+    assert done.returncode == 0, done.stderr
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert figures["nf_dsb_db"] == pytest.approx(10.0, abs=1e-4)
+    assert figures["nf_dsb_5mhz_db"] == pytest.approx(10.0, abs=1e-4)
+    assert figures["nf_dsb_1mhz_db"] == pytest.approx(10 * math.log10(20), abs=1e-4)
+    assert figures["f_rf_part_1mhz"] == pytest.approx(2.8, abs=1e-6)
+    assert figures["f_if_part_5mhz"] == pytest.approx(7.2, abs=1e-6)
+    assert figures["gain_implied_db"] == pytest.approx(20 * math.log10(2 / math.pi * 1000 * 8e-3 / 0.5), abs=1e-4)
+    assert figures["x_ch_ms"] == pytest.approx(16.0) and figures["x_coil_ms"] == pytest.approx(32.0)
+
+
+def test_nf_command_line_missing_or_garbled_file_fails(tmp_path):
+    done = nf_command(noise_if=tmp_path / "absent.dat")
+    assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
+    garbled = write(tmp_path, "z.dat", " frequency z_if z_if\n 1e6 1000 0\n 5e6 1OOO 0\n")
+    done = nf_command(z_if=garbled)
+    assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
+    no_channel = write(tmp_path, "ac.dat", (CASES / "nf_ac_rf.dat").read_text().replace("i_ch i_ch", "i_d i_d"))
+    done = nf_command(ac_rf=no_channel)
+    assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
 
 
 def test_noise_factor_known_answer():
