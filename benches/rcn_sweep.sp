@@ -8,14 +8,14 @@
 *  E  the network alone (transformer, k = kk, with quad and mixio): Z_in seen from D into the primary
 *  F  the primary alone (k = 0, secondary open): its admittance, to split copy C into M1 and coil
 * Dev stand-ins (bench only): the 25 uA bias current into IBN, the rppd gate feed VBN-G
-* (in the macro it lives in ilorcn_pwr), a diode unit of the tail fed 57 uA for VBP (0.8 mA tail), ammeters
+* (in the macro it lives in ilorcn_pwr), a diode unit of the tail fed 93 uA for VBP (1.3 mA tail), ammeters
 * (0 V) at SA and SB, 1 mH DC feeds (34 kohm at 5.5 GHz, 0.4% error on R_MIX) in
 * copies D and E.
 * The models are loaded by the caller (mk/rcn.mk writes them ahead of this file).
 .param kk=0.5
 VDD vdd 0 1.2
-* tail gate: a diode unit of the tail (16u/0.5u, ng=2; the tail is 14 units) fed 0.8 mA/14
-IR vbp 0 57.1u
+* tail gate: a diode unit of the tail (16u/0.5u, ng=2; the tail is 14 units) fed 1.3 mA/14
+IR vbp 0 93u
 XMR vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 VLOP lo_p 0 0.6
 VLON lo_n 0 0

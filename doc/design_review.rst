@@ -1,43 +1,226 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Three cases were found by reading the plan and the specification side by side. Each was checked
-with the shortest simulation that shows it; each holds for the plan, and each is now a row of the
-project's own configuration (``signoff/ilorcn.toml``). Figures are from the schematic.
+Table 1 holds every finding on the ILO-RCN plan and its first circuit: R1 to R11 from the
+review of the plan, C1 to C3 from its second reading, D1 to D11 from the review of the first
+cut and E1 to E4 from the review of the revised budgets. Each row gives the failing case, its
+severity, the fix (or the reason for none), the test or run that covers it and where it stands.
+A row is open when its remainder stands in ``signoff/pending``. Figures are schematic
+simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the README.
 
-1. Noise figure at the low end of the IF band
----------------------------------------------
+.. list-table:: Table 1. Findings
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
 
-The 13 dB limit names no single IF, but the plan's noise bench gave one figure, at 5 MHz. With the
-LO held static the two on switches of the quad act as a differential pair fed by the tail at IF
-(the secondary shorts SA to SB there), so their flicker noise reaches the output and grows as the
-IF falls. The case held: the nf bench now also prints ``nf_dsb_1mhz_db``, and the first cut gave
-16.4 to 17.5 dB at 1 MHz against 11.6 to 12.4 dB at 5 MHz (``signoff sim signoff/ilorcn.toml nf
---corner NAME``); the on switches' flicker was 93 % of the IF-band output noise at 1 MHz, tt.
-Row: ``noise_figure_1mhz`` (at most 13 dB at every corner). Status: built and fixed. The
-switches were lengthened from 64u/0.13u to 128u/0.2u (their flicker at the IF falls ~1/L^2) and the
-secondary lowered to 3.5 nH to keep resonator 2 tuned: 10.45 to 12.06 dB at 1 MHz (worst ss_cold),
-met at every corner in the CI run of commit 746d3a8.
-
-2. Wake-up counted at the first entry into the 1 % band
--------------------------------------------------------
-
-A quantity can enter its band while fast-charge is on and be pushed out again when the switch
-opens (its charge moves the tail line, which then decays through the high-value filter). The
-measurement (``meas/ilorcn_meas.py wake``) takes the last time either the LNA current or the IF
-common mode leaves its band, so a later excursion counts; a test plants exactly such a kick and
-checks that the later time is reported (``tests/test_meas.py``). The wake-up window runs to
-3.6 us, more than five filter time constants past the latest fast-charge release of the default
-count. With FCN = 0 the fast-charge is too short and the front-end settles only at 1.15 us (tt),
-after READY (0.40 us): the row below catches that. Rows: ``wakeup`` (locked) and
-``ready_after_wake`` (``t_ready_us - t_wake_us >= 0``). Status: built; met at every corner with
-the default FCN.
-
-3. Nothing bounded how late READY may rise
-------------------------------------------
-
-The locked row limits only the analog wake-up; the project's row ``t_ready >= t_wake`` pushes
-READY later and nothing pushed back. The wake-up bench now raises EN 1 ns after a CLK edge (the
-synchroniser's longest case) and a row holds READY within 2 us of EN with the default FCN.
-Row: ``ready_time`` (``t_ready_us <= 2.0`` at every corner). Status: built; met at every corner (1.100 us with FCN = 7 in the CI run of commit 746d3a8;
-1.90 us with FCN = 15 at ss_cold, ``make fcn-sweep``).
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Each on switch carries I_tail/2 plus or minus the RF current, so with a 0.4 mA tail and
+       X of 17 to 32 mS the quad cuts off at -34 to -28 dBm and IIP3 cannot reach -18 dBm.
+     - serious
+     - Current moved from the LNA to the tail; the linear input is budgeted on the channel
+       current, I_tail/(2 X_ch) >= 50 mV at every corner (E3).
+     - ``signoff sim char/ilorcn_char.toml mixer_rf`` (51.2 to 62.5 mV); ``make two-tone``
+       (least on-switch current at -25 dBm a tone)
+     - TWOTONE_R1
+   * - R2
+     - ilorcn_lna alone has no DC path at G and an open drain fails mu at 100 MHz, so the
+       stability bench could not be biased.
+     - moderate
+     - The stab bench instantiates ilorcn_analog_open, the macro's one wiring, with port 2 at
+       the LNA drain D through a bench DC block; bias and power switches enabled.
+     - ``benches/stab.sp``, row ``lna_stability``
+     - done: mu 1.274 to 1.318
+   * - R3
+     - An LO common mode of 0.5 V leaves MT out of saturation at ss_cold with the LO at its DC
+       level.
+     - serious
+     - LO common mode 0.30 V, gate low level 0 V; the datasheet states the allowed range.
+     - ``make lo-cm-sweep`` (docs/lo-cm-sweep.md); row ``if_common_mode``
+     - done on the first cut; MT keeps 64 mV over its Vsd,sat at ss_cold with the 1.3 mA
+       tail (mixer_dc)
+   * - R4
+     - The power-down figure left out the sequencer's leakage and a 20 MHz clock in sleep.
+     - serious
+     - EN stops the clock at the sequencer's input; the pd bench runs ilorcn with the
+       synthesised sequencer as kit cells, CLK running for eight periods (six judged) and
+       then stopped.
+     - ``benches/pd.sp``, row ``powerdown_current``
+     - PD_R4
+   * - R5
+     - With "final" taken as the run's own last value, a reference that never restarts reads
+       as settled at once.
+     - serious
+     - Final values from an awake reference copy's operating point (nodesets, optran off),
+       checked against its drift; the window's end is printed when never settled; the
+       start-up bench releases PD with VDD up.
+     - ``benches/wakeup.sp``, ``benches/startup.sp`` case 3, ``tests/test_meas.py`` (wake)
+     - done: t_wake 0.31 to 0.60 us at the corners and crossings
+   * - R6
+     - A start-up device stuck on adds the same current to transient and operating point, and a
+       failed operating point silently becomes a transient.
+     - serious
+     - Start-up branch on its own port VDDSU; optran off; the figure is the core's own current
+       over its operating point with VDDSU open (D6), and a row bounds the VDDSU current.
+     - rows ``bias_startup``, ``bias_startup_branch``; faults ``startup_injector_to_vss``
+       and ``startup_shutoff_gate_to_vss``
+     - done: both faults caught, each by the row of its cause
+   * - R7
+     - READY as a bare count rises before the bias starts (FCN = 0) or after 2 us (FCN = 15).
+     - moderate
+     - READY after a settle count; rows t_ready >= t_wake and t_ready <= 2 us; default FCN 7.
+     - rows ``ready_after_wake``, ``ready_time``; ``make fcn-sweep`` (docs/fcn-sweep.md)
+     - done: FCN 6 to 15 allowed
+   * - R8
+     - A tail mirrored from the constant-gm core moves the IF common mode 0.6x to 1.6x over
+       the corners.
+     - serious
+     - V/R tail whose R_R is made of RL's unit segments; its loop has a stability row.
+     - rows ``if_common_mode``, ``vr_loop_stability`` and their mismatch rows
+     - done: 248.5 to 286.0 mV; phase margin 85.2 deg or more
+   * - R9
+     - The sign-off run had no time budget: 210 to 250 CPU-minutes, over CI's cut on 2 cores.
+     - moderate
+     - CPU budget per bench; transients from .op with at most 100 ns of settling.
+     - docs/runtime.md
+     - RUNTIME_R9
+   * - R10
+     - With the IF pole at 28 MHz the mixer's 10 and 15 MHz tones sit on it and IIP3 reads
+       1 to 2 dB optimistic.
+     - minor
+     - IF pole >= 40 MHz (86 MHz at ss_cold with RL 2u x 3.1u); an in-band two-tone at LO+2
+       and LO+3 MHz bounds the method's error.
+     - ``signoff sim char/ilorcn_char.toml mixer_dc``; ``make two-tone`` in-band case
+     - TWOTONE_R10
+   * - R11
+     - The wake-up budget left out the synchroniser and the bias start-up inside the
+       fast-charge window.
+     - moderate
+     - FC window at ss_cold budgeted as sync + start + C dV/I + settle, at most 1.8 us.
+     - row ``wakeup`` at five corners and five crossings
+     - done: 0.60 us at worst (ss at 1.26 V, -40 C)
+   * - C1
+     - The 13 dB NF limit names no IF, and switch flicker makes 1 MHz worse than 5 MHz.
+     - moderate
+     - The nf bench prints the 1 MHz figure; project row ``noise_figure_1mhz``.
+     - ``benches/nf.sp``
+     - open: 12.37 to 13.53 dB (D1, E1)
+   * - C2
+     - Wake-up counted at the first entry into the 1% band misses a later kick out of it.
+     - moderate
+     - The last exit from the band counts.
+     - ``tests/test_meas.py`` (a planted later kick)
+     - done
+   * - C3
+     - Nothing bounded how late READY may rise.
+     - moderate
+     - Row ``ready_time`` (t_ready <= 2 us, EN 1 ns after a CLK edge).
+     - ``benches/wakeup.sp``
+     - done: 1.100 us
+   * - D1
+     - The NF estimate refers the IF-band noise to the secondary's current, which includes the
+       quad's capacitive current (bench gain 20.1 dB against 15.24 dB measured).
+     - serious
+     - Signal weight from the channel current at the quad's IF ports; the bench prints the gain
+       it implies (tt 15.21 against conv 14.71 dB; ss_hot 14.52 against 13.56 dB, the largest
+       gap, 0.96 dB); the circuit was mended (docs/failures.md).
+     - ``benches/nf.sp``, ``tests/test_meas.py`` (coil and channel currents 2x apart, the nf
+       command line on tests/cases)
+     - open: 5 MHz met (9.41 to 10.92 dB), 1 MHz missed at the slow corners
+   * - D2
+     - The linear-input budget was 15 dB too cautious (IIP3 -3.1 dBm at ff_hot) and cost
+       conversion gain.
+     - serious
+     - The margin was spent on channel current and noise down to the E3 line; the gain is
+       then bounded near 16 dB before switching losses (docs/failures.md).
+     - ``make two-tone`` at five corners
+     - TWOTONE_D2
+   * - D3
+     - Power-down margin 3.8% at ff_hot (1.923 uA against 2 uA).
+     - moderate
+     - PD_D3_FIX
+     - row ``powerdown_current``; crossings at ff, 105 C with either passive corner
+     - PD_D3
+   * - D4
+     - Figures worse at a crossing than at every sign-off corner.
+     - moderate
+     - Every block's short bench was run at five crossings (docs/crossings.md); the IF common
+       mode at ss with bcs passives, 1.14 V, -40 C is a row of signoff/ilorcn_cross.toml.
+     - ``signoff run signoff/ilorcn_cross.toml``
+     - CROSS_D4
+   * - D5
+     - The start-up, loop and stability benches judged hand copies of the cells.
+     - moderate
+     - startup and vrloop instantiate ilorcn_pwr, ilorcn_lna, ilorcn_mixio and ilorcn_quad;
+       stab and nf instantiate ilorcn_analog_open.
+     - ``benches/startup.sp``, ``vrloop.sp``, ``stab.sp``, ``nf.sp``
+     - done
+   * - D6
+     - The start-up figure summed two errors of opposite sign.
+     - moderate
+     - The locked figure is the core's own current; ``bias_startup_branch`` bounds the VDDSU
+       current at 500 nA.
+     - rows ``bias_startup``, ``bias_startup_branch`` and both planted faults
+     - done
+   * - D7
+     - Measurement tests passed with min changed to max, an unsquared noise density, one
+       sideband used twice, S11 and S22 swapped, or a window that ignores its start.
+     - moderate
+     - A test for each; each slip was planted on a copy and failed the tests.
+     - ``tests/test_meas.py``
+     - done
+   * - D8
+     - offset, s11, nf and stab could solve a transient operating point silently.
+     - minor
+     - ``optran 1 1 1 0 1u 0`` before every operating point.
+     - every bench that solves an operating point
+     - done
+   * - D9
+     - With tones at LO+10 and LO+15 MHz, f2-f1 lands in the 5 MHz IM3 bin.
+     - minor
+     - The 2*f2-f1 product at 20 MHz is printed beside it, and IM2 is reported with mismatch
+       samples.
+     - ``make two-tone``
+     - TWOTONE_D9
+   * - D10
+     - ``make test`` judged the sequencer's bench itself, which the seq_bench row does.
+     - minor
+     - ``make test`` leaves it to the sign-off.
+     - Makefile
+     - done
+   * - D11
+     - The measurement code used numpy only.
+     - minor
+     - S-parameters and mu through scikit-rf; the two-tone fits through scipy.
+     - ``meas/``
+     - done
+   * - E1
+     - L1 and RL alone cannot bring the 1 MHz NF to 12 dB.
+     - serious
+     - L1, I_tail and the switches' W*L chosen together, RF and IF parts printed; three
+       attempts recorded.
+     - ``benches/nf.sp`` (f_rf_part, f_if_part), docs/failures.md
+     - open: best 13.53 dB at ss_hot, ``noise_figure_1mhz`` pending
+   * - E2
+     - R_LNA = Q w L1 left out M1's output conductance, so L1 buys at most about 6 dB and Cd
+       reaches zero near 7.8 nH.
+     - serious
+     - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 2.0 nH keeps Cd at 0.28 pF.
+     - ``make rcn-sweep``
+     - done
+   * - E3
+     - More gain brings the quad's cut-off into the IIP3 fit window.
+     - serious
+     - I_tail/(2 X_ch) >= 50 mV at every corner, the tail at 1.3 mA.
+     - ``signoff sim char/ilorcn_char.toml mixer_rf``; ``make two-tone``
+     - TWOTONE_E3
+   * - E4
+     - The power-down budget left out the clocked current in sleep.
+     - moderate
+     - PD_E4_FIX
+     - ``benches/pd.sp`` with CLK running and stopped
+     - PD_E4

@@ -1,8 +1,8 @@
 * lna_ac (block characterisation; bench stand-ins as listed below): S11 5.4-5.6 GHz, X and Ai at 5.5 GHz, LO static in state A
 .include ../../cells/ilorcn_coils.spice
 VDD vdd 0 {vdd}
-* tail gate: a diode unit of the tail (16u/0.5u, ng=2; the tail is 14 units) fed 0.8 mA/14
-IR vbp 0 57.1u
+* tail gate: a diode unit of the tail (16u/0.5u, ng=2; the tail is 14 units) fed 1.3 mA/14
+IR vbp 0 93u
 XMR vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 VLOP lo_p 0 0.6
 VLON lo_n 0 0

@@ -48,6 +48,41 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   junctions add ~15 nA. Fix: MT and its replica MR lengthened from 0.4u to 0.5u (MT's off
   leakage ~W/L falls 20%, ~24 nA less at ff_hot), at the same Vsd,sat margin at ss_cold.
 
+## Noise figure on the converted current
+- **The NF estimate weighted the source's noise with the secondary's current.** That current
+  also charges the quad's gate, junction and wire capacitance, so the bench implied 20.1 dB of
+  gain at tt against 15.24 dB in transient, and both NF rows were met only through that error.
+  Fix: benches/nf.sp weights with the RF current out of the quad's IF ports (0 V probes on
+  ilorcn_analog_open, the macro's one wiring) and prints the gain that it implies. On the first
+  cut the corrected estimate gave 11.67 to 13.66 dB at 5 MHz (ss_hot missed 13 dB) and 14.45 to
+  17.40 dB at 1 MHz (missed at every corner).
+- **1 MHz NF, attempt 1: a larger primary with the tail raised for the linear input.** L1 4.0 nH,
+  L2 retuned to 1.85 nH for the largest channel current, switches 128u/0.2u, tail raised until
+  I_tail/(2 X_ch) >= 50 mV at every corner (RL 2u x 2.49u). Scratch runs of nf and mixer_rf at
+  five corners: 14.17 to 15.97 dB at 1 MHz, 9.74 to 11.75 dB at 5 MHz. Cause: X_ch rose 2x but
+  the tail had to follow it, and the switches' flicker at the IF grows with their current; the
+  IF part fell only from 50.7 to 36.3 at ss_hot. Not kept.
+- **1 MHz NF, attempt 2: long switches.** 192u/0.4u with L1 1.7 nH, L2 1.3 nH and a 1.25 mA tail
+  gave 10.9 to 12.1 dB at 1 MHz in the static estimate, but the transient conversion gain fell
+  2.8 dB (tt, 13.07 dB) and 3.8 dB (ss_hot, 11.27 dB) below the gain that the estimate implies.
+  Cause: 77 um^2 of gate on each side of the 50-ohm LO (about 100 ps of RC against a 91 ps half
+  period) and the longer transit time: the switches no longer commutate fully, so the static
+  estimate no longer stands for the running mixer. 192u/0.34u still lost 1.2 dB at tt. Not kept.
+- **1 MHz NF, attempt 3: the switches as long as the LO allows, with the tail at its supply
+  budget.** 192u/0.3u (transient gain 0.5 dB under the estimate at tt), L1 2.0 nH, L2 1.55 nH,
+  Cd 13.5u x 13.5u, RL and the R_R units 2u x 3.1u (tail 1.3 mA at tt, supply 1.917 mA against
+  2.0 mA), I_tail/(2 X_ch) 51.2 to 62.5 mV. Kept: 12.37 to 13.53 dB at 1 MHz (missed at ss_cold,
+  13.19 dB, and ss_hot, 13.53 dB) and 9.41 to 10.92 dB at 5 MHz (met). The row noise_figure_1mhz
+  stays in signoff/pending with this figure. Cause of what is left: with the linear input held at
+  50 mV the tail must grow with X_ch, the tail is capped by the 2.0 mA supply limit, and the
+  switches' gate area and length are capped by the 50-ohm LO, so F_IF = 17.3 to 18.6 at the slow
+  corners remains; the RF part adds 3.5 to 4.0.
+- **The conversion gain stays under the 15 dB stretch row at the slow and hot corners** (13.46 to
+  14.71 dB). Cause: with I_tail*RL held at 0.56 V (the IF common mode) and I_tail/(2 X_ch) at
+  50 mV, the gain (4/pi) X_ch RLeff cannot exceed about (4/pi)*0.56 V/0.1 V*RLeff/RL, 16.3 dB,
+  before switching losses. More gain needs a higher IF common mode or a smaller linear input;
+  both are budget lines of the plan and neither was changed.
+
 ## Power switches and sequencer
 - **d_cosim vector order.** The first node of a bridge list is the vector's most significant bit,
   so EN, CLK and the outputs were swapped and all outputs stayed 0. Fix: bridge lists MSB first,
