@@ -1,12 +1,15 @@
-* conv: voltage conversion gain at a 5 MHz IF: one -40 dBm tone at 5.500 GHz, the LO at 5.495 GHz;
-* gain = DFT bin of the differential IF over that of the RF voltage at the matched input RFIN, over
-* a coherent 200 ns window (1099 LO, 1100 RF and 1 IF periods) after 100 ns of settling.
-* Post script: meas/ilorcn_meas.py gain (prints gain_db).
+* conv
+*------------------------------------------------------------------------------
+* conv.sp   Conversion gain at a 5 MHz IF, one -40 dBm tone
+*------------------------------------------------------------------------------
+* The gain is the DFT bin of the differential IF over that of the RF voltage at the matched
+* input, over a coherent 200 ns window after 100 ns of settling (meas/ilorcn_meas.py gain).
 .include ../cells/ilorcn_analog.spice
 .param flo=5.495e9 trf=20p
 .param locm=0.30            ; LO common mode (the specification's 0.30 V; `make lo-cm-sweep` steps it)
 .param vrf=6.3246m          ; EMF of a -40 dBm available tone from 50 ohm: sqrt(8*50*1e-7)
-.options reltol=1e-3          ; trapezoidal: within 0.05 dB of gear at reltol=1e-4, 3x faster
+* trapezoidal at reltol 1e-3: 0.02 dB from gear at reltol 1e-4 (docs/runtime.md)
+.options reltol=1e-3
 Vdd vdd 0 {vdd}
 Vrf rf 0 dc 0 sin(0 {vrf} 5.500e9)
 Rs rf rfin 50

@@ -1,11 +1,15 @@
-* function: the whole analog macro downconverts two -40 dBm tones at 5.496 and 5.500 GHz with the
-* LO at 5.495 GHz (IF 1 and 5 MHz); gain = DFT bin of the differential IF over that of the RF
-* voltage at the matched input RFIN, over a coherent 1 us window after 100 ns of settling.
-* Post script: meas/ilorcn_meas.py gain (prints gain_1mhz_db, gain_5mhz_db, gain_min_db).
+* function
+*------------------------------------------------------------------------------
+* function.sp   Whole macro downconverting 1 and 5 MHz IF tones
+*------------------------------------------------------------------------------
+* Tones at 5.496 and 5.500 GHz, the LO at 5.495 GHz. The gain is the DFT bin of the differential
+* IF over that of the RF voltage at the matched input, over a coherent 1 us window after 100 ns of
+* settling (meas/ilorcn_meas.py gain).
 .include ../cells/ilorcn_analog.spice
 .param flo=5.495e9 trf=20p
 .param vrf=6.3246m          ; EMF of a -40 dBm available tone from 50 ohm: sqrt(8*50*1e-7)
-.options reltol=1e-3          ; trapezoidal: within 0.05 dB of gear at reltol=1e-4, 3x faster
+* trapezoidal at reltol 1e-3: 0.02 dB from gear at reltol 1e-4 (docs/runtime.md)
+.options reltol=1e-3
 Vdd vdd 0 {vdd}
 * RF: two tones in series with the 50-ohm source resistance
 Vrf1 rf1 0 dc 0 sin(0 {vrf} 5.496e9)

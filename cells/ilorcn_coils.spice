@@ -1,10 +1,9 @@
-* ilorcn_coils: lumped models of the matching coils and the RCN transformer (kept outside the drawn core).
-* Loss: every coil has a series R = w0*L/Q with Q = 10 at f0 = 5.5 GHz (w0*0.1 = 3.4558e9 ohm/H).
-* Shunt capacitance estimate: cpl = 5 fF per nH of self-inductance, placed across each winding
-* (an octagonal spiral of 1 to 5 nH in the top metals has an inter-turn plus half-substrate
-* capacitance of this order; it puts the self-resonance of a 2 nH coil near 35 GHz).
-* Primary-to-secondary interwinding capacitance is not modelled (first cut).
-* Only this file holds ideal L, R, C and K.
+*------------------------------------------------------------------------------
+* ilorcn_coils.spice   Lumped coils and the RCN transformer, Q = 10
+*------------------------------------------------------------------------------
+* Every coil has a series R = w0*L/Q with Q = 10 at 5.5 GHz (w0*0.1 = 3.4558e9 ohm/H) and a
+* shunt capacitance estimate of 5 fF per nH across each winding. These are the only ideal L, R,
+* C and K of the macro; they stay outside the drawn core.
 
 * ---- Series gate coil Lg (RFIN side A, IN side B)
 .subckt ilorcn_lg A B l=1.4n
