@@ -33,7 +33,9 @@ test: all meas-test signoff
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/: the crossings first, the specification's last.
 signoff: all
+	$(SIGNOFF) run signoff/ilorcn_cross.toml
 	$(SIGNOFF) run $(CONFIG)
 
 $(BENCHES): all

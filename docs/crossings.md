@@ -1,0 +1,49 @@
+# Crossings of the operating ranges
+
+The sign-off corners tie process to supply and temperature and the passives to the process. The
+crossings below break those ties: fast transistors at low supply and high temperature, slow
+transistors at high supply and low temperature, and passives against transistors. Each block's
+short bench was run once at each crossing with
+`signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME` (schematic, cells of this revision,
+2026-12-23). The configuration's corners are in Table 1.
+
+| Crossing | Process | VDD (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ff_lowv_hot | ff | 1.14 | 105 | bcs |
+| ss_highv_cold | ss | 1.26 | -40 | wcs |
+| ss_bcs_cold | ss | 1.14 | -40 | bcs |
+| ff_wcs_hot | ff | 1.26 | 105 | wcs |
+| ff_lowv_cold | ff | 1.14 | -40 | bcs |
+
+## 1. Figures
+
+Table 2 lists the figures at the crossings beside the worst of the five sign-off corners
+(`signoff sim signoff/ilorcn.toml BENCH --corner NAME`, same day and cells).
+
+| Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
+|---|---|---|---|---|---|---|
+| s11.s11_max_db | -11.68 | -19.89 | -12.46 | -18.85 | -12.63 | -11.51 (ff_hot) |
+| stab.mu_min | 1.295 | 1.318 | 1.310 | 1.291 | 1.311 | 1.274 (ss_hot) |
+| nf.nf_dsb_db (5 MHz) | 10.28 | 10.05 | 10.02 | 10.29 | 9.48 | 10.92 (ss_hot) |
+| nf.nf_dsb_1mhz_db | 12.80 | 13.12 | 13.09 | 12.78 | 12.32 | 13.53 (ss_hot) |
+| offset.vcm_dc_mv | 255.1 | 282.1 | **245.7** | 287.7 | 254.1 | 248.5 (ss_cold) to 286.0 (ff_hot) |
+| offset.ilna_ma | 0.747 | 0.338 | 0.365 | 0.680 | 0.445 | 0.299 (ss_cold) to 0.817 (ff_hot) |
+| startup.iref_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| startup.isu_na | 120.9 | 181.5 | 134.3 | 151.7 | 188.0 | 238.0 (ff_cold) |
+| vrloop.vr_pm_deg | 92.1 | 86.5 | 86.6 | 90.2 | 86.1 | 85.2 (ff_cold) |
+| wakeup.t_wake_us | 0.363 | 0.595 | 0.559 | 0.393 | 0.417 | 0.686 (ss_cold) |
+| pd.ipd_ua | PD_X1 | PD_X2 | PD_X3 | PD_X4 | PD_X5 | PD_WORST |
+
+## 2. Cases worse than every sign-off corner
+
+Nothing stops working at a crossing and no limit is missed there that is met at the sign-off
+corners. Two figures are worse at a crossing than at every sign-off corner, and each is a row of
+signoff/ilorcn_cross.toml, which CI runs:
+
+- The IF common mode at ss_bcs_cold, 245.7 mV (limit 224 mV). Slow transistors with fast
+  resistors carry the most tail current for the least Vsd of MT, so MT sits closest to triode.
+  Row `if_common_mode_cross`.
+- PD_CROSS_CASE
+
+The 1 MHz NF at ss_highv_cold (13.12 dB) is worse than at tt and the fast corners but not than
+at ss_hot (13.53 dB); it stands with the row `noise_figure_1mhz` in signoff/pending.
