@@ -41,8 +41,9 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - serious
      - LO common mode 0.30 V, gate low level 0 V; the datasheet states the allowed range.
      - ``make lo-cm-sweep`` (docs/lo-cm-sweep.md); row ``if_common_mode``
-     - done on the first cut; MT keeps 64 mV over its Vsd,sat at ss_cold with the 1.3 mA
-       tail (mixer_dc)
+     - done: LO common mode 0.20 to 0.35 V allowed with the 1.3 mA tail (IF common mode
+       242.7 mV or more at ss_cold with the LO at its DC level); MT keeps 64 mV over its
+       Vsd,sat at 0.30 V
    * - R4
      - The power-down figure left out the sequencer's leakage and a 20 MHz clock in sleep.
      - serious

@@ -10,22 +10,22 @@ Schematic simulation, run on 2026-12-23 with the cells of this revision.
 
 | FCN | t_wake ss_cold (us) | t_ready ss_cold (us) | margin ss_cold (us) | t_wake tt (us) | t_ready tt (us) | margin tt (us) |
 |---|---|---|---|---|---|---|
-| 0 | 1.495 | 0.400 | -1.095 | 1.204 | 0.400 | -0.804 |
-| 1 | 1.493 | 0.500 | -0.992 | 1.113 | 0.500 | -0.612 |
-| 2 | 1.465 | 0.600 | -0.865 | 0.614 | 0.600 | -0.013 |
-| 3 | 1.345 | 0.700 | -0.644 | 0.434 | 0.700 | +0.266 |
-| 4 | 1.131 | 0.800 | -0.330 | 0.434 | 0.800 | +0.366 |
-| 5 | 0.824 | 0.900 | +0.076 | 0.434 | 0.900 | +0.466 |
-| 6 | 0.733 | 1.000 | +0.268 | 0.434 | 1.000 | +0.566 |
-| 7 | 0.733 | 1.100 | +0.368 | 0.434 | 1.100 | +0.666 |
-| 8 | 0.733 | 1.200 | +0.468 | 0.434 | 1.200 | +0.766 |
-| 9 | 0.733 | 1.300 | +0.568 | 0.434 | 1.300 | +0.866 |
-| 10 | 0.733 | 1.400 | +0.668 | 0.434 | 1.400 | +0.966 |
-| 11 | 0.733 | 1.500 | +0.768 | 0.434 | 1.500 | +1.066 |
-| 12 | 0.733 | 1.600 | +0.868 | 0.434 | 1.600 | +1.166 |
-| 13 | 0.733 | 1.700 | +0.968 | 0.434 | 1.700 | +1.266 |
-| 14 | 0.733 | 1.800 | +1.068 | 0.434 | 1.800 | +1.366 |
-| 15 | 0.733 | 1.900 | +1.168 | 0.434 | 1.900 | +1.466 |
+| 0 | 1.511 | 0.400 | -1.111 | 1.222 | 0.400 | -0.821 |
+| 1 | 1.509 | 0.500 | -1.009 | 1.153 | 0.500 | -0.652 |
+| 2 | 1.489 | 0.600 | -0.889 | 0.742 | 0.600 | -0.141 |
+| 3 | 1.398 | 0.700 | -0.698 | 0.458 | 0.700 | +0.242 |
+| 4 | 1.064 | 0.800 | -0.264 | 0.458 | 0.800 | +0.342 |
+| 5 | 0.686 | 0.900 | +0.215 | 0.458 | 0.900 | +0.442 |
+| 6 | 0.686 | 1.000 | +0.315 | 0.458 | 1.000 | +0.542 |
+| 7 | 0.686 | 1.100 | +0.415 | 0.458 | 1.100 | +0.642 |
+| 8 | 0.686 | 1.200 | +0.515 | 0.458 | 1.200 | +0.742 |
+| 9 | 0.686 | 1.300 | +0.615 | 0.458 | 1.300 | +0.842 |
+| 10 | 0.686 | 1.400 | +0.715 | 0.458 | 1.400 | +0.942 |
+| 11 | 0.686 | 1.500 | +0.815 | 0.458 | 1.500 | +1.042 |
+| 12 | 0.686 | 1.600 | +0.915 | 0.458 | 1.600 | +1.142 |
+| 13 | 0.686 | 1.700 | +1.015 | 0.458 | 1.700 | +1.242 |
+| 14 | 0.686 | 1.800 | +1.115 | 0.458 | 1.800 | +1.342 |
+| 15 | 0.686 | 1.900 | +1.215 | 0.458 | 1.900 | +1.442 |
 
 Reading:
 - t_ready = 0.40 + 0.10*FCN us at every corner: (FCN+1)*2 clocks of fast-charge and 4 of settle
@@ -33,8 +33,8 @@ Reading:
   at FCN = 15).
 - With too short a fast-charge the slow filter (50 kohm, 2 pF and the tail's gate) finishes the
   wake-up after FC ends, so t_wake grows and READY comes before the macro is awake: the margin is
-  negative for FCN <= 4 at ss_cold and FCN <= 2 at tt. From FCN = 6 (ss_cold) and FCN = 3 (tt)
+  negative for FCN <= 4 at ss_cold and FCN <= 2 at tt. From FCN = 5 (ss_cold) and FCN = 3 (tt)
   the fast-charge covers the whole settling and t_wake no longer depends on FCN.
-- Allowed range: FCN = 6 to 15 (READY at least 0.27 us after the macro is awake at ss_cold; FCN
-  = 5 leaves 0.08 us). The benches and the datasheet use FCN = 7 (margin 0.37 us at ss_cold,
-  READY at 1.10 us).
+- Allowed range: FCN = 6 to 15 (READY at least 0.31 us after the macro is awake at ss_cold; FCN
+  = 5 leaves 0.21 us, one clock less than FCN = 6 adds). The benches and the datasheet use FCN = 7
+  (margin 0.41 us at ss_cold, READY at 1.10 us).
