@@ -16,7 +16,7 @@ All figures below are schematic simulations.
   holds S low in power-down.
 - IBN: MPO (50u/1u) mirrors 2.5x the core branch: 25.8 uA at tt into the LNA's replica diode.
 - V/R tail generator: VREF = (2/3)*VDD from three equal rppd units. MR, one unit of MT
-  (16u/0.5u), drives X into R_R = 20 segments of RL's geometry (2u x 5.2u) in series. An NMOS
+  (16u/0.5u), drives X into R_R = 20 segments of RL's geometry (2u x 3.1u) in series. An NMOS
   pair MA1 (X) / MA2 (VREF) with a PMOS mirror load forces V(X) = VREF, so I_R = VREF/R_R and
   the tail MT (14 units) carries I_tail = 14*I_R: I_tail*RL = (14/20)*(2/3)*VDD = 0.56 V at
   1.2 V, free of process and temperature because RL/R_R = 1/20 by construction. VREF at 2/3 of
@@ -34,7 +34,8 @@ All figures below are schematic simulations.
 The start-up and loop figures come from the sign-off benches, run one corner at a time from the
 repository root with `signoff sim signoff/ilorcn.toml BENCH --corner NAME`. The others come from
 the block runs `signoff sim char/ilorcn_char.toml BENCH --corner NAME` (benches listed in
-char/mixer.toml). Table 1 lists them at the five corners.
+char/mixer.toml). Table 1 lists them at the five corners, run on 2026-12-23 with the 1.3 mA tail
+(R_R of 2u x 3.1u units, I_R about 93 uA at tt).
 
 Table 1. Bias figures at the five corners.
 
@@ -42,17 +43,17 @@ Table 1. Bias figures at the five corners.
 |---|---|---|---|---|---|---|
 | Core's own VDD current at the end of each case over its operating point, worst of three cases | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | startup, iref_ratio |
 | Start-up branch current from VDDSU once started, largest of three cases (nA) | 143 | 134 | 84 | 238 | 152 | startup, isu_na |
-| Core's own VDD current at its operating point (uA; incl. IBN and I_R) | 132.4 | 98.5 | 128.0 | 140.9 | 180.9 | startup, icore_op |
+| Core's own VDD current at its operating point (uA; incl. IBN and I_R) | 166.2 | 128.3 | 156.9 | 179.9 | 219.3 | startup, icore_op |
 | EN_PD falling to IBN within 1% of final (us) | 0.166 | 0.244 | 0.209 | 0.132 | 0.117 | startup, startup_ibn_us |
-| EN_PD falling to the cell's current within 1% of final, filter not bypassed (us) | 0.613 | 0.841 | 0.735 | 0.501 | 0.445 | startup, startup_cell_us |
+| EN_PD falling to the cell's current within 1% of final, filter not bypassed (us) | 0.665 | 0.893 | 0.801 | 0.539 | 0.497 | startup, startup_cell_us |
 | Power-down current, VDD + VDDSU (uA; limit 0.1 at ff_hot) | 0.0005 | 0.00002 | 0.0059 | 0.0004 | 0.055 | startup, ipd_bias_ua (initial point of the PD-release case) |
 | Power-down current from a 2 us transient (uA) | 0.0005 | 0.00002 | 0.0058 | 0.0004 | 0.055 | mixer_pd, mix_pd_bias_ua |
 | IBN (uA) | 25.8 | 16.3 | 28.0 | 24.5 | 40.4 | mixer_dc, mix_ibn_ua |
-| V/R loop phase margin, FC=0 / FC=1 (deg) | 82.9 / 105.3 | 82.0 / 105.1 | 86.6 / 109.0 | 79.2 / 100.6 | 83.9 / 95.8 | vrloop, vr_pm_fc0_deg and vr_pm_fc1_deg |
-| V/R loop gain at DC (dB) | 36.7 | 39.6 | 33.8 | 38.9 | 34.0 | vrloop, vr_t0_db_fc0 |
-| V/R loop unity gain, FC=0 / FC=1 (MHz) | 24.5 / 9.4 | 22.7 / 17.8 | 17.4 / 7.2 | 34.0 / 12.3 | 26.3 / 9.0 | vrloop, vr_fu_mhz_fc0 and vr_fu_mhz_fc1 |
+| V/R loop phase margin, FC=0 / FC=1 (deg) | 88.6 / 100.4 | 87.3 / 107.6 | 92.7 / 101.6 | 85.2 / 98.8 | 90.2 / 95.5 | vrloop, vr_pm_fc0_deg and vr_pm_fc1_deg |
+| V/R loop gain at DC (dB) | 34.0 | 37.6 | 27.5 | 36.9 | 30.2 | vrloop, vr_t0_db_fc0 |
+| V/R loop unity gain, FC=0 / FC=1 (MHz) | 19.7 / 6.9 | 18.4 / 7.2 | 13.9 / 4.9 | 27.6 / 9.4 | 20.9 / 7.0 | vrloop, vr_fu_mhz_fc0 and vr_fu_mhz_fc1 |
 | PD release to VN within 1% (us), FC stand-in | 0.168 | 0.232 | 0.211 | 0.134 | 0.125 | mixer_supd, bias_vn_start_us |
-| PD release to VBP within 1 mV of final (us), FC on | 0.337 | 0.557 | 0.429 | 0.264 | 0.230 | mixer_supd, bias_vbp_settle_us |
+| PD release to VBP within 1 mV of final (us), FC on | 0.371 | 0.565 | 0.468 | 0.293 | 0.263 | mixer_supd, bias_vbp_settle_us |
 
 The core's own current ends equal to its operating point in every case (within 3e-6), so the
 start-up leaves no error of its own. IF common mode and I_tail over the corners are in
