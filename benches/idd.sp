@@ -1,29 +1,18 @@
-* idd: active supply current of the analog macro with the LO running, averaged over 110 whole LO
-* periods (20.02 ns) after 100 ns of settling. No RF tone: a -40 dBm tone would need a whole
-* 5 MHz IF period (200 ns) in the window, 2.5x the CPU time, and moves little (with the tone over
-* 100 to 300 ns this deck gave 1.4290 mA at tt, against 1.4263 mA without: 0.2%). The LO drive
-* comes from its own sources and is not counted.
-.include ../cells/ilorcn_analog.spice
-.param flo=5.495e9 trf=20p
-.options reltol=1e-3          ; trapezoidal: within 0.05 dB of gear at reltol=1e-4, 3x faster
-Vdd vdd 0 {vdd}
-Vrf rf 0 dc 0
-Rs rf rfin 50
-Vlop lops 0 pulse(0 0.6 0 {trf} {trf} {0.5/flo-trf} {1/flo})
-Vlon lons 0 pulse(0.6 0 0 {trf} {trf} {0.5/flo-trf} {1/flo})
-Rlop lops lop 50
-Rlon lons lon 50
-Rload ifp ifn 10k
-Cload ifp ifn 2p
-XTPD en_pd vdd 0 sg13g2_tielo
-XTFC en_fc vdd 0 sg13g2_tielo
-XA vdd 0 rfin lop lon ifp ifn en_pd en_fc ilorcn_analog
-.save i(vdd) v(ifp)
+* idd: active supply current of the whole macro, LO running, sequencer awake
+*------------------------------------------------------------------------------
+* idd.sp   Active current of ilorcn, the sum of its two parts
+*------------------------------------------------------------------------------
+* The sequencer as kit cells costs about 17 ms of CPU a time step, so the LO's 5 ps steps cannot
+* carry it (120 ns would take 6 minutes). The two parts are measured in two circuits of one run
+* instead, each averaged over its own whole periods, and added: the sequencer and its buffers
+* awake with CLK running (idd_seq.sp, the whole macro, VDDD on its own source) and the analog part
+* with the LO running (idd_analog.sp). They are independent: the awake sequencer holds EN_PD and
+* EN_FC static and low, the analog part does not load CLK, and the supplies are ideal sources.
+* benches/idd.sh composes both parts with the corner's models and runs this deck.
 .control
-* 110 LO periods at 5.495 GHz = 20.0182 ns
-tran 5p 120.0182n 0 5p
-meas tran iavg avg i(vdd) from=100n to=120.0182n
-let idd = -iavg*1e3
+source idd_seq.cir
+source idd_analog.cir
+let idd = $idd_analog_ma + $idd_seq_ma
 echo "idd_ma = $&idd"
 .endc
 .end

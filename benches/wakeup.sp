@@ -1,4 +1,4 @@
-* wakeup: EN rises 1 ns after a CLK edge (the synchroniser's longest case); the whole macro (ilorcn)
+* wakeup: EN rises 1 ns after a CLK falling edge (the synchroniser's longest case in the RTL); the whole macro (ilorcn)
 * with the sequencer's RTL in d_cosim (Icarus) and kit cells carrying its outputs to the switches;
 * the LO at its DC level (both sides 0.30 V through 50 ohm), no RF. Wake-up is the time from EN after
 * which both the LNA current (the current in the primary L1) and the IF common mode (mean of IFP and
@@ -23,10 +23,11 @@ Rlop lops lop 50
 Rlon lons lon 50
 Rload ifp ifn 10k
 Cload ifp ifn 2p
-* CLK: 20 MHz, 1 ns edges, through 50 ohm; EN: rises at 101 ns (1 ns after the CLK edge at 100 ns)
+* CLK: 20 MHz, 1 ns edges, through 50 ohm; EN: rises at 126 ns (1 ns after the CLK falling edge at
+* 125 ns), so the first gated edge is the next rising one, 24 ns later
 Vclk clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 Rclk clks clk 50
-Ven ens 0 pwl(0 0 101n 0 102n {vdd})
+Ven ens 0 pwl(0 0 126n 0 127n {vdd})
 Ren ens en 50
 * FCN, the fast-charge count, at its default 7 (a parameter, so that `make fcn-sweep` can step it),
 * each pin driven to VDD or 0 through 50 ohm
@@ -52,7 +53,7 @@ XTPDF en_pdf vdd 0 sg13g2_tielo
 XTFCF en_fcf vdd 0 sg13g2_tielo
 XF vdd 0 rfinf lopf lonf ifpf ifnf en_pdf en_fcf ilorcn_analog
 .nodeset v(xf.xc.xb.xref.vn)=0.35 v(xf.xc.xb.xref.vp)={vdd-0.5} v(xf.xc.vbpr)={vdd-0.55} v(xf.xc.vbp)={vdd-0.55}
-.save v(en) v(ready) v(ifp) v(ifn) v(ifpf) v(ifnf) l.xi.xa.xc.xt.l1#branch l.xf.xc.xt.l1#branch
+.save v(en) v(ready) v(ifp) v(ifn) v(ifpf) v(ifnf) l.xi.xo.xa.xc.xt.l1#branch l.xf.xc.xt.l1#branch
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,7 +62,7 @@ set wr_vecnames
 * start only once, so there is no separate .op)
 optran 1 1 1 0 1u 0
 tran 1n 3.6u
-let i_lna = l.xi.xa.xc.xt.l1#branch
+let i_lna = l.xi.xo.xa.xc.xt.l1#branch
 let v_cm = (v(ifp)+v(ifn))/2
 * the reference copy: its first sample is its operating point, the final state
 let i_lna_ref = l.xf.xc.xt.l1#branch

@@ -5,22 +5,23 @@
 *   VBN -> G      LNA gate feed: rppd 20 kohm, FC transmission gate across it, PD clamp of G
 *   VBPR -> VBP   tail gate filter: rppd 50 kohm + 2 pF cap_cmim to VDD, FC transmission
 *                 gate across the rppd, PD clamp of VBP to VDD (tail off)
-* Inverters use l=0.3u: at ff_hot the off device of each leaks several times less than at
-* l=0.13u, and none of them is in a fast path (the sequencer runs at 20 MHz).
+* The inverters' PMOS are 0.3u long and their NMOS 0.13u, the lengths of least off-state leakage
+* at ff_hot: the kit's lv PMOS leaks 7.8 nA/um at 0.13u and 1.2 at 0.3u, its lv NMOS 3.6 nA/um at
+* 0.13u and 19 at 0.3u. None of them is in a fast path (the sequencer runs at 20 MHz).
 .subckt ilorcn_pwr VDD VSS EN_PD EN_FC PD PDB VBN G VBPR VBP
 
 * ---- polarity inverters (both polarities of EN_PD and EN_FC) ----
 * PDB = not EN_PD, PD = not PDB: PD and PDB also drive the bias block's gating gates
 * (tens of fF with wiring): w 1u/0.5u gives edges of a few ns, far below one 50 ns clock.
 XMPDBp PDB EN_PD VDD VDD sg13_lv_pmos w=1.0u l=0.3u ng=1
-XMPDBn PDB EN_PD VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMPDBn PDB EN_PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPDp  PD  PDB   VDD VDD sg13_lv_pmos w=1.0u l=0.3u ng=1
-XMPDn  PD  PDB   VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMPDn  PD  PDB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * FCB = not EN_FC, FCI = not FCB: each drives only two small switch gates.
 XMFCBp FCB EN_FC VDD VDD sg13_lv_pmos w=1.0u l=0.3u ng=1
-XMFCBn FCB EN_FC VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMFCBn FCB EN_FC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMFCp  FCI FCB   VDD VDD sg13_lv_pmos w=1.0u l=0.3u ng=1
-XMFCn  FCI FCB   VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMFCn  FCI FCB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- LNA gate feed ----
 * 20 kohm keeps the RF gate unloaded (its noise current is filtered by the gate node's
@@ -45,11 +46,11 @@ XRP VBPR VBP VSS rppd w=0.5u l=95.9u
 * 2 pF: cap_cmim 36.5u x 36.5u at 1.5 fF/um2. To VDD so that supply steps move the tail
 * gate with the tail source.
 XCP VBP VDD cap_cmim w=36.5u l=36.5u
-* FC bypass: VBP sits at 0.54 V (ss_cold) to 0.8 V, where a PMOS alone would not conduct, so a
+* FC bypass: VBP sits at 0.53 V (ss_cold) to 0.8 V, where a PMOS alone would not conduct, so a
 * transmission gate. Sized for a small charge-injection step when FC opens: the NMOS and PMOS
 * inject opposite charges (step -0.08 mV at tt, -0.10 mV at ss_cold on 2 pF with the real bias,
 * char/pwr pwr_fc), and 2u/0.13u each keeps Ron well below the 50 kohm it bypasses: VBP lags
-* VBPR by at most 34 mV (tt) and 86 mV (ss_cold) while the bias line slews.
+* VBPR by at most 36 mV (tt) and 91 mV (ss_cold) while the bias line slews.
 XMPFn VBPR FCI VBP VSS sg13_lv_nmos w=2.0u l=0.13u ng=1
 XMPFp VBPR FCB VBP VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 * PD clamp of VBP to VDD (tail off). Off in operation with VDD-VBP across it: l=0.3u keeps

@@ -37,7 +37,9 @@ the default FCN.
 ------------------------------------------
 
 The locked row limits only the analog wake-up; the project's row ``t_ready >= t_wake`` pushes
-READY later and nothing pushed back. The wake-up bench now raises EN 1 ns after a CLK edge (the
-synchroniser's longest case) and a row holds READY within 2 us of EN with the default FCN.
+READY later and nothing pushed back. The wake-up bench now raises EN 1 ns after a CLK falling
+edge (the synchroniser's longest case in the RTL since its clock gate is an AND gate) and a row
+holds READY within 2 us of EN with the default FCN.
 Row: ``ready_time`` (``t_ready_us <= 2.0`` at every corner). Status: built; met at every corner (1.100 us with FCN = 7 in the CI run of commit 746d3a8;
-1.90 us with FCN = 15 at ss_cold, ``make fcn-sweep``).
+1.90 us with FCN = 15 at ss_cold, ``make fcn-sweep``). With the AND clock gate, 1.075 us at
+every corner (``signoff sim signoff/ilorcn.toml wakeup --corner NAME``).

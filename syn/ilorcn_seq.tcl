@@ -59,3 +59,19 @@ opt_clean -purge
 # added above; mk/seq.mk checks the .SUBCKT line.
 add -mod ilorcn_seq_none
 write_spice -neg VSS -pos VDD -top ilorcn_seq_none $out/ilorcn_seq.spice
+
+# Flops named after their Q net (Xff_sync1 for sync1), so that a bench can set their state with
+# .ic on the storage node of each; write_spice numbers every instance.
+set fh [open $out/ilorcn_seq.spice r]
+set text [read $fh]
+close $fh
+set renamed {}
+foreach line [split $text "\n"] {
+    if {[regexp {^X\d+ (\S+) (.* sg13g2_dfrbpq_1)$} $line -> q rest]} {
+        set line "Xff_$q $q $rest"
+    }
+    lappend renamed $line
+}
+set fh [open $out/ilorcn_seq.spice w]
+puts -nonewline $fh [join $renamed "\n"]
+close $fh

@@ -42,8 +42,7 @@ module ilorcn_seq_tb;
         end
     end
 
-    // Gated clock edges while EN is low (R4): must be none once the gate's latch has
-    // seen CLK low.
+    // Gated clock edges while EN is low (R4): must be none.
     int gclk_edges_asleep = 0;
     always @(posedge dut.gclk) if (EN === 1'b0 && $time > T) gclk_edges_asleep++;
 
@@ -100,8 +99,8 @@ module ilorcn_seq_tb;
         check(PD === 1'b1 && FC === 1'b0 && READY === 1'b0, "sleep state from time 0");
 
         for (int f = 0; f < 16; f += 5) begin
-            wake(f, 0.5);    // just after a CLK edge: worst synchroniser delay
-            wake(f, 25.5);   // just after the falling edge
+            wake(f, 0.5);    // just after a CLK edge: the gate passes an edge at once
+            wake(f, 25.5);   // just after the falling edge: the longest synchroniser delay
             wake(f, 49.0);   // just before the next rising edge
         end
         wake(15, 0.1);

@@ -4,7 +4,7 @@
 * (at ss_cold, the slowest corner, by about 0.7 us; pwr_*_fcon_drift_mv shows it), so the
 * wake-up below is with fast-charge on throughout and the step when FC opens is the switches'
 * own. Both enables come from 50-ohm sources with 1 ns edges through
-* kit buffers (sg13g2_buf_2), as the sequencer's outputs do. LO at its DC level (both sides
+* kit buffers (sg13g2_buf_1), as the sequencer's outputs do. LO at its DC level (both sides
 * 0.30 V through 50 ohm), RF input terminated in 50 ohm, IF loaded by 10 kohm || 2 pF.
 * Prints, on VBP (tail gate) and G (LNA gate):
 *   pwr_*_fcon_v         value with FC on, 1 ns before EN_FC falls
@@ -34,8 +34,8 @@ Vpd pds 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Vfc fcs 0 pwl(0 0 100n 0 101n {vdd} 1.6u {vdd} 1.601u 0)
 Rpd pds pdi 50
 Rfc fcs fci 50
-Xb1 enpd pdi vdd 0 sg13g2_buf_2
-Xb2 enfc fci vdd 0 sg13g2_buf_2
+Xb1 enpd pdi vdd 0 sg13g2_buf_1
+Xb2 enfc fci vdd 0 sg13g2_buf_1
 XA vdd 0 rfin lop lon ifp ifn enpd enfc ilorcn_analog
 .save v(enpd) v(enfc) v(xa.xc.vbp) v(xa.xc.g) v(xa.xc.vbpr)
 .control

@@ -5,7 +5,7 @@
 * Cdc + Cex + M1) and PD/PDB by 75 fF each (7 um x 7 um cap_cmim, the bias block's gates).
 * These stand-ins stay on in power down (the real bias is off there), so before 100 ns the
 * clamps fight them. EN_PD falls and EN_FC rises at 100 ns; EN_FC falls at 1.6 us; both from
-* 50-ohm sources with 1 ns edges through kit buffers (sg13g2_buf_2).
+* 50-ohm sources with 1 ns edges through kit buffers (sg13g2_buf_1).
 * Prints the same figures as pwr_fc.sp (see there).
 .options method=gear reltol=1e-4
 .include ../../cells/ilorcn_pwr.spice
@@ -14,8 +14,8 @@ Vpd pds 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Vfc fcs 0 pwl(0 0 100n 0 101n {vdd} 1.6u {vdd} 1.601u 0)
 Rpd pds pdi 50
 Rfc fcs fci 50
-Xb1 enpd pdi vdd 0 sg13g2_buf_2
-Xb2 enfc fci vdd 0 sg13g2_buf_2
+Xb1 enpd pdi vdd 0 sg13g2_buf_1
+Xb2 enfc fci vdd 0 sg13g2_buf_1
 Vvbn vbns 0 0.5
 Rvbn vbns vbn 2k
 Vvbpr vbprs 0 0.7

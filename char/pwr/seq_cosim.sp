@@ -1,8 +1,8 @@
 * seq_cosim: the sequencer's RTL in d_cosim (cells/ilorcn_seq_cosim.spice, the Icarus image
 * build/seq/ilorcn_seq.vvp from `make seq`) driving the whole analog macro (ilorcn_analog, with
-* its real bias) through kit buffers (sg13g2_buf_2) on PD and FC; READY through a third buffer
-* into 5 fF. CLK 20 MHz, 0.5 ns edges, through 50 ohm; EN rises 1 ns after the CLK rising edge
-* at 300 ns (the longest synchronisation); FCN = 15 (the longest fast-charge). LO at its DC
+* its real bias) through kit buffers (sg13g2_buf_1) on PD and FC; READY through a third buffer
+* into 5 fF. CLK 20 MHz, 0.5 ns edges, through 50 ohm; EN rises 0.5 ns after the CLK falling edge
+* at 325 ns (the longest synchronisation in the RTL); FCN = 15 (the longest fast-charge). LO at its DC
 * level, RF input terminated in 50 ohm, IF loaded by 10 kohm || 2 pF.
 * Prints the times after EN (all at VDD/2) of PD falling and FC rising (EN_PD, EN_FC at the
 * buffer outputs), FC falling and READY rising, in us.
@@ -12,13 +12,13 @@
 VDD vdd 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n)
 Rclk clks clk 50
-Ven ens 0 pwl(0 0 301n 0 301.5n {vdd})
+Ven ens 0 pwl(0 0 326n 0 326.5n {vdd})
 Ren ens en 50
 * FCN = 15
 Xseq en clk vdd vdd vdd vdd pd fc ready vdd 0 ilorcn_seq
-Xb1 enpd pd vdd 0 sg13g2_buf_2
-Xb2 enfc fc vdd 0 sg13g2_buf_2
-Xb3 rdy ready vdd 0 sg13g2_buf_2
+Xb1 enpd pd vdd 0 sg13g2_buf_1
+Xb2 enfc fc vdd 0 sg13g2_buf_1
+Xb3 rdy ready vdd 0 sg13g2_buf_1
 Crdy rdy 0 5f
 Vrf rf 0 dc 0
 Rs rf rfin 50

@@ -1,7 +1,7 @@
 * seq_sleep: supply current of the synthesised sequencer asleep: build/seq/ilorcn_seq.spice
 * (`make seq`: kit standard cells, simulated as the kit's transistor SPICE) with the three
-* sg13g2_buf_2 that carry its outputs, all on one supply VDDS. EN low through 50 ohm; FCN = 5
-* (FCN0 = FCN2 = 1, any value holds in sleep); outputs unloaded past the buffers. CLK 20 MHz,
+* sg13g2_buf_1 that carry its outputs, all on one supply VDDS. EN low through 50 ohm; FCN = 7,
+* the default (any value holds in sleep); outputs unloaded past the buffers. CLK 20 MHz,
 * 0.5 ns edges, through 50 ohm, runs 40 periods (0 to 2 us) and then stays low.
 * Prints the supply current averaged over 20 whole periods with CLK running (1.0-2.0 us) and
 * over 1 us with CLK stopped (2.5-3.5 us), in uA, and the extremes of the outputs (sleep state:
@@ -13,10 +13,10 @@ Vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n 24.5n 50n 40)
 Rclk clks clk 50
 Ven ens 0 0
 Ren ens en 50
-Xseq en clk vdds 0 vdds 0 pd fc ready vdds 0 ilorcn_seq
-Xb1 enpd pd vdds 0 sg13g2_buf_2
-Xb2 enfc fc vdds 0 sg13g2_buf_2
-Xb3 rdy ready vdds 0 sg13g2_buf_2
+Xseq en clk vdds vdds vdds 0 pd fc ready vdds 0 ilorcn_seq
+Xb1 enpd pd vdds 0 sg13g2_buf_1
+Xb2 enfc fc vdds 0 sg13g2_buf_1
+Xb3 rdy ready vdds 0 sg13g2_buf_1
 .save i(VDDS) v(pd) v(fc) v(ready)
 .control
 tran 0.2n 3.5u

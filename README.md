@@ -110,19 +110,19 @@ One block a file under cells/, each size explained beside the device:
 | ilorcn_pwr | VDD VSS EN_PD EN_FC PD PDB VBN G VBPR VBP | inverters, gate feed and tail filter rppd with cap_cmim, fast-charge and power-down switches |
 | ilorcn_coils | (subcircuits) | lumped Lg, Ls and the transformer, Q = 10 at 5.5 GHz |
 | ilorcn_analog | VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC | the leaves and coils wired, wire loads between blocks |
-| ilorcn | VDD VSS RFIN LOP LON IFP IFN EN CLK FCN0..3 READY | analog part, sequencer, kit buffers |
+| ilorcn | VDD VSS RFIN LOP LON IFP IFN EN CLK FCN0..3 READY | analog part, sequencer, kit buffers (the wiring is ilorcn_open, whose port VDDD supplies the sequencer and its buffers) |
 
 The ports are those of the plan. Two additions inside cells: ilorcn_lna holds the drain tuning
 capacitor Cd of resonator 1, and ilorcn_bias is built of two subcircuits (reference and V/R
 replica) so that its loop can be broken by benches/vrloop.sp. The sequencer (rtl/ilorcn_seq.sv)
 appears as `.subckt ilorcn_seq` twice with the same ports: cells/ilorcn_seq_cosim.spice (the RTL
 in Icarus through d_cosim, in the wake-up bench) and build/seq/ilorcn_seq.spice (its Yosys netlist
-of kit cells, in the power-down bench). Design notes: docs/blocks/.
+of kit cells, in the power-down and active-current benches). Design notes: docs/blocks/.
 
 ## Layout of the repository
 
 cells/ (SPICE), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), benches/ (ngspice decks, one figure
-set each), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
+set each, and idd.sh, which runs the two parts of the idd deck), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
 the sign-off run applies to a copy; tests/cases/ holds inputs the project
 wrote), signoff/ (configuration, locked limits, open items), char/ (block characterisation decks),
 mk/ (Makefile fragments and the sweeps' table script), docs/ (datasheet, review table, failures,

@@ -59,8 +59,41 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   0.36 uA and the clock gate's CLK pin at 20 MHz costs 0.39 uA (the plan estimated 0.27 uA).
   The whole macro still meets its 2 uA row (1.935 uA at ff_hot, CLK running) because the other
   blocks come in under their shares; the margin is thin.
+- **Power-down current 1.923 uA at ff_hot against the 1.5 uA budget** (CLK running; 1.365 uA
+  stopped). Cause: the latch clock gate's own clock inverters toggle at 20 MHz in sleep (0.56 uA),
+  on top of the cells' leakage. Fix: a kit AND gate (CLK and EN) in its place, whose nodes hold
+  while EN is low; nine flops (the counter restarts when FC falls, so five bits serve both counts);
+  sg13g2_buf_1 output buffers; the inverter NMOS of ilorcn_pwr at l=0.13u. 1.249 uA running and
+  1.247 uA stopped at ff_hot.
+- **The inverters of ilorcn_pwr leaked 0.024 uA at ff_hot.** Cause: l=0.3u was chosen for low
+  leakage, which holds for the kit's lv PMOS (1.2 against 7.8 nA/um at 0.13u) but not for its lv
+  NMOS, whose off-current rises with length (19 against 3.6 nA/um). Fix: NMOS at l=0.13u, PMOS at
+  l=0.3u: 0.006 uA.
 
 ## Benches
+- **The power-down deck tied FCN to 0** while its comment said the default (7): every tie cell was
+  a tielo. Fix: three tiehi and one tielo. The sleep current moves by 0.016 uA between FCN = 0
+  and 7 at ff_hot.
+- **The power-down row at the cold corners read as unprinted.** Once the clock gate stopped
+  toggling, the macro took 1.1 nA at ss_cold, and signoff took 0.0011 uA for a figure lacking its
+  prefix. Fix: the pd bench lists ipd_ua in as_printed.
+- **The active-current deck could not carry the sequencer.** The kit-cell sequencer (about 750
+  transistors) costs 13 to 17 ms of CPU a time step, so the 120 ns at 5 ps steps of the LO-running
+  deck would take 6 minutes; a wake-up from EN at the coarse steps of the sequencer alone took 45
+  to 75 s (65 steps a clock period), and the trapezoidal method stopped there with 'timestep too
+  small'. A netlist `.if` chosen by alterparam is not read again on reset, so one circuit cannot
+  drop the sequencer for the LO run. Fix: benches/idd.sh runs two circuits in one ngspice run and
+  adds them: the whole macro started awake (each flop's slave node set by .ic, the flops named
+  after their Q net by the synthesis script, because write_spice numbers every instance), and the
+  analog part with the LO running. About 10 s more than the analog part alone.
+- **The sequencer's average current moved with the step control.** With gear at reltol 1e-3 it
+  read 19% high over two clock periods, and at 1e-4 3% high over one, against a run with the step
+  held at 10 ps. Fix: gear at 1e-4 over two whole periods: 1% high (3.975 against 3.936 uA at
+  tt).
+- **The kit-cell wake-up deck stopped with 'timestep too small' on CLK** (seq_wake_gl, at tt with
+  three copies of the sequencer, and at ss_cold with EN 0.7 ns before a CLK falling edge). Cause:
+  a stiff CLK node, one gate input behind the 50 ohm source (a time constant under 1 ps). Fix: one copy a run (the
+  phase a parameter) and 50 fF of CLK wire on the node.
 - **The power-down deck's larger-of-two failed to parse.** ngspice reads `>` in a `let` as output
   redirection. Fix: an `if` block.
 - **The wake-up bench's d_cosim could not run twice.** A separate `op` before the transient started

@@ -31,3 +31,9 @@ Changes made for the budget: conv, function and idd use the trapezoidal method a
 (within 0.03 dB of gear at 1e-4, 3x faster); idd averages 110 whole LO periods after 100 ns
 without the RF tone (57 s with it over a whole IF period); pd settles 100 ns and holds its step
 at 2 ns between the clock edges (within 1.5% of a 0.5 ns step; 46 s at ss_cold before).
+
+Since then idd covers the sequencer as kit cells: `benches/idd.sh` runs two circuits in one
+ngspice run (the analog part with the LO running, and the whole macro started awake for the
+sequencer's part). On this machine shared with other runs, `signoff sim signoff/ilorcn.toml idd
+--corner tt` took 68 s against 51 s for the analog part's deck alone at the same time, so about
+33 s is expected where the analog part took 24.9 s.
