@@ -121,7 +121,7 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - moderate
      - Row ``ready_time`` (t_ready <= 2 us, EN 1 ns after a CLK edge).
      - ``benches/wakeup.sp``
-     - done: 1.100 us
+     - done: 1.075 us (EN just after a CLK falling edge, the longest case with the AND clock gate)
    * - D1
      - The NF estimate refers the IF-band noise to the secondary's current, which includes the
        quad's capacitive current (bench gain 20.1 dB against 15.24 dB measured).
