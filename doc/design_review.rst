@@ -51,7 +51,7 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
        synthesised sequencer as kit cells, CLK running for eight periods (six judged) and
        then stopped.
      - ``benches/pd.sp``, row ``powerdown_current``
-     - PD_R4
+     - done: 1.264 uA at ff_hot, CLK running; 1.262 uA stopped
    * - R5
      - With "final" taken as the run's own last value, a reference that never restarts reads
        as settled at once.
@@ -143,16 +143,18 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
    * - D3
      - Power-down margin 3.8% at ff_hot (1.923 uA against 2 uA).
      - moderate
-     - PD_D3_FIX
+     - The latch clock gate, whose own clock inverters toggled in sleep, became a kit AND gate
+       of CLK and EN; nine flops instead of ten; buf_1 output buffers; short-L NMOS in the
+       inverters of ilorcn_pwr (docs/blocks/seq.md, docs/blocks/pwr.md).
      - row ``powerdown_current``; crossings at ff, 105 C with either passive corner
-     - PD_D3
+     - done: 1.264 uA (limit 2 uA, target 1.5 uA), 1.264 uA at ff with wcs passives
    * - D4
      - Figures worse at a crossing than at every sign-off corner.
      - moderate
      - Every block's short bench was run at five crossings (docs/crossings.md); the IF common
        mode at ss with bcs passives, 1.14 V, -40 C is a row of signoff/ilorcn_cross.toml.
      - ``signoff run signoff/ilorcn_cross.toml``
-     - CROSS_D4
+     - done: nothing fails at a crossing; the one worse case is a row
    * - D5
      - The start-up, loop and stability benches judged hand copies of the cells.
      - moderate
@@ -222,6 +224,8 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
    * - E4
      - The power-down budget left out the clocked current in sleep.
      - moderate
-     - PD_E4_FIX
+     - The clock stops at a kit AND gate before any inner node toggles: running costs 1.9 nA
+       more than stopped at ff_hot. The leakage left: M1 0.413, sequencer cells 0.62, MT 0.115,
+       bias 0.055, quad 0.05 uA.
      - ``benches/pd.sp`` with CLK running and stopped
-     - PD_E4
+     - done

@@ -32,18 +32,19 @@ Table 2 lists the figures at the crossings beside the worst of the five sign-off
 | startup.isu_na | 120.9 | 181.5 | 134.3 | 151.7 | 188.0 | 238.0 (ff_cold) |
 | vrloop.vr_pm_deg | 92.1 | 86.5 | 86.6 | 90.2 | 86.1 | 85.2 (ff_cold) |
 | wakeup.t_wake_us | 0.363 | 0.595 | 0.559 | 0.393 | 0.417 | 0.686 (ss_cold) |
-| pd.ipd_ua | PD_X1 | PD_X2 | PD_X3 | PD_X4 | PD_X5 | PD_WORST |
+| pd.ipd_ua | 1.173 | 0.0010 | 0.0011 | 1.264 | 0.0094 | 1.264 (ff_hot) |
 
 ## 2. Cases worse than every sign-off corner
 
 Nothing stops working at a crossing and no limit is missed there that is met at the sign-off
-corners. Two figures are worse at a crossing than at every sign-off corner, and each is a row of
-signoff/ilorcn_cross.toml, which CI runs:
+corners. One figure is worse at a crossing than at every sign-off corner, and it is a row of
+signoff/ilorcn_cross.toml, which CI runs: the IF common mode at ss_bcs_cold, 245.7 mV (limit
+224 mV). Slow transistors with fast resistors carry the most tail current for the least Vsd of
+MT, so MT sits closest to triode. Row `if_common_mode_cross`.
 
-- The IF common mode at ss_bcs_cold, 245.7 mV (limit 224 mV). Slow transistors with fast
-  resistors carry the most tail current for the least Vsd of MT, so MT sits closest to triode.
-  Row `if_common_mode_cross`.
-- PD_CROSS_CASE
+The power-down current at ff_wcs_hot equals ff_hot's (1.264 uA, both CLK running): in
+power-down no DC current flows through an rppd or a cap_cmim, so the passives' corner does not
+move it, and at ff_lowv_hot the lower supply lowers it.
 
 The 1 MHz NF at ss_highv_cold (13.12 dB) is worse than at tt and the fast corners but not than
 at ss_hot (13.53 dB); it stands with the row `noise_figure_1mhz` in signoff/pending.
