@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# ilorcn_twotone.py   Two-tone IIP3, slope fits and switch currents
+#------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ilorcn_meas import MeasError, read_wrdata, tone  # noqa: E402
+
+R_SOURCE = 50.0
+SLOPE_TOLERANCE = 0.1
+ON_SWING = 0.4          # V between the LO gates before a switch counts as on
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# ---- levels and intercepts
+
+def dbm(emf, rs=R_SOURCE):
+    """Available power in dBm of a tone of peak EMF emf (V) from rs."""
+    if not np.isfinite(emf) or emf <= 0:
+        raise MeasError(f"an EMF of {emf} V has no power")
+    return 10 * math.log10(emf ** 2 / (8 * rs) / 1e-3)
+
+
+def emf(power_dbm, rs=R_SOURCE):
+    """Peak EMF (V) of a tone of available power power_dbm from rs."""
+    return math.sqrt(8 * rs * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def ip3(x1, x2, im3_in, product):
+    """Input amplitude at the third-order intercept.
+
+    x1, x2: the input tones at f1 and f2; im3_in: the product referred to the input. The product
+    at 2f1-f2 ("lower") grows as x1^2 x2, the one at 2f2-f1 ("upper") as x1 x2^2."""
+    if product == "lower":
+        cube = x1 * x1 * x2
+    elif product == "upper":
+        cube = x1 * x2 * x2
+    else:
+        raise MeasError(f"no product {product!r}")
+    if not all(np.isfinite(v) and v > 0 for v in (x1, x2, im3_in)):
+        raise MeasError(f"tones {x1}, {x2} and product {im3_in} must be positive")
+    return math.sqrt(cube / im3_in)
+
+
+def cascade(*amplitudes):
+    """Intercept of stages in cascade, each referred to the same input: 1/A^2 = sum of 1/A_k^2
+    (the products add in phase)."""
+    if not amplitudes or not all(np.isfinite(a) and a > 0 for a in amplitudes):
+        raise MeasError(f"intercepts {amplitudes} must be positive")
+    return 1 / math.sqrt(sum(1 / a ** 2 for a in amplitudes))
+
+
+def db(x):
+    x = np.asarray(x, dtype=float)
+    if np.any(~np.isfinite(x)) or np.any(x <= 0):
+        raise MeasError("an amplitude is zero, negative or not finite")
+    return 20 * np.log10(x)
+
+
+def slope(levels_db, outputs_db):
+    """Least-squares slope of an output against the input level, both in dB."""
+    levels_db = np.asarray(levels_db, dtype=float)
+    if len(levels_db) < 2 or np.ptp(levels_db) == 0:
+        raise MeasError("a slope needs two different levels")
+    return float(stats.linregress(levels_db, outputs_db).slope)
+
+
+def slope_ok(value, expected):
+    return abs(value - expected) <= SLOPE_TOLERANCE
+
+
+def step_slopes(levels_db, outputs_db):
+    """Slopes between neighbouring levels, in the order of the levels."""
+    order = np.argsort(levels_db)
+    return np.diff(np.asarray(outputs_db)[order]) / np.diff(np.asarray(levels_db)[order])
+
+
+# ---- switch currents
+
+def least_on_current(lop, lon, lop_switches, lon_switches, swing=ON_SWING):
+    """Least current of a switch while it is on, over the samples given.
+
+    A switch gated by LOP is on while LOP is at least swing below LON, and the other way round;
+    the crossings, where the pair shares the current, are left out."""
+    lop, lon = np.asarray(lop), np.asarray(lon)
+    least = []
+    for on, switches in (((lon - lop) >= swing, lop_switches), ((lop - lon) >= swing, lon_switches)):
+        if not on.any():
+            raise MeasError(f"the LO gates never differ by {swing} V")
+        least += [float(np.min(np.asarray(current)[on])) for current in switches]
+    return min(least)
+
+
+# ---- one run
+
+def _window(data):
+    t = data["time"]
+    if len(t) < 3:
+        raise MeasError("too few samples")
+    return t, float(t[0]), float(t[-1] - t[0])
+
+
+def _amp(t, x, freq, start, length):
+    return abs(tone(t, x, freq, start, length))
+
+
+def _switches(data, swing):
+    on = least_on_current(data["v(lop)"], data["v(lon)"], (data["i2"], data["i5"]), (data["i3"], data["i4"]), swing)
+    port = least_on_current(data["v(lop)"], data["v(lon)"], (data["iqp"], data["iqn"]), (data["iqp"], data["iqn"]), swing)
+    return on, port
+
+
+SWITCH_COLUMNS = ["v(lop)", "v(lon)", "iqp", "iqn", "i2", "i3", "i4", "i5"]
+
+
+def point(kind, path, lo=None, tones=None, swing=ON_SWING):
+    """Figures of one run as (name, value) pairs. The file holds exactly the coherent window."""
+    if kind == "lna":
+        data = read_wrdata(path, ["time", "v(rf)", "v(rfin)", "id"])
+        t, start, length = _window(data)
+        f1, f2 = tones
+        src = [_amp(t, data["v(rf)"], f, start, length) for f in (f1, f2)]
+        rfin = [_amp(t, data["v(rfin)"], f, start, length) for f in (f1, f2)]
+        out = [_amp(t, data["id"], f, start, length) for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)]
+        return [("emf1_mv", src[0] * 1e3), ("emf2_mv", src[1] * 1e3),
+                ("id1_ua", out[0] * 1e6), ("id2_ua", out[1] * 1e6),
+                ("id_lo_ua", out[2] * 1e6), ("id_hi_ua", out[3] * 1e6),
+                ("gm_rfin_ms", (out[0] / rfin[0] + out[1] / rfin[1]) / 2 * 1e3)]
+    if kind == "gain":
+        data = read_wrdata(path, ["time", "v(rf)", "v(rfin)", "v(ifp)", "v(ifn)"] + SWITCH_COLUMNS)
+        t, start, length = _window(data)
+        df = 1 / length
+        src = _amp(t, data["v(rf)"], lo + df, start, length)
+        rfin = _amp(t, data["v(rfin)"], lo + df, start, length)
+        vif = _amp(t, data["v(ifp)"] - data["v(ifn)"], df, start, length)
+        on, port = _switches(data, swing)
+        return [("emf_mv", src * 1e3), ("if_mv", vif * 1e3),
+                ("gain_db", float(db(vif / rfin))), ("gain_emf_db", float(db(vif / src))),
+                ("sw_min_ua", on * 1e6), ("port_min_ua", port * 1e6), ("df_mhz", df / 1e6)]
+    if kind in ("mixer", "macro"):
+        source = "v(rf)" if kind == "macro" else "itest"
+        data = read_wrdata(path, ["time", source, "v(ifp)", "v(ifn)"] + SWITCH_COLUMNS)
+        t, start, length = _window(data)
+        df = 1 / length
+        vif = data["v(ifp)"] - data["v(ifn)"]
+        inputs = [_amp(t, data[source], f, start, length) for f in (lo + 2 * df, lo + 3 * df)]
+        if kind == "macro":
+            figures = [("emf1_mv", inputs[0] * 1e3), ("emf2_mv", inputs[1] * 1e3)]
+        else:
+            figures = [("itest1_ua", inputs[0] * 1e6), ("itest2_ua", inputs[1] * 1e6)]
+        figures += [("if1_mv", _amp(t, vif, 2 * df, start, length) * 1e3),
+                    ("if2_mv", _amp(t, vif, 3 * df, start, length) * 1e3),
+                    ("if_lo_uv", _amp(t, vif, df, start, length) * 1e6),
+                    ("if_hi_uv", _amp(t, vif, 4 * df, start, length) * 1e6)]
+        on, port = _switches(data, swing)
+        return figures + [("sw_min_ua", on * 1e6), ("port_min_ua", port * 1e6), ("df_mhz", df / 1e6)]
+    raise MeasError(f"no kind {kind!r}")
+
+
+# ---- the runs of a sweep
+
+def read_figures(folder):
+    """The 'name = number' lines of a run folder's logs (the last value of each name)."""
+    figures = {}
+    logs = [Path(folder) / name for name in ("run.log", "post.log")]
+    if not logs[0].is_file():
+        raise MeasError(f"{folder}: no run.log")
+    for log in logs:
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(rf"([a-z][a-z0-9_]*) = ({NUMBER})", line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def runs(folder, corner, expected=None):
+    """{level in dBm: figures} of the level runs of one corner under a bench's folder
+    (point folders CORNER_prf_LEVEL, other parameters beside it). expected: the levels that must be there."""
+    found = {}
+    for sub in sorted(Path(folder).glob(f"{corner}_*")):
+        match = re.fullmatch(rf"{re.escape(corner)}((?:_[a-z][a-z0-9]*_{NUMBER})+)", sub.name)
+        if not match:
+            continue
+        values = dict(re.findall(rf"_([a-z][a-z0-9]*)_({NUMBER})", match.group(1)))
+        if "prf" in values:
+            found[float(values["prf"])] = read_figures(sub)
+    if expected is not None:
+        missing = sorted(set(expected) - set(found))
+        if missing:
+            raise MeasError(f"{folder}: no run at {', '.join(f'{p:g}' for p in missing)} dBm for {corner}")
+    if len(found) < 1:
+        raise MeasError(f"{folder}: no level runs for {corner}")
+    return found
+
+
+def need(figures, *names, where=""):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise MeasError(f"{where}: no {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
+def stage_lna(levels):
+    """LNA: its drain current's products referred to the source through the short-circuit current
+    at D per volt of EMF (gn1, gn2 at the tones), per level; slopes against the EMF in dB."""
+    rows = []
+    for p, f in sorted(levels.items()):
+        e1, e2, i1, i2, ilo, ihi, gn1, gn2 = need(f, "emf1_mv", "emf2_mv", "id1_ua", "id2_ua", "id_lo_ua", "id_hi_ua",
+                                                  "gn1_ms", "gn2_ms", where=f"LNA at {p:g} dBm")
+        # uA over mS is mV of EMF
+        lower = dbm(ip3(e1, e2, ilo / gn1, "lower") * 1e-3)
+        upper = dbm(ip3(e1, e2, ihi / gn2, "upper") * 1e-3)
+        rows.append((p, math.sqrt(e1 * e2), math.sqrt(i1 * i2), ilo, ihi, lower, upper))
+    p, x, fund, ilo, ihi, lower, upper = (np.array(c) for c in zip(*rows))
+    xdb = db(x)
+    return {"levels": p, "iip3_lo": lower, "iip3_hi": upper,
+            "iip3": min(float(np.mean(lower)), float(np.mean(upper))),
+            "slopes": (slope(xdb, db(fund)), slope(xdb, db(ilo)), slope(xdb, db(ihi))),
+            "steps": (step_slopes(xdb, db(fund)), step_slopes(xdb, db(ilo)), step_slopes(xdb, db(ihi)))}
+
+
+def stage_if(levels, kind, gain):
+    """Mixer stage or macro: the product at df referred to the input through the gain at its own
+    frequency (gain run; None: through the gain at f1), the one at 4df through the gain at f2.
+
+    Macro: the inputs are the source's EMFs and gain is the IF per volt of EMF. Mixer stage: the
+    inputs are the test currents at D and gain is the IF per test ampere; each intercept is then
+    referred to the source through the LNA's short-circuit current at D per volt of EMF (gn_ms)."""
+    rows = []
+    for p, f in sorted(levels.items()):
+        where = f"{kind} at {p:g} dBm"
+        if kind == "macro":
+            x1, x2 = (v * 1e-3 for v in need(f, "emf1_mv", "emf2_mv", where=where))
+            scale = 1.0
+        else:
+            x1, x2 = (v * 1e-6 for v in need(f, "itest1_ua", "itest2_ua", where=where))
+            scale, = (v * 1e-3 for v in need(f, "gn_ms", where=where))
+        y1, y2 = (v * 1e-3 for v in need(f, "if1_mv", "if2_mv", where=where))
+        ylo, yhi = (v * 1e-6 for v in need(f, "if_lo_uv", "if_hi_uv", where=where))
+        sw, port = need(f, "sw_min_ua", "port_min_ua", where=where)
+        lower_fund = ip3(x1, x2, ylo / (y1 / x1), "lower")
+        lower = lower_fund if gain is None else ip3(x1, x2, ylo / gain, "lower")
+        upper = ip3(x1, x2, yhi / (y2 / x2), "upper")
+        rows.append((p, math.sqrt(x1 * x2), math.sqrt(y1 * y2), ylo, yhi,
+                     dbm(lower / scale), dbm(upper / scale), dbm(lower_fund / scale), sw, port))
+    p, x, fund, ylo, yhi, lower, upper, lower_fund, sw, port = (np.array(c) for c in zip(*rows))
+    xdb = db(x)
+    top = int(np.argmax(p))
+    return {"levels": p, "iip3_lo": lower, "iip3_hi": upper, "iip3_lo_fund": lower_fund,
+            "iip3": float(np.mean(lower)), "iip3_20": float(np.mean(upper)),
+            "product_20_5_db": float(np.mean(db(yhi) - db(ylo))),
+            "slopes": (slope(xdb, db(fund)), slope(xdb, db(ylo)), slope(xdb, db(yhi))),
+            "steps": (step_slopes(xdb, db(fund)), step_slopes(xdb, db(ylo)), step_slopes(xdb, db(yhi))),
+            "sw_min_ua": float(sw[top]), "port_min_ua": float(port[top]), "top_dbm": float(p[top])}
+
+
+def transimpedance(gain_figures, where):
+    """IF at df per ampere injected at D at LO+df: the macro's IF over its short-circuit current."""
+    vif, e, gn = need(gain_figures, "if_mv", "emf_mv", "gn_ms", where=where)
+    return vif / (e * gn) * 1e3
+
+
+def corner_table(corner, lna_runs, mixer_runs, macro_runs, gain_figures):
+    """The figures of one corner: each stage, the cascade computed from the LNA and the mixer stage,
+    and the macro measured."""
+    where = f"gain run at {corner}"
+    g_emf_db, = need(gain_figures, "gain_emf_db", where=where)
+    lna = stage_lna(lna_runs)
+    mixer = stage_if(mixer_runs, "mixer", transimpedance(gain_figures, where))
+    macro = stage_if(macro_runs, "macro", 10 ** (g_emf_db / 20))
+    a_lna, a_mix = emf(lna["iip3"]), emf(mixer["iip3"])
+    computed = dbm(cascade(a_lna, a_mix))
+    share_lna = (1 / a_lna ** 2) / (1 / a_lna ** 2 + 1 / a_mix ** 2)
+    return {"corner": corner, "lna": lna, "mixer": mixer, "macro": macro, "cascade": computed,
+            "share_lna": share_lna, "sets": "LNA" if share_lna >= 0.5 else "mixer"}
+
+
+def slopes_hold(stage, kind):
+    """The fundamental's slope is 1 and the slope of each product that sets the intercept is 3:
+    both products for the LNA, the one at df (5 MHz) for the mixer stage and the macro."""
+    fund, lower, upper = stage["slopes"]
+    return slope_ok(fund, 1) and slope_ok(lower, 3) and (kind != "lna" or slope_ok(upper, 3))
+
+
+def _range(values):
+    return f"{np.min(values):.2f} to {np.max(values):.2f}"
+
+
+def format_table(result):
+    lna, mixer, macro = result["lna"], result["mixer"], result["macro"]
+    yes = {True: "yes", False: "NO"}
+    lines = [f"corner {result['corner']}: IIP3 in dBm of available power a tone from 50 ohm "
+             f"(levels {', '.join(f'{p:g}' for p in macro['levels'])} dBm)",
+             "| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | "
+             "IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | "
+             "least on-switch current at the top level, device / port (uA) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    fund, lower, upper = lna["slopes"]
+    lines.append(f"| LNA, products at 5.47 and 5.53 GHz | {lna['iip3']:.2f} | "
+                 f"{_range(np.concatenate([lna['iip3_lo'], lna['iip3_hi']]))} | {fund:.2f} | "
+                 f"{lower:.2f} and {upper:.2f} | {yes[slopes_hold(lna, 'lna')]} | "
+                 f"{_range(np.concatenate(lna['steps'][1:]))} | - | - |")
+    for name, kind, stage in (("mixer stage, referred to RFIN", "mixer", mixer), ("macro, measured", "macro", macro)):
+        fund, lower, upper = stage["slopes"]
+        lines.append(f"| {name} | {stage['iip3']:.2f} | {_range(stage['iip3_lo'])} | {fund:.2f} | {lower:.2f} | "
+                     f"{yes[slopes_hold(stage, kind)]} | {_range(stage['steps'][1]) if len(stage['steps'][1]) else '-'} | "
+                     f"{upper:.2f}, {stage['iip3_20']:.2f}, {stage['product_20_5_db']:+.2f} | "
+                     f"{stage['sw_min_ua']:.1f} / {stage['port_min_ua']:.1f} |")
+    lines.append(f"| cascade, computed from the LNA and the mixer stage | {result['cascade']:.2f} | - | - | - | - | - | - | - |")
+    lines.append(f"The cascade is set by the {result['sets']} ({100 * max(result['share_lna'], 1 - result['share_lna']):.0f}% "
+                 f"of 1/IIP3); the macro measures {macro['iip3'] - result['cascade']:+.2f} dB against the cascade computed.")
+    return "\n".join(lines)
+
+
+def summary_row(result):
+    lna, mixer, macro = result["lna"], result["mixer"], result["macro"]
+    hold = slopes_hold(lna, "lna") and slopes_hold(mixer, "mixer") and slopes_hold(macro, "macro")
+    return (f"| {result['corner']} | {lna['iip3']:.2f} | {mixer['iip3']:.2f} | {result['cascade']:.2f} | "
+            f"{macro['iip3']:.2f} | {result['sets']} | {'yes' if hold else 'NO'} | "
+            f"{macro['sw_min_ua']:.1f} / {mixer['sw_min_ua']:.1f} | {mixer['iip3_20']:.2f} / {macro['iip3_20']:.2f} |")
+
+
+SUMMARY_HEAD = ["| corner | LNA | mixer stage, referred to RFIN | cascade computed | macro measured | set by | "
+                "slopes hold | least on-switch current at the top level, macro / mixer stage (uA) | "
+                "IIP3 from the 20 MHz product, mixer stage / macro |",
+                "|---|---|---|---|---|---|---|---|---|"]
+
+
+# ---- command line
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _levels(text):
+    try:
+        return [float(v) for v in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of levels: {text}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ILO-RCN two-tone measurements")
+    sub = parser.add_subparsers(dest="what", required=True)
+    pt = sub.add_parser("point", help="figures of one run (a bench's post script)")
+    pt.add_argument("kind", choices=["lna", "mixer", "macro", "gain"])
+    pt.add_argument("file")
+    pt.add_argument("--lo", type=float, default=5.495e9)
+    pt.add_argument("--tones", type=float, nargs=2, default=[5.49e9, 5.51e9], help="the LNA's two tones")
+    pt.add_argument("--swing", type=float, default=ON_SWING)
+    tb = sub.add_parser("table", help="per-corner tables from the runs of `make two-tone`")
+    tb.add_argument("--corner", action="append", required=True, help="CORNER=RUNDIR=LEVELS, levels in dBm with commas")
+    tb.add_argument("--gain", required=True, help="the gain bench's folder (point folders named by corner)")
+    ib = sub.add_parser("inband", help="the mixer stage at LO+2df/LO+3df against the 10/15 MHz method")
+    ib.add_argument("--corner", default="tt")
+    ib.add_argument("--inband", required=True, help="the mixer bench's folder of the in-band runs")
+    ib.add_argument("--runs", required=True, help="the corner's RUNDIR (the 10/15 MHz runs)")
+    ib.add_argument("--gain", required=True)
+    im = sub.add_parser("im2", help="the products at df and 4df over mismatch samples")
+    im.add_argument("folder", help="the mixer bench's folder of the sample runs")
+    im.add_argument("--samples", type=int, required=True)
+    im.add_argument("--nominal", required=True, help="the mixer bench's folder of the level runs without mismatch")
+    im.add_argument("--corner", default="tt")
+    im.add_argument("--level", type=float, required=True, help="the level of the samples (dBm)")
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "point":
+            for name, value in point(args.kind, args.file, args.lo, args.tones, args.swing):
+                _print(name, value)
+        elif args.what == "table":
+            gain_dir = Path(args.gain)
+            summary = []
+            for spec in args.corner:
+                try:
+                    corner, rundir, levels = spec.split("=")
+                except ValueError:
+                    raise MeasError(f"--corner {spec}: expected CORNER=RUNDIR=LEVELS") from None
+                expected = _levels(levels)
+                base = Path(rundir)
+                result = corner_table(corner,
+                                      runs(base / "twotone_lna", corner, expected),
+                                      runs(base / "twotone_mixer", corner, expected),
+                                      runs(base / "twotone_macro", corner, expected),
+                                      read_figures(gain_dir / corner))
+                print(format_table(result))
+                print()
+                summary.append(summary_row(result))
+            print("Summary: IIP3 in dBm a tone")
+            print("\n".join(SUMMARY_HEAD + summary))
+        elif args.what == "inband":
+            z_ohm = transimpedance(read_figures(Path(args.gain) / args.corner), f"gain run at {args.corner}")
+            method = stage_if(runs(Path(args.runs) / "twotone_mixer", args.corner), "mixer", z_ohm)
+            # in band the IF is flat, so the product is referred through the fundamental's gain
+            inband = stage_if(runs(args.inband, args.corner), "mixer", None)
+            print("| level (dBm) | 10/15 MHz, 5 MHz gain (dBm) | 10/15 MHz, 10 MHz gain (dBm) | 2/3 MHz in band (dBm) | "
+                  "method minus in band (dB) |")
+            print("|---|---|---|---|---|")
+            for i, p in enumerate(inband["levels"]):
+                j = np.nonzero(method["levels"] == p)[0]
+                if len(j) != 1:
+                    raise MeasError(f"no 10/15 MHz run at {p:g} dBm")
+                a, b, c = method["iip3_lo"][j[0]], method["iip3_lo_fund"][j[0]], inband["iip3_lo_fund"][i]
+                print(f"| {p:g} | {a:.2f} | {b:.2f} | {c:.2f} | {a - c:+.2f} |")
+        elif args.what == "im2":
+            nominal = runs(args.nominal, args.corner, [args.level])[args.level]
+            rows = [("none", *need(nominal, "if_lo_uv", "if_hi_uv", where="the nominal run"))]
+            for n in range(1, args.samples + 1):
+                subs = list(Path(args.folder).glob(f"{args.corner}_*_sample_{n}"))
+                if len(subs) != 1:
+                    raise MeasError(f"{args.folder}: {len(subs)} folders for sample {n}")
+                rows.append((str(n), *need(read_figures(subs[0]), "if_lo_uv", "if_hi_uv", where=subs[0].name)))
+            print("| mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz bin against the nominal (dB) |")
+            print("|---|---|---|---|")
+            for name, lo_bin, hi_bin in rows:
+                print(f"| {name} | {lo_bin:.2f} | {hi_bin:.2f} | {20 * math.log10(lo_bin / rows[0][1]):+.2f} |")
+    except MeasError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
