@@ -233,6 +233,7 @@ def stage_lna(levels):
 def stage_if(levels, kind, gain):
     """Mixer stage or macro: the product at df referred to the input through the gain at its own
     frequency (gain run; None: through the gain at f1), the one at 4df through the gain at f2.
+    Slopes only where there are two levels or more.
 
     Macro: the inputs are the source's EMFs and gain is the IF per volt of EMF. Mixer stage: the
     inputs are the test currents at D and gain is the IF per test ampere; each intercept is then
@@ -257,12 +258,14 @@ def stage_if(levels, kind, gain):
     p, x, fund, ylo, yhi, lower, upper, lower_fund, sw, port = (np.array(c) for c in zip(*rows))
     xdb = db(x)
     top = int(np.argmax(p))
-    return {"levels": p, "iip3_lo": lower, "iip3_hi": upper, "iip3_lo_fund": lower_fund,
-            "iip3": float(np.mean(lower)), "iip3_20": float(np.mean(upper)),
-            "product_20_5_db": float(np.mean(db(yhi) - db(ylo))),
-            "slopes": (slope(xdb, db(fund)), slope(xdb, db(ylo)), slope(xdb, db(yhi))),
-            "steps": (step_slopes(xdb, db(fund)), step_slopes(xdb, db(ylo)), step_slopes(xdb, db(yhi))),
-            "sw_min_ua": float(sw[top]), "port_min_ua": float(port[top]), "top_dbm": float(p[top])}
+    stage = {"levels": p, "iip3_lo": lower, "iip3_hi": upper, "iip3_lo_fund": lower_fund,
+             "iip3": float(np.mean(lower)), "iip3_20": float(np.mean(upper)),
+             "product_20_5_db": float(np.mean(db(yhi) - db(ylo))),
+             "sw_min_ua": float(sw[top]), "port_min_ua": float(port[top]), "top_dbm": float(p[top])}
+    if len(p) > 1:
+        stage["slopes"] = (slope(xdb, db(fund)), slope(xdb, db(ylo)), slope(xdb, db(yhi)))
+        stage["steps"] = (step_slopes(xdb, db(fund)), step_slopes(xdb, db(ylo)), step_slopes(xdb, db(yhi)))
+    return stage
 
 
 def transimpedance(gain_figures, where):
@@ -325,14 +328,15 @@ def format_table(result):
 
 def summary_row(result):
     lna, mixer, macro = result["lna"], result["mixer"], result["macro"]
-    hold = slopes_hold(lna, "lna") and slopes_hold(mixer, "mixer") and slopes_hold(macro, "macro")
+    outside = [name for name, kind, stage in (("LNA", "lna", lna), ("mixer stage", "mixer", mixer), ("macro", "macro", macro))
+               if not slopes_hold(stage, kind)]
     return (f"| {result['corner']} | {lna['iip3']:.2f} | {mixer['iip3']:.2f} | {result['cascade']:.2f} | "
-            f"{macro['iip3']:.2f} | {result['sets']} | {'yes' if hold else 'NO'} | "
+            f"{macro['iip3']:.2f} | {result['sets']} | {', '.join(outside) or 'none'} | "
             f"{macro['sw_min_ua']:.1f} / {mixer['sw_min_ua']:.1f} | {mixer['iip3_20']:.2f} / {macro['iip3_20']:.2f} |")
 
 
 SUMMARY_HEAD = ["| corner | LNA | mixer stage, referred to RFIN | cascade computed | macro measured | set by | "
-                "slopes hold | least on-switch current at the top level, macro / mixer stage (uA) | "
+                "slopes outside 0.1 | least on-switch current at the top level, macro / mixer stage (uA) | "
                 "IIP3 from the 20 MHz product, mixer stage / macro |",
                 "|---|---|---|---|---|---|---|---|---|"]
 
@@ -350,6 +354,11 @@ def _levels(text):
         raise argparse.ArgumentTypeError(f"not a list of levels: {text}") from None
 
 
+def bench_runs(group, bench):
+    """The point folders of one bench run by `make two-tone` into GROUP/BENCH."""
+    return Path(group) / bench / "spec" / bench
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ILO-RCN two-tone measurements")
     sub = parser.add_subparsers(dest="what", required=True)
@@ -360,17 +369,17 @@ def main(argv=None):
     pt.add_argument("--tones", type=float, nargs=2, default=[5.49e9, 5.51e9], help="the LNA's two tones")
     pt.add_argument("--swing", type=float, default=ON_SWING)
     tb = sub.add_parser("table", help="per-corner tables from the runs of `make two-tone`")
-    tb.add_argument("--corner", action="append", required=True, help="CORNER=RUNDIR=LEVELS, levels in dBm with commas")
-    tb.add_argument("--gain", required=True, help="the gain bench's folder (point folders named by corner)")
+    tb.add_argument("--corner", action="append", required=True, help="CORNER=GROUP=LEVELS, levels in dBm with commas")
+    tb.add_argument("--gain", required=True, help="the gain run's group folder")
     ib = sub.add_parser("inband", help="the mixer stage at LO+2df/LO+3df against the 10/15 MHz method")
     ib.add_argument("--corner", default="tt")
-    ib.add_argument("--inband", required=True, help="the mixer bench's folder of the in-band runs")
-    ib.add_argument("--runs", required=True, help="the corner's RUNDIR (the 10/15 MHz runs)")
+    ib.add_argument("--inband", required=True, help="the group folder of the in-band runs")
+    ib.add_argument("--runs", required=True, help="the group folder of the corner's 10/15 MHz runs")
     ib.add_argument("--gain", required=True)
     im = sub.add_parser("im2", help="the products at df and 4df over mismatch samples")
-    im.add_argument("folder", help="the mixer bench's folder of the sample runs")
+    im.add_argument("--runs", required=True, help="the group folder of the sample runs")
+    im.add_argument("--nominal", required=True, help="the group folder of the level runs without mismatch")
     im.add_argument("--samples", type=int, required=True)
-    im.add_argument("--nominal", required=True, help="the mixer bench's folder of the level runs without mismatch")
     im.add_argument("--corner", default="tt")
     im.add_argument("--level", type=float, required=True, help="the level of the samples (dBm)")
     args = parser.parse_args(argv)
@@ -379,30 +388,27 @@ def main(argv=None):
             for name, value in point(args.kind, args.file, args.lo, args.tones, args.swing):
                 _print(name, value)
         elif args.what == "table":
-            gain_dir = Path(args.gain)
             summary = []
             for spec in args.corner:
                 try:
-                    corner, rundir, levels = spec.split("=")
+                    corner, group, levels = spec.split("=")
                 except ValueError:
-                    raise MeasError(f"--corner {spec}: expected CORNER=RUNDIR=LEVELS") from None
+                    raise MeasError(f"--corner {spec}: expected CORNER=GROUP=LEVELS") from None
                 expected = _levels(levels)
-                base = Path(rundir)
-                result = corner_table(corner,
-                                      runs(base / "twotone_lna", corner, expected),
-                                      runs(base / "twotone_mixer", corner, expected),
-                                      runs(base / "twotone_macro", corner, expected),
-                                      read_figures(gain_dir / corner))
+                stages = [runs(bench_runs(group, bench), corner, expected)
+                          for bench in ("twotone_lna", "twotone_mixer", "twotone_macro")]
+                result = corner_table(corner, *stages, read_figures(bench_runs(args.gain, "twotone_gain") / corner))
                 print(format_table(result))
                 print()
                 summary.append(summary_row(result))
             print("Summary: IIP3 in dBm a tone")
             print("\n".join(SUMMARY_HEAD + summary))
         elif args.what == "inband":
-            z_ohm = transimpedance(read_figures(Path(args.gain) / args.corner), f"gain run at {args.corner}")
-            method = stage_if(runs(Path(args.runs) / "twotone_mixer", args.corner), "mixer", z_ohm)
+            gain = read_figures(bench_runs(args.gain, "twotone_gain") / args.corner)
+            method = stage_if(runs(bench_runs(args.runs, "twotone_mixer"), args.corner), "mixer",
+                              transimpedance(gain, f"gain run at {args.corner}"))
             # in band the IF is flat, so the product is referred through the fundamental's gain
-            inband = stage_if(runs(args.inband, args.corner), "mixer", None)
+            inband = stage_if(runs(bench_runs(args.inband, "twotone_mixer"), args.corner), "mixer", None)
             print("| level (dBm) | 10/15 MHz, 5 MHz gain (dBm) | 10/15 MHz, 10 MHz gain (dBm) | 2/3 MHz in band (dBm) | "
                   "method minus in band (dB) |")
             print("|---|---|---|---|---|")
@@ -413,17 +419,21 @@ def main(argv=None):
                 a, b, c = method["iip3_lo"][j[0]], method["iip3_lo_fund"][j[0]], inband["iip3_lo_fund"][i]
                 print(f"| {p:g} | {a:.2f} | {b:.2f} | {c:.2f} | {a - c:+.2f} |")
         elif args.what == "im2":
-            nominal = runs(args.nominal, args.corner, [args.level])[args.level]
+            nominal = runs(bench_runs(args.nominal, "twotone_mixer"), args.corner, [args.level])[args.level]
             rows = [("none", *need(nominal, "if_lo_uv", "if_hi_uv", where="the nominal run"))]
+            folder = bench_runs(args.runs, "twotone_mixer")
             for n in range(1, args.samples + 1):
-                subs = list(Path(args.folder).glob(f"{args.corner}_*_sample_{n}"))
+                subs = list(folder.glob(f"{args.corner}_*_sample_{n}"))
                 if len(subs) != 1:
-                    raise MeasError(f"{args.folder}: {len(subs)} folders for sample {n}")
+                    raise MeasError(f"{folder}: {len(subs)} folders for sample {n}")
                 rows.append((str(n), *need(read_figures(subs[0]), "if_lo_uv", "if_hi_uv", where=subs[0].name)))
-            print("| mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz bin against the nominal (dB) |")
-            print("|---|---|---|---|")
+            # f2-f1 lands only in the 5 MHz bin, so a second-order product moves it against the 20 MHz one
+            nominal_ratio = 20 * math.log10(rows[0][1] / rows[0][2])
+            print("| mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz over 20 MHz (dB) | change from none (dB) |")
+            print("|---|---|---|---|---|")
             for name, lo_bin, hi_bin in rows:
-                print(f"| {name} | {lo_bin:.2f} | {hi_bin:.2f} | {20 * math.log10(lo_bin / rows[0][1]):+.2f} |")
+                ratio = 20 * math.log10(lo_bin / hi_bin)
+                print(f"| {name} | {lo_bin:.2f} | {hi_bin:.2f} | {ratio:+.3f} | {ratio - nominal_ratio:+.3f} |")
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

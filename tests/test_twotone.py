@@ -183,6 +183,7 @@ def test_corner_cascade_and_the_stage_that_sets_it_both_orders(lna_dbm, mixer_db
     assert result["cascade"] == pytest.approx(expected, abs=1e-9)
     assert result["sets"] == sets
     assert "cascade is set by the " + sets in tt.format_table(result)
+    assert f"| {sets} | none |" in tt.summary_row(result)
 
 
 def test_mixer_referred_through_the_short_circuit_gain():

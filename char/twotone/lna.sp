@@ -5,7 +5,7 @@
 .include ../../cells/ilorcn_analog.spice
 .param prf=-30
 .param vrf={sqrt(8*50*1e-3*pwr(10,prf/10))}
-.param tsettle=50n tstop={tsettle+100n}
+.param tsettle=100n tstop={tsettle+100n}
 .options reltol=1e-3
 
 * supplies

@@ -84,3 +84,25 @@ A limit still missed after three recorded attempts stays in signoff/pending with
 - **The sweeps stopped at their first missed point.** `signoff sim` returns non-zero when a row is
   missed, which a sweep expects (FCN = 0). Fix: mk/sweep_table.sh reads each point's figures and
   fails only when a point did not run or printed nothing.
+
+## Two-tone runs
+- **The LNA stage read the mixer's distortion.** The first interface between the stages was the RF
+  current from D into the primary, read in the macro with the LO static. It put the LNA's IIP3 at
+  -4 dBm (tt), and the mixer stage driven by a clean test current showed the same -42 dBc products
+  in that current. Cause: with Cd on the LNA side, the primary current is resonator 1's
+  circulating current, and the quad's nonlinear input current flows in it, so the quad would have
+  been counted in both stages. Fix: the interface is the LNA's short-circuit current at D. Its
+  products are read in M1's channel current under the macro's load and referred through the
+  short-circuit transconductance from .ac, and the mixer stage is driven by test currents of that
+  value (LNA +3.9 dBm at tt).
+- **`ac lin 2 f1 f2` gave one point.** ngspice lost the stop frequency to rounding, so the two-tone
+  deck's second frequency had no value. Fix: one single-frequency `ac` per tone.
+- **The short-circuit ratio had no drain voltage.** `.save` limits the vectors of the `.ac` runs
+  too, and v(d) was saved only for the transient's columns, so the ratio failed and signoff voided
+  the run. Fix: v(d) is in every two-tone deck's `.save`.
+- **The least on-switch current depended on where "on" begins.** At each LO crossing the two
+  switches of a pair share the current while the quad's source nodes follow the LO's common mode,
+  so every channel current dips there whatever the RF level (tt, -25 dBm a tone: 18, 38 and
+  101 uA with the gate 0.3, 0.4 and 0.5 V below the other LO line). Fix: a switch counts as on
+  with its gate at least 0.4 V below the other line, and the same figure is printed at -40 dBm
+  (the gain run) as the baseline.
