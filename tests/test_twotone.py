@@ -264,3 +264,19 @@ def test_command_line_fails_on_missing_file(tmp_path):
                           str(tmp_path / "none.dat")], capture_output=True, text=True)
     assert run.returncode == 1
     assert "error:" in run.stderr and " = " not in run.stdout
+
+
+def test_im2_table_compares_the_two_bins_and_fails_on_a_missing_sample(tmp_path, capsys):
+    def run(folder, lo_uv, hi_uv):
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"if_lo_uv = {lo_uv}\nif_hi_uv = {hi_uv}\n")
+    spec = "twotone_mixer/spec/twotone_mixer"
+    run(tmp_path / "tt" / spec / "tt_prf_-25.0", 100.0, 100.0)
+    run(tmp_path / "im2" / spec / "tt_prf_-25.0_sample_1", 200.0, 100.0)
+    run(tmp_path / "im2" / spec / "tt_prf_-25.0_sample_2", 100.0, 200.0)
+    args = ["im2", "--runs", str(tmp_path / "im2"), "--nominal", str(tmp_path / "tt"), "--level", "-25"]
+    assert tt.main(args + ["--samples", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "| 1 | 200.00 | 100.00 | +6.021 | +6.021 |" in out
+    assert "| 2 | 100.00 | 200.00 | -6.021 | -6.021 |" in out
+    assert tt.main(args + ["--samples", "3"]) == 1

@@ -66,7 +66,8 @@ signoff/pending. Rows below the sequencer's are the project's own.
 The IIP3 row and the model's agreement come from the real-number model, and the sequencer's
 slack and routing rows from its OpenROAD flow; none of those is built yet, so they stand in
 `signoff/pending` with every other open item (the layouts, the model, the flow, two planted
-faults still to come and `make two-tone`). Datasheet: docs/datasheet.md. Only **SIGNOFF PASS** is signed off: until then
+faults still to come). `make two-tone` measures IIP3 on the transistors at the five corners,
+-3.24 dBm at worst (ff_hot, docs/two-tone.md); the row itself waits for the model. Datasheet: docs/datasheet.md. Only **SIGNOFF PASS** is signed off: until then
 the run ends SIGNOFF OPEN, with each open item listed.
 
 ## Using it
@@ -88,6 +89,8 @@ Other targets: `make BENCH` runs one bench at the typical corner (function, conv
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling
 network with the LO static (docs/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
 (docs/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (docs/lo-cm-sweep.md); `make
+two-tone` runs the two-tone benches of the LNA, the mixer stage and the macro at the five
+corners (docs/two-tone.md, about two CPU-hours); `make
 seq` builds the sequencer for d_cosim and as kit cells; `make seq-test` runs its Icarus bench;
 `make datasheet` draws docs/img/*.png from the last sign-off run and the k-sweep. Block
 characterisation runs behind docs/blocks/: `signoff sim char/ilorcn_char.toml BENCH --corner NAME`.

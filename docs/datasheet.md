@@ -80,6 +80,7 @@ Plots drawn by `make datasheet` (meas/plot_datasheet.py) from the CI run's folde
 `make rcn-sweep`.
 
 ## Not yet characterised
-IIP3 (the real-number model and `make two-tone`), the model's agreement, the layouts of the
+IIP3 as a row (the real-number model; `make two-tone` gives -3.24 dBm at worst on the
+transistors, docs/two-tone.md), the model's agreement, the layouts of the
 LNA, the quad and the bias and their extracted figures, and the sequencer's place-and-route
 timing. They stand in signoff/pending.

@@ -37,8 +37,9 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   W/L, docs/blocks/mixer.md: 0.26u lost a further 1 dB of gain) and the secondary lowered from 4.6
   to 3.5 nH to resonate their larger input capacitance, which restored the conversion gain
   (15.2 dB at tt). NF at 1 MHz: 10.45 to 12.06 dB over the five corners (CI run of commit 746d3a8). Cost: the secondary now
-  carries more current into the quad's capacitances (X_coil 13 mS at tt), which leaves the
-  linear-input finding R1 open until the two-tone run.
+  carries more current into the quad's capacitances (X_coil 13 mS at tt), which left the
+  linear-input finding R1 open until the two-tone run (no on-switch current at zero at -25 dBm a
+  tone, docs/two-tone.md).
 - **Power-down current 1.935 uA at ff_hot against 2 uA** with the first quad: the wider quad's
   junctions add ~15 nA. Fix: MT and its replica MR lengthened from 0.4u to 0.5u (MT's off
   leakage ~W/L falls 20%, ~24 nA less at ff_hot), at the same Vsd,sat margin at ss_cold.

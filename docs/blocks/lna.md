@@ -65,5 +65,7 @@ mu least at ~0.13 GHz, where L1 shorts the drain.
 
 ## Open
 - The linear input (R1): I_tail/(2X) is 51.8 mV or more with the channels' current and 27 mV
-  with the secondary's; which one cuts the quad off is for `make two-tone` to show (pending).
+  with the secondary's. `make two-tone` finds no on-switch current at zero at -25 dBm a tone
+  (28.8 uA least, ss_cold) and the LNA's IIP3 at +0.2 to +6.0 dBm, 1.8 dB or more above the
+  mixer stage's at every corner (docs/two-tone.md).
 - The receiver's DSB NF is the nf bench's; this note gives only the front end's RF part.

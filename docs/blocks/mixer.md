@@ -133,6 +133,8 @@ The NF figures are estimates from .noise with the switches held in one state (be
 - The architecture's X (RF current into the quad per volt at RFIN) is the coil current,
   X_coil, which rose from ~11 to ~15 mS at tt with the larger quad, while the part through the
   channels, X_ch, fell (8.1 to 7.7 mS). I_tail/(2X) is >= 51 mV with X_ch and 27 mV with
-  X_coil (it was 36 mV with X_coil in the first cut). `make two-tone` (no cut-off at the test
-  level) decides R1; it has not been rerun with this quad.
+  X_coil (it was 36 mV with X_coil in the first cut). `make two-tone` with this quad finds no
+  on-switch current at zero at -25 dBm a tone. The least is 28.8 uA (ss_cold), and by
+  extrapolation a switch would cut off near -22 dBm a tone. The mixer stage sets the cascade's
+  IIP3 at every corner, -1.8 to -3.3 dBm referred to RFIN (docs/two-tone.md).
 - I_tail follows 1/R_R: 0.68 mA at the slow corners (state A).
