@@ -53,7 +53,8 @@ Other targets: `make BENCH` runs one bench at the typical corner (function, conv
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling
 network with the LO static (docs/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
 (docs/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (docs/lo-cm-sweep.md); `make
-two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (docs/two-tone.md);
+two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (docs/two-tone.md,
+about two CPU-hours);
 `make seq` builds the sequencer for d_cosim and as kit cells; `make seq-test` runs its Icarus
 bench on its own; `make datasheet` draws docs/img/*.png from the last sign-off run and the
 k-sweep. Block characterisation runs behind docs/blocks/: `signoff sim char/ilorcn_char.toml
