@@ -29,6 +29,8 @@ XTFC en_fc vdd 0 sg13g2_tielo
 XA vdd 0 rfin lop lon ifp ifn en_pd en_fc ilorcn_analog
 .save v(rfin) v(ifp) v(ifn)
 .control
+* no transient fallback: a failed operating point is an error
+optran 1 1 1 0 1u 0
 tran 5p 1.1u 0 5p
 linearize v(rfin) v(ifp) v(ifn)
 set wr_singlescale

@@ -35,6 +35,8 @@ XA vdd 0 rfin lop lon ifp ifn en_pd en_fc ilorcn_analog
 * analysis
 .save i(vdd)
 .control
+* no transient fallback: a failed operating point is an error
+optran 1 1 1 0 1u 0
 * 110 LO periods at 5.495 GHz = 20.0182 ns
 tran 5p 120.0182n 0 5p
 meas tran ianalog avg i(vdd) from=100n to=120.0182n

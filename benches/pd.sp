@@ -46,6 +46,8 @@ XI vdd vddd 0 rfin lop lon ifp ifn en clk fcn0 fcn1 fcn2 fcn3 ready ilorcn_open
 * analysis
 .save i(vdd) i(vddd) l.xi.xa.xc.xt.l1#branch
 .control
+* no transient fallback: a failed operating point is an error
+optran 1 1 1 0 1u 0
 tran 0.5n 700n 0 2n
 meas tran ia_run avg i(vdd)  from=100n to=400n
 meas tran id_run avg i(vddd) from=100n to=400n

@@ -89,6 +89,8 @@ If 0 p2f dc 0 ac 1
 XTf vdd p2f 0 0 0 ilorcn_xfmr k=0
 
 .control
+* no transient fallback: a failed operating point is an error
+optran 1 1 1 0 1u 0
 set noaskquit
 op
 let idm1 = abs(i(vdb))
