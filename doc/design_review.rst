@@ -26,7 +26,8 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
        current, I_tail/(2 X_ch) >= 50 mV at every corner (E3).
      - ``signoff sim char/ilorcn_char.toml mixer_rf`` (51.2 to 62.5 mV); ``make two-tone``
        (least on-switch current at -25 dBm a tone)
-     - TWOTONE_R1
+     - done: no on-switch current reaches zero at -25 dBm a tone; the least is 346 uA
+       (ss_cold), about half of its -40 dBm value (docs/two-tone.md)
    * - R2
      - ilorcn_lna alone has no DC path at G and an open drain fails mu at 100 MHz, so the
        stability bench could not be biased.
@@ -88,7 +89,7 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - moderate
      - CPU budget per bench; transients from .op with at most 100 ns of settling.
      - docs/runtime.md
-     - RUNTIME_R9
+     - done: CI 8 min 11 s on 8 cores, 46.8 CPU-minutes (docs/runtime.md)
    * - R10
      - With the IF pole at 28 MHz the mixer's 10 and 15 MHz tones sit on it and IIP3 reads
        1 to 2 dB optimistic.
@@ -96,7 +97,8 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - IF pole >= 40 MHz (86 MHz at ss_cold with RL 2u x 3.1u); an in-band two-tone at LO+2
        and LO+3 MHz bounds the method's error.
      - ``signoff sim char/ilorcn_char.toml mixer_dc``; ``make two-tone`` in-band case
-     - TWOTONE_R10
+     - done: the 10/15 MHz method reads 0.27 dB under the in-band case at tt (IF pole
+       85 to 102 MHz)
    * - R11
      - The wake-up budget left out the synchroniser and the bias start-up inside the
        fast-charge window.
@@ -139,7 +141,9 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - The margin was spent on channel current and noise down to the E3 line; the gain is
        then bounded near 16 dB before switching losses (docs/failures.md).
      - ``make two-tone`` at five corners
-     - TWOTONE_D2
+     - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the
+       stretch gain of 15 dB is missed at every corner (13.46 to 14.71 dB), pinned by the
+       linear input and the IF common mode
    * - D3
      - Power-down margin 3.8% at ff_hot (1.923 uA against 2 uA).
      - moderate
@@ -188,7 +192,9 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - The 2*f2-f1 product at 20 MHz is printed beside it, and IM2 is reported with mismatch
        samples.
      - ``make two-tone``
-     - TWOTONE_D9
+     - done: 20 MHz and 5 MHz products within 0.2 dB in the mixer stage; with three
+       mismatch samples their ratio moves 0.08 dB at most (second order at least 18 dB under
+       IM3)
    * - D10
      - ``make test`` judged the sequencer's bench itself, which the seq_bench row does.
      - minor
@@ -220,7 +226,8 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - serious
      - I_tail/(2 X_ch) >= 50 mV at every corner, the tail at 1.3 mA.
      - ``signoff sim char/ilorcn_char.toml mixer_rf``; ``make two-tone``
-     - TWOTONE_E3
+     - done: 51.4 to 62.4 mV; the mixer stage's slopes hold from -35 to -25 dBm a tone at
+       every corner
    * - E4
      - The power-down budget left out the clocked current in sleep.
      - moderate

@@ -40,7 +40,7 @@ def s11(run):
     ax.axvspan(5.4, 5.6, color="0.9")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("S11 (dB)")
-    ax.set_title("S11 at RFIN, LO static (state A); limit -8 dB from 5.4 to 5.6 GHz", fontsize=9)
+    ax.set_title("S11 at RFIN, LO static (state A), schematic; limit -8 dB from 5.4 to 5.6 GHz", fontsize=9)
     ax.legend(fontsize=8)
     return fig
 
@@ -54,9 +54,9 @@ def wake(run):
         ax.plot(t, data["v_cm"] / data["v_cm_ref"][0], color=line.get_color(), ls=":")
     ax.axhspan(0.99, 1.01, color="0.85")
     ax.set_ylim(0, 1.3)
-    ax.set_xlabel("time (us); EN rises at 0.101 us")
+    ax.set_xlabel("time (us); EN rises at 0.126 us")
     ax.set_ylabel("over final value")
-    ax.set_title("Wake-up: LNA current (solid) and IF common mode (dotted), FCN = 7", fontsize=9)
+    ax.set_title("Wake-up, schematic: LNA current (solid) and IF common mode (dotted), FCN = 7", fontsize=9)
     ax.legend(fontsize=7, loc="lower right")
     return fig
 
@@ -78,7 +78,7 @@ def rcn(table):
     ax.plot([k for k, _ in rows], [a for _, a in rows], "o-")
     ax.set_xlabel("k (primary to secondary)")
     ax.set_ylabel("current gain into the quad")
-    ax.set_title("Resonator coupling network at 5.5 GHz, LO static, tt (make rcn-sweep)", fontsize=9)
+    ax.set_title("Resonator coupling network at 5.5 GHz, LO static, tt, schematic (make rcn-sweep)", fontsize=9)
     return fig
 
 

@@ -188,3 +188,10 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   101 uA with the gate 0.3, 0.4 and 0.5 V below the other LO line). Fix: a switch counts as on
   with its gate at least 0.4 V below the other line, and the same figure is printed at -40 dBm
   (the gain run) as the baseline.
+- **The function and conv benches over their CPU budgets** with the 192u/0.3u quad: 400 to 423 s a
+  corner for function (budget 4 min) and 92 to 146 s for conv (1.5 min) in the CI run of commit
+  6536ffd, against 202 to 213 s and 56 to 61 s on the first cut. Cause: the larger quad slows the
+  LO edges at its gates, and the trapezoidal step control takes more steps per LO period (a
+  10 ps step limit in place of 5 ps changed nothing). Fix, in part: reltol 2e-3 in place of
+  1e-3 (conv at tt: 103 s against about 125 s, 14.718 dB against 14.714 dB, and 14.697 dB with
+  gear at reltol 1e-4). The whole CI stays within its CPU budget (docs/runtime.md).

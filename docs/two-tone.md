@@ -90,135 +90,112 @@ gain run gives the same figure at -40 dBm as the baseline.
 
 ## 2. Runs
 
-The figures are from schematic simulation. The command is `make two-tone` (mk/twotone.mk) at
-commit 60ed7dd on 2026-12-23, on the circuit of that revision. The LNA's runs were then
-repeated with 100 ns of settling in place of 50 ns (commit 3428508, `make two-tone-levels
-TWOTONE_STAGES=twotone_lna`), because its products moved by 0.3 dB between the two. The other
-decks are the same in both commits. `make two-tone-table` printed the tables into
-build/twotone/two_tone.txt.
+The figures are from schematic simulation of the circuit of this revision (quad 192u/0.3u, L1
+2.0 nH, L2 1.55 nH, tail 1.3 mA). The command is `make two-tone TWOTONE_JOBS=7` (mk/twotone.mk),
+run on 2026-12-23; the tables below are from build/twotone/two_tone.txt, which the target
+prints.
 
 ## 3. Results
 
-Table 2 lists the intercepts at the five corners, in dBm a tone at RFIN.
+Table 2 lists the intercepts at the five corners, in dBm a tone at RFIN, and the least
+on-switch current (device figure, section 1.4) at -25 dBm a tone.
 
 | Corner | LNA | Mixer stage, referred to RFIN | Cascade computed | Macro measured | Set by | Slopes outside 0.1 | Least on-switch current at -25 dBm, macro / mixer stage (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.98 | -2.60 | -3.46 | -1.96 | mixer stage (82%) | none | 38.1 / 41.4 |
-| ss_cold | 0.19 | -1.79 | -3.92 | -0.30 | mixer stage (61%) | LNA, macro | 28.8 / 30.8 |
-| ss_hot | 4.94 | -2.30 | -3.05 | -1.88 | mixer stage (84%) | none | 55.8 / 58.1 |
-| ff_cold | 3.79 | -2.67 | -3.55 | -2.50 | mixer stage (82%) | LNA | 30.8 / 31.2 |
-| ff_hot | 5.95 | -3.27 | -3.76 | -3.24 | mixer stage (89%) | LNA | 57.7 / 57.1 |
+| tt | 13.45 | -4.74 | -4.81 | -5.19 | mixer stage (99%) | LNA, macro | 393 / 399 |
+| ss_cold | 2.37 | -3.71 | -4.66 | -4.38 | mixer stage (80%) | LNA | 346 / 356 |
+| ss_hot | 7.89 | -2.85 | -3.21 | -2.92 | mixer stage (92%) | LNA | 347 / 356 |
+| ff_cold | 3.61 | -5.05 | -5.61 | -5.45 | mixer stage (88%) | LNA | 502 / 505 |
+| ff_hot | 9.41 | -4.59 | -4.76 | -4.61 | mixer stage (96%) | LNA | 496 / 504 |
 
-The mixer stage sets the cascade at every corner, with 61% (ss_cold) to 89% (ff_hot) of
-1/IIP3. The macro measures 0.5 to 3.6 dB above the cascade computed, and at or above the mixer
-stage alone at every corner, so the products of the two stages partly cancel in the macro. The gap
-is largest at ss_cold, where the LNA's share is largest. The worst macro figure is -3.24 dBm
-(ff_hot), 14.8 dB above the -18 dBm row. Earlier whole-macro runs gave -1.8, -3.1 and -0.2 dBm
-at tt, ff_hot and ss_cold.
+The mixer stage sets the cascade at every corner, with 80% (ss_cold) to 99% (tt) of 1/IIP3. The
+macro measures within 0.4 dB of the cascade computed at every corner. The worst macro figure is
+-5.45 dBm (ff_cold), 12.6 dB above the -18 dBm row, against -3.24 dBm at worst on the first cut,
+whose channel current was 1.6x smaller. The mixer stage's slopes hold at every corner. The LNA's products do not grow as a pure
+third power (slopes 1.2 to 3.3): they are small, and at tt its 5.47 GHz product sits near a null
+(per-level IIP3 10.5 to 20.6 dBm), so higher orders show; it stays at least 5.7 dB above the mixer
+stage at every corner and level. The macro's 5 MHz slope at tt is 2.80 (per level -5.85 to
+-4.79 dBm), where the LNA's share of the product changes sign between levels.
 
-Table 3 lists the slopes of the fits.
+Table 3 lists the IIP3 from the 20 MHz product beside the 5 MHz one.
 
-| Corner | LNA fund / 5.47 GHz / 5.53 GHz | Mixer stage fund / 5 MHz / 20 MHz | Macro fund / 5 MHz / 20 MHz |
+| Corner | Mixer stage, 5 MHz / 20 MHz (dBm) | 20 MHz against 5 MHz product, mixer stage (dB) | Macro, 5 MHz / 20 MHz (dBm) |
 |---|---|---|---|
-| tt | 1.00 / 3.08 / 2.93 | 0.99 / 2.97 / 2.99 | 0.99 / 3.05 / 3.18 |
-| ss_cold | 1.01 / 2.85 / 2.85 | 0.98 / 3.03 / 3.11 | 0.99 / 2.86 / 3.35 |
-| ss_hot | 1.00 / 3.00 / 2.98 | 0.98 / 2.97 / 2.98 | 0.98 / 2.97 / 3.00 |
-| ff_cold | 1.00 / 2.51 / 2.72 | 0.98 / 2.92 / 2.89 | 0.99 / 2.94 / 3.21 |
-| ff_hot | 1.00 / 3.31 / 3.45 | 0.98 / 3.07 / 3.06 | 0.98 / 2.98 / 3.03 |
+| tt | -4.74 / -4.53 | -0.56 | -5.19 / -4.72 |
+| ss_cold | -3.71 / -3.53 | -0.57 | -4.38 / -3.93 |
+| ss_hot | -2.85 / -2.68 | -0.59 | -2.92 / -2.60 |
+| ff_cold | -5.05 / -4.88 | -0.43 | -5.45 / -5.12 |
+| ff_hot | -4.59 / -4.48 | -0.33 | -4.61 / -4.53 |
 
-The mixer stage's slopes hold at every corner. The LNA's products do not grow as a pure third
-power at ss_cold, ff_cold and ff_hot. Its products are small (-50 to -78 dBc) and its two
-products differ by up to 1 dB. The likely cause is M1's bias in moderate inversion, near where
-its third-order transconductance changes sign, so that higher-order terms are not negligible. Its per-level
-IIP3 spans 0.03 to 0.43 dBm at ss_cold, 3.49 to 4.50 dBm at ff_cold and 5.50 to 6.55 dBm at
-ff_hot, and it stays at least 1.8 dB above the mixer stage at every level. The macro's 5 MHz slope
-at ss_cold (2.86) follows from the partial cancellation there. Its per-level IIP3 spans -0.48 to
--0.20 dBm.
-
-Table 4 lists the per-level spread and the 20 MHz product, in dBm a tone.
-
-| Corner | Mixer stage per level | Mixer stage from the 20 MHz product | 20 MHz against 5 MHz product, mixer stage (dB) | Macro per level | Macro from the 20 MHz product |
-|---|---|---|---|---|---|
-| tt | -2.68 to -2.48 | -2.51 | -0.48 | -2.16 to -1.83 | -1.71 |
-| ss_cold | -1.83 to -1.77 | -1.78 | -0.39 | -0.48 to -0.20 | 0.60 |
-| ss_hot | -2.36 to -2.24 | -2.31 | -0.36 | -1.93 to -1.85 | -1.81 |
-| ff_cold | -2.77 to -2.61 | -2.69 | -0.23 | -2.59 to -2.44 | -2.13 |
-| ff_hot | -3.35 to -3.20 | -3.32 | -0.20 | -3.26 to -3.22 | -3.22 |
-
-In the mixer stage the 20 MHz product gives the same IIP3 as the 5 MHz one within 0.1 dB, so no
-second-order product shows in the 5 MHz bin of the nominal circuit. In the macro the two
-products differ by up to 0.9 dB, because the cancellation between the stages is not the same at
-5.5 and 5.515 GHz.
+In the mixer stage the two products give IIP3 within 0.2 dB of each other, so no second-order
+product shows in the 5 MHz bin of the nominal circuit (section 6 adds mismatch). In the macro
+they differ by up to 0.5 dB, because the LNA's products add differently at 5.5 and 5.515 GHz.
 
 ## 4. Quad switch currents
 
-Table 5 lists the least on-switch current of the macro at each level, device / port figure in
-uA, with the gain run's baseline at -40 dBm.
+No on-switch current reaches zero inside the fit at any corner. Table 4 gives the device figure
+at -40 dBm (one tone, the gain run) and at -25 dBm a tone (the macro), in uA.
 
-| Corner | -40 dBm (one tone) | -35 | -33 | -31 | -29 | -27 | -25 |
-|---|---|---|---|---|---|---|---|
-| tt | 184 / 311 | 136 / 261 | 122 / 241 | 104 / 215 | 83 / 181 | 61 / 131 | 38 / 68 |
-| ss_cold | 132 / 262 | - | - | - | 61 / 166 | 45 / 125 | 29 / 75 |
-| ss_hot | 164 / 265 | - | - | - | 93 / 182 | 75 / 145 | 56 / 96 |
-| ff_cold | 213 / 363 | - | - | - | 86 / 195 | 58 / 128 | 31 / 65 |
-| ff_hot | 249 / 369 | - | - | - | 120 / 191 | 89 / 134 | 58 / 62 |
+| Corner | -40 dBm, one tone | -25 dBm a tone | Taken by the RF |
+|---|---|---|---|
+| tt | 758 | 393 | 365 |
+| ss_cold | 640 | 346 | 294 |
+| ss_hot | 627 | 347 | 280 |
+| ff_cold | 920 | 502 | 418 |
+| ff_hot | 890 | 496 | 394 |
 
-No on-switch current reaches zero inside the fit. The least is 28.8 uA at ss_cold at -25 dBm a
-tone (the earlier run of the macro gave 22 uA there). The current falls by 16 to 31 uA per 2 dB
-step at the top of the range. Extrapolated in a straight line, an on switch would reach zero
-near -22 dBm a tone at tt, ss_cold and ff_cold, about 3 dB above the fit. The mixer stage gives
-the same figures within 3.5 uA.
-The port figure is larger because it adds the off switch's capacitive current, and it can't
-tell the two switches of a port apart.
+At -25 dBm a tone about half of the on-switch current is left, against 7% to 15% on the first cut
+(29 to 58 uA). Note that the device figure at -40 dBm exceeds I_tail/2 (637 uA at tt with the LO
+static): inside the on window the channel also carries the charge that the quad's source and
+drain nodes take as the LO moves, which the static state does not show; this was not run down
+further. The port figure (0 V probes in QIFP and QIFN) adds the off switch's capacitive current,
+which with the 192u/0.3u switches can exceed the on switch's, so it reads negative at the slow
+corners and says nothing about cut-off there.
 
 ## 5. In-band case
 
-Table 6 compares, at tt and -25 dBm a tone, the mixer stage's IIP3 from the 10/15 MHz method
+Table 5 compares, at tt and -25 dBm a tone, the mixer stage's IIP3 from the 10/15 MHz method
 with the in-band case (LO+2 and LO+3 MHz, IM3 at 1 MHz), both referred to RFIN. In band the IF
 is flat, so its product is referred through the fundamental's gain.
 
 | 10/15 MHz, 5 MHz gain (dBm) | 10/15 MHz, 10 MHz gain (dBm) | 2/3 MHz in band (dBm) | Method minus in band (dB) |
 |---|---|---|---|
-| -2.58 | -2.70 | -2.61 | +0.02 |
+| -4.76 | -4.82 | -4.49 | -0.27 |
 
-The 10/15 MHz method with the 5 MHz gain reads within 0.02 dB of the in-band case. Referred
-through the 10 MHz gain it would read 0.12 dB low, the IF pole's share (56 to 68 MHz with the
-10 kohm parallel 2 pF load).
+The 10/15 MHz method with the 5 MHz gain reads 0.27 dB below the in-band case, so it errs on the
+safe side; the IF pole (85 to 102 MHz with the 10 kohm parallel 2 pF load) moves it by 0.06 dB.
 
 ## 6. Second-order products with mismatch
 
-Table 7 lists the mixer stage's 5 and 20 MHz bins at tt and -25 dBm a tone, without mismatch
+Table 6 lists the mixer stage's 5 and 20 MHz bins at tt and -25 dBm a tone, without mismatch
 and for three fixed-seed mismatch samples (`--samples 3`).
 
 | Mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz over 20 MHz (dB) | Change from none (dB) |
 |---|---|---|---|---|
-| none | 627.71 | 607.85 | +0.279 | 0 |
-| 1 | 651.09 | 631.99 | +0.259 | -0.021 |
-| 2 | 673.33 | 649.24 | +0.316 | +0.037 |
-| 3 | 648.51 | 622.81 | +0.351 | +0.072 |
+| none | 892.46 | 851.04 | +0.413 | 0 |
+| 1 | 955.48 | 915.53 | +0.371 | -0.042 |
+| 2 | 953.87 | 911.88 | +0.391 | -0.022 |
+| 3 | 880.60 | 832.32 | +0.490 | +0.077 |
 
-Both bins rise by 0.2 to 0.6 dB in the samples because mismatch moves the LNA's short-circuit
-current, and with it the test current, by up to 2.3%. The 5 MHz bin moves against the 20 MHz
-bin by at most 0.07 dB. A second-order product in phase with the IM3 would then be at most 0.8%
-of it (42 dB below), and one in quadrature at most 13% (18 dB below), so f2-f1 does not change
-the 5 MHz figure by more than 0.1 dB in these samples.
+Both bins move together in the samples because mismatch moves the LNA's short-circuit current,
+and with it the test current. The 5 MHz bin moves against the 20 MHz bin by at most 0.08 dB. A
+second-order product in phase with the IM3 would then be at most 0.9% of it (41 dB below), and
+one in quadrature at most 13% (18 dB below), so f2-f1 does not change the 5 MHz figure by more
+than 0.1 dB in these samples.
 
 ## 7. Run times
 
-Table 8 lists the CPU time of each group of runs on this 8-core machine, two ngspice runs at a
-time, one thread each.
+Table 7 lists the CPU time of each group of runs on this 8-core machine, seven ngspice runs at
+a time, one thread each.
 
-| Group | Runs | CPU (s) | Per run (s) |
-|---|---|---|---|
-| gain, five corners | 5 | 658 | 132 |
-| LNA, 100 ns settling, five corners | 18 | 1106 | 61 |
-| mixer stage, five corners | 18 | 2219 | 105 to 151 |
-| macro, five corners | 18 | 2203 | 106 to 159 |
-| in band, tt | 1 | 428 | 428 |
-| mismatch, tt | 3 | 358 | 119 |
+| Group | Runs | CPU (s) |
+|---|---|---|
+| gain, five corners | 5 | 565 |
+| LNA, five corners | 18 | 1144 |
+| mixer stage, five corners | 18 | 2003 |
+| macro, five corners | 18 | 1984 |
+| in band, tt | 1 | 378 |
+| mismatch, tt | 3 | 365 |
 
-`make two-tone` took 62 min of wall time and 112 CPU-minutes, with the first LNA runs (50 ns of
-settling, 46 s each). With the LNA at 100 ns the groups above add up to 116 CPU-minutes. That is twice the
-60 CPU-minute budget, because a conv-sized run took 2.3 min on this machine on that day (conv
-itself 139 s at tt, against 59 s in the CI run recorded in docs/runtime.md). Counted in conv
-runs, the whole target is 50 of them.
+`make two-tone` took 26 min of wall time and 107 CPU-minutes (about 50 conv-sized runs); it is a
+recorded run, not part of CI.
