@@ -6,7 +6,7 @@ review of the plan, C1 to C3 from its second reading, D1 to D11 from the review 
 cut and E1 to E4 from the review of the revised budgets. Each row gives the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``. Figures are schematic
-simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the README.
+simulations; "CI" is the run of commit c3a1edc named in the README.
 
 .. list-table:: Table 1. Findings
    :header-rows: 1
@@ -89,7 +89,8 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
      - moderate
      - CPU budget per bench; transients from .op with at most 100 ns of settling.
      - docs/runtime.md
-     - done: CI 8 min 11 s on 8 cores, 46.8 CPU-minutes (docs/runtime.md)
+     - done: CI 8 min 22 s on 8 cores, 50.0 CPU-minutes (docs/runtime.md); the function
+       bench is over its own 4-minute budget
    * - R10
      - With the IF pole at 28 MHz the mixer's 10 and 15 MHz tones sit on it and IIP3 reads
        1 to 2 dB optimistic.
@@ -129,7 +130,7 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
        quad's capacitive current (bench gain 20.1 dB against 15.24 dB measured).
      - serious
      - Signal weight from the channel current at the quad's IF ports; the bench prints the gain
-       it implies (tt 15.21 against conv 14.71 dB; ss_hot 14.52 against 13.56 dB, the largest
+       it implies (tt 15.21 against conv 14.72 dB; ss_hot 14.52 against 13.56 dB, the largest
        gap, 0.96 dB); the circuit was mended (docs/failures.md).
      - ``benches/nf.sp``, ``tests/test_meas.py`` (coil and channel currents 2x apart, the nf
        command line on tests/cases)
@@ -142,7 +143,7 @@ simulations; "CI" is the run of ``signoff run signoff/ilorcn.toml`` named in the
        then bounded near 16 dB before switching losses (docs/failures.md).
      - ``make two-tone`` at five corners
      - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the
-       stretch gain of 15 dB is missed at every corner (13.46 to 14.71 dB), pinned by the
+       stretch gain of 15 dB is missed at every corner (13.48 to 14.72 dB), pinned by the
        linear input and the IF common mode
    * - D3
      - Power-down margin 3.8% at ff_hot (1.923 uA against 2 uA).

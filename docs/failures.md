@@ -78,8 +78,8 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   50 mV the tail must grow with X_ch, the tail is capped by the 2.0 mA supply limit, and the
   switches' gate area and length are capped by the 50-ohm LO, so F_IF = 17.3 to 18.6 at the slow
   corners remains; the RF part adds 3.5 to 4.0.
-- **The conversion gain stays under the 15 dB stretch row at the slow and hot corners** (13.46 to
-  14.71 dB). Cause: with I_tail*RL held at 0.56 V (the IF common mode) and I_tail/(2 X_ch) at
+- **The conversion gain stays under the 15 dB stretch row at the slow and hot corners** (13.48 to
+  14.72 dB). Cause: with I_tail*RL held at 0.56 V (the IF common mode) and I_tail/(2 X_ch) at
   50 mV, the gain (4/pi) X_ch RLeff cannot exceed about (4/pi)*0.56 V/0.1 V*RLeff/RL, 16.3 dB,
   before switching losses. More gain needs a higher IF common mode or a smaller linear input;
   both are budget lines of the plan and neither was changed.
@@ -188,10 +188,11 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   101 uA with the gate 0.3, 0.4 and 0.5 V below the other LO line). Fix: a switch counts as on
   with its gate at least 0.4 V below the other line, and the same figure is printed at -40 dBm
   (the gain run) as the baseline.
-- **The function and conv benches over their CPU budgets** with the 192u/0.3u quad: 400 to 423 s a
-  corner for function (budget 4 min) and 92 to 146 s for conv (1.5 min) in the CI run of commit
-  6536ffd, against 202 to 213 s and 56 to 61 s on the first cut. Cause: the larger quad slows the
+- **The function and conv benches over their CPU budgets** with the 192u/0.3u quad: 376 to 420 s a
+  corner for function (budget 4 min) and 104 to 124 s for conv (1.5 min) in the CI run of commit
+  c3a1edc, against 202 to 213 s and 56 to 61 s on the first cut. Cause: the larger quad slows the
   LO edges at its gates, and the trapezoidal step control takes more steps per LO period (a
-  10 ps step limit in place of 5 ps changed nothing). Fix, in part: reltol 2e-3 in place of
-  1e-3 (conv at tt: 103 s against about 125 s, 14.718 dB against 14.714 dB, and 14.697 dB with
-  gear at reltol 1e-4). The whole CI stays within its CPU budget (docs/runtime.md).
+  10 ps step limit in place of 5 ps changed nothing). Tried: reltol 2e-3 in place of 1e-3 (conv
+  at tt alone: 103 s against 127 s, 14.718 dB against 14.714 dB, and 14.697 dB with gear at
+  reltol 1e-4), which saved only 2 to 5% in CI, where eight runs share the machine. Not fixed:
+  the benches stay over their own budgets, and the whole CI (50 CPU-minutes) within its 90.

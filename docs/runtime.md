@@ -1,39 +1,40 @@
 # Run times of the sign-off benches
 
-From the CI run of commit 746d3a8 on 2026-12-23 (`bash .ci/run` on a clean clone, empty HOME,
-this 8-core machine; `signoff run signoff/ilorcn.toml` with its default parallelism, one
-ngspice thread per run). Each figure is the time from the run's deck being written to its last
-log line (ngspice and the post script), in seconds. With one thread per run and at most eight
-runs at once on eight cores it stands for the run's CPU time. All benches simulate schematics.
+The times below are from the CI run of commit c3a1edc on 2026-12-23 (`bash .ci/run` on a clean
+clone with an empty HOME, on this 8-core machine; `signoff run` with its default parallelism,
+one ngspice thread per run). Each figure is the time from the run's deck being written to its
+last log line (ngspice and the post script), in seconds. With one thread a run and at most
+eight runs at once on eight cores it stands for the run's CPU time. All benches simulate
+schematics.
+
+Table 1 lists each bench at the five corners beside its budget.
 
 | Bench | Budget (a corner) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function | 4 min | 208.9 | 203.3 | 213.1 | 202.0 | 206.2 |
-| conv | 1.5 min | 58.7 | 58.0 | 60.9 | 55.9 | 56.3 |
-| idd (tt only) | 0.5 min | 24.9 | - | - | - | - |
-| pd | 0.5 min | 10.5 | 22.3 | 10.2 | 11.1 | 11.5 |
-| wakeup | 1 min | 7.2 | 7.2 | 7.1 | 7.7 | 7.2 |
-| nf | 0.5 min | 0.8 | 0.6 | 0.8 | 0.7 | 0.6 |
-| s11 | 0.5 min | 0.4 | 0.4 | 0.4 | 0.4 | 0.5 |
-| stab | 0.5 min | 0.6 | 0.5 | 0.6 | 0.5 | 0.5 |
-| startup | 0.5 min | 0.9 | 0.9 | 0.8 | 0.9 | 0.9 |
-| offset (one run) | 0.5 min | 0.5 | 0.4 | 0.4 | 0.4 | 0.3 |
-| offset, 30 mismatch samples at tt | - | 12.5 in all | | | | |
-| vrloop | 0.5 min | 0.3 | 0.3 | 0.2 | 0.3 | 0.4 |
+| function | 4 min | 375.6 | 416.8 | 391.7 | 420.3 | 389.1 |
+| conv | 1.5 min | 123.5 | 118.7 | 122.4 | 115.1 | 103.7 |
+| idd (tt only) | 0.5 min | 63.7 | - | - | - | - |
+| pd | 0.5 min | 9.1 | 14.6 | 9.6 | 9.0 | 8.7 |
+| wakeup | 1 min | 11.9 | 15.2 | 11.4 | 12.9 | 11.9 |
+| nf | 0.5 min | 1.8 | 1.3 | 1.9 | 1.9 | 1.2 |
+| s11 | 0.5 min | 1.0 | 0.8 | 0.8 | 0.9 | 0.8 |
+| stab | 0.5 min | 0.8 | 0.7 | 1.2 | 1.1 | 0.7 |
+| startup | 0.5 min | 2.5 | 4.0 | 2.5 | 2.7 | 2.3 |
+| offset (one run) | 0.5 min | 0.6 | 0.5 | 0.6 | 0.6 | 0.5 |
+| vrloop | 0.5 min | 0.7 | 0.7 | 0.8 | 0.9 | 0.7 |
 
-The sequencer's bench (seq_sim, Icarus) and the three planted faults took 4 s together.
+The 30-sample mismatch runs at tt (offset, startup, vrloop), the sequencer's bench and the crossings'
+row run besides. The three planted faults took 13 s together. The function, conv and idd benches
+are over their own budgets: the 192u/0.3u quad doubled the run time of the transient benches
+(docs/failures.md), and idd runs the kit-cell sequencer as a second circuit in its run.
 
-Whole run: the spec check took 213 s; `.ci/run` as a whole (install check, build, measurement
-tests, the sequencer's Icarus bench and the whole sign-off run) took 3 min 41 s of wall time and
-24 min 44 s of user CPU time (`time`), within the 60 CPU-minute and 30-minute budgets.
+The whole of `.ci/run` (install check, build, measurement tests and both sign-off runs) took
+8 min 22 s of wall time and 50.0 minutes of user CPU time (`/usr/bin/time`), within the 30-minute
+and 90 CPU-minute budgets. On a 2-core machine the same CPU time needs about 25 minutes, within
+CI's 120.
 
-Changes made for the budget: conv, function and idd use the trapezoidal method at reltol 1e-3
-(within 0.03 dB of gear at 1e-4, 3x faster); idd averages 110 whole LO periods after 100 ns
-without the RF tone (57 s with it over a whole IF period); pd settles 100 ns and holds its step
-at 2 ns between the clock edges (within 1.5% of a 0.5 ns step; 46 s at ss_cold before).
-
-Since then idd covers the sequencer as kit cells: `benches/idd.sh` runs two circuits in one
-ngspice run (the analog part with the LO running, and the whole macro started awake for the
-sequencer's part). On this machine shared with other runs, `signoff sim signoff/ilorcn.toml idd
---corner tt` took 68 s against 51 s for the analog part's deck alone at the same time, so about
-33 s is expected where the analog part took 24.9 s.
+The transient benches use the trapezoidal method: conv at tt gave 14.718 dB at reltol 2e-3,
+14.714 dB at 1e-3 and 14.697 dB with gear at reltol 1e-4 (`signoff sim` of scratch copies of
+benches/conv.sp, 2026-12-23), so the method is within 0.02 dB. idd averages 110 whole LO periods
+after 100 ns without the RF tone; pd settles 100 ns and holds its step at 2 ns between the clock
+edges.
