@@ -24,6 +24,7 @@ Rlon  los    lon    50
 * The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
 * the primary at VDD, the input behind the 50 ohm source. The secondary joins SA and SB to CT.
 * Vibn meters IBN.
+.include ../cells/ilorcn_bias.spice
 Xb    vddb   vddsu  0    pd   pdb  ibn  vbpr           ilorcn_bias
 Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
 Vibn  ibn    ibnl   0

@@ -2,7 +2,7 @@
 *------------------------------------------------------------------------------
 * vrloop.sp   Phase margin of the V/R tail loop
 *------------------------------------------------------------------------------
-.include ../cells/ilorcn_bias.spice
+* ilorcn_bias_ref and ilorcn_bias_vr are leaf cells, supplied by the simulation set-up.
 
 * supplies, enables and LO at its DC level
 VDD   vdd    0      {vdd}

@@ -1,11 +1,12 @@
 *------------------------------------------------------------------------------
 * ilorcn_analog.spice   Analog macro: leaf cells, coils and wire loads
 *------------------------------------------------------------------------------
-* The leaf cells come from the simulation set-up (cells/NAME.spice); only the coils are
-* included here. ilorcn_analog_open is the one wiring of the macro. It brings out the LNA drain
+* The leaf cells come from the simulation set-up (cells/NAME.spice); the coils and the bias's
+* wrapper (ilorcn_bias, of the leaf cells ilorcn_bias_ref and ilorcn_bias_vr) are included here. ilorcn_analog_open is the one wiring of the macro. It brings out the LNA drain
 * D and the quad's IF ports QIFP/QIFN, so that a bench can place probes there; ilorcn_analog
 * joins QIFP/QIFN to IFP/IFN at its ports.
 .include ilorcn_coils.spice
+.include ilorcn_bias.spice
 
 .subckt ilorcn_analog VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC
 XC VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC D IFP IFN ilorcn_analog_open

@@ -1,106 +1,15 @@
+*------------------------------------------------------------------------------
+* ilorcn_bias.spice   Bias: the reference and the V/R replica wired together
+*------------------------------------------------------------------------------
+* Not a leaf cell: its two parts are the drawn leaf cells ilorcn_bias_ref and ilorcn_bias_vr
+* (cells/ilorcn_bias_ref.spice, cells/ilorcn_bias_vr.spice), which the simulation set-up supplies;
+* decks and ilorcn_analog include this file.
 * ilorcn_bias: constant-gm reference, its start-up, the LNA replica current IBN and the
 * V/R tail generator that drives the tail's gate line VBPR.
 * PD=1/PDB=0: everything off, VBPR pulled to VDD (tail off), IBN sources nothing.
 .subckt ilorcn_bias VDD VDDSU VSS PD PDB IBN VBPR
-* two parts, so that the V/R loop can be broken (between the amplifier's output VBPR and the
+* two cells, so that the V/R loop can be broken (between the amplifier's output VBPR and the
 * gate of MR) by the loop-gain bench; X is the replica's drain, the amplifier's sensed input.
 Xref VDD VDDSU VSS PD PDB IBN VBPR X ilorcn_bias_ref
 Xvr  VDD VSS VBPR X ilorcn_bias_vr
 .ends ilorcn_bias
-
-* reference: core, start-up, IBN output, VREF, error amplifier and its compensation
-.subckt ilorcn_bias_ref VDD VDDSU VSS PD PDB IBN VBPR X
-*
-* ---- constant-gm core (beta multiplier, K = 4), about 10 uA a branch at tt
-* MN1 diode 1x, MN2 4x with RS in its source; PMOS mirror 1:1 on top (MP2 diode on MN2's side).
-* L = 1u everywhere for output resistance and matching; W large enough for moderate inversion
-* so that Vgs,n + Vsg,p (~0.89 V at ss_cold) leaves headroom at VDD = 1.14 V.
-XMN1 VN VN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
-XMN2 VP VN NS VSS sg13_lv_nmos w=20u l=1u ng=4
-* RS ~13 kohm sets about 10 uA a branch at tt (IBN = 2.5x = 25 uA).
-XRS NS NSB VSS rppd w=0.5u l=15.5u
-* MSWC: power-down switch under RS; short L (the kit's long-L NMOS leak ~25 nA/um at ff_hot,
-* L=0.13u ~4 nA/um) and stacked under MN2; Ron ~80 ohm, 0.6% of RS.
-XMSWC NSB PDB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XMP1 VN VP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-XMP2 VP VP VDD VDD sg13_lv_pmos w=20u l=1u ng=4
-*
-* ---- start-up, fed from VDDSU only
-* MS1: weak pull-up of the sense node S (gate PD, on while PD=0), 0.15u/40u: ~0.14 uA, 0.1% of
-* the cell.
-* MS2: pulls S low once the core runs (gate VN). MS3: injects VDDSU current into VN while S is
-* high. MS4: holds S low in power-down.
-XMS1 S PD VDDSU VDD sg13_lv_pmos w=0.15u l=40u ng=1
-XMS2 S VN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XMS3 VDDSU S VN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS4 S PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-*
-* ---- power-down of the core
-XMPD1 VP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMND1 VN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-*
-* ---- IBN: 2.5x the core branch, 25 uA nominal into the LNA's replica diode
-XMPO IBN VP VDD VDD sg13_lv_pmos w=50u l=1u ng=10
-*
-* ---- V/R tail generator
-* VREF = (2/3)*VDD from three equal rppd units (ratio process-free), switched off by MPD
-* (4u/0.5u: Ron ~1 kohm, under 1% of the 120 kohm string; L=0.5u leaks 10x less than L=0.13u).
-* 2/3 puts MR's drain (X = VREF) near the tail's own drain (CT, 0.6 to 0.9 V) so MR and MT see
-* similar Vsd, and keeps the NMOS pair of the amplifier well above its tail's headroom.
-XMPD VDDR PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XRD1 VDDR VREF VSS rppd w=0.5u l=75u
-XRD2 VREF rd  VSS rppd w=0.5u l=75u
-XRD3 rd   VSS VSS rppd w=0.5u l=75u
-* error amplifier: NMOS pair MA1 (X) / MA2 (VREF), two 1x tails from VN joined by RDEG, which
-* sets gm_eff ~ 1/(RDEG/2) and so the loop's unity-gain frequency; PMOS mirror load.
-* X up -> MA1 up -> VBPR up -> MR down: negative feedback.
-XMA1 AM X AS1 VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XMA2 VBPR VREF AS2 VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XRDEG AS1 AS2 VSS rppd w=0.5u l=74u
-XMAT1 AS1 VN ATS VSS sg13_lv_nmos w=5u l=1u ng=1
-XMAT2 AS2 VN ATS VSS sg13_lv_nmos w=5u l=1u ng=1
-* MSWA: power-down switch under the amplifier's tails (short L, stacked: cuts their leakage)
-XMSWA ATS PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA3 AM AM VDD VDD sg13_lv_pmos w=10u l=1u ng=2
-XMA4 VBPR AM VDD VDD sg13_lv_pmos w=10u l=1u ng=2
-* CC ~1.3 pF: dominant pole on VBPR (with the filter: phase margin >= 78 deg, benches/vrloop.sp)
-XCC VBPR VDD cap_cmim w=30u l=30u
-* power-down: VBPR to VDD
-XMPD2 VBPR PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-*
-* estimated wire loads
-XCw1 VN VSS cparasitic c=5f
-XCw2 VP VSS cparasitic c=5f
-XCw4 VBPR VSS cparasitic c=10f
-XCw5 IBN VSS cparasitic c=5f
-XCw6 S VSS cparasitic c=2f
-.ends ilorcn_bias_ref
-
-* V/R replica: MR and R_R
-.subckt ilorcn_bias_vr VDD VSS G X
-* MR: one unit of MT (16u/0.5u); R_R: 20 RL segments (2u x 3.1u) in series, so
-* I_tail = 14*VREF/R_R and I_tail*RL = (14/20)*(2/3)*VDD = 0.56 V at 1.2 V, free of process and
-* temperature (RL/R_R = 1/20 by construction); I_R ~ 93 uA.
-XMR X G VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
-XRR1  X    r1   VSS rppd w=2u l=3.1u
-XRR2  r1   r2   VSS rppd w=2u l=3.1u
-XRR3  r2   r3   VSS rppd w=2u l=3.1u
-XRR4  r3   r4   VSS rppd w=2u l=3.1u
-XRR5  r4   r5   VSS rppd w=2u l=3.1u
-XRR6  r5   r6   VSS rppd w=2u l=3.1u
-XRR7  r6   r7   VSS rppd w=2u l=3.1u
-XRR8  r7   r8   VSS rppd w=2u l=3.1u
-XRR9  r8   r9   VSS rppd w=2u l=3.1u
-XRR10 r9   r10  VSS rppd w=2u l=3.1u
-XRR11 r10  r11  VSS rppd w=2u l=3.1u
-XRR12 r11  r12  VSS rppd w=2u l=3.1u
-XRR13 r12  r13  VSS rppd w=2u l=3.1u
-XRR14 r13  r14  VSS rppd w=2u l=3.1u
-XRR15 r14  r15  VSS rppd w=2u l=3.1u
-XRR16 r15  r16  VSS rppd w=2u l=3.1u
-XRR17 r16  r17  VSS rppd w=2u l=3.1u
-XRR18 r17  r18  VSS rppd w=2u l=3.1u
-XRR19 r18  r19  VSS rppd w=2u l=3.1u
-XRR20 r19  VSS  VSS rppd w=2u l=3.1u
-XCw3 X VSS cparasitic c=10f
-.ends ilorcn_bias_vr

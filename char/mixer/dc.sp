@@ -17,6 +17,7 @@ Vmt vddm 0 {vdd}
 Vsu vddsu 0 {vdd}
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
+.include ../../cells/ilorcn_bias.spice
 Xb vdd vddsu 0 pd pdb ibn vbpr ilorcn_bias
 Vibn ibn ibn2 0
 XMrep ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1

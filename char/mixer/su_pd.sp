@@ -11,6 +11,7 @@ VDD vdd 0 {vdd}
 Vsu vddsu 0 {vdd}
 Vpd pd 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 120n 0)
 Vpdb pdb 0 dc 0 pwl(0 0 100n 0 120n {vdd})
+.include ../../cells/ilorcn_bias.spice
 Xb vdd vddsu 0 pd pdb ibn vbpr ilorcn_bias
 XMrep ibn ibn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 XRf vbpr vbp 0 rppd w=0.5u l=92u

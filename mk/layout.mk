@@ -1,0 +1,13 @@
+# make layout: the drawn cells, each by its own KLayout script (layout/NAME.py) from the kit's PCells
+# (library SG13_dev), into build/gds/NAME.gds; GDS is built, never committed.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_CELLS := ilorcn_lna ilorcn_quad ilorcn_bias_ref ilorcn_bias_vr
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+.PHONY: layout
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	klayout -zz -r $< -rd out=$@
