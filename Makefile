@@ -1,10 +1,12 @@
 # ILO-RCN: builds what the benches need, runs the main job and the tests.
-#   make            build the sequencer for Icarus (d_cosim) and as kit cells (Yosys)
+#   make            build the sequencer for Icarus (d_cosim) and as kit cells (Yosys), and draw
+#                   the drawn cells (build/gds)
 #   make function   the main job: the whole analog macro at the typical corner
 #   make test       the measurement tests and the whole sign-off run (which holds the
 #                   sequencer's bench on its seq_bench row)
-# Other targets: make BENCH (one bench at tt), rcn-sweep, fcn-sweep, lo-cm-sweep, seq, seq-test,
-# datasheet (docs/img/*.png from the last sign-off run and rcn-sweep), clean.
+# Other targets: make BENCH (one bench at tt), layout, layout-png, rcn-sweep, fcn-sweep,
+# lo-cm-sweep, two-tone, seq, seq-test, datasheet (docs/img/*.png from the last sign-off run and
+# rcn-sweep), clean.
 
 SHELL   := /bin/bash
 SIGNOFF ?= signoff
@@ -18,7 +20,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := function conv s11 nf idd pd wakeup stab startup offset vrloop seq_sim
 
 .PHONY: all venv test meas-test signoff datasheet $(BENCHES) clean
-all: venv seq
+all: venv seq layout
 
 venv: $(VENV)/ready
 $(VENV)/ready: requirements.txt
@@ -33,10 +35,11 @@ test: all meas-test signoff
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/: the crossings first, the specification's last.
+# Every configuration in signoff/: the crossings and the drawn cells' own first, the
+# specification's last.
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml))) $(CONFIG)
 signoff: all
-	$(SIGNOFF) run signoff/ilorcn_cross.toml
-	$(SIGNOFF) run $(CONFIG)
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 $(BENCHES): all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt

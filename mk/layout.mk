@@ -11,3 +11,11 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd out=$@
+
+# pictures of the drawn cells for the documentation (committed, made from the GDS by this rule)
+LAYOUT_PNG := $(LAYOUT_CELLS:%=docs/img/layout_%.png)
+.PHONY: layout-png
+layout-png: $(LAYOUT_PNG)
+
+docs/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@

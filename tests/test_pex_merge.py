@@ -1,0 +1,84 @@
+#------------------------------------------------------------------------------
+# test_pex_merge.py   Tests of the finger merge of extracted netlists
+#------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+import pex_merge  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "pex_fingers.spice")
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "pex_merge.py")
+
+
+def instances(lines):
+    out = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            params = dict(f.split("=", 1) for f in fields[6:] if "=" in f)
+            out[fields[0]] = (fields[1:6], params)
+    return out
+
+
+def merged_case():
+    with open(CASE) as handle:
+        return instances(pex_merge.merge(handle.read().splitlines()))
+
+
+def test_fingers_merge_with_areas_per_net():
+    cells = merged_case()
+    (nets, params) = cells["X0"]
+    assert nets == ["D", "G", "S", "VSS", "sg13_lv_nmos"]
+    assert float(params["w"]) == pytest.approx(6e-6)
+    assert params["ng"] == "3"
+    # drain D: 0.38 + 0.5 (X1's source is D) + 0.38; source S: 0.68 + 0.3 + 0.68
+    assert float(params["ad"]) == pytest.approx(1.26e-12)
+    assert float(params["as"]) == pytest.approx(1.66e-12)
+    assert float(params["pd"]) == pytest.approx(7.76e-6)
+    assert float(params["ps"]) == pytest.approx(11.36e-6)
+    assert params["pre_layout"] == "0"
+    assert "X1" not in cells and "X2" not in cells
+
+
+def test_other_width_stays_apart():
+    cells = merged_case()
+    assert cells["X3"][1]["ng"] == "1"
+    assert float(cells["X3"][1]["w"]) == pytest.approx(1e-6)
+
+
+def test_shorted_dummy_areas_not_counted_twice():
+    (nets, params) = merged_case()["X4"]
+    assert params["ng"] == "2"
+    total = float(params["ad"]) + float(params["as"])
+    assert total == pytest.approx(1.0e-12)
+    assert float(params["ad"]) == pytest.approx(float(params["as"]))
+
+
+def test_other_lines_kept():
+    with open(CASE) as handle:
+        lines = pex_merge.merge(handle.read().splitlines())
+    assert "X6 D VDD VSS rppd w=0.5u l=2u" in lines
+    assert "Cw0 D G 4.0e-17" in lines and "Cw1 G S 2.9e-16" in lines
+    assert lines[-1] == ".ends cell"
+
+
+def test_garbled_and_multi_finger_input_fails():
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.merge(["X0 D G S VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2x l=0.13u"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.merge(["X0 D G S VSS sg13_lv_nmos pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.merge(["X0 D G S VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=4u l=0.13u ng=2"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.merge(["X0 D G S sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=4u l=0.13u"])
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.spice"),
+                             str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
