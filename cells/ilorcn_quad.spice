@@ -3,20 +3,17 @@
 *------------------------------------------------------------------------------
 .subckt ilorcn_quad SA SB LOP LON IFP IFN VDD
 
-* switches, one instance each so that mismatch is drawn per device
+* switches, each as two equal halves on the diagonals of the common centroid
 * L = 0.3u sets the switches' flicker at the IF with the LO static (about I/L^2 in strong
 * inversion); 0.34u and longer no longer switch fully on the 50-ohm LO, and the transient gain
 * falls away from the estimate. W = 192u for gate area under that limit (LO RC about 60 ps).
-XM2   IFP  LOP  SA   VDD  sg13_lv_pmos  w=192u  l=0.3u  ng=24
-XM3   IFN  LON  SA   VDD  sg13_lv_pmos  w=192u  l=0.3u  ng=24
-XM4   IFP  LON  SB   VDD  sg13_lv_pmos  w=192u  l=0.3u  ng=24
-XM5   IFN  LOP  SB   VDD  sg13_lv_pmos  w=192u  l=0.3u  ng=24
-
-* wire loads of a 2x2 common centroid, to VDD (no VSS port)
-XCsa  SA   VDD  cparasitic c=14f
-XCsb  SB   VDD  cparasitic c=14f
-XCifp IFP  VDD  cparasitic c=18f
-XCifn IFN  VDD  cparasitic c=18f
-XClop LOP  VDD  cparasitic c=18f
-XClon LON  VDD  cparasitic c=18f
+* Each half is its own instance so that mismatch is drawn per half; LVS merges the pairs.
+XM2a  IFP  LOP  SA   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM2b  IFP  LOP  SA   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM3a  IFN  LON  SA   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM3b  IFN  LON  SA   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM4a  IFP  LON  SB   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM4b  IFP  LON  SB   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM5a  IFN  LOP  SB   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
+XM5b  IFN  LOP  SB   VDD  sg13_lv_pmos  w=96u  l=0.3u  ng=12
 .ends ilorcn_quad

@@ -196,3 +196,20 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   at tt alone: 103 s against 127 s, 14.718 dB against 14.714 dB, and 14.697 dB with gear at
   reltol 1e-4), which saved only 2 to 5% in CI, where eight runs share the machine. Not fixed:
   the benches stay over their own budgets, and the whole CI (50 CPU-minutes) within its 90.
+
+## Quad layout
+- **M2.d at the source drops.** The kit's DRC deck found 8 errors of M2.d (Metal2 area at least
+  0.144 um^2), one at each Metal1-to-Metal3 via_stack on a source bus: the stack's own Metal2 is
+  0.70 x 0.20 um (0.140 um^2). Fix: a 0.70 x 0.40 um Metal2 pad under each stack.
+- **The transient quad bench over its CPU budget.** Its first form ran the macro's LO (5.495 GHz,
+  20 ps edges, 50 ohm) and a 5.500 GHz differential current into SA/SB for 220 ns at a 5 ps step
+  and read the 5 MHz IF current over the RF current with `meas/ilorcn_meas.py gain`: -10.70 dB on
+  the schematic (11 s) and -10.68 dB extracted (2.0 CPU-minutes) at tt, against 2/pi (-3.92 dB).
+  Its `.meas` lines also failed, because `linearize` makes a new plot that holds only the
+  linearized vectors. Cause of the cost: the extracted netlist has one PSP instance a finger, 104
+  against the schematic's 8. Fix: benches/quad.sp reads the share of the RF current that the on
+  switches carry from an `.ac` with the LO static in each state, 1 s a corner.
+- **Whole-macro transients slower with the extracted quad.** conv took 248 s at tt with the
+  extracted quad against 94 s on the schematic, for the same cause; function and idd run the
+  same quad. Not fixed in the cell: 8u fingers and the dummies are part of the design, and the
+  extracted netlist is the one the sign-off simulates.

@@ -7,7 +7,8 @@ enters at SA/SB; M2 (SA to IFP, LOP), M3 (SA to IFN, LON), M4 (SB to IFP, LON) a
 LOP) commutate it into RL. The LO is DC coupled: common mode 0.30 V, gates at 0 V (on) or 0.6 V
 (off). Every switch is its own instance, so mismatch is drawn per device. I_tail*RL is held by
 the V/R generator in ilorcn_bias: MR there is one unit of MT and R_R is 20 segments of RL's
-geometry, so I_tail*RL = (14/20)*(2/3)*VDD (docs/blocks/bias.md). All figures are schematic.
+geometry, so I_tail*RL = (14/20)*(2/3)*VDD (docs/blocks/bias.md). Figures in sections 1 to 3 are
+schematic; section 4 says which of its figures are extracted.
 
 ## 1. Sizes
 
@@ -15,11 +16,11 @@ Table 1 gives each device and the reason for its size.
 
 | Item | Value | Why |
 |---|---|---|
-| M2..M5 | sg13_lv_pmos 192u/0.3u, 24 fingers of 8u, bulk VDD | L sets the switches' flicker at the IF with the LO static; W*L is the most gate area that the 50-ohm LO still switches (section 3) |
+| M2..M5 | sg13_lv_pmos 192u/0.3u, 24 fingers of 8u, bulk VDD, each as two 96u halves | L sets the switches' flicker at the IF with the LO static; W*L is the most gate area that the 50-ohm LO still switches (section 3) |
 | MT | sg13_lv_pmos 224u/0.5u, 28 fingers (14 units of 16u/0.5u) | 1.3 mA at tt; Vsd 0.266 V against Vsd,sat 0.202 V at ss_cold with the LO at its DC level |
 | Cct | cap_cmim 25u x 25u (about 0.95 pF) | about 30 ohm at 5.5 GHz on the centre tap |
 | RL | rppd 2u x 3.1u, one a side | I_tail*RL = 0.56 V with the 1.3 mA tail; the unit segment of R_R |
-| Wire loads | cparasitic: SA, SB 14 fF; IFP, IFN 18 fF; LOP, LON 18 fF (quad, to VDD); CT 10 fF, VBP 5 fF, IFP, IFN 15 fF (mixio) | estimates until drawn |
+| Wire loads | cparasitic: CT 10 fF, VBP 5 fF, IFP, IFN 15 fF (mixio) | estimates until drawn; the quad's (SA, SB 14 fF; IFP, IFN, LOP, LON 18 fF, to VDD) gave way to its extraction (section 4) |
 
 No tuning capacitor sits across SA-SB: the secondary, 1.55 nH in ilorcn_xfmr, resonates the
 quad's input.
@@ -90,3 +91,109 @@ Table 6 gives the power-down leakage (mixer_pd: VBP clamped to VDD, LO at its DC
 | of which MT's channel (uA) | 0.0007 | 0.000001 | 0.010 | 0.00004 | 0.115 |
 
 Runs made on 2026-12-23 with the cells of this revision.
+
+## 4. Layout
+
+The quad is drawn by `layout/ilorcn_quad.py` (`make layout`) from the kit's pmos and ntap1
+PCells. Each switch is two halves of 96u/0.3u (12 fingers of 8u), listed as separate instances in
+the schematic so that mismatch stays per half; LVS merges each pair. The halves sit in two rows
+of four, and each switch has one half in each row in mirrored columns (M2a first in the upper
+row, M2b last in the lower), so the four centroids coincide at the array's centre. Table 7 gives
+the floorplan from top to bottom.
+
+| Band | Content |
+|---|---|
+| LO lines (Metal2) | LOP outer, LON inner |
+| Upper row | dummy, M2a, M3a, M4a, M5a, dummy |
+| Channel (Metal2) | SA, IFP, IFN, SB |
+| Lower row | dummy, M5b, M4b, M3b, M2b, dummy |
+| LO lines (Metal2) | LOP inner, LON outer |
+
+Every half takes its source strips to a Metal1 bus on the channel side, its drain strips to a
+Metal2 strap across the fingers, and its fingers to a poly bar on the outer side, contacted along
+its length and strapped in Metal2. One Metal3 drop takes each net of the half to its line.
+Two-finger dummies with gate, source and drain on VDD end each row (LVS drops them), and a 1 um
+ring of ntap1 ties the n-well to VDD. SA and SB leave on the left, IFP and IFN on the right, LOP
+and LON on their trunks. The cell is 53.0 um by 31.8 um, 1685 um^2.
+
+The mirror about the channel's centre line exchanges SA with SB and IFP with IFN, so the lower
+row's routing is the upper row's reflected, and each net of those pairs has the same lengths,
+layers, crossings and neighbours. Drops that would overlap their mirror images take separate
+slots in each column (the upper row's left of the column centre, the lower row's right of it).
+The mirror does not exchange LOP and LON, so their routing is made equal instead: each LO net is
+the inner line above or below the array and the outer line on the other side, has two drops that
+cross the other net's line, and has a Metal3 trunk of the same length (LOP on the left, LON on the
+right), which one pair of channel lines crosses. No net of the signal path runs beside the LO
+lines.
+
+The cell has no substrate tap and no VSS port, since DRC and LVS pass without them. Magic leaves
+the substrate as an untied node, which the simulations tie to ground. It carries 17 fF in all,
+6 fF from each LO line.
+
+Table 8 gives the extracted wiring capacitance of each port, the sum of the Cw elements on that
+net in build/signoff/ilorcn_quad/netlists/ilorcn_quad.spice after `signoff run
+signoff/ilorcn_quad.toml -j 2` (extracted; 186.7 fF in all, the wiring_fF figure), against the
+estimate that the schematic held until drawn.
+
+| Net | Total (fF) | To VDD and substrate | To the switches' other terminals | To the pair's other net | Estimate removed (fF, to VDD) |
+|---|---|---|---|---|---|
+| SA | 49.48 | 7.36 | 39.80 (IF 32.86, LO 6.94) | 2.32 | 14 |
+| SB | 49.40 | 7.37 | 39.72 (IF 32.78, LO 6.94) | 2.32 | 14 |
+| IFP | 47.96 | 3.50 | 39.99 (S 32.77, LO 7.22) | 4.47 | 18 |
+| IFN | 47.99 | 3.42 | 40.10 (S 32.87, LO 7.23) | 4.47 | 18 |
+| LOP | 48.67 | 26.55 | 14.17 (S 7.04, IF 7.13) | 7.95 | 18 |
+| LON | 48.55 | 26.43 | 14.16 (S 6.84, IF 7.32) | 7.95 | 18 |
+
+SA and SB agree within 0.16%, IFP and IFN within 0.06%, LOP and LON within 0.25%. Each LO line
+couples equally to SA and SB and to IFP and IFN, so its feedthrough is common mode. The totals are
+about three times the estimates because of the coupling between the source and drain strips of
+every half (Metal1 strips 0.52 um apart along 8 um fingers), which the estimates left out and
+which the switches need whatever the routing.
+
+The row of signoff/ilorcn_quad.toml judges the share of the secondary's 5.5 GHz current that the
+on switches carry, X_ch over X_coil, which is what the quad's capacitance takes from the
+conversion (D1). benches/quad.sp stands in for the tail and the secondary with 0.65 mA into SA and
+into SB and a differential .ac current on top, holds the LO static through 50 ohm in either state,
+and loads the IF with RL's rppd and 10 kohm || 2 pF. Table 9 gives the share at the five corners,
+from `signoff run signoff/ilorcn_quad.toml -j 2` (extracted) and `signoff sim
+signoff/ilorcn_quad.toml quad --corner NAME --schematic` on this schematic and on that of commit
+c75586d with its estimated wire loads.
+
+| Share (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| schematic, estimated wire loads | -5.94 | -5.44 | -6.51 | -5.43 | -6.35 |
+| schematic, no wire loads | -5.78 | -5.28 | -6.33 | -5.30 | -6.21 |
+| extracted, LO state A | -6.19 | -5.65 | -6.83 | -5.61 | -6.65 |
+| extracted, LO state B (the row's figure) | -6.28 | -5.72 | -6.94 | -5.69 | -6.76 |
+
+The limit is -8.0 dB. The conversion gain is X_ch*(4/pi)*RLeff, so every dB of share lost is a dB
+of gain. At ff_hot, the corner of least gain (13.48 dB on the schematic against the locked 10 dB),
+the estimated wire loads gave -6.35 dB, and -8.0 dB would spend 1.65 dB, under half of that
+3.48 dB margin; the rest is left to the LNA's layout. The other corners have more gain margin. The
+extracted quad holds it with 1.06 dB to spare at ss_hot. It loses 0.26 to 0.43 dB against the
+estimated loads: its wiring costs about 1 dB, and the extracted devices carry less junction
+capacitance than the areas that the model computes for the schematic's 12-finger instances (the
+tt run of benches/quad.sp, repeated in ngspice on its copy of the extracted netlist without the
+Cw elements, gives -5.30 dB against the schematic's -5.78 dB). The two LO states differ by 0.07 to 0.11 dB. The wiring's one asymmetry
+between them is that the SA line runs beside IFP and SB beside IFN, 2.9 fF more from SA to IFP
+than to IFN.
+
+Table 10 gives the whole-macro figures that the quad's layout moves, at tt, from `signoff sim
+signoff/ilorcn.toml BENCH --corner tt` (extracted quad, every other cell schematic), the same with
+`--schematic`, and with `--schematic` on the schematic of commit c75586d.
+
+| Figure | Schematic, estimated loads | Schematic, no quad loads | Extracted quad |
+|---|---|---|---|
+| conv.gain_db (dB) | 14.718 | 14.738 | 14.776 |
+| nf.nf_dsb_db, 5 MHz (dB) | 9.812 | 9.805 | 9.973 |
+| nf.nf_dsb_1mhz_db (dB) | 12.563 | 12.554 | 12.778 |
+| nf.gain_implied_db (dB) | 15.213 | 15.243 | 14.940 |
+| nf.x_ch_ms (mS) | 12.315 | 12.357 | 11.935 |
+| nf.x_coil_ms (mS) | 25.483 | 25.119 | 25.425 |
+| s11.s11_max_db (dB) | -18.187 | -18.014 | -18.160 |
+
+With the LO static X_ch falls 3.1%, and the NF estimate refers its IF noise through X_ch, so the
+NF rises 0.16 dB at 5 MHz and 0.22 dB at 1 MHz. The transient conversion gain does not fall
+(+0.06 dB), so the static share that the row judges is the more cautious measure of the layout's
+cost. S11 moves by 0.03 dB. The extracted quad costs simulation time: it is 104 one-finger
+instances against 8, and conv took 248 s at tt against 94 s on the schematic.
