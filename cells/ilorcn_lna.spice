@@ -16,16 +16,12 @@ XMR   IBN  VBN  VSS  VSS  sg13_lv_nmos  w=6u   l=0.13u  ng=1
 XRT   IBN  VBN  VSS  rppd  w=0.5u  l=0.5u
 
 * match and stabilisation
+* Cdc has its top plate on G, so that its bottom plate's capacitance to the substrate loads IN.
 * Cex adds to Cgs so that gm*Ls/Ct plus the coil losses is 50 ohm and Lg+Ls resonate Ct; it also
 * lowers the gate's Miller share of Cgd.
-XCdc  IN   G    cap_cmim  w=36.5u  l=36.5u
+XCdc  G    IN   cap_cmim  w=36.5u  l=36.5u
 XCex  G    S    cap_cmim  w=12u    l=12u
 
 * resonator 1 with L1 = 2.0 nH
 XCd   D    VSS  cap_cmim  w=13.5u  l=13.5u
-
-* estimated wire loads
-XCwG  G    VSS  cparasitic c=10f
-XCwS  S    VSS  cparasitic c=10f
-XCwD  D    VSS  cparasitic c=10f
 .ends ilorcn_lna

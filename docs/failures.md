@@ -196,3 +196,19 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   at tt alone: 103 s against 127 s, 14.718 dB against 14.714 dB, and 14.697 dB with gear at
   reltol 1e-4), which saved only 2 to 5% in CI, where eight runs share the machine. Not fixed:
   the benches stay over their own budgets, and the whole CI (50 CPU-minutes) within its 90.
+
+## LNA layout
+- **DRC pSD.b at the four corners of the substrate ring.** The ring is four ptap1 PCells with
+  0.3 um gaps at the corners, which left their pSD 0.24 um apart against 0.31 um. Fix: one pSD
+  rectangle down each side across the gaps.
+- **The LNA's block bench gave -14.4 dB S11 at tt against the macro's -18.2 dB.** Its first drain
+  load was L1 alone (2.0 nH) with a resistor. Cause: without the loaded secondary L1 resonates
+  the drain near 6.1 GHz, and a bare resistor leaves the drain capacitive, so the Miller part of
+  the input differs from the macro's. Fix: the coil model at 2.43 nH, which resonates the drain's
+  design capacitance at 5.5 GHz, with 680 ohm across it (the macro's 310 ohm at resonance): -19.9
+  dB at tt and -12.3 dB at ff_hot against the macro's -18.2 and -11.5 dB.
+- **Macro S11 at tt fell from -18.2 to -16.7 dB with the drawn LNA.** Cause: the 10 fF wire loads
+  on G, S and D that left the schematic had centred the match; the extracted cell gives the same
+  S11 as the schematic without them, and the match now sits near 5.63 GHz. Fix: none. A larger Cex
+  recentres it but adds about 0.3 dB to the open 1 MHz NF row per 0.5u (docs/blocks/lna.md), and
+  S11 stays within its budget at every corner.

@@ -1,8 +1,9 @@
 # RF front: LNA, lumped coils, RCN transformer
 
 Cells: `cells/ilorcn_lna.spice` (ports `IN G S D IBN VBN VSS`) and `cells/ilorcn_coils.spice`
-(`ilorcn_lg A B`, `ilorcn_ls A B`, `ilorcn_xfmr P1 P2 SA CT SB`). All figures below are
-schematic simulations.
+(`ilorcn_lg A B`, `ilorcn_ls A B`, `ilorcn_xfmr P1 P2 SA CT SB`). The LNA core is drawn
+(`layout/ilorcn_lna.py`) and the coils stay lumped. Figures are schematic simulations except where
+the section on the layout states that they come from the extracted cell.
 
 ## Topology
 RFIN -- Lg -- IN -- Cdc -- G; M1 common source, S -- Ls -- VSS; D -- L1 (primary) -- VDD.
@@ -18,7 +19,7 @@ turns the bias current into VBN (0.461 V at tt with 25 uA); the 20 kohm rppd fee
 |---|---|---|
 | M1 | sg13_lv_nmos 72u/0.13u, 12 fingers of 6u | widest width that keeps S11 < -15 dB typical; NF falls with width at a fixed Ls (4u fingers 5.2 dB, 6u 4.9 dB, 8u 4.5 dB with S11 -12 dB) |
 | Replica | 6u/0.13u, 1 finger (a unit of M1) | 12 units; DIBL at Vds 1.2 V against ~0.5 V lifts the ratio to 20: 25 uA gives 0.50 mA |
-| Cdc | cap_cmim 36.5u x 36.5u, ~2.0 pF | 14 ohm at 5.5 GHz, absorbed in Lg |
+| Cdc | cap_cmim 36.5u x 36.5u, ~2.0 pF | 14 ohm at 5.5 GHz, absorbed in Lg; top plate on G, so that the bottom plate's 14 fF to the substrate loads IN |
 | Cex | cap_cmim 12u x 12u, ~0.22 pF | Ct = Cgg (~0.19 pF) + Cex ~ 0.4 pF: gm*Ls/Ct (gm 7.4 mS) plus coil loss ~ 50 ohm |
 | Cd | cap_cmim 13.5u x 13.5u, ~0.28 pF | resonates L1 = 2.0 nH with M1's drain, the wire and the coil estimate; stays well above zero for the recentring after extraction |
 | Lg | 1.4 nH, Q 10 | (Lg + Ls) resonates Ct and Cdc at 5.5 GHz |
@@ -28,7 +29,6 @@ turns the bias current into VBN (0.461 V at tt with 25 uA); the 20 kohm rppd fee
 | k | 0.5 | on the flat top of the RCN curve (peak near 0.6, 4.4% higher) |
 | kab | 0.4 | estimated coupling of the two secondary halves; halves are l2/(2(1+kab)) so SA-SB is l2 |
 | Coil shunt C | 5 fF per nH across each winding | estimate; self-resonance of 2 nH near 35 GHz |
-| Wire loads | cparasitic 10 fF on G, S and D | ~70 um of routing each |
 
 Coil model: each coil has a series R = w0*L/10 (w0 = 2*pi*5.5 GHz). In the transformer, k is the
 coupling of the primary to the whole secondary; each half couples with k*sqrt((1+kab)/2), which
@@ -45,24 +45,135 @@ theory 1.54, peak 1.645 near k = 0.6, 1.572 at k = 0.5; within 5% of the peak fr
 0.75.
 
 ## Measured
-Command: `signoff sim char/ilorcn_char.toml lna_ac --corner C` (deck char/lna/lna_ac.sp; real
-ilorcn_quad and ilorcn_mixio; bench stand-ins: 25 uA into IBN, an rppd gate feed, the tail gate
-from a diode unit of MT fed 93 uA; LO static in state A), run on 2026-12-23 with the cells of
-this revision (schematic).
+Command: `signoff sim char/ilorcn_char.toml lna_ac --corner C --schematic` (deck
+char/lna/lna_ac.sp; real ilorcn_quad and ilorcn_mixio; bench stand-ins: 25 uA into IBN, an rppd
+gate feed, the tail gate from a diode unit of MT fed 93 uA; LO static in state A), run with the
+cells of this revision: the LNA's schematic has no wire loads, since its extracted netlist
+brings them.
 
 | Corner | I(M1) mA | S11 max 5.4-5.6 GHz dB | X at 5.5 GHz mS | Gm mS | RCN Ai | NF to the quad dB |
 |---|---|---|---|---|---|---|
-| tt | 0.501 | -16.6 | 25.4 | 15.5 | 1.64 | 5.8 |
-| ss_cold | 0.427 | -18.8 | 23.6 | 14.4 | 1.64 | 4.5 |
-| ss_hot | 0.482 | -18.5 | 24.5 | 14.4 | 1.70 | 6.6 |
-| ff_cold | 0.505 | -11.7 | 22.2 | 15.1 | 1.47 | 5.3 |
-| ff_hot | 0.572 | -10.8 | 21.8 | 14.9 | 1.46 | 7.4 |
+| tt | 0.501 | -15.7 | 23.4 | 15.3 | 1.54 | 6.1 |
+| ss_cold | 0.427 | -21.7 | 23.1 | 14.7 | 1.57 | 4.7 |
+| ss_hot | 0.482 | -21.1 | 24.1 | 14.7 | 1.65 | 6.8 |
+| ff_cold | 0.505 | -11.4 | 20.3 | 14.8 | 1.37 | 5.7 |
+| ff_hot | 0.572 | -10.6 | 20.2 | 14.6 | 1.39 | 7.7 |
 
 NF here is the RF-band noise figure from the 50-ohm source to the quad's differential input
 current (.noise, 290 K reference), not the receiver's DSB figure. X is the current in the
 secondary per volt at RFIN, which includes the current into the quad's gate, junction and wire
 capacitances; the switch channels carry about half of it (12.3 mS at tt, docs/blocks/mixer.md).
 The LNA's stability is the sign-off bench's (benches/stab.sp, row lna_stability).
+
+## Layout
+`layout/ilorcn_lna.py` draws the core from the kit's PCells (`make layout` writes
+build/gds/ilorcn_lna.gds). The cell is 72.7 um by 37.7 um, 2741 um2 (figure
+ilorcn_lna.area_um2), and most of it is Cdc. Cdc fills the left side, M1 and the replica MR sit
+in one ring of ptap1 in the middle, Cex lies below the ring and Cd to its right, so that G, S
+and D each reach their capacitor within a few micrometres. The ring's Metal1 continues into a
+3 um wide Metal1 return under Cd's lower edge, where two stacks take Cd's bottom plate down to
+it. Every port is labelled in the top cell: IN on Metal5, G and D on TopMetal1, S, IBN and VBN
+on Metal2, VSS on Metal1.
+
+M1 is one nmos PCell of 12 fingers. Its 13 strips alternate source and drain. Each drain strip
+goes up to Metal2 through seven vias in the upper half of the finger, and each source strip
+through seven in the lower half. The drain Metal2 runs up to a bar above the device and the
+source Metal2 down to a bar below it, so drain and source Metal2 never run side by side. The gate
+fingers are joined by a poly bar at each end, contacted at all four corners and strapped by
+Metal1 down both sides, the straps joined below the source bar, which keeps the gate resistance
+low. G leaves through one Metal1 to TopMetal1 stack on the left strap and runs on TopMetal1 to
+the top plates of Cdc and Cex. D leaves on Metal2 to a stack beside Cd and reaches its top
+plate on TopMetal1. S runs down on Metal2 to a stack onto Cex's bottom plate.
+
+MR is one 6u/0.13u finger of the same PCell in the same orientation, 2.5 um left of M1's
+active area inside the same ring, so that it shares M1's gate length, finger width and
+substrate contact. Its gate contact is below the finger, XRT sits above its drain, and IBN and
+VBN leave upward on Metal2. The left gate strap of M1 runs between the two, so MR has no dummy
+neighbour. Its spread against M1 is held by the row lna_current_mc (schematic, 30 samples).
+
+### Wiring capacitance
+Table 1 lists each net's capacitance in the extracted netlist (`signoff run
+signoff/ilorcn_lna.toml -j 2`, build/signoff/ilorcn_lna/netlists/ilorcn_lna.spice, Magic,
+capacitance only). Before the layout the schematic carried 10 fF from each of G, S and D to VSS.
+The cell's total is 55.4 fF (ilorcn_lna.wiring_fF).
+
+| Net | To VSS, fF | To other nets, fF |
+|---|---|---|
+| G | 12.8 | IN 3.1, S 3.0, D 0.95, IBN 0.19, VBN 0.10 |
+| S | 4.1 | D 8.7, G 3.0, IN 0.16 |
+| D | 5.0 | S 8.7, G 0.95 |
+| IN | 14.1 | G 3.1, S 0.16 |
+| IBN | 1.2 | VBN 0.22, G 0.19 |
+| VBN | 1.5 | IBN 0.22, G 0.10 |
+
+G to S adds to Cex and G to IN to Cdc. About half of G's 12.8 fF to VSS is the gate's own
+wiring (poly bars, straps and the link below the device), the rest the TopMetal1 route and the
+edges of the two top plates. This split comes from extracting scratch copies of the layout with
+parts left out. Cdc's bottom plate carries 14.1 fF to the substrate and is on IN for that
+reason. D to S is mostly the side-wall capacitance of M1's own Metal1 strips, 0.35 um apart
+along the 6 um fingers, which the MOS model leaves out.
+
+### The cell's row
+The row lna_s11 of signoff/ilorcn_lna.toml holds the LNA's worst S11 from 5.4 to 5.6 GHz to at
+most -9 dB, the plan's worst-corner budget, in benches/lna_s11.sp: the cell between its lumped
+Lg and Ls, 25 uA into IBN, the rppd gate feed of ilorcn_pwr and a stand-in for resonator 1. In
+the macro the drain sees 310 ohm at 5.5 GHz (tt, the loaded transformer). L1 alone would
+resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which resonates
+the drain's design capacitance at 5.5 GHz, with 680 ohm across it. On the previous schematic
+(with its 10 fF loads) the bench gave -19.9 dB at tt and -12.3 dB at ff_hot against the macro's
+-18.2 and -11.5 dB. Table 2 gives the row at the five corners (`signoff run
+signoff/ilorcn_lna.toml -j 2` for the extracted cell, `signoff sim signoff/ilorcn_lna.toml
+lna_s11 --corner C --schematic` for the schematic). The run ends SIGNOFF PASS: no DRC error in
+the kit's KLayout deck, LVS matched, the row met at every corner.
+
+| Corner | Schematic, dB | Extracted, dB |
+|---|---|---|
+| tt | -18.0 | -18.6 |
+| ss_cold | -19.6 | -18.7 |
+| ss_hot | -20.9 | -18.8 |
+| ff_cold | -12.3 | -13.0 |
+| ff_hot | -11.6 | -12.5 |
+
+### Whole macro with the extracted LNA
+Table 3 compares the whole-macro benches that the LNA's layout can move, at tt:
+`signoff sim signoff/ilorcn.toml BENCH --corner tt`, with `--schematic` for the schematic
+columns. The first column is the previous schematic with its 10 fF wire loads, run the same way
+on the cells of the previous commit.
+
+| Bench | Figure | Schematic, 10 fF loads | Schematic | Extracted |
+|---|---|---|---|---|
+| s11 | s11_max_db, dB | -18.19 | -16.69 | -16.74 |
+| conv | gain_db, dB | 14.72 | 14.77 | 15.22 |
+| nf | nf_dsb_db, dB | 9.81 | 9.84 | 9.82 |
+| nf | nf_dsb_1mhz_db, dB | 12.56 | 12.59 | 12.60 |
+| stab | mu_min | 1.314 | 1.311 | 1.315 |
+
+The extracted cell gives the same S11 as the schematic without loads, so the 1.5 dB lost at tt
+against the previous revision comes from removing the 10 fF estimates, not from the drawn
+wiring. The worst corner improves (ff_hot -11.5 dB before, -11.8 dB extracted, `signoff sim
+signoff/ilorcn.toml s11 --corner ff_hot`). The wake-up (0.433 us) does not move. At ss_hot the
+1 MHz NF estimate is 13.53 dB on the previous schematic, 13.28 dB without loads and 13.75 dB
+extracted (`signoff sim signoff/ilorcn.toml nf --corner ss_hot`).
+
+### Tuning after extraction
+With the extracted cell the input match is centred near 5.63 GHz at tt and resonator 1 at
+5.50 GHz (drain impedance 299 - j2 ohm). Cd is left at 13.5u, where the gain peaks: with Cex at
+12.6u the nf bench implies 15.48, 15.54 and 15.08 dB of gain for Cd of 13u, 13.5u and 14u. Table
+4 shows what Cex does. Each line is the extracted netlist with only XCex's size changed, run
+through a scratch configuration that lists it as the LNA's schematic (`signoff sim` of the s11
+and nf benches).
+
+| Cex | S11 tt, dB | S11 worst, dB (corner) | 1 MHz NF ss_hot, dB | 1 MHz NF ss_cold, dB |
+|---|---|---|---|---|
+| 11.5u | -14.9 | -10.4 (ff_hot) | 13.51 | 13.07 |
+| 12u | -16.7 | -11.8 (ff_hot) | 13.75 | 13.32 |
+| 12.5u | -18.3 | -13.3 (ff_hot) | 14.00 | 13.61 |
+| 12.6u | -18.5 | -13.6 (ss_cold) | 14.06 | 13.67 |
+
+A larger Cex recentres the match and restores S11 at tt, but every 0.5u adds about 0.3 dB to
+the 1 MHz NF at the slow corners, the row that is still open. Cex therefore stays at 12u and Cd
+at 13.5u, which meet the S11 budget (-12 dB typical, -9 dB worst) and keep the conversion gain
+above the previous revision's.
 
 ## Open
 - The receiver's DSB NF is the nf bench's; this note gives only the front end's RF part.
