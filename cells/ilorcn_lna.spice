@@ -18,9 +18,9 @@ XRT   IBN  VBN  VSS  rppd  w=0.5u  l=0.5u
 * match and stabilisation
 * Cdc has its top plate on G, so that its bottom plate's capacitance to the substrate loads IN.
 * Cex adds to Cgs so that gm*Ls/Ct plus the coil losses is 50 ohm and Lg+Ls resonate Ct; it also
-* lowers the gate's Miller share of Cgd.
+* lowers the gate's Miller share of Cgd. 12.6u centres the match on the extracted core.
 XCdc  G    IN   cap_cmim  w=36.5u  l=36.5u
-XCex  G    S    cap_cmim  w=12u    l=12u
+XCex  G    S    cap_cmim  w=12.6u  l=12.6u
 
 * resonator 1 with L1 = 2.0 nH
 XCd   D    VSS  cap_cmim  w=13.5u  l=13.5u

@@ -16,7 +16,7 @@ def via_column(x, y, rows):
 
 
 # capacitor sides (um) and the D stack beside Cd
-CDC, CEX, CD = 36.5, 12.0, 13.5
+CDC, CEX, CD = 36.5, 12.6, 13.5
 D_X, D_Y = 10.6, 7.2
 
 

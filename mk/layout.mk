@@ -19,3 +19,17 @@ layout-png: $(LAYOUT_PNG)
 
 docs/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
+
+# The macro's benches simulate each drawn cell's extraction with the fingers of each MOS merged
+# back into one multi-finger device (layout/pex_merge.py): one PSP instance a finger made the
+# transient benches two to three times slower. The cells' own configurations simulate Magic's
+# netlist as it is.
+PEX := $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+.PHONY: pex
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds layout/pex_merge.py cells/%.spice signoff/parts/extract.toml
+	@mkdir -p build/pex
+	$(SIGNOFF) extract signoff/parts/extract.toml $*
+	python3 layout/pex_merge.py build/extracted/$*.spice $@
