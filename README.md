@@ -127,15 +127,15 @@ One block a file under cells/, each size explained beside the device:
 | ilorcn_lna | IN G S D IBN VBN VSS | M1, Cdc, Cex, drain tuning Cd, replica diode turning IBN into VBN |
 | ilorcn_quad | SA SB LOP LON IFP IFN VDD | M2..M5 (bulk VDD) |
 | ilorcn_mixio | CT IFP IFN VBP VDD VSS | tail MT, Cct, RL |
-| ilorcn_bias | VDD VDDSU VSS PD PDB IBN VBPR | constant-gm core, start-up on VDDSU, IBN mirror, V/R tail generator and its loop |
+| ilorcn_bias | VDD VDDSU VSS PD PDB IBN VBPR | two leaf cells: ilorcn_bias_ref (constant-gm core, start-up on VDDSU, IBN mirror, VREF, error amplifier) and ilorcn_bias_vr (the V/R replica MR and R_R) |
 | ilorcn_pwr | VDD VSS EN_PD EN_FC PD PDB VBN G VBPR VBP | inverters, gate feed and tail filter rppd with cap_cmim, fast-charge and power-down switches |
 | ilorcn_coils | (subcircuits) | lumped Lg, Ls and the transformer, Q = 10 at 5.5 GHz |
 | ilorcn_analog | VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC | the leaves and coils wired, wire loads between blocks (through ilorcn_analog_open) |
 | ilorcn | VDD VSS RFIN LOP LON IFP IFN EN CLK FCN0..3 READY | analog part, sequencer, kit buffers (the wiring is ilorcn_open, whose port VDDD supplies the sequencer and its buffers) |
 
 The ports are those of the plan. Three additions inside cells: ilorcn_lna holds the drain tuning
-capacitor Cd of resonator 1; ilorcn_bias is built of two subcircuits (reference and V/R replica)
-so that its loop can be broken by benches/vrloop.sp; and ilorcn_analog.spice holds the macro's
+capacitor Cd of resonator 1; ilorcn_bias is a wrapper of two drawn leaf cells (reference and
+V/R replica), so that its loop can be broken by benches/vrloop.sp on the extracted netlists; and ilorcn_analog.spice holds the macro's
 one wiring as ilorcn_analog_open, which also brings out the LNA drain D and the quad's IF ports
 QIFP/QIFN, so that the nf and stab benches place their probes and ports on the very wiring of
 ilorcn_analog (which joins QIFP/QIFN to IFP/IFN). The sequencer (rtl/ilorcn_seq.sv)
@@ -145,9 +145,10 @@ of kit cells, in the power-down and active-current benches). Design notes: docs/
 
 ## Layout of the repository
 
-cells/ (SPICE), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), benches/ (ngspice decks, one figure
+cells/ (SPICE), layout/ (the KLayout scripts of the drawn cells, their pictures and the
+finger merge of their extractions), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), benches/ (ngspice decks, one figure
 set each, and idd.sh, which runs the two parts of the idd deck), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
 the sign-off run applies to a copy; tests/cases/ holds inputs the project
-wrote), signoff/ (configuration, locked limits, open items), char/ (block characterisation decks),
+wrote), signoff/ (configurations, locked limits, open items; signoff/parts/ holds the corners, the drawn cells and the extraction set-up that the configurations include), char/ (block characterisation decks),
 mk/ (Makefile fragments and the sweeps' table script), docs/ (datasheet, failures, run times,
 sweeps, crossings, two-tone, design notes), doc/ (the design review table).
