@@ -41,15 +41,26 @@ XMPO IBN VP VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 * 2/3 puts MR's drain (X = VREF) near the tail's own drain (CT, 0.6 to 0.9 V) so MR and MT see
 * similar Vsd, and keeps the NMOS pair of the amplifier well above its tail's headroom.
 XMPD VDDR PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XRD1 VDDR VREF VSS rppd w=0.5u l=75u
-XRD2 VREF rd  VSS rppd w=0.5u l=75u
-XRD3 rd   VSS VSS rppd w=0.5u l=75u
+* Each unit is three 25u segments in series, the height of the layout's resistor row.
+XRD1a VDDR rd1a VSS rppd w=0.5u l=25u
+XRD1b rd1a rd1b VSS rppd w=0.5u l=25u
+XRD1c rd1b VREF VSS rppd w=0.5u l=25u
+XRD2a VREF rd2a VSS rppd w=0.5u l=25u
+XRD2b rd2a rd2b VSS rppd w=0.5u l=25u
+XRD2c rd2b rd   VSS rppd w=0.5u l=25u
+XRD3a rd   rd3a VSS rppd w=0.5u l=25u
+XRD3b rd3a rd3b VSS rppd w=0.5u l=25u
+XRD3c rd3b VSS  VSS rppd w=0.5u l=25u
 * error amplifier: NMOS pair MA1 (X) / MA2 (VREF), two 1x tails from VN joined by RDEG, which
 * sets gm_eff ~ 1/(RDEG/2) and so the loop's unity-gain frequency; PMOS mirror load.
 * X up -> MA1 up -> VBPR up -> MR down: negative feedback.
 XMA1 AM X AS1 VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XMA2 VBPR VREF AS2 VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XRDEG AS1 AS2 VSS rppd w=0.5u l=74u
+* RDEG: four 18.5u segments in series, for the same row
+XRDEGa AS1   rdeg1 VSS rppd w=0.5u l=18.5u
+XRDEGb rdeg1 rdeg2 VSS rppd w=0.5u l=18.5u
+XRDEGc rdeg2 rdeg3 VSS rppd w=0.5u l=18.5u
+XRDEGd rdeg3 AS2   VSS rppd w=0.5u l=18.5u
 XMAT1 AS1 VN ATS VSS sg13_lv_nmos w=5u l=1u ng=1
 XMAT2 AS2 VN ATS VSS sg13_lv_nmos w=5u l=1u ng=1
 * MSWA: power-down switch under the amplifier's tails (short L, stacked: cuts their leakage)
@@ -60,11 +71,4 @@ XMA4 VBPR AM VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 XCC VBPR VDD cap_cmim w=30u l=30u
 * power-down: VBPR to VDD
 XMPD2 VBPR PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-*
-* estimated wire loads
-XCw1 VN VSS cparasitic c=5f
-XCw2 VP VSS cparasitic c=5f
-XCw4 VBPR VSS cparasitic c=10f
-XCw5 IBN VSS cparasitic c=5f
-XCw6 S VSS cparasitic c=2f
 .ends ilorcn_bias_ref

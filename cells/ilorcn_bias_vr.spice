@@ -27,5 +27,4 @@ XRR17 r16  r17  VSS rppd w=2u l=3.1u
 XRR18 r17  r18  VSS rppd w=2u l=3.1u
 XRR19 r18  r19  VSS rppd w=2u l=3.1u
 XRR20 r19  VSS  VSS rppd w=2u l=3.1u
-XCw3 X VSS cparasitic c=10f
 .ends ilorcn_bias_vr
