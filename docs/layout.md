@@ -1,0 +1,81 @@
+# Layout of the core
+
+The LNA core, the switching quad and the bias are drawn, each by a short KLayout script under
+layout/ that places the kit's PCells (library SG13_dev) one at a time and draws the few wires
+that its cell needs. `make layout` writes build/gds/CELL.gds, which is never committed. The
+coils, the tail and IF loads (ilorcn_mixio) and the power switches (ilorcn_pwr) stay schematic,
+the coils as lumped models and the other two with their estimated wire loads, and the wire loads
+between blocks stay in ilorcn_analog. The bias is drawn as its two leaf cells, the reference
+(ilorcn_bias_ref) and the V/R replica (ilorcn_bias_vr), so that benches/vrloop.sp can break the
+V/R loop between them on the extracted netlists.
+
+Figure 1 to Figure 4 show the cells (`make layout-png`, layout/plot_layout.py, from the GDS).
+
+![ilorcn_lna](img/layout_ilorcn_lna.png)
+
+Figure 1. ilorcn_lna: Cdc on the left, M1 and its replica in one ptap1 ring, Cex below, Cd right.
+
+![ilorcn_quad](img/layout_ilorcn_quad.png)
+
+Figure 2. ilorcn_quad: the 2x4 common centroid of the switch halves with dummies at the row ends.
+
+![ilorcn_bias_ref](img/layout_ilorcn_bias_ref.png)
+
+Figure 3. ilorcn_bias_ref: constant-gm core, start-up, IBN mirror, VREF string, error amplifier, CC.
+
+![ilorcn_bias_vr](img/layout_ilorcn_bias_vr.png)
+
+Figure 4. ilorcn_bias_vr: MR and the twenty R_R units, each drawn as the IF load unit RL.
+
+## 1. Checks and rows of the drawn cells
+
+Each drawn cell has its own configuration of kind analog (signoff/ilorcn_lna.toml,
+signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml) that CI runs: zero errors in the kit's
+KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and one row on
+the block alone at the five corners on the extracted netlist. Table 1 lists them.
+
+TABLE_CELLS
+
+The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
+docs/blocks/mixer.md, docs/blocks/lna.md and docs/blocks/bias.md.
+
+## 2. Extracted netlist
+
+`make pex` runs Magic's extraction (`signoff extract signoff/parts/extract.toml CELL`, build/extracted)
+and merges the fingers of each MOS back into one multi-finger device (layout/pex_merge.py, tests
+in tests/test_pex_merge.py): fingers that share model, gate, bulk, length, finger width and the
+pair of source and drain nets become one instance with w the sum, ng the count, and the junction
+areas and perimeters of the layout summed per net. Every wiring capacitor of the extraction is
+kept. The configurations name the merged netlist as each drawn cell's `extracted` netlist
+(signoff/parts/drawn.toml), and the sign-off checks that it matches the schematic and holds
+Magic's capacitance.
+
+The merge is needed for run time. Magic gives every finger its own PSP instance, 104 in the quad
+against the schematic's 8, and the conv bench then took 272 s at tt against 88 s merged (both
+with the extracted LNA and quad, 2026-12-23). It also changes the figures, because the kit's
+model treats one multi-finger device (the form of the schematic and of the kit's PCell) and
+twelve or twenty-four one-finger devices differently: the kit's notes give the one-finger form up
+to 20% more gate capacitance. Table 2 compares the two forms at tt (`signoff sim ... --corner tt`
+with the merged netlist, and with Magic's netlist given in its place; Cex 12u for the macro rows,
+12.6u for the cell rows).
+
+TABLE_FORMS
+
+The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
+one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 2.
+
+## 3. Retuning
+
+Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
+match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
+merged netlist (docs/blocks/lna.md, Table 4); Cd and the coils are unchanged, because resonator 1
+stays centred at 5.50 GHz. TABLE_RETUNE
+
+## 4. Planted layout fault
+
+tests/faults/lna_feeds_stacked.patch is a deliberate slip in layout/ilorcn_lna.py: the LNA's S
+and D ports carried out to the coils' side as wide feeds stacked on Metal4 and Metal5. DRC and
+LVS pass, but the 50 um by 12 um overlap adds about 41 fF between D and S, the drain's signal
+reaches the degeneration node, and the input match fails. The [[fault]] of
+signoff/ilorcn_lna.toml rebuilds the cell's extraction on the patched copy and expects the row
+lna_s11 to fail. FAULT_RESULT
