@@ -211,8 +211,9 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   switches carry from an `.ac` with the LO static in each state, 1 s a corner.
 - **Whole-macro transients slower with the extracted quad.** conv took 248 s at tt with the
   extracted quad against 94 s on the schematic, for the same cause; function and idd run the
-  same quad. Not fixed in the cell: 8u fingers and the dummies are part of the design, and the
-  extracted netlist is the one the sign-off simulates.
+  same quad. Fixed in the extraction, not in the cell: `make pex` merges each MOS's fingers back
+  into one multi-finger device (layout/pex_merge.py), which the configurations name as the cells'
+  extracted netlists; conv then took 88 s at tt with the extracted LNA and quad (docs/layout.md).
 
 ## LNA layout
 - **DRC pSD.b at the four corners of the substrate ring.** The ring is four ptap1 PCells with
@@ -229,3 +230,20 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   S11 as the schematic without them, and the match now sits near 5.63 GHz. Fix: none. A larger Cex
   recentres it but adds about 0.3 dB to the open 1 MHz NF row per 0.5u (docs/blocks/lna.md), and
   S11 stays within its budget at every corner.
+
+## Extracted core
+- **S11 at ff_hot -8.95 dB on the merged extraction.** With Magic's one-finger netlist the macro
+  gave -16.7 dB at tt, with the merged one -13.1 dB at tt and -8.95 dB at ff_hot (limit -8, plan
+  -9 worst), Cex 12u. Cause: the kit's model gives the one-finger form more gate capacitance, which
+  had hidden that the extracted wiring pulled the match up in frequency. Fix: Cex 12.6u, which
+  gives -16.2 dB at tt and -10.6 dB at ff_hot and leaves the 1 MHz NF at ss_hot at 13.55 dB
+  (13.2u gave -12.6 dB at ff_hot but 13.91 dB NF; `signoff sim signoff/ilorcn.toml s11|nf`).
+- **`signoff extract` returned the project's own netlist.** Once a configuration names
+  `extracted = "build/pex/{cell}.spice"`, `signoff extract` with that configuration copies that
+  file to build/extracted instead of running Magic, so make pex fed its own output back and a
+  change of the layout never reached the simulated netlist. Fix: make pex extracts through
+  signoff/parts/extract.toml, which names no extracted netlist.
+- **The bias faults broke LVS on the drawn bias.** The two planted start-up faults patched only
+  the schematic; with the bias drawn, the layout no longer matched and the rows gave no value,
+  which is no catch. Fix: each patch plants the same wrong net in the schematic and in
+  layout/ilorcn_bias_ref.py, and its [[fault]] rebuilds the extraction (`make -s pex`).
