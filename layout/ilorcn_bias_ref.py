@@ -438,24 +438,22 @@ track("VREF", y + 1.0, x, TRUNK_X["VREF"])
 # ==============================================================================
 CC_X, CC_Y = 1.0, R_Y + 25.0 + 4.0
 cell.pcell("cmim", CC_X, CC_Y, w="30u", l="30u")
+
+
+def plate_to_trunk(layer, net, x0, y1, y2, overhang):
+    """A plate's strap on LAYER from x0 to its net's trunk, stacked down to Metal3 there."""
+    x, y = TRUNK_X[net], (y1 + y2) / 2
+    cell.rect(layer, x0, y1, x + overhang, y2)
+    cell.via("Metal3", layer, x, y)
+    cell.rect("Metal4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    wires.append(("Metal3", net, x - 0.145, y - 0.1, x + 0.145, y + 0.1))
+    track(net, y, x, x)
+
+
 # top plate out to the right, clear of the bottom plate's ring
-TM_Y1, TM_Y2 = CC_Y + 20.0, CC_Y + 22.0
-cell.rect("TopMetal1", CC_X + 25.0, TM_Y1, TRUNK_X["VBPR"] + 0.82, TM_Y2)
-cell.via("Metal3", "TopMetal1", TRUNK_X["VBPR"], (TM_Y1 + TM_Y2) / 2)
-cell.rect("Metal4", TRUNK_X["VBPR"] - 0.3, (TM_Y1 + TM_Y2) / 2 - 0.3, TRUNK_X["VBPR"] + 0.3,
-          (TM_Y1 + TM_Y2) / 2 + 0.3)
-wires.append(("Metal3", "VBPR", TRUNK_X["VBPR"] - 0.145, (TM_Y1 + TM_Y2) / 2 - 0.1,
-              TRUNK_X["VBPR"] + 0.145, (TM_Y1 + TM_Y2) / 2 + 0.1))
-track("VBPR", (TM_Y1 + TM_Y2) / 2, TRUNK_X["VBPR"], TRUNK_X["VBPR"])
+plate_to_trunk("TopMetal1", "VBPR", CC_X + 25.0, CC_Y + 20.0, CC_Y + 22.0, 0.82)
 # bottom plate: Metal5 out to the VDD trunk
-M5_Y1, M5_Y2 = CC_Y + 5.0, CC_Y + 7.0
-cell.rect("Metal5", CC_X + 29.0, M5_Y1, TRUNK_X["VDD"] + 0.35, M5_Y2)
-cell.via("Metal3", "Metal5", TRUNK_X["VDD"], (M5_Y1 + M5_Y2) / 2)
-cell.rect("Metal4", TRUNK_X["VDD"] - 0.3, (M5_Y1 + M5_Y2) / 2 - 0.3, TRUNK_X["VDD"] + 0.3,
-          (M5_Y1 + M5_Y2) / 2 + 0.3)
-wires.append(("Metal3", "VDD", TRUNK_X["VDD"] - 0.145, (M5_Y1 + M5_Y2) / 2 - 0.1,
-              TRUNK_X["VDD"] + 0.145, (M5_Y1 + M5_Y2) / 2 + 0.1))
-track("VDD", (M5_Y1 + M5_Y2) / 2, TRUNK_X["VDD"], TRUNK_X["VDD"])
+plate_to_trunk("Metal5", "VDD", CC_X + 29.0, CC_Y + 5.0, CC_Y + 7.0, 0.35)
 
 # ==============================================================================
 # Trunks
