@@ -8,7 +8,9 @@ The extraction (`signoff extract`) gives every finger of a multi-finger MOS its 
 Fingers that share model, gate, bulk, channel length, finger width and the pair of source and
 drain nets are one device: they become one instance with w the sum, ng the count, and the
 junction areas and perimeters summed per net (the kit's model takes given areas as the device's
-totals). Every other line (resistors, capacitors, wiring capacitance) is kept as it is.
+totals). A floating island (a net that only wiring capacitors and the extractor's Rfloat reach)
+is eliminated by the star-mesh transform, exact for capacitors: its capacitors C_i to nets i
+become C_i*C_j/sum(C) between each pair. Every other line is kept as it is.
 
     python3 layout/pex_merge.py IN.spice OUT.spice
 """
@@ -99,6 +101,52 @@ def merge(lines):
     return text
 
 
+def eliminate_floating(lines):
+    """Lines with every floating island of wiring capacitors folded into its neighbours."""
+    caps, tied, body = {}, {}, []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("rfloat"):
+            if len(fields) != 4 or fields[2] != "0":
+                raise MergeError(f"garbled line {line!r}")
+            tied[fields[1]] = line
+        elif fields and fields[0].startswith("Cw"):
+            if len(fields) != 4:
+                raise MergeError(f"garbled line {line!r}")
+            a, b = fields[1], fields[2]
+            if a != b:
+                key = tuple(sorted((a, b)))
+                caps[key] = caps.get(key, 0.0) + value(fields[3])
+        else:
+            body.append(line)
+
+    # an island is a net tied by Rfloat that no other element reaches
+    floating = set(tied)
+    for line in body:
+        fields = line.split()
+        if fields and not fields[0].startswith((".", "*")):
+            floating.difference_update(fields[1:])
+
+    for node in sorted(floating):
+        star = {}
+        for key in [k for k in caps if node in k]:
+            other = key[0] if key[1] == node else key[1]
+            star[other] = caps.pop(key)
+        total = sum(star.values())
+        others = sorted(star)
+        for i, a in enumerate(others):
+            for b in others[i + 1:]:
+                key = (a, b)
+                caps[key] = caps.get(key, 0.0) + star[a] * star[b] / total
+
+    ends = [i for i, line in enumerate(body) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise MergeError("the netlist must hold one .ends")
+    wiring = [f"Cw{i} {a} {b} {c:.6g}" for i, ((a, b), c) in enumerate(sorted(caps.items()))]
+    kept = [line for net, line in tied.items() if net not in floating]
+    return body[:ends[0]] + wiring + kept + body[ends[0]:]
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: pex_merge.py IN.spice OUT.spice")
@@ -107,7 +155,7 @@ def main(argv):
             lines = handle.read().splitlines()
         if not any(l.lower().startswith(".subckt") for l in lines):
             raise MergeError(f"{argv[1]}: no .subckt")
-        merged = merge(lines)
+        merged = eliminate_floating(merge(lines))
     except (OSError, MergeError) as error:
         raise SystemExit(f"pex_merge: {error}")
     with open(argv[2], "w") as handle:

@@ -120,10 +120,38 @@ Table 3. Planted start-up faults.
 | startup_injector_to_vss | no injection: after PD release the core ends at 0.59 (tt) and 0.09 (ss_cold, ff_cold) of its current; at 105 C leakage starts it | bias_startup | tt, ss_cold, ff_cold |
 | startup_shutoff_gate_to_vss | injector never turns off: 5.9 uA (ss_cold) to 39 uA (ff_cold) from VDDSU | bias_startup_branch | every corner |
 
+## Layout
+The bias is drawn as its two leaf cells (layout/ilorcn_bias_ref.py, layout/ilorcn_bias_vr.py;
+Figures 3 and 4 of docs/layout.md). ilorcn_bias_ref has its resistors in a column on the left
+under CC (30u x 30u), one Metal3 trunk a net in the middle, and six device rows on the right,
+bottom to top: the start-up pull-up MS1 in its own well strip, the power-down and start-up
+switches, the core NMOS with the amplifier tails, the amplifier pair, its PMOS load, the core PMOS
+with the IBN mirror, and the power-down PMOS. Each row sends its sources and drains up on Metal1
+and its gates down on poly to Metal2 tracks between the rows, and every track ends on its net's
+trunk. The script carries a net on every wire it draws and stops on two nets closer than the
+layer's spacing, so a short never reaches DRC or LVS.
+
+Table 5 lists how the matched devices are placed.
+
+| Devices | Placement |
+|---|---|
+| MN1, MN2 (1 : 4 units of 5u/1u) | MN2's four units around MN1 in one row, a dummy at each end |
+| MP1, MP2, MPO (5u/1u units) | one row on shared sources, drains O O 1 2 O 2 1 O O, every device centred, a dummy at each end |
+| MA1, MA2 (5u/0.5u units) | A B B A |
+| MA3, MA4 (5u/1u units) | A B B A, dummies at the ends shorted on AM |
+| RD1..RD3 (VREF string) | nine equal rppd segments of 0.5u x 25u side by side, three a resistor |
+| RDEG | four equal segments of 0.5u x 18.5u |
+| R_R (ilorcn_bias_vr) | twenty rppd units of 2u x 3.1u in one row, unrotated like RL in ilorcn_mixio, a shorted dummy at each end |
+
+The long rppd were split into equal series segments in the schematic and the layout alike (the
+same total length and width), so that no resistor is bent. The cells' own row
+(signoff/ilorcn_bias.toml, benches/bias.sp) starts the two cells alone, with the LNA's replica
+diode on IBN and one tail unit on VBPR as stand-ins, and holds their own current after supply
+ramps of 1 and 100 us and after PD release to within 1% of its operating point. BIAS_FIGURES
+
+The two planted start-up faults plant their wrong net in the schematic and in
+layout/ilorcn_bias_ref.py alike (MS3_SOURCE, MS2_GATE), so that LVS still matches and the
+extracted netlist carries the slip; their [[fault]] entries rebuild the extraction.
+
 ## Open points
 - IBN moves 16 to 40 uA over the corners, as a constant-gm current does (1/(mu*RS^2)).
-- benches/vrloop.sp instantiates ilorcn_bias_ref and ilorcn_bias_vr and .includes the cell file;
-  once the bias is drawn, the extracted netlist needs the same two-part hierarchy (or a labelled
-  break point) for this bench to run on it.
-- The nodesets in benches/startup.sp and benches/vrloop.sp name inner nets (xb.xref.vn,
-  xb.xref.vp, xref.vn, xref.vp): a layout must label them.
