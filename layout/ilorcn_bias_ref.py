@@ -125,11 +125,17 @@ def connect(m, tracks, skip=()):
 # and drains up on Metal1 and its gates down on poly, to Metal2 tracks in the channel between
 # rows; every track ends on its net's trunk.
 PITCH_T = 0.6
-TRUNKS = ["VDDR", "VREF", "NS", "NSB", "AS1", "AS2", "VSS", "VDD", "VBPR", "AM", "ATS",
+TRUNKS = ["VDDR", "NS", "NSB", "AS1", "AS2", "VSS", "VDD", "VBPR", "AM", "ATS",
           "VN", "VP", "S", "VDDSU", "PD", "PDB"]
+# VN and VP, which swing apart at start-up, get a wider space on each side
 TRUNK_X0 = 34.0
-TRUNK_X = {net: TRUNK_X0 + i * PITCH_T for i, net in enumerate(TRUNKS)}
-ROWS_X = TRUNK_X0 + len(TRUNKS) * PITCH_T + 1.0
+TRUNK_X = {}
+x = TRUNK_X0
+for net in TRUNKS:
+    x += 0.6 if net in ("VN", "VP", "S") else 0.0
+    TRUNK_X[net] = x
+    x += PITCH_T
+ROWS_X = x + 1.0
 
 tracks = {}          # net -> list of (y, x1, x2) Metal2 tracks to extend to the trunk
 
@@ -139,7 +145,8 @@ def track(net, y, x1, x2):
 
 
 def ladder(y0, nets):
-    return {net: y0 + i * PITCH_T for i, net in enumerate(nets)}
+    """Tracks PITCH_T apart from y0; None leaves a slot empty."""
+    return {net: y0 + i * PITCH_T for i, net in enumerate(nets) if net is not None}
 
 
 # ---- bottom substrate tie
@@ -150,8 +157,9 @@ RIGHT_X = ROWS_X + 36.0
 MS1_Y = 4.3
 MS1_X = TRUNK_X["VDD"] + 1.6
 cell.pcell("pmos", MS1_X, MS1_Y, w="0.15u", l="40u", ng="1")
-MS1_SRC = (MS1_X + 0.15, "VDDSU")
-MS1_DRN = (MS1_X + 40.59, "S")
+# drain (S) at the end next to the switches, so that the weakly pulled node stays short
+MS1_DRN = (MS1_X + 0.15, "S")
+MS1_SRC = (MS1_X + 40.59, "VDDSU")
 # its well tie runs under it, the whole length, so no part is far from a tie
 MS1_NTAP_X, MS1_NTAP_Y = TRUNK_X["VDD"] - 0.5, MS1_Y - 1.45
 MS1_NTAP_X2 = MS1_X + 40.74
@@ -160,24 +168,25 @@ rect("Metal1", "VDD", MS1_NTAP_X + 0.21, MS1_NTAP_Y + 0.08, MS1_NTAP_X2 - 0.21, 
 cell.rect("NWell", MS1_NTAP_X - 0.24, MS1_NTAP_Y - 0.24, MS1_X + 41.05, MS1_Y + 0.61)
 
 # ---- channel 0: MS1 up, switch gates down
-CH0_LOW = ladder(MS1_Y + 1.5, ["VDDSU", "S", "PD"])
-CH0_HIGH = ladder(MS1_Y + 1.5 + 3 * PITCH_T, ["VSS", "VN", "PDB"])
+# S is charged by MS1's 0.14 uA alone, so its tracks keep an empty slot on each side
+CH0_LOW = ladder(MS1_Y + 1.5, ["VDDSU", None, "S", None, "PD"])
+CH0_HIGH = ladder(MS1_Y + 1.5 + 5 * PITCH_T, ["VSS", "VN", "PDB"])
 
 # ---- row A: power-down and start-up switches, NMOS
 A_Y = CH0_HIGH["PDB"] + 0.8
 A = row("nmos", ROWS_X, A_Y, 0.8, [
-    (4.0, 0.13, ["VSS", "NSB", "VSS", "ATS"], ["PDB", "PDB", "PDB"]),     # MSWC (2), MSWA
-    (2.0, 1.0, ["S", "VSS"], ["VN"]),                                     # MS2
     (0.5, 0.13, ["VDDSU", "VN"], ["S"]),                                  # MS3
     (0.3, 0.13, ["S", "VSS"], ["PD"]),                                    # MS4
+    (2.0, 1.0, ["S", "VSS"], ["VN"]),                                     # MS2
     (0.5, 0.13, ["VN", "VSS"], ["PD"]),                                   # MND1
+    (4.0, 0.13, ["VSS", "NSB", "VSS", "ATS"], ["PDB", "PDB", "PDB"]),     # MSWC (2), MSWA
 ])
-MSW, MS2, MS3, MS4, MND1 = A
+MS3, MS4, MS2, MND1, MSW = A
 A_TOP = A_Y + 4.0
 
 # ---- channel 1: switches up, core gates down
-CH1_LOW = ladder(A_TOP + 0.8, ["VN", "VSS", "S", "VDDSU", "ATS", "NSB"])
-CH1_HIGH = ladder(A_TOP + 0.8 + 6 * PITCH_T, ["VSS", "VN"])
+CH1_LOW = ladder(A_TOP + 0.8, ["VN", "VSS", None, "S", None, "VDDSU", "ATS", "NSB"])
+CH1_HIGH = ladder(A_TOP + 0.8 + 8 * PITCH_T, ["VSS", "VN"])
 
 # ---- row B: core NMOS and amplifier tails, 5u/1u units
 # MN2 (four units) around MN1, the tails MAT1/MAT2 as one pair on a shared source.
@@ -425,13 +434,13 @@ rterm(rdeg_units[3], False, "AS2", R_Y - 1.6)
 rterm(rdeg_units[0], False, "AS1", R_Y - 2.2)
 rterm(rd_units[0], False, "VDDR", R_Y - 2.8)
 rterm(rs_unit, True, "NS", R_Y + 15.5 + 1.0)
-# VREF is the top junction of units 3 and 4
+# VREF is the top junction of units 3 and 4; its stub runs on into MA2's gate track
 x, y = rhead(rd_units[2], True)
+vy = CH2_HIGH["VREF"]
+assert vy > y + 0.4
 via("Metal1", "Metal2", "VREF", x, y)
-rect("Metal2", "VREF", x - 0.1, y, x + 0.1, y + 1.0)
-rect("Metal2", "VREF", x - 0.1, y + 0.9, TRUNK_X["VREF"] + 0.145, y + 1.1)
-via("Metal2", "Metal3", "VREF", TRUNK_X["VREF"], y + 1.0)
-track("VREF", y + 1.0, x, TRUNK_X["VREF"])
+rect("Metal2", "VREF", x - 0.1, y, x + 0.1, vy)
+rect("Metal2", "VREF", x - 0.1, vy - 0.1, tracks["VREF"][0][1] + 0.2, vy + 0.1)
 
 # ==============================================================================
 # CC: 30u x 30u cap_cmim, top plate VBPR, bottom plate VDD
@@ -472,12 +481,13 @@ check_wires()
 # Ports and probed nets
 # ==============================================================================
 # VN, VP and VREF are labelled too: the benches set nodes and print voltages on them.
-for net in ("VDD", "VSS", "VDDSU", "PD", "PDB", "VBPR", "VN", "VP", "VREF"):
+for net in ("VDD", "VSS", "VDDSU", "PD", "PDB", "VBPR", "VN", "VP"):
     ys = [y for y, _, _ in tracks[net]]
     cell.label("Metal3", net, TRUNK_X[net], (min(ys) + max(ys)) / 2)
 y, x1, x2 = tracks["IBN"][0]
 cell.label("Metal2", "IBN", (x1 + x2) / 2, y)
-y, x1, x2 = tracks["X"][0]
-cell.label("Metal2", "X", (x1 + x2) / 2, y)
+for net in ("X", "VREF"):
+    y, x1, x2 = tracks[net][0]
+    cell.label("Metal2", net, (x1 + x2) / 2, y)
 
 cell.write(out)
