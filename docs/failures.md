@@ -196,3 +196,27 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   at tt alone: 103 s against 127 s, 14.718 dB against 14.714 dB, and 14.697 dB with gear at
   reltol 1e-4), which saved only 2 to 5% in CI, where eight runs share the machine. Not fixed:
   the benches stay over their own budgets, and the whole CI (50 CPU-minutes) within its 90.
+
+## Bias layout
+Figures here are from the kit's DRC deck, LVS and the extracted layout unless stated.
+- **pSD.b, EXTB.b, EXTB.c and Sal.b between the R_R units** at 2.6 um pitch (0.6 um between
+  bodies): the implant and salicide blocks of neighbouring units stood 0.2 um apart. Fix: 2.3 um
+  pitch, so that the blocks of neighbours merge.
+- **NBL.a at MR's well tie.** A well over 3 um wide gets a generated buried layer, which half
+  overlapped the tie's own. Fix: MR's well kept under 3 um wide, the tie above MR.
+- **LVS: one PMOS too many** in the amplifier's load. Its end dummies shared MA3's drain (AM) but
+  had their gates on VDD, and only wholly shorted dummies are dropped. Fix: their gates on AM.
+- **Sal.d and Sal.e between resistor groups** of different lengths at one pitch: a long unit's
+  salicide block stood 0.1 um from a short unit's head. Fix: each group between its own dummies,
+  1.4 um from the next.
+- **M1.d, M2.d and M4.d** on isolated via islands (gate contacts, tie vias, the capacitor's via
+  stacks). Fix: pads to the minimum area.
+- **LU.a on MS1**, 40.7 um long and tied at one end. Fix: a well tie under its whole length.
+- **M2.b, M3.b and V2.b, then an open VREF.** The VREF stub and MA2's gate track met one trunk
+  0.4 um apart; with the trunk removed the stub stopped short of the track, so LVS lost VREF and
+  the block bench's operating point failed at ss_cold. Fix: the stub runs on into the track.
+- **Start-up after PD release slower on the extracted layout**: 0.356 us at ss_cold against
+  0.263 us on the schematic, in the first drawing. Cause: the sense node S, pulled up by MS1's
+  0.14 uA alone, carried 10.5 fF of wiring (a 40 um track to MS1's far end, neighbours on both
+  sides). Fix: MS1's drain at the end next to the switches and an empty track slot on each side
+  of S: 5.5 fF and 0.314 us, still over the bias start's 0.3 us in the wake-up budget.

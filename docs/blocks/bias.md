@@ -3,7 +3,9 @@
 Cell: `cells/ilorcn_bias.spice`, ports `VDD VDDSU VSS PD PDB IBN VBPR`. It holds two
 subcircuits, `ilorcn_bias_ref` (core, start-up, IBN, VREF, error amplifier) and
 `ilorcn_bias_vr` (MR and R_R), so that benches/vrloop.sp can break the V/R loop between them.
-All figures below are schematic simulations.
+Both are drawn (section Layout). The figures of the sections before it are schematic
+simulations; those of the layout section say whether they come from the schematic or the
+extracted layout.
 
 ## Topology
 - Core: beta multiplier, K = 4. MN1 diode (5u/1u), MN2 (20u/1u) with RS (rppd 0.5u x 15.5u,
@@ -110,20 +112,157 @@ figures.
   gate). A loop gain that does not start near 0 degrees or crosses unity more than once prints
   -999. About 1.3 s a corner.
 
-Table 3 lists the planted faults of the start-up, each caught by the row of its cause
-(`signoff sim signoff/ilorcn.toml startup --corner NAME` on a patched copy).
+Each planted fault of the start-up changes one net name in cells/ilorcn_bias_ref.spice and the
+same net in layout/ilorcn_bias_ref.py (MS3_SOURCE, MS2_GATE), so LVS still matches and the
+extracted netlist carries the slip; its [[fault]] entry rebuilds the layout (`make -s layout`).
+Table 3 lists them, each caught by the row of its cause, from
+`signoff sim -j 1 signoff/ilorcn.toml startup --corner NAME --samples 0` on a patched copy after
+`make layout` there (extracted layout).
 
-Table 3. Planted start-up faults.
+Table 3. Planted start-up faults, extracted layout.
 
 | Fault | Effect | Row | Caught at |
 |---|---|---|---|
-| startup_injector_to_vss | no injection: after PD release the core ends at 0.59 (tt) and 0.09 (ss_cold, ff_cold) of its current; at 105 C leakage starts it | bias_startup | tt, ss_cold, ff_cold |
-| startup_shutoff_gate_to_vss | injector never turns off: 5.9 uA (ss_cold) to 39 uA (ff_cold) from VDDSU | bias_startup_branch | every corner |
+| startup_injector_to_vss | no injection: after PD release the core ends at 0.062 (tt), 0.070 (ss_cold) and 0.067 (ff_cold) of its current; at 105 C leakage starts it | bias_startup | tt, ss_cold, ff_cold |
+| startup_shutoff_gate_to_vss | injector never turns off: 5.9 uA (ss_cold) to 39 uA (ff_cold) from VDDSU, 20 uA at tt | bias_startup_branch | every corner |
+
+## Layout
+Each leaf cell is drawn by its own script from the kit's PCells (layout/ilorcn_bias_ref.py,
+layout/ilorcn_bias_vr.py, built by `make layout` into build/gds/). The wrapper
+cells/ilorcn_bias.spice is not drawn. Every port is labelled on metal in the top cell, and so
+are VN, VP and VREF, on which the benches set nodes and print voltages.
+
+### Floorplan
+ilorcn_bias_ref is 82.4 um x 77.0 um. Its left column holds the resistor row under CC (30u x
+30u cap_cmim, top plate VBPR on TopMetal1, bottom plate VDD on Metal5, each reached by a via
+stack outside the MIM). The middle holds one vertical Metal3 trunk per net. The right holds the
+devices in rows, bottom to top: MS1 (0.15u/40u) in a well strip of its own with a tie under its
+whole length, the switches (MS3, MS4, MS2, MND1, then MSWC and MSWA as one three-finger device
+on shared VSS strips), the core NMOS, the amplifier NMOS, the substrate and well ties, the
+amplifier's PMOS load, the core PMOS with the IBN mirror, and the power-down PMOS. Each row
+takes its sources and drains up on Metal1 and its gates down on poly, to Metal2 tracks in the
+channel between rows, and each track ends on the trunk of its net. VDDSU is a port and a net of
+its own (MS1's source and MS3's drain only, with its own tracks and trunk).
+
+ilorcn_bias_vr is 57.3 um x 12.2 um: MR (16u/0.5u in two fingers) in its own well at the left,
+and the 20 units of R_R in one row with a substrate tie under it.
+
+### Matching
+Table 4 lists how each matched group is drawn.
+
+Table 4. Matched groups.
+
+| Group | Unit | Arrangement |
+|---|---|---|
+| MN1 / MN2 | 5u/1u NMOS | B B A B B, MN2 in two 2-finger halves around MN1; dummies at the row's ends |
+| MAT1 / MAT2 | 5u/1u NMOS | one 2-finger device on a shared source (ATS), in the core row |
+| MP1 / MP2 / MPO | 5u/1u PMOS | one 20-finger device on shared VDD strips, drains O O 1 2 O 2 1 O O (O = MPO), each centred; the end fingers are dummies |
+| MA1 / MA2 | 5u/0.5u NMOS | A B B A, MA1's two fingers outside; dummies at the ends |
+| MA3 / MA4 | 5u/1u PMOS | one 6-finger device, A B B A on shared VDD strips; the end fingers share MA3's drains and are shorted whole on AM |
+| RD1, RD2, RD3 | rppd 0.5u x 25u | three segments each, nine side by side at 0.8 um pitch; a dummy at each end |
+| RDEG, RS | rppd 0.5u x 18.5u, 15.5u | four segments and one, each group between dummies, 1.4 um from the next group |
+| R_R | rppd 2u x 3.1u | 20 units in one row at 2.3 um pitch, a dummy at each end |
+
+RD and RDEG are split into equal series segments in the schematic as in the layout (same total
+length and width). Every R_R unit is the rppd PCell at w=2u, l=3.1u, unrotated: RL must be
+placed the same way when ilorcn_mixio is drawn, so that RL/R_R = 1/20 holds with the same heads.
+Dummy resistors have both heads on VSS and dummy transistors are shorted, so LVS drops them.
+
+### Nets and wiring capacitance
+Table 5 gives the wiring capacitance of the sensitive nets, the sum of the extracted Cw elements
+that touch each net in build/extracted/ilorcn_bias_ref.spice and ilorcn_bias_vr.spice after
+`signoff extract signoff/ilorcn_bias.toml CELL`, against the estimated wire loads that the
+schematics held before.
+
+Table 5. Wiring capacitance of the sensitive nets (extracted).
+
+| Net | What it is | Extracted (fF) | Former estimate (fF) |
+|---|---|---|---|
+| VN | core diode node, gates of MN1, MN2, MAT1/2, MS2 | 29.3 | 5 |
+| VP | core mirror node, gates of MP1, MP2, MPO | 37.0 | 5 |
+| S | start-up sense node, pulled up by MS1 alone (0.14 uA) | 5.5 | 2 |
+| VBPR | amplifier output, CC's top plate | 22.7 | 10 |
+| AM | amplifier mirror node | 18.5 | - |
+| VREF | 2/3 VDD tap, MA2's gate | 7.4 | - |
+| IBN | output to the LNA's replica | 8.9 | 5 |
+| X | MR's drain, MA1's gate (both cells) | 1.9 + 2.5 | 10 |
+
+Most of VN's and VP's share sits beside the gate fingers themselves, between each poly finger
+and the source strips next to it; their trunks are 1.0 um from their neighbours. It is small
+against the gates' own capacitance, hundreds of fF. S is charged by MS1's 0.14 uA alone, so
+every fF there delays the start-up by about 3.5 ns (0.5 V at 0.14 uA): MS1's drain sits at
+the end next to the switches and the S tracks keep an empty slot on each side (the first
+drawing had 10.5 fF there).
+
+Table 6 gives the area and the total wiring capacitance from `signoff run
+signoff/ilorcn_bias.toml -j 2`, which ends SIGNOFF PASS (zero DRC errors in the kit's deck, LVS
+match of both cells).
+
+Table 6. Area and wiring capacitance.
+
+| Cell | Area (um2) | wiring_fF |
+|---|---|---|
+| ilorcn_bias_ref | 6351.9 | 275.2 |
+| ilorcn_bias_vr | 696.7 | 37.3 |
+
+### Block row
+signoff/ilorcn_bias.toml holds the two cells with one row, bias_cell_startup, on benches/bias.sp:
+the cells alone with the V/R loop closed, the LNA's replica diode (6u/0.13u) on IBN, one tail
+unit (16u/0.5u) on VBPR, PD and PDB through 5 kohm. Its figure is the locked start-up figure on
+the block alone: the cells' own VDD current after supply ramps of 1 us and 100 us and after PD
+release, over its operating point with VDDSU open, the ratio farthest from 1, held to the locked
+bias_startup bar of 0.99 to 1.01. Start-up is the function that the layout can break outright
+(a wrong or slow start, as the planted faults show) and that every other bias figure rests on;
+the deck takes about 5 s a corner. Table 7 lists its figures at the five corners from
+`signoff sim signoff/ilorcn_bias.toml bias --corner NAME`, with and without `--schematic`.
+
+Table 7. Block bench, extracted layout (schematic in parentheses).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| iref_ratio (row) | 0.999997 (1) | 0.999998 (1) | 1 (1) | 0.999998 (1) | 0.99999 (0.99999) |
+| own VDD current (uA) | 166.1 (166.1) | 128.2 (128.2) | 156.9 (156.9) | 179.8 (179.8) | 219.2 (219.2) |
+| IBN (uA) | 25.7 (25.7) | 16.1 (16.1) | 28.0 (28.0) | 24.3 (24.3) | 40.4 (40.4) |
+| start-up branch current (nA) | 143 (143) | 134 (134) | 84 (84) | 238 (238) | 152 (152) |
+| PD release to the cells' current within 1% (us) | 0.194 (0.167) | 0.314 (0.263) | 0.257 (0.213) | 0.148 (0.127) | 0.126 (0.110) |
+
+The layout moves only the start-up time, by 15 to 21%; at ss_cold it is 0.31 us against the
+0.3 us that the wake-up budget gives the bias start.
+
+### Whole macro, schematic against extracted
+Table 8 compares the whole-macro benches that the bias layout can move, at tt, from
+`signoff sim signoff/ilorcn.toml BENCH --corner tt` with `--schematic` (before) and without
+(after: ilorcn_bias_ref and ilorcn_bias_vr extracted, the other cells schematic). Mismatch rows
+take 30 fixed-seed samples; the extracted netlist has one device a finger, so its samples draw
+different numbers and their spread differs within the sampling error.
+
+Table 8. Whole-macro figures at tt.
+
+| Bench, figure | Schematic | Extracted |
+|---|---|---|
+| startup, iref_ratio (bias_startup) | 0.999999 | 0.999999 |
+| startup, isu_na (bias_startup_branch) | 143.4 | 143.4 |
+| startup, startup_ibn_us | 0.153 | 0.188 |
+| startup, startup_cell_us | 0.654 | 0.688 |
+| startup, iref_ratio over 30 samples | 0.99996 to 1 | 0.99997 to 1 |
+| startup, isu_na over 30 samples | 135.6 to 152.6 | 133.0 to 152.4 |
+| vrloop, vr_pm_deg (vr_loop_stability) | 88.94 | 90.16 |
+| vrloop, vr_fu_mhz_fc0 / vr_fu_mhz_fc1 | 19.63 / 6.86 | 19.43 / 6.83 |
+| vrloop, vr_pm_deg over 30 samples (least) | 88.62 | 89.88 |
+| offset, vcm_dc_mv (if_common_mode) | 268.34 | 268.34 |
+| offset, ilna_ma | 0.511 | 0.511 |
+| offset, if_offset_a / if_offset_b, sigma (mV) | 2.546 / 1.877 | 2.542 / 1.890 |
+| offset, vcm_dc_mv over 30 samples | 259.1 to 275.6 | 262.6 to 275.0 |
+| offset, ilna_ma over 30 samples | 0.433 to 0.620 | 0.430 to 0.622 |
+| idd, idd_ma (active_current) | 1.9212 | 1.9212 |
+| idd, run time (s) | 57 | 122 |
+
+The idd bench takes twice as long on the extracted bias, which the extraction gives one MOS
+instance a finger (73 devices in ilorcn_bias_ref, 24 in ilorcn_bias_vr) under a 5.5 GHz LO.
 
 ## Open points
 - IBN moves 16 to 40 uA over the corners, as a constant-gm current does (1/(mu*RS^2)).
-- benches/vrloop.sp instantiates ilorcn_bias_ref and ilorcn_bias_vr and .includes the cell file;
-  once the bias is drawn, the extracted netlist needs the same two-part hierarchy (or a labelled
-  break point) for this bench to run on it.
-- The nodesets in benches/startup.sp and benches/vrloop.sp name inner nets (xb.xref.vn,
-  xb.xref.vp, xref.vn, xref.vp): a layout must label them.
+- The start-up after PD release takes 0.31 us at ss_cold on the extracted layout (0.26 us on the
+  schematic), over the 0.3 us that the wake-up budget gives the bias start; the wake-up row
+  itself has its margin.
+- RL in ilorcn_mixio must be drawn as the R_R unit is (rppd PCell, w=2u, l=3.1u, unrotated).
