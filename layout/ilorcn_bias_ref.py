@@ -120,10 +120,10 @@ def connect(m, tracks, skip=()):
 # Floorplan
 # ==============================================================================
 # Left column: resistors under the compensation capacitor. Middle: one Metal3 trunk per net.
-# Right: six device rows, bottom to top MS1 (own well strip), switches, core NMOS, amplifier
-# NMOS, amplifier load, core PMOS and IBN mirror, power-down PMOS. Each row sends its sources
-# and drains up on Metal1 and its gates down on poly, to Metal2 tracks in the channel between
-# rows; every track ends on its net's trunk.
+# Right: MS1 in a well strip of its own, then six device rows, bottom to top switches, core
+# NMOS, amplifier NMOS, amplifier load, core PMOS and IBN mirror, power-down PMOS. Each row
+# sends its sources and drains up on Metal1 and its gates down on poly, to Metal2 tracks in the
+# channel between rows; every track ends on its net's trunk.
 PITCH_T = 0.6
 TRUNKS = ["VDDR", "NS", "NSB", "AS1", "AS2", "VSS", "VDD", "VBPR", "AM", "ATS",
           "VN", "VP", "S", "VDDSU", "PD", "PDB"]

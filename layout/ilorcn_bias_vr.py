@@ -11,8 +11,8 @@ cell = draw.Cell("ilorcn_bias_vr")
 STRIP = 0.16
 
 # ---- R_R: twenty RL units in one row, a dummy at each end
-# Every unit is the rppd PCell at w=2u l=3.1u, unrotated, as RL is placed, so that RL/R_R = 1/20
-# holds with the same heads and the same current direction.
+# Every unit is the rppd PCell at w=2u l=3.1u, unrotated, the form in which RL is to be drawn,
+# so that RL/R_R = 1/20 holds with the same heads.
 UNIT_W, UNIT_L = 2.0, 3.1
 PITCH = 2.3
 HEAD_BOT = (-0.43, -0.13)
