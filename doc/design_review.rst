@@ -220,7 +220,8 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
        reaches zero near 7.8 nH.
      - serious
      - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 2.0 nH keeps Cd at 0.28 pF.
-     - ``make rcn-sweep``
+     - ``make rcn-sweep``; the extracted core (CI run of commit 69caebc): resonator 1 stays
+       centred at 5.50 GHz with Cd unchanged, and Cex alone was retuned (docs/layout.md)
      - done
    * - E3
      - More gain brings the quad's cut-off into the IIP3 fit window.

@@ -48,3 +48,33 @@ move it, and at ff_lowv_hot the lower supply lowers it.
 
 The 1 MHz NF at ss_highv_cold (13.12 dB) is worse than at tt and the fast corners but not than
 at ss_hot (13.53 dB); it stands with the row `noise_figure_1mhz` in signoff/pending.
+
+## 3. Extracted core
+
+The crossings were run once more with the LNA, the quad and the bias as their extracted netlists
+(merged form, docs/layout.md; ilorcn_mixio and ilorcn_pwr schematic), with
+`signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME` on the cells of commit 0570a19,
+2026-12-23, outside CI. Table 3 lists them beside the worst of the five sign-off corners of the
+CI run of the same cells.
+
+| Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
+|---|---|---|---|---|---|---|
+| s11.s11_max_db | -10.82 | -18.91 | -12.27 | -22.84 | -12.08 | -10.60 (ff_hot) |
+| stab.mu_min | 1.290 | 1.314 | 1.317 | 1.270 | 1.317 | 1.255 (ss_hot) |
+| nf.nf_dsb_db (5 MHz) | 10.84 | 10.11 | 10.49 | 10.32 | 9.95 | 10.97 (ss_hot) |
+| nf.nf_dsb_1mhz_db | 13.46 | 13.13 | **13.64** | 12.77 | 12.87 | 13.55 (ss_hot) |
+| offset.vcm_dc_mv | 255.1 | 282.1 | **245.7** | 287.8 | 254.2 | 248.5 (ss_cold) to 286.0 (ff_hot) |
+| offset.ilna_ma | 0.747 | 0.338 | 0.365 | 0.680 | 0.445 | - |
+| startup.iref_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| startup.isu_na | 120.9 | 181.5 | 134.3 | 151.7 | 188.0 | 238.0 (ff_cold) |
+| vrloop.vr_pm_deg | 93.8 | 88.5 | 88.4 | 92.1 | 88.3 | 87.7 (ff_cold) |
+| wakeup.t_wake_us | 0.365 | 0.621 | 0.606 | 0.389 | 0.430 | 0.728 (ss_cold) |
+| pd.ipd_ua | 1.173 | 0.0010 | 0.0011 | 1.263 | 0.0094 | 1.263 (ff_hot) |
+
+Nothing stops working at a crossing, and every limit met at the sign-off corners is met at the
+crossings. Two figures are worse at a crossing than at every sign-off corner. The IF common mode
+at ss_bcs_cold (245.7 mV against 224 mV) is the row if_common_mode_cross, which CI runs. The
+1 MHz NF estimate at ss_bcs_cold (13.64 dB) exceeds its 13 dB as it does at ss_hot, ss_cold and
+ff_hot, and stands with the row noise_figure_1mhz in signoff/pending: slow transistors with fast
+resistors give the least tail current, so the switches' flicker is referred through the smallest
+channel current.

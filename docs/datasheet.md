@@ -1,4 +1,4 @@
-# ILO-RCN datasheet (preliminary: schematic simulation)
+# ILO-RCN datasheet (preliminary)
 
 ILO-RCN is a 5.5 GHz receiver front-end macro on IHP SG13G2 (sg13_lv MOS) for a duty-cycled
 sensor radio. It holds an inductively degenerated LNA, a resonator coupling network (a
@@ -6,7 +6,11 @@ critically coupled transformer balun), a PMOS switching-quad mixer, a constant-g
 V/R-biased tail, power-down and fast-charge switches and a wake-up sequencer. The RF input is
 50 ohm, the IF differential from 1 to 5 MHz, and nothing is trimmed.
 
-Every figure below comes from the CI run of commit c3a1edc on 2026-12-23 (`bash .ci/run` on a
+The LNA, quad and bias are now drawn and extracted; the README's Table 1 gives every row on the
+extracted core from the CI run of commit 69caebc (conversion gain 12.87 dB and S11 -10.60 dB at
+ff_hot, the worst corners) and docs/layout.md the layout. The tables below are still those of the
+schematic run and are regenerated from the next sign-off run. Every figure below comes from the
+CI run of commit c3a1edc on 2026-12-23 (`bash .ci/run` on a
 clean clone, which ends in `signoff run signoff/ilorcn.toml`, five corners) or from the recorded
 runs that it names. All are **schematic** simulations with estimated wire loads and lumped
 Q = 10 coils. No block is drawn or extracted yet, so the conversion gain and S11, which the

@@ -34,7 +34,13 @@ signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml) that CI runs: zero errors in
 KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and one row on
 the block alone at the five corners on the extracted netlist. Table 1 lists them.
 
-TABLE_CELLS
+Table 1 gives the figures of the CI run of commit 69caebc (extracted, merged form).
+
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | Worst (corner) |
+|---|---|---|---|---|---|
+| ilorcn_lna | 2741 | 55.8 | lna_s11 | at most -9 dB | -11.85 dB (ff_hot) |
+| ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -6.25 dB (ss_hot) |
+| ilorcn_bias_ref, ilorcn_bias_vr | 6352, 697 | 218.8, 19.0 | bias_cell_startup | 0.99 to 1.01 | 0.99999 (ff_hot) |
 
 The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
 docs/blocks/mixer.md, docs/blocks/lna.md and docs/blocks/bias.md.
@@ -50,6 +56,12 @@ kept. The configurations name the merged netlist as each drawn cell's `extracted
 (signoff/parts/drawn.toml), and the sign-off checks that it matches the schematic and holds
 Magic's capacitance.
 
+A floating island, a net that only wiring capacitors reach (Magic ties it to ground through
+1e15 ohm), is folded into its neighbours by the star-mesh transform, which is exact for
+capacitors: its capacitors C_i to nets i become C_i*C_j/sum(C) between each pair. The bias cells
+have 42 such islands beside their resistors; folding them took conv at tt from 196 s to 157 s
+with the same gain (14.789 dB, `signoff sim signoff/ilorcn.toml conv --corner tt`).
+
 The merge is needed for run time. Magic gives every finger its own PSP instance, 104 in the quad
 against the schematic's 8, and the conv bench then took 272 s at tt against 88 s merged (both
 with the extracted LNA and quad, 2026-12-23). It also changes the figures, because the kit's
@@ -59,7 +71,18 @@ to 20% more gate capacitance. Table 2 compares the two forms at tt (`signoff sim
 with the merged netlist, and with Magic's netlist given in its place; Cex 12u for the macro rows,
 12.6u for the cell rows).
 
-TABLE_FORMS
+| Figure | Merged | One finger an instance |
+|---|---|---|
+| conv.gain_db, macro, Cex 12u | 14.77 dB | 15.28 dB |
+| s11.s11_max_db, macro, Cex 12u | -13.12 dB | -16.71 dB |
+| nf.nf_dsb_db (5 MHz), macro, Cex 12u | 9.86 dB | 9.98 dB |
+| nf.nf_dsb_1mhz_db, macro, Cex 12u | 12.64 dB | 12.82 dB |
+| stab.mu_min, macro, Cex 12u | 1.303 | 1.315 |
+| lna_s11.s11_max_db, Cex 12.6u | -17.69 dB | -20.16 dB |
+| quad.share_db | -5.62 dB | -6.28 dB |
+
+The macro rows of Table 2 were run with the LNA and the quad extracted and the bias still
+schematic.
 
 The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
 one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 2.
@@ -69,7 +92,7 @@ one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit i
 Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
 match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
 merged netlist (docs/blocks/lna.md, Table 4); Cd and the coils are unchanged, because resonator 1
-stays centred at 5.50 GHz. TABLE_RETUNE
+stays centred at 5.50 GHz. At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
 
 ## 4. Planted layout fault
 
@@ -78,4 +101,4 @@ and D ports carried out to the coils' side as wide feeds stacked on Metal4 and M
 LVS pass, but the 50 um by 12 um overlap adds about 41 fF between D and S, the drain's signal
 reaches the degeneration node, and the input match fails. The [[fault]] of
 signoff/ilorcn_lna.toml rebuilds the cell's extraction on the patched copy and expects the row
-lna_s11 to fail. FAULT_RESULT
+lna_s11 to fail. The CI run of commit 69caebc caught it (faults: 1 of 1); the patched copy read -8.26 dB at ff_hot.

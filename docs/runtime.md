@@ -1,5 +1,13 @@
 # Run times of the sign-off benches
 
+The latest CI run, of commit 69caebc on 2026-12-23 (`bash .ci/run` on a clean clone with an empty
+HOME, this 8-core machine), with the LNA, quad and bias extracted, took 14 min 37 s of wall time
+and 84.7 minutes of CPU time (5022 s user, 59 s system, `/usr/bin/time`): within the 30-minute
+budget and under 90 CPU-minutes; on a 2-core machine the same CPU time needs about 45 minutes,
+within CI's 120. The run before the floating islands were folded (commit 0570a19) took 16 min
+56 s and 98.9 CPU-minutes. The per-bench table below is still that of the schematic run of
+commit c3a1edc; the function bench takes about twice its schematic time on the extracted core.
+
 The times below are from the CI run of commit c3a1edc on 2026-12-23 (`bash .ci/run` on a clean
 clone with an empty HOME, on this 8-core machine; `signoff run` with its default parallelism,
 one ngspice thread per run). Each figure is the time from the run's deck being written to its

@@ -20,7 +20,7 @@ turns the bias current into VBN (0.461 V at tt with 25 uA); the 20 kohm rppd fee
 | M1 | sg13_lv_nmos 72u/0.13u, 12 fingers of 6u | widest width that keeps S11 < -15 dB typical; NF falls with width at a fixed Ls (4u fingers 5.2 dB, 6u 4.9 dB, 8u 4.5 dB with S11 -12 dB) |
 | Replica | 6u/0.13u, 1 finger (a unit of M1) | 12 units; DIBL at Vds 1.2 V against ~0.5 V lifts the ratio to 20: 25 uA gives 0.50 mA |
 | Cdc | cap_cmim 36.5u x 36.5u, ~2.0 pF | 14 ohm at 5.5 GHz, absorbed in Lg; top plate on G, so that the bottom plate's 14 fF to the substrate loads IN |
-| Cex | cap_cmim 12u x 12u, ~0.22 pF | Ct = Cgg (~0.19 pF) + Cex ~ 0.4 pF: gm*Ls/Ct (gm 7.4 mS) plus coil loss ~ 50 ohm |
+| Cex | cap_cmim 12.6u x 12.6u, ~0.24 pF | Ct = Cgg (~0.19 pF) + Cex ~ 0.4 pF: gm*Ls/Ct (gm 7.4 mS) plus coil loss ~ 50 ohm; 12.6u recentres the match on the extracted core |
 | Cd | cap_cmim 13.5u x 13.5u, ~0.28 pF | resonates L1 = 2.0 nH with M1's drain, the wire and the coil estimate; stays well above zero for the recentring after extraction |
 | Lg | 1.4 nH, Q 10 | (Lg + Ls) resonates Ct and Cdc at 5.5 GHz |
 | Ls | 1.9 nH, Q 10 | sets Gm ~ 0.84/(w*Ls) ~ 14 mS, nearly independent of gm and corner |
@@ -94,8 +94,9 @@ neighbour. Its spread against M1 is held by the row lna_current_mc (schematic, 3
 ### Wiring capacitance
 Table 1 lists each net's capacitance in the extracted netlist (`signoff run
 signoff/ilorcn_lna.toml -j 2`, build/signoff/ilorcn_lna/netlists/ilorcn_lna.spice, Magic,
-capacitance only). Before the layout the schematic carried 10 fF from each of G, S and D to VSS.
-The cell's total is 55.4 fF (ilorcn_lna.wiring_fF).
+capacitance only), drawn with Cex at 12u. Before the layout the schematic carried 10 fF from each
+of G, S and D to VSS. The cell's total is 55.4 fF (ilorcn_lna.wiring_fF), and 55.9 fF with Cex
+at 12.6u (CI run of commit 69caebc).
 
 | Net | To VSS, fF | To other nets, fF |
 |---|---|---|
@@ -119,61 +120,37 @@ most -9 dB, the plan's worst-corner budget, in benches/lna_s11.sp: the cell betw
 Lg and Ls, 25 uA into IBN, the rppd gate feed of ilorcn_pwr and a stand-in for resonator 1. In
 the macro the drain sees 310 ohm at 5.5 GHz (tt, the loaded transformer). L1 alone would
 resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which resonates
-the drain's design capacitance at 5.5 GHz, with 680 ohm across it. On the previous schematic
-(with its 10 fF loads) the bench gave -19.9 dB at tt and -12.3 dB at ff_hot against the macro's
--18.2 and -11.5 dB. Table 2 gives the row at the five corners (`signoff run
-signoff/ilorcn_lna.toml -j 2` for the extracted cell, `signoff sim signoff/ilorcn_lna.toml
-lna_s11 --corner C --schematic` for the schematic). The run ends SIGNOFF PASS: no DRC error in
-the kit's KLayout deck, LVS matched, the row met at every corner.
+the drain's design capacitance at 5.5 GHz, with 680 ohm across it. Table 2 gives the row at the
+five corners with Cex at 12.6u, on the merged extraction that the sign-off simulates (CI run of
+commit 69caebc, `signoff run signoff/ilorcn_lna.toml`) and on Magic's one-finger netlist
+(`signoff sim` at tt, ss_hot and ff_hot with that netlist named as the cell's extraction). The
+run ends SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, the row met at every
+corner, and the planted layout fault lna_feeds_stacked caught (docs/layout.md, section 4).
 
-| Corner | Schematic, dB | Extracted, dB |
+| Corner | Merged extraction, dB | One-finger netlist, dB |
 |---|---|---|
-| tt | -18.0 | -18.6 |
-| ss_cold | -19.6 | -18.7 |
-| ss_hot | -20.9 | -18.8 |
-| ff_cold | -12.3 | -13.0 |
-| ff_hot | -11.6 | -12.5 |
-
-### Whole macro with the extracted LNA
-Table 3 compares the whole-macro benches that the LNA's layout can move, at tt:
-`signoff sim signoff/ilorcn.toml BENCH --corner tt`, with `--schematic` for the schematic
-columns. The first column is the previous schematic with its 10 fF wire loads, run the same way
-on the cells of the previous commit.
-
-| Bench | Figure | Schematic, 10 fF loads | Schematic | Extracted |
-|---|---|---|---|---|
-| s11 | s11_max_db, dB | -18.19 | -16.69 | -16.74 |
-| conv | gain_db, dB | 14.72 | 14.77 | 15.22 |
-| nf | nf_dsb_db, dB | 9.81 | 9.84 | 9.82 |
-| nf | nf_dsb_1mhz_db, dB | 12.56 | 12.59 | 12.60 |
-| stab | mu_min | 1.314 | 1.311 | 1.315 |
-
-The extracted cell gives the same S11 as the schematic without loads, so the 1.5 dB lost at tt
-against the previous revision comes from removing the 10 fF estimates, not from the drawn
-wiring. The worst corner improves (ff_hot -11.5 dB before, -11.8 dB extracted, `signoff sim
-signoff/ilorcn.toml s11 --corner ff_hot`). The wake-up (0.433 us) does not move. At ss_hot the
-1 MHz NF estimate is 13.53 dB on the previous schematic, 13.28 dB without loads and 13.75 dB
-extracted (`signoff sim signoff/ilorcn.toml nf --corner ss_hot`).
+| tt | -17.69 | -20.2 |
+| ss_cold | -20.58 | - |
+| ss_hot | -20.40 | -15.0 |
+| ff_cold | -12.19 | - |
+| ff_hot | -11.85 | -14.7 |
 
 ### Tuning after extraction
-With the extracted cell the input match is centred near 5.63 GHz at tt and resonator 1 at
-5.50 GHz (drain impedance 299 - j2 ohm). Cd is left at 13.5u, where the gain peaks: with Cex at
-12.6u the nf bench implies 15.48, 15.54 and 15.08 dB of gain for Cd of 13u, 13.5u and 14u. Table
-4 shows what Cex does. Each line is the extracted netlist with only XCex's size changed, run
-through a scratch configuration that lists it as the LNA's schematic (`signoff sim` of the s11
-and nf benches).
+Removing the 10 fF estimates and adding the extracted wiring pulled the input match up in
+frequency; resonator 1 stays centred at 5.50 GHz, so Cd stays at 13.5u, where the gain peaks.
+Table 3 shows what Cex does on the merged extraction of the whole macro (`signoff sim
+signoff/ilorcn.toml s11|nf --corner C`, the layout script and the schematic changed together).
 
-| Cex | S11 tt, dB | S11 worst, dB (corner) | 1 MHz NF ss_hot, dB | 1 MHz NF ss_cold, dB |
+| Cex | S11 tt, dB | S11 ff_hot, dB | S11 ss_cold, dB | 1 MHz NF ss_hot, dB |
 |---|---|---|---|---|
-| 11.5u | -14.9 | -10.4 (ff_hot) | 13.51 | 13.07 |
-| 12u | -16.7 | -11.8 (ff_hot) | 13.75 | 13.32 |
-| 12.5u | -18.3 | -13.3 (ff_hot) | 14.00 | 13.61 |
-| 12.6u | -18.5 | -13.6 (ss_cold) | 14.06 | 13.67 |
+| 12u | -13.1 | -8.95 | - | - |
+| 12.6u | -16.2 | -10.6 | -17.1 | 13.55 |
+| 13.2u | -20.3 | -12.6 | -13.9 | 13.91 |
 
-A larger Cex recentres the match and restores S11 at tt, but every 0.5u adds about 0.3 dB to
-the 1 MHz NF at the slow corners, the row that is still open. Cex therefore stays at 12u and Cd
-at 13.5u, which meet the S11 budget (-12 dB typical, -9 dB worst) and keep the conversion gain
-above the previous revision's.
+Cex is 12.6u: it meets the S11 budget (-12 dB typical, -9 dB worst) with 2.6 dB to spare at
+ff_hot and costs the open 1 MHz NF row least. On Magic's one-finger netlist, before the merge,
+the same trade had been read with Cex at 12u (S11 -16.7 dB at tt and -11.8 dB at ff_hot); the
+kit's model gives that form more gate capacitance, which hides the shift of the match.
 
 ## Open
 - The receiver's DSB NF is the nf bench's; this note gives only the front end's RF part.

@@ -197,3 +197,9 @@ NF rises 0.16 dB at 5 MHz and 0.22 dB at 1 MHz. The transient conversion gain do
 (+0.06 dB), so the static share that the row judges is the more cautious measure of the layout's
 cost. S11 moves by 0.03 dB. The extracted quad costs simulation time: it is 104 one-finger
 instances against 8, and conv took 248 s at tt against 94 s on the schematic.
+
+The figures above were read on Magic's netlist as it comes, one instance a finger. The sign-off
+simulates the merged form (docs/layout.md, section 2), in which the row reads -5.62, -5.10, -6.25,
+-5.07 and -6.06 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (CI run of commit 69caebc,
+`signoff run signoff/ilorcn_quad.toml`), 0.5 to 0.7 dB less loss than the one-finger form, whose
+model gives the switches more gate capacitance. The limit holds on both.
