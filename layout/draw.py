@@ -1,3 +1,6 @@
+#------------------------------------------------------------------------------
+# draw.py   PCell placement, wires and labels for the cell scripts
+#------------------------------------------------------------------------------
 """Shared drawing calls for the ILO-RCN cell scripts (layout/ilorcn_*.py).
 
 Each cell script places the kit's PCells (library SG13_dev) one at a time and draws the few

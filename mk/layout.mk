@@ -22,8 +22,8 @@ docs/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
 
 # The macro's benches simulate each drawn cell's extraction with the fingers of each MOS merged
 # back into one multi-finger device (layout/pex_merge.py): one PSP instance a finger made the
-# transient benches two to three times slower. The cells' own configurations simulate Magic's
-# netlist as it is.
+# transient benches two to three times slower. Every configuration names this merged netlist,
+# the cells' own too (signoff/parts/drawn.toml, [library] extracted).
 PEX := $(LAYOUT_CELLS:%=build/pex/%.spice)
 
 .PHONY: pex

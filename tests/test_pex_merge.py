@@ -82,3 +82,37 @@ def test_missing_file_fails(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_floating_island_folded_by_star_mesh():
+    lines = [".subckt cell A B C",
+             "Cw0 A n1 2e-15", "Cw1 n1 B 2e-15",
+             "Cw2 A n2 1e-15", "Cw3 B n2 2e-15", "Cw4 C n2 3e-15",
+             "Cw5 A B 1e-16",
+             "Rfloat0 n1 0 1e15", "Rfloat1 n2 0 1e15", ".ends cell"]
+    caps = {}
+    out = pex_merge.eliminate_floating(lines)
+    for line in out:
+        fields = line.split()
+        if fields[0].startswith("Cw"):
+            caps[tuple(sorted(fields[1:3]))] = float(fields[3])
+    assert not any("n1" in k or "n2" in k for k in caps)
+    # n1: 2f in series with 2f gives 1f; n2: Ci*Cj/6f
+    assert caps[("A", "B")] == pytest.approx(0.1e-15 + 1e-15 + 1e-15 * 2e-15 / 6e-15)
+    assert caps[("A", "C")] == pytest.approx(1e-15 * 3e-15 / 6e-15)
+    assert caps[("B", "C")] == pytest.approx(2e-15 * 3e-15 / 6e-15)
+    assert out[-1] == ".ends cell" and not any(l.startswith("Rfloat") for l in out)
+
+
+def test_tied_net_reached_by_a_device_is_kept():
+    lines = [".subckt cell A", "Cw0 A sub 1e-15", "Rsub sub 0 1m",
+             "Rfloat0 sub 0 1e15", ".ends cell"]
+    out = pex_merge.eliminate_floating(lines)
+    assert "Cw0 A sub 1e-15" in out and "Rfloat0 sub 0 1e15" in out
+
+
+def test_island_without_ends_or_garbled_fails():
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.eliminate_floating([".subckt cell A", "Cw0 A n1 1e-15", "Rfloat0 n1 0 1e15"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.eliminate_floating([".subckt cell A", "Cw0 A n1", ".ends cell"])
