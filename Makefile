@@ -5,7 +5,7 @@
 #   make test       the measurement tests and the whole sign-off run (which holds the
 #                   sequencer's bench on its seq_bench row)
 # Other targets: make BENCH (one bench at tt), layout, layout-png, rcn-sweep, fcn-sweep,
-# lo-cm-sweep, two-tone, seq, seq-test, datasheet (docs/img/*.png from the last sign-off run and
+# lo-cm-sweep, two-tone, seq, seq-test, datasheet (doc/img/*.png from the last sign-off run and
 # rcn-sweep), clean.
 
 SHELL   := /bin/bash

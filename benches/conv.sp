@@ -8,7 +8,7 @@
 .param flo=5.495e9 trf=20p
 .param locm=0.30            ; LO common mode (the specification's 0.30 V; `make lo-cm-sweep` steps it)
 .param vrf=6.3246m          ; EMF of a -40 dBm available tone from 50 ohm: sqrt(8*50*1e-7)
-* trapezoidal at reltol 2e-3: 0.02 dB from gear at reltol 1e-4 (docs/runtime.md)
+* trapezoidal at reltol 2e-3: 0.02 dB from gear at reltol 1e-4 (doc/runtime.md)
 .options reltol=2e-3
 Vdd vdd 0 {vdd}
 Vrf rf 0 dc 0 sin(0 {vrf} 5.500e9)

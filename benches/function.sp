@@ -8,7 +8,7 @@
 .include ../cells/ilorcn_analog.spice
 .param flo=5.495e9 trf=20p
 .param vrf=6.3246m          ; EMF of a -40 dBm available tone from 50 ohm: sqrt(8*50*1e-7)
-* trapezoidal at reltol 2e-3: 0.02 dB from gear at reltol 1e-4 (docs/runtime.md)
+* trapezoidal at reltol 2e-3: 0.02 dB from gear at reltol 1e-4 (doc/runtime.md)
 .options reltol=2e-3
 Vdd vdd 0 {vdd}
 * RF: two tones in series with the 50-ohm source resistance

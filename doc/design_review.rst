@@ -27,7 +27,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - ``signoff sim char/ilorcn_char.toml mixer_rf`` (51.2 to 62.5 mV); ``make two-tone``
        (least on-switch current at -25 dBm a tone)
      - done: no on-switch current reaches zero at -25 dBm a tone; the least is 346 uA
-       (ss_cold), about half of its -40 dBm value (docs/two-tone.md)
+       (ss_cold), about half of its -40 dBm value (doc/two-tone.md)
    * - R2
      - ilorcn_lna alone has no DC path at G and an open drain fails mu at 100 MHz, so the
        stability bench could not be biased.
@@ -41,7 +41,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
        level.
      - serious
      - LO common mode 0.30 V, gate low level 0 V; the datasheet states the allowed range.
-     - ``make lo-cm-sweep`` (docs/lo-cm-sweep.md); row ``if_common_mode``
+     - ``make lo-cm-sweep`` (doc/lo-cm-sweep.md); row ``if_common_mode``
      - done: LO common mode 0.20 to 0.35 V allowed with the 1.3 mA tail (IF common mode
        242.7 mV or more at ss_cold with the LO at its DC level); MT keeps 64 mV over its
        Vsd,sat at 0.30 V
@@ -75,7 +75,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - READY as a bare count rises before the bias starts (FCN = 0) or after 2 us (FCN = 15).
      - moderate
      - READY after a settle count; rows t_ready >= t_wake and t_ready <= 2 us; default FCN 7.
-     - rows ``ready_after_wake``, ``ready_time``; ``make fcn-sweep`` (docs/fcn-sweep.md)
+     - rows ``ready_after_wake``, ``ready_time``; ``make fcn-sweep`` (doc/fcn-sweep.md)
      - done: FCN 6 to 15 allowed
    * - R8
      - A tail mirrored from the constant-gm core moves the IF common mode 0.6x to 1.6x over
@@ -88,8 +88,8 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - The sign-off run had no time budget: 210 to 250 CPU-minutes, over CI's cut on 2 cores.
      - moderate
      - CPU budget per bench; transients from .op with at most 100 ns of settling.
-     - docs/runtime.md
-     - done: CI 8 min 22 s on 8 cores, 50.0 CPU-minutes (docs/runtime.md); the function
+     - doc/runtime.md
+     - done: CI 8 min 22 s on 8 cores, 50.0 CPU-minutes (doc/runtime.md); the function
        bench is over its own 4-minute budget
    * - R10
      - With the IF pole at 28 MHz the mixer's 10 and 15 MHz tones sit on it and IIP3 reads
@@ -131,7 +131,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - serious
      - Signal weight from the channel current at the quad's IF ports; the bench prints the gain
        it implies (tt 15.21 against conv 14.72 dB; ss_hot 14.52 against 13.56 dB, the largest
-       gap, 0.96 dB); the circuit was mended (docs/failures.md).
+       gap, 0.96 dB); the circuit was mended (doc/failures.md).
      - ``benches/nf.sp``, ``tests/test_meas.py`` (coil and channel currents 2x apart, the nf
        command line on tests/cases)
      - open: 5 MHz met (9.41 to 10.92 dB), 1 MHz missed at the slow corners
@@ -140,7 +140,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
        conversion gain.
      - serious
      - The margin was spent on channel current and noise down to the E3 line; the gain is
-       then bounded near 16 dB before switching losses (docs/failures.md).
+       then bounded near 16 dB before switching losses (doc/failures.md).
      - ``make two-tone`` at five corners
      - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the
        stretch gain of 15 dB is missed at every corner (13.48 to 14.72 dB), pinned by the
@@ -150,13 +150,13 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - moderate
      - The latch clock gate, whose own clock inverters toggled in sleep, became a kit AND gate
        of CLK and EN; nine flops instead of ten; buf_1 output buffers; short-L NMOS in the
-       inverters of ilorcn_pwr (docs/blocks/seq.md, docs/blocks/pwr.md).
+       inverters of ilorcn_pwr (doc/blocks/seq.md, doc/blocks/pwr.md).
      - row ``powerdown_current``; crossings at ff, 105 C with either passive corner
      - done: 1.264 uA (limit 2 uA, target 1.5 uA), 1.264 uA at ff with wcs passives
    * - D4
      - Figures worse at a crossing than at every sign-off corner.
      - moderate
-     - Every block's short bench was run at five crossings (docs/crossings.md); the IF common
+     - Every block's short bench was run at five crossings (doc/crossings.md); the IF common
        mode at ss with bcs passives, 1.14 V, -40 C is a row of signoff/ilorcn_cross.toml.
      - ``signoff run signoff/ilorcn_cross.toml``
      - done: nothing fails at a crossing; the one worse case is a row
@@ -213,7 +213,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - serious
      - L1, I_tail and the switches' W*L chosen together, RF and IF parts printed; three
        attempts recorded.
-     - ``benches/nf.sp`` (f_rf_part, f_if_part), docs/failures.md
+     - ``benches/nf.sp`` (f_rf_part, f_if_part), doc/failures.md
      - open: best 13.53 dB at ss_hot, ``noise_figure_1mhz`` pending
    * - E2
      - R_LNA = Q w L1 left out M1's output conductance, so L1 buys at most about 6 dB and Cd
@@ -221,7 +221,7 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - serious
      - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 2.0 nH keeps Cd at 0.28 pF.
      - ``make rcn-sweep``; the extracted core (CI run of commit 69caebc): resonator 1 stays
-       centred at 5.50 GHz with Cd unchanged, and Cex alone was retuned (docs/layout.md)
+       centred at 5.50 GHz with Cd unchanged, and Cex alone was retuned (doc/layout.md)
      - done
    * - E3
      - More gain brings the quad's cut-off into the IIP3 fit window.

@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
 # plot_layout.py   PNG picture of a drawn cell from its GDS
 #------------------------------------------------------------------------------
-# klayout -zz -r layout/plot_layout.py -rd gds=build/gds/CELL.gds -rd png=docs/img/layout_CELL.png
+# klayout -zz -r layout/plot_layout.py -rd gds=build/gds/CELL.gds -rd png=doc/img/layout_CELL.png
 import os
 
 import klayout.lay as lay

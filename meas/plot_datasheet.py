@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves (docs/img/*.png) from the runs of the last sign-off run.
+"""Draws the datasheet's curves (doc/img/*.png) from the runs of the last sign-off run.
 
 Reads the waveform and sweep files that the benches wrote under RUN (default
 build/signoff/ilorcn/spec, left by `signoff run signoff/ilorcn.toml`) and the k-sweep table of
@@ -22,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ilorcn_meas import MeasError, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-OUT = Path("docs/img")
+OUT = Path("doc/img")
 
 
 def _figure():

@@ -13,11 +13,11 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	klayout -zz -r $< -rd out=$@
 
 # pictures of the drawn cells for the documentation (committed, made from the GDS by this rule)
-LAYOUT_PNG := $(LAYOUT_CELLS:%=docs/img/layout_%.png)
+LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/img/layout_%.png)
 .PHONY: layout-png
 layout-png: $(LAYOUT_PNG)
 
-docs/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
+doc/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # The macro's benches simulate each drawn cell's extraction with the fingers of each MOS merged

@@ -31,7 +31,7 @@ Table 1 gives the figures of the CI run of commit 69caebc on 2026-12-23 (`bash .
 clean clone, which ends in `signoff run signoff/ilorcn.toml`; from build/signoff/ilorcn/spec/table.md)
 at the five corners of the specification (tt 1.2 V 27 C; ss_cold and ss_hot 1.14 V at -40 and
 105 C; ff_cold and ff_hot 1.26 V at -40 and 105 C). "Extracted core" means that the LNA, the quad
-and the bias are simulated as their extracted layouts (docs/layout.md) while ilorcn_mixio,
+and the bias are simulated as their extracted layouts (doc/layout.md) while ilorcn_mixio,
 ilorcn_pwr, the lumped coils and the sequencer's kit cells stay schematic; signoff's own table
 labels these rows "on the schematic" because two leaf cells are not drawn. Conversion gain and S11
 are met on the extracted core at every corner. No figure comes from the model. Mismatch rows
@@ -79,9 +79,9 @@ slack and routing rows from its OpenROAD flow; none of those is built yet, so th
 cells' own configurations (signoff/ilorcn_lna.toml, ilorcn_quad.toml, ilorcn_bias.toml) ended
 SIGNOFF PASS in the same run, the planted layout fault caught.
 `make two-tone` measures the whole macro's IIP3 on the transistors at -2.92 to -5.45 dBm
-(docs/two-tone.md). The 1 MHz NF misses 13 dB at ss_cold, ss_hot and ff_hot after three recorded
-attempts (docs/failures.md). The crossings of the ranges (signoff/ilorcn_cross.toml,
-docs/crossings.md) passed in the same run. Datasheet: docs/datasheet.md. Only **SIGNOFF PASS**
+(doc/two-tone.md). The 1 MHz NF misses 13 dB at ss_cold, ss_hot and ff_hot after three recorded
+attempts (doc/failures.md). The crossings of the ranges (signoff/ilorcn_cross.toml,
+doc/crossings.md) passed in the same run. Datasheet: doc/datasheet.md. Only **SIGNOFF PASS**
 is signed off: until then the run ends SIGNOFF OPEN, with each open item listed.
 
 ## Using it
@@ -100,24 +100,24 @@ installs the Debian packages that these use (make, patch, python3-venv) and runs
 The project needs the sign-off command `signoff` (installed on the machine, not part of this
 repository). It judges the specification's rows, the locked limits (`signoff/ilorcn.limits.toml`,
 an exact copy of the locked file) and the open items (`signoff/pending`). `make test` runs it on
-every configuration in signoff/: the crossings (`signoff/ilorcn_cross.toml`, docs/crossings.md)
+every configuration in signoff/: the crossings (`signoff/ilorcn_cross.toml`, doc/crossings.md)
 and then the specification (`signoff/ilorcn.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 Other targets: `make BENCH` runs one bench at the typical corner (function, conv, s11, nf, idd,
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling
-network with the LO static (docs/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
-(docs/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (docs/lo-cm-sweep.md); `make
-two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (docs/two-tone.md,
+network with the LO static (doc/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
+(doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (doc/lo-cm-sweep.md); `make
+two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (doc/two-tone.md,
 about two CPU-hours);
 `make seq` builds the sequencer for d_cosim and as kit cells; `make seq-test` runs its Icarus
-bench on its own; `make datasheet` draws docs/img/*.png from the last sign-off run and the
-k-sweep. Block characterisation runs behind docs/blocks/: `signoff sim char/ilorcn_char.toml
+bench on its own; `make datasheet` draws doc/img/*.png from the last sign-off run and the
+k-sweep. Block characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml
 BENCH --corner NAME`.
 
 Operating conditions that the rows assume: LO DC coupled, common mode 0.30 V (0.20 to 0.35 V allowed,
-docs/lo-cm-sweep.md), each side +-0.3 V through 50 ohm; CLK 20 MHz; FCN held static while EN is
-high, 6 to 15 allowed (READY no earlier than the wake-up at ss_cold, docs/fcn-sweep.md), 7 in
+doc/lo-cm-sweep.md), each side +-0.3 V through 50 ohm; CLK 20 MHz; FCN held static while EN is
+high, 6 to 15 allowed (READY no earlier than the wake-up at ss_cold, doc/fcn-sweep.md), 7 in
 every bench.
 
 ## Blocks
@@ -143,7 +143,7 @@ QIFP/QIFN, so that the nf and stab benches place their probes and ports on the v
 ilorcn_analog (which joins QIFP/QIFN to IFP/IFN). The sequencer (rtl/ilorcn_seq.sv)
 appears as `.subckt ilorcn_seq` twice with the same ports: cells/ilorcn_seq_cosim.spice (the RTL
 in Icarus through d_cosim, in the wake-up bench) and build/seq/ilorcn_seq.spice (its Yosys netlist
-of kit cells, in the power-down and active-current benches). Design notes: docs/blocks/.
+of kit cells, in the power-down and active-current benches). Design notes: doc/blocks/.
 
 ## Layout of the repository
 
@@ -152,5 +152,5 @@ finger merge of their extractions), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), 
 set each, and idd.sh, which runs the two parts of the idd deck), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
 the sign-off run applies to a copy; tests/cases/ holds inputs the project
 wrote), signoff/ (configurations, locked limits, open items; signoff/parts/ holds the corners, the drawn cells and the extraction set-up that the configurations include), char/ (block characterisation decks),
-mk/ (Makefile fragments and the sweeps' table script), docs/ (datasheet, failures, run times,
+mk/ (Makefile fragments and the sweeps' table script), doc/ (datasheet, failures, run times,
 sweeps, crossings, two-tone, design notes), doc/ (the design review table).

@@ -8,7 +8,7 @@ V/R-biased tail, power-down and fast-charge switches and a wake-up sequencer. Th
 
 The LNA, quad and bias are now drawn and extracted; the README's Table 1 gives every row on the
 extracted core from the CI run of commit 69caebc (conversion gain 12.87 dB and S11 -10.60 dB at
-ff_hot, the worst corners) and docs/layout.md the layout. The tables below are still those of the
+ff_hot, the worst corners) and doc/layout.md the layout. The tables below are still those of the
 schematic run and are regenerated from the next sign-off run. Every figure below comes from the
 CI run of commit c3a1edc on 2026-12-23 (`bash .ci/run` on a
 clean clone, which ends in `signoff run signoff/ilorcn.toml`, five corners) or from the recorded
@@ -40,9 +40,9 @@ Table 2 gives the conditions under which the figures hold.
 |---|---|
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 105 C |
-| LO | 5.495 GHz in the benches; square, 20 ps edges, +-0.3 V a side through 50 ohm (1.2 V peak-to-peak differential); common mode 0.30 V, 0.20 to 0.35 V allowed (docs/lo-cm-sweep.md) |
+| LO | 5.495 GHz in the benches; square, 20 ps edges, +-0.3 V a side through 50 ohm (1.2 V peak-to-peak differential); common mode 0.30 V, 0.20 to 0.35 V allowed (doc/lo-cm-sweep.md) |
 | IF load | 10 kohm parallel 2 pF, differential |
-| FCN | 6 to 15 allowed at every corner, 7 in every bench (docs/fcn-sweep.md) |
+| FCN | 6 to 15 allowed at every corner, 7 in every bench (doc/fcn-sweep.md) |
 
 ## 3. Electrical characteristics
 
@@ -71,7 +71,7 @@ ss_hot 1.14 V at -40 and 105 C; ff_cold and ff_hot 1.26 V at -40 and 105 C).
 The NF figures are estimates from .noise with the switches held in one state; ngspice has no
 periodic noise analysis. The gain that the NF estimate implies lies -0.02 to +0.96 dB from the
 transient conversion gain (+0.49 dB at tt, +0.96 dB at ss_hot). The 1 MHz NF misses its 13 dB row at ss_cold and
-ss_hot after three recorded attempts (docs/failures.md) and stands in signoff/pending.
+ss_hot after three recorded attempts (doc/failures.md) and stands in signoff/pending.
 
 ## 4. Wake-up sequence
 
@@ -98,7 +98,7 @@ run's s11 bench (schematic).
 ![RCN](img/rcn.png)
 
 Figure 3 shows the current gain from the LNA's drain into the quad against the transformer's
-coupling k, tt, LO static (`make rcn-sweep`, docs/rcn-sweep.md, schematic). Near critical
+coupling k, tt, LO static (`make rcn-sweep`, doc/rcn-sweep.md, schematic). Near critical
 coupling it is flat in k; it peaks at 1.645 near k = 0.6 and the design uses k = 0.5 (1.572).
 
 The plots are drawn by `make datasheet` (meas/plot_datasheet.py) from the CI run's folder and

@@ -7,7 +7,7 @@ enters at SA/SB; M2 (SA to IFP, LOP), M3 (SA to IFN, LON), M4 (SB to IFP, LON) a
 LOP) commutate it into RL. The LO is DC coupled: common mode 0.30 V, gates at 0 V (on) or 0.6 V
 (off). Every switch is its own instance, so mismatch is drawn per device. I_tail*RL is held by
 the V/R generator in ilorcn_bias: MR there is one unit of MT and R_R is 20 segments of RL's
-geometry, so I_tail*RL = (14/20)*(2/3)*VDD (docs/blocks/bias.md). Figures in sections 1 to 3 are
+geometry, so I_tail*RL = (14/20)*(2/3)*VDD (doc/blocks/bias.md). Figures in sections 1 to 3 are
 schematic; section 4 says which of its figures are extracted.
 
 ## 1. Sizes
@@ -199,7 +199,7 @@ cost. S11 moves by 0.03 dB. The extracted quad costs simulation time: it is 104 
 instances against 8, and conv took 248 s at tt against 94 s on the schematic.
 
 The figures above were read on Magic's netlist as it comes, one instance a finger. The sign-off
-simulates the merged form (docs/layout.md, section 2), in which the row reads -5.62, -5.10, -6.25,
+simulates the merged form (doc/layout.md, section 2), in which the row reads -5.62, -5.10, -6.25,
 -5.07 and -6.06 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (CI run of commit 69caebc,
 `signoff run signoff/ilorcn_quad.toml`), 0.5 to 0.7 dB less loss than the one-finger form, whose
 model gives the switches more gate capacitance. The limit holds on both.

@@ -24,7 +24,7 @@ turns the bias current into VBN (0.461 V at tt with 25 uA); the 20 kohm rppd fee
 | Cd | cap_cmim 13.5u x 13.5u, ~0.28 pF | resonates L1 = 2.0 nH with M1's drain, the wire and the coil estimate; stays well above zero for the recentring after extraction |
 | Lg | 1.4 nH, Q 10 | (Lg + Ls) resonates Ct and Cdc at 5.5 GHz |
 | Ls | 1.9 nH, Q 10 | sets Gm ~ 0.84/(w*Ls) ~ 14 mS, nearly independent of gm and corner |
-| L1 | 2.0 nH, Q 10 | R_LNA = Q*w*L1 parallel M1's output, 0.50 kohm; sets the channel current X_ch so that I_tail/(2 X_ch) >= 50 mV with the 1.3 mA tail (docs/blocks/mixer.md) |
+| L1 | 2.0 nH, Q 10 | R_LNA = Q*w*L1 parallel M1's output, 0.50 kohm; sets the channel current X_ch so that I_tail/(2 X_ch) >= 50 mV with the 1.3 mA tail (doc/blocks/mixer.md) |
 | L2 | 1.55 nH whole secondary, Q 10 | resonates the quad's input reactance (-103 ohm series at 5.5 GHz with 192u/0.3u switches) |
 | k | 0.5 | on the flat top of the RCN curve (peak near 0.6, 4.4% higher) |
 | kab | 0.4 | estimated coupling of the two secondary halves; halves are l2/(2(1+kab)) so SA-SB is l2 |
@@ -40,7 +40,7 @@ With the secondary series-resonant and loaded by the quad's input resistance R_M
 reflected conductance at the primary is k^2*L2/(L1*R_MIX) (parallel form). Critical coupling is
 the power match k_c^2 = L1*R_MIX/(L2*R_LNA); there the loop current over M1's drain current is
 0.5*sqrt(R_LNA/R_MIX), and it is flat in k to first order: Ai/Ai_max = 2x/(1+x^2), x = k/k_c.
-Measured (`make rcn-sweep`, docs/rcn-sweep.md): R_LNA 504 ohm, R_MIX 53 ohm (series form),
+Measured (`make rcn-sweep`, doc/rcn-sweep.md): R_LNA 504 ohm, R_MIX 53 ohm (series form),
 theory 1.54, peak 1.645 near k = 0.6, 1.572 at k = 0.5; within 5% of the peak from k = 0.45 to
 0.75.
 
@@ -62,7 +62,7 @@ brings them.
 NF here is the RF-band noise figure from the 50-ohm source to the quad's differential input
 current (.noise, 290 K reference), not the receiver's DSB figure. X is the current in the
 secondary per volt at RFIN, which includes the current into the quad's gate, junction and wire
-capacitances; the switch channels carry about half of it (12.3 mS at tt, docs/blocks/mixer.md).
+capacitances; the switch channels carry about half of it (12.3 mS at tt, doc/blocks/mixer.md).
 The LNA's stability is the sign-off bench's (benches/stab.sp, row lna_stability).
 
 ## Layout
@@ -125,7 +125,7 @@ five corners with Cex at 12.6u, on the merged extraction that the sign-off simul
 commit 69caebc, `signoff run signoff/ilorcn_lna.toml`) and on Magic's one-finger netlist
 (`signoff sim` at tt, ss_hot and ff_hot with that netlist named as the cell's extraction). The
 run ends SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, the row met at every
-corner, and the planted layout fault lna_feeds_stacked caught (docs/layout.md, section 4).
+corner, and the planted layout fault lna_feeds_stacked caught (doc/layout.md, section 4).
 
 | Corner | Merged extraction, dB | One-finger netlist, dB |
 |---|---|---|

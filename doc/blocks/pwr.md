@@ -93,7 +93,7 @@ the macro's figure.
 | ilorcn_pwr | 0.006 uA | `signoff sim char/ilorcn_char.toml pwr_leak --corner ff_hot` |
 
 The first cut read 1.923 uA with CLK running and 1.365 uA stopped (`pd` at ff_hot, commit
-53c716a, FCN = 0). The latch clock gate's toggling made the difference; docs/blocks/seq.md has the
+53c716a, FCN = 0). The latch clock gate's toggling made the difference; doc/blocks/seq.md has the
 sequencer's part of the saving.
 
 Not yet done: leakage and injection at the corners not listed (ss_hot, ff_cold; ff_hot for

@@ -59,14 +59,14 @@ Table 1. Bias figures at the five corners.
 
 The core's own current ends equal to its operating point in every case (within 3e-6), so the
 start-up leaves no error of its own. IF common mode and I_tail over the corners are in
-docs/blocks/mixer.md (mixer_dc).
+doc/blocks/mixer.md (mixer_dc).
 
 mixer_supd (char/mixer/su_pd.sp) stands in for ilorcn_pwr's fast-charge bypass with a
 transmission gate on from PD release to 1.5 us. The amplifier pulls VBPR down with at most its
 two tail currents (about 2 x 6.5 uA at ss_cold).
 
 MR (and so each unit of MT) is 16u/0.5u: lengthened from 0.4u with MT, so that MT's off-state
-leakage in power-down falls by ~20% (docs/blocks/mixer.md); I_R = VREF/R_R does not depend on
+leakage in power-down falls by ~20% (doc/blocks/mixer.md); I_R = VREF/R_R does not depend on
 MR's size, and the loop's figures above moved by at most 1 degree.
 
 ### Mismatch
@@ -234,7 +234,7 @@ Table 8 compares the whole-macro benches that the bias layout can move, at tt, f
 `signoff sim signoff/ilorcn.toml BENCH --corner tt` with `--schematic` (before) and without
 (after: ilorcn_bias_ref and ilorcn_bias_vr extracted, the other cells schematic). These runs
 used Magic's netlist as it comes, one device a finger; the sign-off now simulates the merged form
-of docs/layout.md, section 2. Mismatch rows take 30 fixed-seed samples; the one-finger netlist
+of doc/layout.md, section 2. Mismatch rows take 30 fixed-seed samples; the one-finger netlist
 draws different numbers, so its spread differs within the sampling error.
 
 Table 8. Whole-macro figures at tt.

@@ -43,7 +43,7 @@ Table 1 gives the figures of the CI run of commit 69caebc (extracted, merged for
 | ilorcn_bias_ref, ilorcn_bias_vr | 6352, 697 | 218.8, 19.0 | bias_cell_startup | 0.99 to 1.01 | 0.99999 (ff_hot) |
 
 The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
-docs/blocks/mixer.md, docs/blocks/lna.md and docs/blocks/bias.md.
+doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
 
 ## 2. Extracted netlist
 
@@ -91,7 +91,7 @@ one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit i
 
 Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
 match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
-merged netlist (docs/blocks/lna.md, Table 4); Cd and the coils are unchanged, because resonator 1
+merged netlist (doc/blocks/lna.md, Table 4); Cd and the coils are unchanged, because resonator 1
 stays centred at 5.50 GHz. At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
 
 ## 4. Planted layout fault

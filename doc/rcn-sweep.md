@@ -43,6 +43,6 @@ x = k/k_c, with k_c^2 = L1*R_MIX/(L2*R_LNA)). The design stays at k = 0.5 (1.572
 peak). The peak lies 7% over 0.5*sqrt(R_LNA/R_MIX) = 1.540 because R_MIX is taken in series form
 at one frequency while the secondary also resonates the quad's reactance. x_ms is the coil
 current, which includes the current into the quad's gate and junction capacitances; the switch
-channels carry 12.3 mS of it at tt (docs/blocks/mixer.md, mixer_rf).
+channels carry 12.3 mS of it at tt (doc/blocks/mixer.md, mixer_rf).
 
 Table from `make rcn-sweep` run on 2026-12-23 with the cells of this revision (schematic).

@@ -34,7 +34,7 @@ Table 1 lists each bench at the five corners beside its budget.
 The 30-sample mismatch runs at tt (offset, startup, vrloop), the sequencer's bench and the crossings'
 row run besides. The three planted faults took 13 s together. The function, conv and idd benches
 are over their own budgets: the 192u/0.3u quad doubled the run time of the transient benches
-(docs/failures.md), and idd runs the kit-cell sequencer as a second circuit in its run.
+(doc/failures.md), and idd runs the kit-cell sequencer as a second circuit in its run.
 
 The whole of `.ci/run` (install check, build, measurement tests and both sign-off runs) took
 8 min 22 s of wall time and 50.0 minutes of user CPU time (`/usr/bin/time`), within the 30-minute

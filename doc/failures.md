@@ -39,12 +39,12 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   static the on switches act as a differential pair at IF and 93% of the IF output noise at 1 MHz
   is their flicker, ~I/L^2 at a fixed current in strong inversion (W does not help there), and the
   tail current may not fall (linear input). Fix: the switches lengthened to 128u/0.2u (a sweep of
-  W/L, docs/blocks/mixer.md: 0.26u lost a further 1 dB of gain) and the secondary lowered from 4.6
+  W/L, doc/blocks/mixer.md: 0.26u lost a further 1 dB of gain) and the secondary lowered from 4.6
   to 3.5 nH to resonate their larger input capacitance, which restored the conversion gain
   (15.2 dB at tt). NF at 1 MHz: 10.45 to 12.06 dB over the five corners (CI run of commit 746d3a8). Cost: the secondary now
   carries more current into the quad's capacitances (X_coil 13 mS at tt), which left the
   linear-input finding R1 open until the two-tone run (no on-switch current at zero at -25 dBm a
-  tone, docs/two-tone.md).
+  tone, doc/two-tone.md).
 - **Power-down current 1.935 uA at ff_hot against 2 uA** with the first quad: the wider quad's
   junctions add ~15 nA. Fix: MT and its replica MR lengthened from 0.4u to 0.5u (MT's off
   leakage ~W/L falls 20%, ~24 nA less at ff_hot), at the same Vsd,sat margin at ss_cold.
@@ -213,7 +213,7 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   extracted quad against 94 s on the schematic, for the same cause; function and idd run the
   same quad. Fixed in the extraction, not in the cell: `make pex` merges each MOS's fingers back
   into one multi-finger device (layout/pex_merge.py), which the configurations name as the cells'
-  extracted netlists; conv then took 88 s at tt with the extracted LNA and quad (docs/layout.md).
+  extracted netlists; conv then took 88 s at tt with the extracted LNA and quad (doc/layout.md).
 
 ## LNA layout
 - **DRC pSD.b at the four corners of the substrate ring.** The ring is four ptap1 PCells with
@@ -228,7 +228,7 @@ A limit still missed after three recorded attempts stays in signoff/pending with
 - **Macro S11 at tt fell from -18.2 to -16.7 dB with the drawn LNA.** Cause: the 10 fF wire loads
   on G, S and D that left the schematic had centred the match; the extracted cell gives the same
   S11 as the schematic without them, and the match now sits near 5.63 GHz. Fix: none. A larger Cex
-  recentres it but adds about 0.3 dB to the open 1 MHz NF row per 0.5u (docs/blocks/lna.md), and
+  recentres it but adds about 0.3 dB to the open 1 MHz NF row per 0.5u (doc/blocks/lna.md), and
   S11 stays within its budget at every corner.
 
 ## Extracted core

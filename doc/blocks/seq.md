@@ -26,7 +26,7 @@ No output can glitch, and no latch cell is left in the netlist.
 The AND gate replaced the kit's latch clock gate (`sg13g2_lgcp_1`), whose own clock inverters
 toggled at 20 MHz while the front-end slept. At ff_hot the whole macro then took 1.923 uA with CLK
 running and 1.365 uA with it stopped (`signoff sim signoff/ilorcn.toml pd --corner ff_hot` at
-commit 53c716a); now it takes 1.249 and 1.247 uA (docs/blocks/pwr.md). With EN low
+commit 53c716a); now it takes 1.249 and 1.247 uA (doc/blocks/pwr.md). With EN low
 no node of the AND gate moves on a CLK edge: its NAND output is held high by the EN input's PMOS.
 EN reaches the gate asynchronously. If EN rises while CLK is high, the gate passes an edge at once,
 inside the flops' recovery time, or a runt if CLK falls soon after. On that edge every flop but

@@ -52,7 +52,7 @@ at ss_hot (13.53 dB); it stands with the row `noise_figure_1mhz` in signoff/pend
 ## 3. Extracted core
 
 The crossings were run once more with the LNA, the quad and the bias as their extracted netlists
-(merged form, docs/layout.md; ilorcn_mixio and ilorcn_pwr schematic), with
+(merged form, doc/layout.md; ilorcn_mixio and ilorcn_pwr schematic), with
 `signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME` on the cells of commit 0570a19,
 2026-12-23, outside CI. Table 3 lists them beside the worst of the five sign-off corners of the
 CI run of the same cells.

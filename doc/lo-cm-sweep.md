@@ -25,6 +25,6 @@ Reading:
   more source voltage than the first cut's, so the starving begins earlier than it did there.
 - Stated range of the LO common mode: 0.20 to 0.35 V (nominal 0.30 V), each side swinging
   +-0.3 V. Over it the IF common mode stays within -14% / +4% of its 280 mV design value at both
-  extreme corners, and the ss crossing with fast passives (docs/crossings.md, 3 mV under ss_cold
+  extreme corners, and the ss crossing with fast passives (doc/crossings.md, 3 mV under ss_cold
   at 0.30 V) keeps a margin too; 0.40 V still holds at 233 mV but with the drop steepening.
   Every gain is above 13.2 dB.
