@@ -2,11 +2,11 @@
 #   make            build the sequencer for Icarus (d_cosim) and as kit cells (Yosys), and draw
 #                   the drawn cells (build/gds)
 #   make function   the main job: the whole analog macro at the typical corner
-#   make test       the measurement tests and the whole sign-off run (which holds the
-#                   sequencer's bench on its seq_bench row)
+#   make test       the measurement tests, the model's tests and the whole sign-off run (which
+#                   holds the sequencer's bench on its seq_bench row)
 # Other targets: make BENCH (one bench at tt), layout, layout-png, rcn-sweep, fcn-sweep,
-# lo-cm-sweep, two-tone, seq, seq-test, datasheet (doc/img/*.png from the last sign-off run and
-# rcn-sweep), clean.
+# lo-cm-sweep, two-tone, seq, seq-test, model, model-test, datasheet (doc/img/*.png from the last
+# sign-off run and rcn-sweep), clean.
 
 SHELL   := /bin/bash
 SIGNOFF ?= signoff
@@ -30,7 +30,7 @@ $(VENV)/ready: requirements.txt
 
 -include mk/*.mk
 
-test: all meas-test signoff
+test: all meas-test model-test signoff
 
 meas-test:
 	$(PYTHON) -m pytest -q tests

@@ -271,3 +271,15 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   0.14 uA alone, carried 10.5 fF of wiring (a 40 um track to MS1's far end, neighbours on both
   sides). Fix: MS1's drain at the end next to the switches and an empty track slot on each side
   of S: 5.5 fF and 0.314 us, still over the bias start's 0.3 us in the wake-up budget.
+
+## Real-number model
+- **Every derived value zero in the first runs** (Z0, the IF pole, the noise factor): the model
+  put out no IF. Cause: `always @*` does not run at time zero, and the block values, set once at
+  time zero, never triggered it. Fix: continuous assignments, which are evaluated at time zero.
+- **The noise record took 7 s of Icarus time** for 1 ms at a 1 ns step. Cause: each
+  `$dist_normal` call costs about 1.5 us and each real operation about 0.1 us, and the Goertzel
+  bins over an indexed array several times that. Fix: a 2 ns step in both benches, 300 windows of
+  1 us (an NF within 0.11 dB, one sigma) and the five bins written out, about 1.5 s a run.
+- **The same seed did not repeat the noise** in the bench's first check. Cause: the IF pole still
+  held the noise from before the restart, so the first samples differed. Fix: the check skips the
+  first 100 samples (200 ns against an 8 ns time constant).
