@@ -20,7 +20,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := function conv s11 nf idd pd wakeup stab startup offset vrloop seq_sim
 
 .PHONY: all venv test meas-test signoff datasheet $(BENCHES) clean
-all: venv seq layout pex
+all: venv seq model layout pex
 
 venv: $(VENV)/ready
 $(VENV)/ready: requirements.txt

@@ -147,8 +147,6 @@ module ilorcn_model_run;
         // values the model cannot take
         for (k = 0; k < 6; k++)
             if (values[k] <= 0.0) $fatal(1, "%s: %s must be positive", path, names[k]);
-        if (z_mix15_ohm > z_mix10_ohm)
-            $fatal(1, "%s: z_mix15_ohm above z_mix10_ohm, no IF pole fits", path);
         if (f_lna < 1.0 || s_mix_a2hz < 0.0 || temp_c <= -273.15)
             $fatal(1, "%s: f_lna below 1, s_mix_a2hz negative or temp_c below absolute zero", path);
         if (t_wake_s <= 0.0 || t_ready_s <= 0.0)
@@ -230,6 +228,7 @@ module ilorcn_model_run;
 
         // equations
         roll_off    = (1.0 / z_mix15_ohm ** 2 - 1.0 / z_mix10_ohm ** 2) / (15e6 ** 2 - 10e6 ** 2);
+        roll_off    = roll_off > 0.0 ? roll_off : 0.0;
         z_if_ohm    = 1.0 / $sqrt(1.0 / z_mix10_ohm ** 2 + roll_off * (F_IF ** 2 - 10e6 ** 2));
         gain_eq_db  = 20.0 * $log10(g_n_s * z_if_ohm / h_in);
         iip3_eq_dbm = dbm(1.0 / $sqrt(1.0 / a_lna_v ** 2 + (g_n_s / a_mix_a) ** 2));

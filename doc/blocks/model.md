@@ -83,8 +83,9 @@ Table 2 lists the block values and the block run that supplies each at a corner.
 `vvp build/model/ilorcn_model_run.vvp +params=FILE`. FILE holds lines `name = value` with the
 twelve names of Table 2 in SI units, and `#` starts a comment. A missing, repeated, unknown or
 garbled name, a value that is not a number (an integer for seed), a non-positive gain,
-impedance, intercept or delay, F_lna below 1, a negative S_mix, a temperature below absolute
-zero or Z15 above Z10 ends the run with `$fatal`, and vvp then exits with status 1.
+impedance, intercept or delay, F_lna below 1, a negative S_mix or a temperature below absolute
+zero ends the run with `$fatal`, and vvp then exits with status 1. A pair with Z15 at or above
+Z10 has no one-pole fit and is taken as flat at Z10, in the model and in its equations alike.
 
 The run steps the model at 2 ns and measures on its IF with Goertzel bins over 1 us windows, each
 window after 1 us of settling. Table 3 lists the figures that it prints, one `name = number`
