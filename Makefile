@@ -1,12 +1,10 @@
-# ILO-RCN: builds what the benches need, runs the main job and the tests.
-#   make            build the sequencer for Icarus (d_cosim) and as kit cells (Yosys), and draw
-#                   the drawn cells (build/gds)
-#   make function   the main job: the whole analog macro at the typical corner
-#   make test       the measurement tests, the model's tests and the whole sign-off run (which
-#                   holds the sequencer's bench on its seq_bench row)
-# Other targets: make BENCH (one bench at tt), layout, layout-png, rcn-sweep, fcn-sweep,
-# lo-cm-sweep, two-tone, seq, seq-test, model, model-test, datasheet (doc/img/*.png from the last
-# sign-off run and rcn-sweep), clean.
+#------------------------------------------------------------------------------
+# Makefile   Build, tests and sign-off of ILO-RCN
+#------------------------------------------------------------------------------
+# make          the sequencer for d_cosim and as kit cells, the model, the layouts and extraction
+# make function the main job: the whole analog macro at tt (make BENCH for any bench at tt)
+# make test     measurement and model tests, then every sign-off configuration
+# Recorded runs, not in CI: rcn-sweep, fcn-sweep, lo-cm-sweep, two-tone, seq-flow, datasheet.
 
 SHELL   := /bin/bash
 SIGNOFF ?= signoff
@@ -44,8 +42,11 @@ signoff: all
 $(BENCHES): all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
+# Datasheet from the last sign-off run of $(CONFIG) and the recorded two-tone runs at tt
+# (make two-tone-gain two-tone-levels); RUN_NAME is the run as the datasheet names it.
+RUN_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD) on $(shell date -u -r build/signoff/ilorcn/spec/values.csv +%F 2>/dev/null)
 datasheet:
-	$(PYTHON) meas/plot_datasheet.py --run build/signoff/ilorcn/spec --rcn build/rcn/rcn_sweep.txt
+	$(PYTHON) meas/datasheet.py --run build/signoff/ilorcn --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,82 @@
+#------------------------------------------------------------------------------
+# test_datasheet.py   Tests of the datasheet generator's readers and picks
+#------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+import datasheet as ds  # noqa: E402
+from ilorcn_meas import MeasError  # noqa: E402
+
+
+# ---- values and worst corners
+
+def test_values_csv_known_rows(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nconversion_gain,tt,14.79,dB,schematic\n"
+                    "conversion_gain,ff_hot,12.87,dB,schematic\n")
+    rows = ds.read_values(path)
+    assert rows["conversion_gain"]["ff_hot"] == (12.87, "dB", "schematic")
+    assert rows["conversion_gain"]["tt"][0] == 14.79
+
+
+def test_values_csv_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nconversion_gain,tt,x,dB,schematic\n")
+    with pytest.raises(MeasError):
+        ds.read_values(path)
+    path.write_text("row,corner,value\nconversion_gain,tt,1\n")
+    with pytest.raises(MeasError):
+        ds.read_values(path)
+    with pytest.raises(MeasError):
+        ds.read_values(tmp_path / "none.csv")
+
+
+def test_worst_corner_in_both_orders():
+    low = {"name": "g", "min": 10}
+    high = {"name": "n", "max": 13}
+    window = {"name": "r", "min": 0.99, "max": 1.01}
+    for first, second in ((("tt", 14.0), ("ff_hot", 12.0)), (("ff_hot", 12.0), ("tt", 14.0))):
+        values = {corner: (value, "dB", "schematic") for corner, value in (first, second)}
+        assert ds.worst(low, values) == (12.0, "ff_hot")
+        assert ds.worst(high, values) == (14.0, "tt")
+    values = {"tt": (1.0005, "", "s"), "ss_cold": (0.9930, "", "s"), "ff_hot": (1.0040, "", "s")}
+    assert ds.worst(window, values) == (0.9930, "ss_cold")
+    assert ds.met(low, 10.0) and not ds.met(low, 9.99)
+    assert ds.met(window, 1.01) and not ds.met(window, 1.0101)
+
+
+def test_limit_text():
+    assert ds.limit_text({"min": -18, "unit": "dBm"}) == ">= -18 dBm"
+    assert ds.limit_text({"max": 1.0, "unit": "dB"}) == "<= 1 dB"
+    assert ds.limit_text({"min": 0.99, "max": 1.01}) == "0.99 to 1.01"
+
+
+# ---- figure logs and recorded tables
+
+def test_figures_of_a_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text("Note: x\ngain_db = 14.5\nvcm_mv = 275.07\n")
+    (tmp_path / "post.log").write_text("nf_db = 1e1\nnot = a number\n")
+    assert ds.figures_of(tmp_path) == {"gain_db": 14.5, "vcm_mv": 275.07, "nf_db": 10.0}
+    with pytest.raises(MeasError):
+        ds.figures_of(tmp_path / "none")
+
+
+def test_rcn_table_from_the_record(tmp_path):
+    path = tmp_path / "rcn.md"
+    path.write_text("| k | ai | x_ms |\n|---|---|---|\n| 0.20 | 0.722 | 10.91 |\n| 0.50 | 1.572 | 23.80 |\n"
+                    "| 0.90 | 1.100 | 17.0 |\n")
+    assert ds.read_rcn_table(path) == [(0.2, 0.722), (0.5, 1.572), (0.9, 1.1)]
+    path.write_text("| k | ai |\n|---|---|\n| 0.20 | 0.722 |\n")
+    with pytest.raises(MeasError):
+        ds.read_rcn_table(path)
+
+
+def test_generator_fails_on_a_missing_run(tmp_path):
+    assert ds.main(["--run", str(tmp_path / "none"), "--run-name", "no run", "--out", str(tmp_path / "d.md"),
+                    "--img", str(tmp_path / "img")]) == 1
+    assert not (tmp_path / "d.md").exists()
