@@ -5,8 +5,8 @@
 #   make test       the measurement tests and the whole sign-off run (which holds the
 #                   sequencer's bench on its seq_bench row)
 # Other targets: make BENCH (one bench at tt), layout, layout-png, rcn-sweep, fcn-sweep,
-# lo-cm-sweep, two-tone, seq, seq-test, datasheet (doc/img/*.png from the last sign-off run and
-# rcn-sweep), clean.
+# lo-cm-sweep, two-tone, seq, seq-test, seq-flow (the sequencer through the stock OpenROAD flow),
+# seq-flow-png, datasheet (doc/img/*.png from the last sign-off run and rcn-sweep), clean.
 
 SHELL   := /bin/bash
 SIGNOFF ?= signoff

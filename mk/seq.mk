@@ -54,3 +54,18 @@ seq-figures: $(SEQ_BUILD)/ilorcn_seq_tb.vvp
 	 echo "failures = $$(echo $$line | sed 's/^[0-9]* passed, \([0-9]*\) failed$$/\1/')"; \
 	 echo "checks_passed = $$(echo $$line | sed 's/ passed.*//')"; \
 	 echo "unknown_outputs = $$unk"
+
+# The sequencer through the kit's stock OpenROAD flow (flow/), every output in build/seq_flow.
+# Prints the routed layout's worst setup and hold slack over the slow and fast corners and the
+# detailed router's violations, for the sign-off's command bench seq_flow; fails (non-zero) when
+# the flow or a timing run fails or a figure is missing.
+SEQ_FLOW_GDS := build/seq_flow/results/ihp-sg13g2/ilorcn_seq/base/6_final.gds
+
+.PHONY: seq-flow seq-flow-png
+seq-flow:
+	@flow/seq_flow.sh
+
+# Picture of the routed layout for doc/blocks/seq.md, from the last seq-flow run.
+seq-flow-png:
+	@test -s $(SEQ_FLOW_GDS) || { echo "error: no $(SEQ_FLOW_GDS); run make seq-flow first"; exit 1; }
+	klayout -zz -r layout/plot_layout.py -rd gds=$(SEQ_FLOW_GDS) -rd png=doc/img/layout_ilorcn_seq.png

@@ -111,7 +111,9 @@ network with the LO static (doc/rcn-sweep.md); `make fcn-sweep` steps the fast-c
 two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (doc/two-tone.md,
 about two CPU-hours);
 `make seq` builds the sequencer for d_cosim and as kit cells; `make seq-test` runs its Icarus
-bench on its own; `make datasheet` draws doc/img/*.png from the last sign-off run and the
+bench on its own; `make seq-flow` takes it through the kit's stock OpenROAD flow into
+build/seq_flow and times the routed layout at the slow and fast corners (the bench seq_flow,
+doc/blocks/seq.md); `make datasheet` draws doc/img/*.png from the last sign-off run and the
 k-sweep. Block characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml
 BENCH --corner NAME`.
 
@@ -148,7 +150,7 @@ of kit cells, in the power-down and active-current benches). Design notes: doc/b
 ## Layout of the repository
 
 cells/ (SPICE), layout/ (the KLayout scripts of the drawn cells, their pictures and the
-finger merge of their extractions), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), benches/ (ngspice decks, one figure
+finger merge of their extractions), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), flow/ (the sequencer's OpenROAD flow settings, constraints and timing script), benches/ (ngspice decks, one figure
 set each, and idd.sh, which runs the two parts of the idd deck), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
 the sign-off run applies to a copy; tests/cases/ holds inputs the project
 wrote), signoff/ (configurations, locked limits, open items; signoff/parts/ holds the corners, the drawn cells and the extraction set-up that the configurations include), char/ (block characterisation decks),

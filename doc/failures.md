@@ -271,3 +271,14 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   0.14 uA alone, carried 10.5 fF of wiring (a 40 um track to MS1's far end, neighbours on both
   sides). Fix: MS1's drain at the end next to the switches and an empty track slot on each side
   of S: 5.5 fF and 0.314 us, still over the bias start's 0.3 us in the wake-up budget.
+
+## Sequencer layout
+- **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the
+  platform's power grid places TopMetal stripes at a 13.6 um offset and needs about 54 um of core
+  for them. Fix: a 60 um core in a 100 um die (31% utilisation).
+- **u_cg left off the supplies** when the clock gate was marked dont_touch, so that repair could
+  not resize it (ODB-0383: global_connect skips such instances). Fix: no dont_touch on u_cg.
+  The flow script instead fails if u_cg is no longer sg13g2_and2_1 after routing.
+- **A delay cell between sync1 and sync2.** Hold repair with a 0.1 ns margin put an
+  sg13g2_dlygate4sd3_1 on the synchroniser's own path, which shortens sync1's resolution time.
+  Fix: the net sync1 is dont_touch. Its hold slack after routing is 0.083 ns at the fast corner.

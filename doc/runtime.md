@@ -46,3 +46,7 @@ The transient benches use the trapezoidal method: conv at tt gave 14.718 dB at r
 benches/conv.sp, 2026-12-23), so the method is within 0.02 dB. idd averages 110 whole LO periods
 after 100 ns without the RF tone; pd settles 100 ns and holds its step at 2 ns between the clock
 edges.
+
+The sequencer's flow bench seq_flow (`make seq-flow`: the stock OpenROAD flow on two threads and
+two sta runs) took 65 s of wall time and 77 s of CPU time on its own, and 71 s and 84 s under
+`signoff sim` (`/usr/bin/time`, 2026-12-23). It is not in the CI runs above.

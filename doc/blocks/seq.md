@@ -113,3 +113,68 @@ twice the NMOS's current per um (`signoff sim char/ilorcn_char.toml mos_leak --c
 The first cut of the sequencer (the latch clock gate, ten flops with a 6-bit counter, three
 sg13g2_buf_2) took 1.12 uA at ff_hot with CLK running and 0.73 uA with it stopped (`seq_sleep`
 with FCN = 5 at commit 53c716a). Most of the difference was the latch gate's clock inverters.
+
+## 4. Layout
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow of the kit
+(`$FLOW_HOME`, platform ihp-sg13g2) from `rtl/ilorcn_seq.sv`. `make seq-flow` runs
+`flow/seq_flow.sh`, which starts the flow's own Makefile with `flow/config.mk` and
+`flow/ilorcn_seq.sdc` and writes every output under `build/seq_flow`. It then times the routed
+layout (6_final) at the slow and the fast corner, one corner loaded at a time, and prints
+setup_slack_ns, hold_slack_ns (the worst over both corners) and route_violations for the bench
+seq_flow of `signoff/ilorcn.toml`. The script exits non-zero when the flow or a timing run fails,
+when check_setup reports a missing constraint, when a loaded net has no parasitics, when u_cg is
+no longer sg13g2_and2_1, or when a figure is missing.
+
+Table 6 lists the settings that differ from the platform's defaults.
+
+| Setting | Value | Reason |
+|---|---|---|
+| Liberty | the kit's `libs.ref` views: typical for synthesis, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) as CORNERS = slow fast | the flow repairs both corners, against the views that the timing afterwards loads (the platform's copies are an older revision) |
+| Die and core | 100 um x 100 um, core 60 um x 60 um, 31% utilisation | the platform's power grid needs a core of about 54 um for its TopMetal stripes |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | routing time |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| PRE_FLOORPLAN_TCL | `set_dont_touch` on the net sync1 | hold repair put a delay cell between sync1 and sync2 |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | decap cells break rule M1.b |
+| OR_SEED, NUM_CORES | 1, 2 | |
+
+The SDC defines clk on CLK (50 ns) and, on the AND gate's output u_cg/X, the combinational
+generated clock gclk that clocks all nine flops. Without it OpenSTA traces the clock's latency
+through EN. Uncertainty is 0.2 ns for setup and 0.05 ns for hold, and every cell and net has a
+derate of 0.95 early and 1.05 late at both corners. The inputs are driven by sg13g2_buf_4 and each
+output carries 10 fF. FCN, PD, FC and READY have 10 ns of maximum and 0 ns of minimum delay
+against clk. EN has the same input delay, which bounds its recovery into the flops' resets. Its
+removal is cut (set_false_path -hold), because EN is asynchronous and the synchroniser, not the
+timing, makes its release safe (section 1).
+
+After the flow, OpenSTA (`sta`) reads `6_final.v`, the flow's `6_final.spef` (OpenRCX with the
+platform's nominal rules, the same at both corners), one corner's Liberty from the kit's
+`libs.ref` and the same SDC, with propagated clocks. The flow's own last figures, with both corners
+in one session, were 37.133 ns of setup and 0.082 ns of hold slack.
+
+Table 7 lists the figures of the routed layout (OpenROAD, 6_final) from the run of 2026-12-23
+(`make seq-flow`, and `signoff sim signoff/ilorcn.toml seq_flow --corner tt`).
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (FCN[1] to cnt[1]) | 37.205 ns | 38.713 ns |
+| Worst hold slack (sync1 to sync2 at fast) | 0.268 ns | 0.083 ns |
+| Recovery slack, EN to the flops' resets | 39.327 ns | 39.604 ns |
+| Clock latency at the flops (CLK through u_cg and two levels of sg13g2_buf_2) | 0.36 to 0.43 ns | 0.16 to 0.19 ns |
+| Violations after detailed routing | 0 | |
+| Cells (without fill and tap) | 71, 1054 um2 | |
+
+The 71 cells are the 52 of synthesis, three clock buffers and a clock-tree dummy load, eight
+sg13g2_buf_1 at the ports, one sg13g2_buf_1 that shares out EN's load of nine resets, and six
+sg13g2_dlygate4sd3_1 that hold repair placed on the paths from FCN into the counter compare. The net sync1 runs straight from sync1 to sync2, so the fast
+corner's hold slack of 0.083 ns on that path is left as the router made it. The script took
+65 s of wall time and 77 s of CPU time (58 s user, 19 s system) on two threads, and 71 s and
+84 s under `signoff sim`.
+
+![Routed layout of ilorcn_seq](../img/layout_ilorcn_seq.png)
+
+The picture (`make seq-flow-png`, from `build/seq_flow/.../6_final.gds` by
+`layout/plot_layout.py`) shows the 100 um die with the platform's TopMetal ring and stripes,
+the cells in the middle of the core and fill cells in the rest of the rows.
