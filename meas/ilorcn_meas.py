@@ -1,17 +1,9 @@
 #!/usr/bin/env python3
-"""ILO-RCN measurement code: the figures that the benches' post scripts print.
-
-Each bench deck writes its waveforms or sweeps with ngspice's `wrdata` (with wr_singlescale and
-wr_vecnames set) into its run folder; a post script reads them and prints `name = number` lines.
-Every function raises MeasError on a missing, garbled or unusable input: a figure that can't be
-measured is never printed as a number.
-
-  gain      coherent-window DFT gain: DFT bin of the differential IF over the RF bin, in dB
-  wake      wake-up time (last entry into the 1% bands of LNA current and IF common mode) and
-            READY time, both from the rising edge of EN
-  mu        least mu-factor (Edwards-Sinsky) of a two-port from its S-parameters (scikit-rf)
-  nf        DSB noise-figure estimate from the RF-band and IF-band .noise and .ac results, with the
-            conversion gain that it implies
+#------------------------------------------------------------------------------
+# ilorcn_meas.py   Gain, wake-up, stability and noise figures
+#------------------------------------------------------------------------------
+"""Figures of the ILO-RCN benches from their ngspice wrdata files, printed as `name = number`
+lines. An input that cannot give a figure is an error, and no number is printed for it.
 """
 
 import argparse
@@ -22,20 +14,21 @@ import numpy as np
 import skrf
 
 K_BOLTZMANN = 1.380649e-23
-T0 = 290.0  # reference temperature of the noise figure, K
+T0          = 290.0  # K, noise-figure reference
 
 
 class MeasError(Exception):
     """The input can't give the figure."""
 
 
-# ---- reading ngspice wrdata files
+# ---- wrdata files
 
 def read_wrdata(path, names=None):
     """Columns of a wrdata file (one scale column, a header of vector names) as a dict of arrays.
 
     A complex vector has two columns under one name (real, imaginary) and comes back complex.
-    Lines that start with '#' are comments (ngspice writes none; test cases carry their origin)."""
+    Lines that start with '#' are skipped. ngspice writes none, but the test cases carry their
+    origin in them."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
@@ -121,7 +114,8 @@ def last_settle(time, value, final, band=0.01):
     if not outside.any():
         return float(time[0])
     last = int(np.nonzero(outside)[0][-1])
-    # linear interpolation of the band edge between the last outside sample and the next one
+
+    # band edge, interpolated
     edge = final + math.copysign(band * abs(final), value[last] - final)
     t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
     return float(t0 + (t1 - t0) * (edge - v0) / (v1 - v0)) if v1 != v0 else float(t1)
@@ -142,9 +136,10 @@ def rising_edge(time, value, level, after):
 def wake(time, en, ilna, vcm, ready, final_ilna, final_vcm, vdd, band=0.01):
     """(t_wake, t_ready, settled) in seconds from EN's rising edge.
 
-    t_wake is the later of the times after which LNA current and IF common mode stay within the band
-    of their final values; where either is outside at the end, it is the window's end and settled is
-    False. t_ready is READY's first rise through vdd/2 after EN; the window's end if it never rises."""
+    t_wake is the later of the times after which LNA current and IF common mode stay within the
+    band of their final values. Where either is outside at the end, t_wake is the window's end and
+    settled is False. t_ready is READY's first rise through vdd/2 after EN, or the window's end if
+    it never rises."""
     t_en = rising_edge(time, en, vdd / 2, time[0])
     if t_en is None:
         raise MeasError("EN never rises")
@@ -161,8 +156,10 @@ def wake(time, en, ilna, vcm, ready, final_ilna, final_vcm, vdd, band=0.01):
 
 
 def reference(i_ref, v_ref, drift=0.001):
-    """Final values from the awake reference copy: its operating point (the first sample), which must
-    hold over the whole window (within drift, relative), or it is no steady state to settle to."""
+    """Final values from the awake reference copy, taken at its operating point (the first sample).
+
+    The values must hold over the whole window within drift (relative), or there is no steady
+    state to settle to."""
     finals = []
     for name, x in (("LNA current", i_ref), ("IF common mode", v_ref)):
         if x[0] == 0 or np.max(np.abs(x / x[0] - 1)) > drift:
@@ -200,15 +197,18 @@ def noise_factor(inoise, rs=50.0):
 def nf_dsb(sidebands, z_if, n_if, rs=50.0):
     """DSB noise factor with the switches held in one state, as (F, F_RF part, F_IF part).
 
-    sidebands: (h, f_rf) for LO-IF and LO+IF: h the differential RF current that the switch
-    channels deliver to the IF side per volt of source EMF (A/V), f_rf the noise factor of the RF
-    path up to the quad input (the source at T0).
-    z_if: differential IF transimpedance (ohm), IF voltage per differential current into the IF nodes.
-    n_if: IF-band output noise (V^2/Hz) from .noise at the IF, the source noiseless.
-    An ideal commutating quad passes 2/pi of the channel current to the IF from each sideband, so the
-    source's own noise reaches the IF output as the sum over both sidebands of
-    (2/pi |z_if| |h|)^2 4 k T0 rs; the RF path scales each by its factor f_rf; the IF band adds n_if.
-    F = (RF-band output noise + n_if) / (the source's output noise from both sidebands)."""
+    sidebands   (h, f_rf) for LO-IF and LO+IF, with h the differential RF current that the
+                switch channels deliver to the IF side per volt of source EMF (A/V) and f_rf
+                the noise factor of the RF path up to the quad input (the source at T0)
+    z_if        differential IF transimpedance (ohm), IF voltage per differential current
+                into the IF nodes
+    n_if        IF-band output noise (V^2/Hz) from .noise at the IF, the source noiseless
+
+    An ideal commutating quad passes 2/pi of the channel current to the IF from each sideband.
+    The source noise therefore reaches the IF output as the sum over both sidebands of
+    (2/pi |z_if| |h|)^2 4 k T0 rs, the RF path scales each term by its f_rf, and the IF band
+    adds n_if.
+    F = (RF-band output noise + n_if) / (source output noise from both sidebands)."""
     if len(sidebands) != 2:
         raise MeasError("a DSB figure needs both sidebands")
     if not np.isfinite(abs(z_if)) or abs(z_if) == 0:
@@ -246,7 +246,7 @@ def at(data, scale, freq, column):
     return data[column][hits[0]]
 
 
-# ---- command line (each bench's post script)
+# ---- command line
 
 def _print(name, value):
     print(f"{name} = {value:.6g}")
@@ -255,6 +255,7 @@ def _print(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = parser.add_subparsers(dest="what", required=True)
+
     g = sub.add_parser("gain", help="coherent-window DFT gain")
     g.add_argument("file")
     g.add_argument("--rf", default="v(rfin)")
@@ -264,13 +265,16 @@ def main(argv=None):
     g.add_argument("--length", type=float, required=True)
     g.add_argument("--tone", nargs=3, action="append", metavar=("NAME", "F_RF", "F_IF"), required=True,
                    help="figure name, RF and IF frequency; the least of several is printed as gain_min_db")
+
     w = sub.add_parser("wake", help="wake-up and READY times")
     w.add_argument("file", help="time, v(en), i_lna, v_cm, v(ready), and the awake reference copy's i_lna_ref, v_cm_ref")
     w.add_argument("--vdd", type=float, required=True)
+
     m = sub.add_parser("mu", help="least mu-factor of a two-port")
     m.add_argument("file")
     m.add_argument("--fmin", type=float, required=True)
     m.add_argument("--fmax", type=float, required=True)
+
     n = sub.add_parser("nf", help="DSB noise figure estimate")
     n.add_argument("--ac-rf", required=True, help="frequency, v_rfin, i_ch, i_coil: input voltage, channel and coil currents per source volt")
     n.add_argument("--noise-rf", required=True, help="frequency, inoise_spectrum: RF path to the quad input")
@@ -279,7 +283,9 @@ def main(argv=None):
     n.add_argument("--lo", type=float, required=True)
     n.add_argument("--if", dest="ifs", type=float, action="append", required=True)
     n.add_argument("--main-if", type=float, required=True, help="the IF whose figure is also printed as nf_dsb_db")
+
     args = parser.parse_args(argv)
+
     try:
         if args.what == "gain":
             data = read_wrdata(args.file, ["time", args.rf, args.ifp, args.ifn])

@@ -1,10 +1,13 @@
-# make layout: the drawn cells, each by its own KLayout script (layout/NAME.py) from the kit's PCells
-# (library SG13_dev), into build/gds/NAME.gds; GDS is built, never committed.
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
-LAYOUT_CELLS := ilorcn_lna ilorcn_quad ilorcn_bias_ref ilorcn_bias_vr
-GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+#------------------------------------------------------------------------------
+# layout.mk   GDS, pictures and extraction of the drawn cells
+#------------------------------------------------------------------------------
 
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS := ilorcn_lna ilorcn_quad ilorcn_bias_ref ilorcn_bias_vr
+GDS          := $(LAYOUT_CELLS:%=build/gds/%.gds)
+export KLAYOUT_PATH
+
+# drawn cells
 .PHONY: layout
 layout: $(GDS)
 
@@ -12,7 +15,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd out=$@
 
-# pictures of the drawn cells for the documentation (committed, made from the GDS by this rule)
+# layout pictures
 LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/img/layout_%.png)
 .PHONY: layout-png
 layout-png: $(LAYOUT_PNG)
@@ -20,10 +23,10 @@ layout-png: $(LAYOUT_PNG)
 doc/img/layout_%.png: build/gds/%.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-# The macro's benches simulate each drawn cell's extraction with the fingers of each MOS merged
-# back into one multi-finger device (layout/pex_merge.py): one PSP instance a finger made the
-# transient benches two to three times slower. Every configuration names this merged netlist,
-# the cells' own too (signoff/parts/drawn.toml, [library] extracted).
+# merged extraction
+# The fingers of each MOS are merged back into one multi-finger device after extraction, because
+# one PSP instance a finger made the transient benches two to three times slower. Every
+# configuration names this merged netlist (signoff/parts/drawn.toml, [library] extracted).
 PEX := $(LAYOUT_CELLS:%=build/pex/%.spice)
 
 .PHONY: pex

@@ -1,19 +1,22 @@
-# Recorded sweeps (not in CI): each prints its table and leaves it under build/sweeps/.
-#   make fcn-sweep     t_wake and t_ready for FCN 0 to 15, at ss_cold and tt (review finding R7)
-#   make lo-cm-sweep   conversion gain and IF common mode (LO running) and the IF common mode with
-#                      the LO at its DC level, against the LO common mode, at ss_cold and ff_hot
-#                      (review finding R3)
-# A point whose row is missed is a finding of the sweep, not an error, so signoff's status is not
-# used; a point that signoff reports void (an ngspice error, no value) fails the sweep, and
-# mk/sweep_table.sh fails when a point did not run or printed no figure.
-VOID := gave no value|ngspice: Error
-SWEEPS := build/sweeps
-JOBS   ?= 2
-SIMDIR := build/signoff/ilorcn.sim
+#------------------------------------------------------------------------------
+# sweeps.mk   FCN and LO common-mode sweeps, not in CI
+#------------------------------------------------------------------------------
+
+SWEEPS      := build/sweeps
+JOBS        ?= 2
+SIMDIR      := build/signoff/ilorcn.sim
 FCN_POINTS  := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 LOCM_POINTS := 0.2,0.25,0.3,0.35,0.4,0.45
 
+# void points
+# signoff's status is not used, because a point that misses its row is a finding of the sweep
+# and not an error. A void point (an ngspice error or no value) fails the sweep, and so does a
+# point that mk/sweep_table.sh finds not run or without a figure.
+VOID := gave no value|ngspice: Error
+
 .PHONY: fcn-sweep lo-cm-sweep
+
+# wake-up times against FCN
 fcn-sweep: all
 	@mkdir -p $(SWEEPS)
 	@set -o pipefail; for corner in ss_cold tt; do \
@@ -22,6 +25,7 @@ fcn-sweep: all
 	  mk/sweep_table.sh $(SIMDIR).wakeup/spec/wakeup $$corner fcn 16 t_wake_us t_ready_us ready_margin_us || exit 1; \
 	done | tee $(SWEEPS)/fcn_sweep.txt
 
+# conversion against LO common mode
 lo-cm-sweep: all
 	@mkdir -p $(SWEEPS)
 	@set -o pipefail; for corner in ss_cold ff_hot; do \

@@ -1,14 +1,16 @@
-// d_cosim wrapper of ilorcn_seq: one input vector and one output vector, so the port
-// order seen by ngspice is fixed. d_cosim maps the first node of a bridge list to the
-// vector's most significant bit, so cells/ilorcn_seq_cosim.spice lists
-// [EN CLK FCN3 FCN2 FCN1 FCN0] -> din = {EN, CLK, FCN[3:0]} and
-// [PD FC READY]               <- dout = {PD, FC, READY}.
+// -----------------------------------------------------------------------------
+// ilorcn_seq_cosim.sv   d_cosim wrapper of the wake-up sequencer
+// -----------------------------------------------------------------------------
 `timescale 1ns/10ps
 
 module ilorcn_seq_cosim (
     input  wire [5:0] din,
     output wire [2:0] dout
 );
+    // Bit order
+    // One input and one output vector fix the port order that ngspice sees. d_cosim maps the
+    // first node of a bridge list to the most significant bit, so cells/ilorcn_seq_cosim.spice
+    // lists EN CLK FCN3 FCN2 FCN1 FCN0 for din and PD FC READY for dout.
     ilorcn_seq u_seq (
         .EN   (din[5]),
         .CLK  (din[4]),

@@ -1,19 +1,19 @@
-# Synthesis of rtl/ilorcn_seq.sv to the kit's standard cells (typical Liberty) and a SPICE
-# netlist whose top is .subckt ilorcn_seq EN CLK FCN0 FCN1 FCN2 FCN3 PD FC READY VDD VSS,
-# the port order of cells/ilorcn_seq_cosim.spice. Run from the repository root:
-#   yosys -c syn/ilorcn_seq.tcl      (SEQ_LIB may name another Liberty file)
-# The kit cells' SPICE pin order is read from the kit's sg13g2_stdcell.spice, so each
-# instance line matches the transistor subcircuit that ngspice loads.
+#------------------------------------------------------------------------------
+# ilorcn_seq.tcl   Synthesis of the sequencer to kit standard cells
+#------------------------------------------------------------------------------
 yosys -import
 
+# kit, Liberty and output
 set kit  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set lib  [expr {[info exists ::env(SEQ_LIB)] ? $::env(SEQ_LIB) : "$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib"}]
 set out  build/seq
 file mkdir $out
 
-# Blackbox stubs of every kit cell with its ports in SPICE order (supplies inout).
+# SPICE-ordered stubs
+# Every kit cell gets a blackbox stub with its ports in the order of sg13g2_stdcell.spice
+# (supplies inout), so that each instance line matches the subcircuit that ngspice loads.
 set stub [open $out/sg13g2_spice_stubs.v w]
-set fh [open $kit/spice/sg13g2_stdcell.spice r]
+set fh   [open $kit/spice/sg13g2_stdcell.spice r]
 while {[gets $fh line] >= 0} {
     if {[regexp -nocase {^\.subckt\s+(sg13g2_\S+)\s+(.*)$} $line -> cell pins]} {
         set decl {}
@@ -26,6 +26,7 @@ while {[gets $fh line] >= 0} {
 close $fh
 close $stub
 
+# synthesis
 read_liberty -lib $lib
 read_verilog -sv rtl/ilorcn_seq.sv
 hierarchy -check -top ilorcn_seq
@@ -37,7 +38,7 @@ opt_clean -purge
 stat -liberty $lib
 write_verilog -noattr $out/ilorcn_seq_syn.v
 
-# Scalar ports in the fixed order, supplies added and joined to every cell.
+# scalar ports and supplies
 splitnets -ports -format {}
 add -inout VDD 1 ilorcn_seq
 add -inout VSS 1 ilorcn_seq
@@ -45,7 +46,8 @@ tee -q -o $out/cells.txt select -list t:sg13g2_*
 set fh [open $out/cells.txt r]
 set cells [split [string trim [read $fh]] "\n"]
 close $fh
-# Replace the Liberty view by the SPICE-ordered stubs, then tie supplies per cell.
+
+# stubs and supply ties
 delete =A:blackbox
 read_verilog -lib $out/sg13g2_spice_stubs.v
 foreach c $cells {
@@ -54,14 +56,17 @@ foreach c $cells {
     connect -port $name VSS VSS ilorcn_seq
 }
 opt_clean -purge
-# write_spice writes its top module flat: an empty top makes ilorcn_seq a .SUBCKT. Port
-# order: the RTL's (EN CLK FCN0..3 PD FC READY, FCN split LSB first), then the supplies
-# added above; mk/seq.mk checks the .SUBCKT line.
+
+# SPICE netlist
+# write_spice writes its top module flat, so an empty top is written and ilorcn_seq becomes a
+# .SUBCKT. Its ports keep the RTL order with FCN split LSB first, then the supplies, and
+# mk/seq.mk checks that this is the port order of cells/ilorcn_seq_cosim.spice.
 add -mod ilorcn_seq_none
 write_spice -neg VSS -pos VDD -top ilorcn_seq_none $out/ilorcn_seq.spice
 
-# Flops named after their Q net (Xff_sync1 for sync1), so that a bench can set their state with
-# .ic on the storage node of each; write_spice numbers every instance.
+# flops named after their Q net
+# write_spice numbers every instance, so each flop is renamed after its Q net (Xff_sync1 for
+# sync1) for a bench to set its storage node with .ic.
 set fh [open $out/ilorcn_seq.spice r]
 set text [read $fh]
 close $fh

@@ -1,12 +1,10 @@
-// Self-checking Icarus bench for rtl/ilorcn_seq.sv (kit clock-gate model compiled in).
-// Checks the wake-up timing for several FCN values and EN phases against CLK, the
-// asynchronous reset with the clock stopped, the clock gating while EN is low, and
-// (reset test) that no output is X or Z at any time while EN is low.
-// Closing line: "N passed, N failed".
+// -----------------------------------------------------------------------------
+// ilorcn_seq_tb.sv   Self-checking testbench of the wake-up sequencer
+// -----------------------------------------------------------------------------
 `timescale 1ns/10ps
 
 module ilorcn_seq_tb;
-    localparam real T = 50.0;          // 20 MHz CLK
+    localparam real T       = 50.0;  // 20 MHz CLK
     localparam int  FC_STEP = 2;
     localparam int  SETTLE  = 4;
 
@@ -15,15 +13,20 @@ module ilorcn_seq_tb;
     wire        PD, FC, READY;
     int         passed = 0, failed = 0;
 
-`ifdef GATE_LEVEL  // the synthesised netlist, built with the default parameters
+    // Device under test
+    // The synthesised netlist is built with the default parameters, which FC_STEP and SETTLE
+    // above must match.
+`ifdef GATE_LEVEL
     ilorcn_seq dut (
 `else
     ilorcn_seq #(.FC_STEP(FC_STEP), .SETTLE(SETTLE)) dut (
 `endif
         .EN(EN), .CLK(CLK), .FCN(FCN), .PD(PD), .FC(FC), .READY(READY));
 
+    // Clock
     always #(T / 2) if (clk_run) CLK = ~CLK;
 
+    // Check count
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
         else begin
@@ -32,7 +35,8 @@ module ilorcn_seq_tb;
         end
     endtask
 
-    // Reset test: any X or Z on an output while EN is low (after a 1 ns propagation).
+    // Outputs while EN is low
+    // Each change is checked 1 ns later to let it propagate.
     int unknown_outputs = 0;
     always @(EN, PD, FC, READY) begin
         #1;
@@ -42,28 +46,32 @@ module ilorcn_seq_tb;
         end
     end
 
-    // Gated clock edges while EN is low (R4): must be none.
+    // Gated clock edges asleep
     int gclk_edges_asleep = 0;
     always @(posedge dut.gclk) if (EN === 1'b0 && $time > T) gclk_edges_asleep++;
 
-    // Output edge times of one wake-up.
+    // Output edge times
     realtime t_en, t_pd, t_fc_rise, t_fc_fall, t_ready;
     int      n_pd, n_fc_rise, n_fc_fall, n_ready;
-    always @(negedge PD)   if (EN) begin t_pd = $realtime;      n_pd++;      end
-    always @(posedge FC)   if (EN) begin t_fc_rise = $realtime; n_fc_rise++; end
-    always @(negedge FC)   if (EN) begin t_fc_fall = $realtime; n_fc_fall++; end
-    always @(posedge READY) if (EN) begin t_ready = $realtime;  n_ready++;   end
+    always @(negedge PD)    if (EN) begin t_pd      = $realtime; n_pd++;      end
+    always @(posedge FC)    if (EN) begin t_fc_rise = $realtime; n_fc_rise++; end
+    always @(negedge FC)    if (EN) begin t_fc_fall = $realtime; n_fc_fall++; end
+    always @(posedge READY) if (EN) begin t_ready   = $realtime; n_ready++;   end
 
-    // One wake-up: EN rises `phase` ns after a CLK rising edge, is held `hold` ns.
+    // One wake-up
     task automatic wake(input int fcn, input real phase);
         real n_fc, lo, hi;
         FCN = fcn[3:0];
         n_pd = 0; n_fc_rise = 0; n_fc_fall = 0; n_ready = 0;
+
+        // EN rising phase ns after CLK
         @(posedge CLK);
         #(phase);
         EN = 1'b1;
         t_en = $realtime;
         #(2500);
+
+        // Edges and times
         n_fc = (fcn + 1) * FC_STEP;
         check(n_pd == 1 && n_fc_rise == 1 && n_fc_fall == 1 && n_ready == 1,
               $sformatf("FCN=%0d phase=%0.1f: one edge each (PD %0d, FC %0d/%0d, READY %0d)",
@@ -84,6 +92,8 @@ module ilorcn_seq_tb;
                         t_ready - t_en));
         check(PD === 1'b0 && FC === 1'b0 && READY === 1'b1,
               $sformatf("FCN=%0d phase=%0.1f: awake state held", fcn, phase));
+
+        // Back to sleep
         EN = 1'b0;
         #(3 * T);
         check(PD === 1'b1 && FC === 1'b0 && READY === 1'b0,
@@ -92,21 +102,25 @@ module ilorcn_seq_tb;
 
     initial begin
         $timeformat(-9, 1, " ns", 10);
-        // EN is unknown at time 0 and driven low at 1 ns, with CLK running: the
-        // asynchronous reset must give the sleep state without a clock edge.
+
+        // Sleep state from time 0
+        // EN is left unknown until 1 ns with CLK running, because the asynchronous reset must
+        // give the sleep state without a clock edge.
         #1 EN = 1'b0;
         #(10 * T);
         check(PD === 1'b1 && FC === 1'b0 && READY === 1'b0, "sleep state from time 0");
 
+        // Wake-ups
         for (int f = 0; f < 16; f += 5) begin
-            wake(f, 0.5);    // just after a CLK edge: the gate passes an edge at once
-            wake(f, 25.5);   // just after the falling edge: the longest synchroniser delay
+            wake(f, 0.5);    // CLK high, so the gate passes an edge at once
+            wake(f, 25.5);   // just after the falling edge, the longest synchroniser delay
             wake(f, 49.0);   // just before the next rising edge
         end
         wake(15, 0.1);
         wake(4, 12.0);
 
-        // Asynchronous reset with CLK stopped in the middle of fast-charge, both CLK levels.
+        // Reset with CLK stopped
+        // CLK is stopped in the middle of fast-charge, once at each level.
         for (int lvl = 0; lvl < 2; lvl++) begin
             FCN = 4'd15;
             EN = 1'b1;
@@ -124,12 +138,14 @@ module ilorcn_seq_tb;
             #(4 * T);
         end
 
-        // A short EN pulse (shorter than the synchroniser) leaves the sleep state.
+        // Short EN pulse
+        // A pulse shorter than the synchroniser must leave the sleep state.
         @(posedge CLK); #(3);
         EN = 1'b1; #(30); EN = 1'b0;
         #(4 * T);
         check(PD === 1'b1 && FC === 1'b0 && READY === 1'b0, "short EN pulse ignored");
 
+        // Closing lines
         check(gclk_edges_asleep == 0,
               $sformatf("no gated clock edge while EN low (%0d seen)", gclk_edges_asleep));
         check(unknown_outputs == 0,

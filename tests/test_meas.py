@@ -1,4 +1,6 @@
-"""Short tests of the measurement code: known answers, swapped inputs, and inputs that must fail."""
+#------------------------------------------------------------------------------
+# test_meas.py   Tests of the measurement code
+#------------------------------------------------------------------------------
 
 import math
 import subprocess
@@ -45,7 +47,7 @@ def test_gain_catches_factor_of_two():
 
 
 def test_gain_is_differential_not_common_mode():
-    # the IF is antiphase on the two nodes: a sum in place of the difference finds no tone and fails
+    # The IF is antiphase on the two nodes, so a sum in place of the difference finds no tone.
     t, rf, ifp, ifn = mixer_wave()
     assert m.gain_db(t, rf, ifn, ifp, F_RF, F_IF, 0.0, 200e-9) == pytest.approx(20.0, abs=1e-6)
     with pytest.raises(m.MeasError, match="no tone"):
@@ -58,7 +60,7 @@ def test_gain_window_inside_longer_run():
 
 
 def test_tone_ignores_what_comes_before_the_window():
-    # the amplitude steps from 1 to 2 exactly at the window's start: only the 2 may count
+    # The amplitude steps from 1 to 2 exactly at the window's start, and only the 2 may count.
     t = np.arange(150000) * 2e-12
     x = np.where(t < 100e-9, 1.0, 2.0) * np.cos(2 * np.pi * F_RF * t)
     assert abs(m.tone(t, x, F_RF, 100e-9, 200e-9)) == pytest.approx(2.0, abs=1e-6)
@@ -91,7 +93,7 @@ def test_undersampled_tone_fails():
         m.tone(t, np.cos(2 * np.pi * F_RF * t), F_RF, 0.0, 200e-9)
 
 
-# ---- reading files and the command line
+# ---- files and command line
 
 def write(tmp_path, name, text):
     path = tmp_path / name
@@ -132,7 +134,7 @@ def test_command_line_gain(tmp_path):
 
 
 def test_command_line_least_gain_in_either_order(tmp_path):
-    # 1 MHz tone at 20 dB, 5 MHz tone at 26 dB: the least is 20 dB whichever tone is listed first
+    # A 1 MHz tone at 20 dB and a 5 MHz tone at 26 dB give a least of 20 dB in either order.
     t = np.arange(int(round(1e-6 / 5e-12))) * 5e-12
     rf = 1e-3 * np.cos(2 * np.pi * 5.496e9 * t) + 1e-3 * np.cos(2 * np.pi * 5.500e9 * t)
     diff = 10e-3 * np.cos(2 * np.pi * 1e6 * t) + 20e-3 * np.cos(2 * np.pi * 5e6 * t)
@@ -183,7 +185,7 @@ def test_wake_takes_the_slower_in_either_order():
 
 
 def test_wake_counts_the_last_entry_not_the_first():
-    # the IF common mode enters its band, is kicked out at 1.2 us by 2%, and decays back with 0.5 us
+    # The IF common mode enters its band, is kicked out by 2% at 1.2 us and decays back with 0.5 us.
     t, en, i, v, ready = wake_case(0.1e-6, 0.1e-6)
     kick = np.where(t >= 1.2e-6, 0.02 * 0.28 * np.exp(-(t - 1.2e-6) / 0.5e-6), 0.0)
     t_wake = m.wake(t, en, i, v + kick, ready, 1e-3, 0.28, 1.2)[0]
@@ -197,7 +199,7 @@ def test_wake_never_settled_prints_window_end():
 
 
 def test_wake_dead_reference_is_not_awake():
-    # a reference that never starts stays at zero: far from the active operating point, never settled
+    # A reference that never starts stays at zero, far from the active operating point.
     t, en, i, v, ready = wake_case(0.1e-6, 0.1e-6)
     t_wake, _, settled = m.wake(t, en, i * 0, v * 0, ready, 1e-3, 0.28, 1.2)
     assert not settled
@@ -252,13 +254,13 @@ def test_mu_known_answers():
 
 
 def test_mu_is_not_symmetric_in_s11_and_s22():
-    # with S12 = 0, mu = 1/|S22|: S11 = 0.5j, S22 = 0.8 - 0.2j gives 1/0.8246, swapped 1/0.5
+    # With S12 = 0, mu = 1/|S22|. S11 = 0.5j and S22 = 0.8 - 0.2j give 1/0.8246, swapped 1/0.5.
     assert mu_of(0.5j, 0.0, 2.0 + 1.0j, 0.8 - 0.2j) == pytest.approx(1 / abs(0.8 - 0.2j))
     assert mu_of(0.8 - 0.2j, 0.0, 2.0 + 1.0j, 0.5j) == pytest.approx(2.0)
 
 
 def test_mu_complex_asymmetric_against_rollett():
-    # a conditionally stable case (K < 1) must give mu < 1, an unconditionally stable one mu > 1
+    # A conditionally stable case (K < 1) must give mu < 1, an unconditionally stable one mu > 1.
     unstable = m.two_port([1e9], [0.6 + 0.5j], [0.2 - 0.1j], [3.0 + 1.0j], [0.4 - 0.6j])
     stable = m.two_port([1e9], [0.3 + 0.2j], [0.02 + 0.01j], [2.0 - 1.0j], [0.1 - 0.5j])
     assert unstable.stability[0] < 1 and m.mu_factor(unstable)[0] < 1
@@ -301,7 +303,7 @@ def test_nf_rf_path_factor_passes_through():
 
 
 def test_nf_weights_each_sideband_by_its_gain():
-    # unequal sidebands in both orders give the same answer: (w1 F1 + w2 F2) / (w1 + w2)
+    # Unequal sidebands give (w1 F1 + w2 F2) / (w1 + w2) in either order.
     a = m.nf_dsb_db([(0.02, 2.0), (0.01, 8.0)], 1000.0, 0.0)
     b = m.nf_dsb_db([(0.01, 8.0), (0.02, 2.0)], 1000.0, 0.0)
     assert a == pytest.approx(10 * math.log10((4 * 2 + 1 * 8) / 5), abs=1e-9) and b == pytest.approx(a)
@@ -323,8 +325,9 @@ def nf_command(ac_rf=CASES / "nf_ac_rf.dat", noise_rf=CASES / "nf_noise_rf.dat",
 
 
 def test_nf_command_line_known_answer():
-    # tests/cases/nf_case.py: channel currents 4 and 8 mA/V (coil currents twice that), RF factors
-    # 2 and 3, IF parts 7.2 and 17.2: F = 10 at 5 MHz and 20 at 1 MHz; implied gain (2/pi) 1k 8m / 0.5
+    # The case (tests/cases/nf_case.py) has channel currents of 4 and 8 mA/V, coil currents twice
+    # that, RF factors 2 and 3 and IF parts 7.2 and 17.2. F is 10 at 5 MHz and 20 at 1 MHz, and the
+    # implied gain is (2/pi) 1k 8m / 0.5.
     done = nf_command()
     assert done.returncode == 0, done.stderr
     figures = {k: float(v) for k, v in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
@@ -363,7 +366,7 @@ def test_nf_rejects_missing_sideband_and_bad_values():
         m.noise_factor(-1.0)
 
 
-# ---- datasheet plots (meas/plot_datasheet.py): the k-sweep table's reader
+# ---- datasheet k-sweep table
 
 def _plot():
     import plot_datasheet
