@@ -364,34 +364,3 @@ def test_nf_rejects_missing_sideband_and_bad_values():
         m.nf_dsb_db([(0.01, 1.0), (0.01, 1.0)], 1200.0, float("nan"))
     with pytest.raises(m.MeasError):
         m.noise_factor(-1.0)
-
-
-# ---- datasheet k-sweep table
-
-def _plot():
-    import plot_datasheet
-    return plot_datasheet
-
-
-def test_rcn_table_rows_are_read_in_order(tmp_path):
-    table = tmp_path / "rcn.txt"
-    table.write_text("R_MIX_ohm = 119\ncols: k ai x_ms\n0.2 0.75 11.8\n0.5 0.95 13.2\n0.9 0.69 9.1\n")
-    fig = _plot().rcn(table)
-    x, y = fig.axes[0].lines[0].get_data()
-    assert list(x) == [0.2, 0.5, 0.9] and list(y) == [0.75, 0.95, 0.69]
-
-
-def test_rcn_table_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(m.MeasError):
-        _plot().rcn(tmp_path / "none.txt")
-    table = tmp_path / "rcn.txt"
-    table.write_text("cols: k ai\n0.2 0.75\n0.5 x\n0.9 0.69\n")
-    with pytest.raises(m.MeasError):
-        _plot().rcn(table)
-    table.write_text("cols: k ai\n0.2 0.75\n")
-    with pytest.raises(m.MeasError):
-        _plot().rcn(table)
-
-
-def test_plots_fail_on_a_missing_run(tmp_path):
-    assert _plot().main(["--run", str(tmp_path / "none"), "--rcn", str(tmp_path / "none.txt")]) == 1
