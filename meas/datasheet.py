@@ -396,8 +396,9 @@ in phase, and the model's own figures measured on its output.
 ![Two-tone]({images['two_tone']})
 
 Figure 2 shows the fundamental and the 5 MHz IM3 of the whole macro referred to the input
-against the input power per tone at tt, from the recorded `make two-tone` runs (schematic, tones
-at LO+10 and LO+15 MHz), with the intercept of their fit ({two_tone_iip3:.1f} dBm) and that of
+against the input power per tone at tt, from the recorded two-tone runs of the whole macro at tt
+(char/twotone.toml, benches twotone_gain and twotone_macro, schematic, tones at LO+10 and LO+15
+MHz), both referred through the gain at 5 MHz, with the intercept of their fit ({two_tone_iip3:.1f} dBm) and that of
 the model at tt ({tt_model['iip3_dbm']:.1f} dBm, extracted core).
 
 ## 6. Wake-up sequence
@@ -445,11 +446,15 @@ def main(argv=None):
     parser.add_argument("--config", nargs="+", default=["signoff/ilorcn.limits.toml", "signoff/ilorcn.toml"])
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--img", type=Path, default=Path("doc/img"))
+    parser.add_argument("--table", action="store_true", help="print the table of rows only (the README's)")
     args = parser.parse_args(argv)
     spec = args.run / "spec"
     try:
         values = read_values(spec / "values.csv")
         specs = read_specs(args.config)
+        if args.table:
+            print(table3(specs, values))
+            return 0
         model = {corner: figures_of(spec / "model" / corner) for corner in CORNERS}
         for corner, figures in model.items():
             for name in ("lna_iip3_dbm", "mix_iip3_dbm", "blocks_iip3_dbm", "iip3_dbm", "gain_db", "tr_gain_db"):

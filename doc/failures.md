@@ -284,6 +284,31 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   held the noise from before the restart, so the first samples differed. Fix: the check skips the
   first 100 samples (200 ns against an 8 ns time constant).
 
+- **The model's gain 1.2 dB under the transistors' at tt** in the model bench's first run
+  (13.58 against 14.79 dB). Cause: the conversion from EMF to the voltage at RFIN used the LNA
+  run's input division (0.553), whose drain is shorted, so Cgd no longer feeds the drain's swing
+  back to the gate; in the macro the division is 0.481. The Norton figures themselves agreed
+  (G_N times Z at 5 MHz gave 8.43 dB per volt of EMF, the transistors 8.43 dB). Fix: the input
+  division comes from the gain run, the whole macro; the agreement is then 0.005 dB at tt.
+- **A flat mixer pair stopped the model run** under a planted tail slip (Z15 of 136.0 ohm over
+  Z10 of 135.8 ohm): the run top refused a pair that rises with frequency, while the model takes
+  it as flat at Z10. Fix: the run's equations take the same flat case.
+- **Slips that did not reach a model row.** The second planted fault must move a model figure
+  far enough for a model row to fail. A tail width of 22.4u for 224u (a lost digit) gave a cascade
+  IIP3 of -13.8 dBm at tt, -14.6 at ss_cold and -11.5 at ff_hot, because the V/R loop raises the
+  tail's gate drive and wins back most of the current; 2.24u left no working mixer (a gain of
+  -125 dB, figures of the noise floor); a tail length of 5u gave -13.8 dBm; loads ten times
+  longer gave -17 dB of gain and a higher IIP3; the LNA gate's power-down clamp driven from PDB
+  (a wrong net name in ilorcn_pwr) left M1 almost off, a Norton gain of 0.11 mS and an IIP3 of
+  the deep-subthreshold device of -0.5 dBm at tt. Fix: the LNA's replica ten times wide (60u, an
+  extra zero), which starves M1 to a Norton gain of 1.24 mS and an IIP3 of -20.6 dBm at ss_cold
+  and shows in the LNA's run, the shortest block run. It does not fit the drawn cell, so the
+  fault's build writes the same width into the extracted netlist.
+- **The block characterisation decks named the quad's switches M2 to M5** (char/twotone and
+  char/mixer/noise.sp) after the quad became two halves of each switch for its layout, so those
+  runs stopped with "no such vector". Fix: each switch's current and noise is the sum of its
+  two halves.
+
 ## Sequencer layout
 - **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the
   platform's power grid places TopMetal stripes at a 13.6 um offset and needs about 54 um of core
