@@ -11,9 +11,11 @@ export KLAYOUT_PATH
 .PHONY: layout
 layout: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so each run gets a folder of its own to avoid a race between builds run at once.
 build/gds/%.gds: layout/%.py layout/draw.py
-	@mkdir -p build/gds
-	klayout -zz -r $< -rd out=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd out=$@
 
 # layout pictures
 LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/img/layout_%.png)

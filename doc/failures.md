@@ -309,6 +309,12 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   runs stopped with "no such vector". Fix: each switch's current and noise is the sum of its
   two halves.
 
+- **A planted layout fault's build failed in CI** (startup_injector_to_vss, in the CI run of
+  commit 3b1cdfe): FileNotFoundError on /tmp/via_stack_code_pre.py. Cause: the kit's PCell
+  library writes each preprocessed module under a fixed name in the temporary folder and removes
+  it after loading, so two layout builds at once (the faults' copies build in parallel) race on
+  the same file. Fix: each klayout run of mk/layout.mk gets a TMPDIR of its own under build/tmp.
+
 ## Sequencer layout
 - **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the
   platform's power grid places TopMetal stripes at a 13.6 um offset and needs about 54 um of core

@@ -30,8 +30,8 @@ input RFIN is G_N*|Z(f)|/h_in, with V_RFIN = h_in*E.
 
 The IF pole is discretised exactly for an input held over each step, which at DT = 2 ns reads
 0.0014 dB high at 5 MHz with a 20 MHz pole. A pair with no roll-off (Z15 equal to Z10) gives an
-infinite fp and a = 0. A pair that rises with frequency is taken as flat at Z10, and the
-sign-off run rejects it.
+infinite fp and a = 0. A pair that rises with frequency is taken as flat at Z10, and so is
+it in the sign-off run's equations.
 
 The seeded noise is an EMF with the one-sided PSD 4kT*Rs*F at every RF frequency. Each envelope
 component then takes a variance of 4kT*Rs*F/DT from `$dist_normal`, and the IF receives the noise
@@ -146,3 +146,27 @@ The bench closed with `25 passed, 0 failed`. Every one of eleven deliberate faul
 (either product's sign, A_lna doubled, G_N doubled, the noise PSD halved, G_N not squared in
 the Friis term, the noise on one component only, the pole at twice fp, tau from ln(10), no
 cancelling of a wake-up, no muting at once) made at least one check fail.
+
+## 5. Block runs of the sign-off bench
+
+The sign-off bench model (benches/model.sh, a command bench of signoff/ilorcn.toml) runs at each
+corner through the corner's header and netlist, so the LNA, the quad and the bias are their
+extracted layouts. Table 5 lists its runs in order and the values that each gives the parameter
+file (meas/ilorcn_model.py, tests in tests/test_model_meas.py).
+
+| Run | Deck | Gives |
+|---|---|---|
+| LNA | benches/model_lna.sp: D held at VDD by a 0 V source, LO static in state A; .ac, .noise, then tones at 5.49 and 5.51 GHz at -30 dBm over 100 ns | g_n_s (the Norton current per volt of EMF at 5.5 GHz), f_lna, a_lna_v (the lower of the two products) |
+| mixer | benches/model_mixer.sp: two test currents of g_n_s times the -30 dBm EMF into D at LO+10 and LO+15 MHz, RFIN terminated, LO running, 200 ns after 100 ns | z_mix10_ohm, z_mix15_ohm, a_mix_a (the 5 MHz IM3 referred to D through the gain run's transimpedance at 5 MHz) |
+| gain | benches/conv.sp, the conv bench's deck | the transistors' conversion gain (tr_gain_db), h_in (V_RFIN over the EMF at 5.5 GHz in the whole macro) |
+| NF | benches/nf.sp | s_mix_a2hz from the macro's DSB NF estimate at 5 MHz and f_lna |
+| wake-up | benches/wakeup.sp, the sequencer's d_cosim copy with the root filled in | t_wake_s, t_ready_s |
+
+The LNA's input division is taken from the gain run and not from the LNA run, whose shorted drain
+removes the feedback of the drain's swing through Cgd (doc/failures.md). The bench prints the
+block figures (lna_*, mix_*, blocks_iip3_dbm, tr_*), the model's own figures (Table 3) and
+gain_err_db, the absolute difference between the model's gain_db and tr_gain_db. The rows iip3
+and model_agreement judge iip3_dbm and gain_err_db; the datasheet (doc/datasheet.md, Section 5)
+lists them at every corner. The planted fault lna_replica_width_zero (tests/faults/) widens the
+LNA's replica tenfold and is caught by the row iip3.
+
