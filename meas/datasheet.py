@@ -303,7 +303,7 @@ def met(spec, value):
 
 
 def fmt(value):
-    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+    return f"{value:.5g}" if abs(value) < 1e5 else f"{value:.0f}"
 
 
 def table3(specs, values):
@@ -319,7 +319,8 @@ def table3(specs, values):
         value, corner = worst(spec, row)
         tt = fmt(row["tt"][0]) if "tt" in row else "-"
         mark = "" if met(spec, value) else ", missed"
-        lines.append(f"| {spec['about']} | {tt} | {fmt(value)} ({corner}{mark}) | {limit_text(spec)} | {source} |")
+        where = f" ({corner}{mark})" if len(row) > 1 or mark else ""
+        lines.append(f"| {spec['about']} | {tt} | {fmt(value)}{where} | {limit_text(spec)} | {source} |")
     return "\n".join(lines)
 
 
@@ -368,7 +369,7 @@ Table 2 gives the conditions under which the figures hold.
 
 Table 3 lists each row of the specification with its figure at tt and at its worst corner (tt
 1.2 V 27 C, ss_cold and ss_hot 1.14 V at -40 and 105 C, ff_cold and ff_hot 1.26 V at -40 and
-105 C). Rows judged at tt only show tt twice.
+105 C). A row judged once (at tt, in mismatch samples or by the sequencer's flow at its own\nslow and fast corners) shows its one figure without a corner.
 
 {table3(specs, values)}
 

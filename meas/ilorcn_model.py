@@ -20,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ilorcn_meas import K_BOLTZMANN, T0, MeasError, at, noise_factor, read_wrdata, tone  # noqa: E402
-from ilorcn_twotone import NUMBER, cascade, dbm, emf, ip3  # noqa: E402
+from ilorcn_twotone import NUMBER, _amp, _window, cascade, dbm, emf, ip3  # noqa: E402
 
 R_SOURCE = 50.0
 F_GAIN = 5.500e9            # RF of the gain run and of the LNA's Norton gain, Hz
@@ -50,17 +50,6 @@ def read_figures(path, names):
     if missing:
         raise MeasError(f"{path}: no {', '.join(missing)}")
     return {name: found[name] for name in names}
-
-
-def _window(data):
-    t = data["time"]
-    if len(t) < 3:
-        raise MeasError("too few samples")
-    return t, float(t[0]), float(t[-1] - t[0])
-
-
-def _amp(t, x, freq, start, length):
-    return abs(tone(t, x, freq, start, length))
 
 
 # ---- LNA stage

@@ -109,13 +109,13 @@ pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k o
 network with the LO static (doc/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
 (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (doc/lo-cm-sweep.md); `make
 two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (doc/two-tone.md,
-about two CPU-hours);
-`make seq` builds the sequencer for d_cosim and as kit cells; `make seq-test` runs its Icarus
-bench on its own; `make seq-flow` takes it through the kit's stock OpenROAD flow into
-build/seq_flow and times the routed layout at the slow and fast corners (the bench seq_flow,
-doc/blocks/seq.md); `make datasheet` draws doc/img/*.png from the last sign-off run and the
-k-sweep. Block characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml
-BENCH --corner NAME`.
+about two CPU-hours); `make seq` builds the sequencer for d_cosim and as kit cells and `make
+seq-test` runs its Icarus bench; `make seq-flow` takes it through the kit's stock OpenROAD flow
+into build/seq_flow and times the routed layout at the slow and fast corners (the bench
+seq_flow, doc/blocks/seq.md); `make model` builds the real-number model's run and `make
+model-test` runs its self-checking bench (doc/blocks/model.md); `make datasheet` writes
+doc/datasheet.md and its plots from the last sign-off run (meas/datasheet.py). Block
+characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml BENCH --corner NAME`.
 
 Operating conditions that the rows assume: LO DC coupled, common mode 0.30 V (0.20 to 0.35 V allowed,
 doc/lo-cm-sweep.md), each side +-0.3 V through 50 ohm; CLK 20 MHz; FCN held static while EN is
@@ -149,10 +149,14 @@ of kit cells, in the power-down and active-current benches). Design notes: doc/b
 
 ## Layout of the repository
 
-cells/ (SPICE), layout/ (the KLayout scripts of the drawn cells, their pictures and the
-finger merge of their extractions), rtl/ and tb/ (SystemVerilog), syn/ (Yosys), flow/ (the sequencer's OpenROAD flow settings, constraints and timing script), benches/ (ngspice decks, one figure
-set each, and idd.sh, which runs the two parts of the idd deck), meas/ (Python measurement code) with tests/ (tests/faults/ holds the planted bugs as patches that
-the sign-off run applies to a copy; tests/cases/ holds inputs the project
-wrote), signoff/ (configurations, locked limits, open items; signoff/parts/ holds the corners, the drawn cells and the extraction set-up that the configurations include), char/ (block characterisation decks),
-mk/ (Makefile fragments and the sweeps' table script), doc/ (datasheet, failures, run times,
-sweeps, crossings, two-tone, design notes), doc/ (the design review table).
+cells/ holds the SPICE cells, layout/ the KLayout scripts of the drawn cells with their pictures
+and the finger merge of their extractions, rtl/ and tb/ the SystemVerilog, syn/ the Yosys script,
+flow/ the sequencer's OpenROAD flow settings, constraints and timing script, and model/ the
+real-number model and its run. benches/ holds the ngspice decks (one figure set each) and the
+command benches' scripts (idd.sh, model.sh), meas/ the Python measurement code and the datasheet
+generator, and tests/ their tests, with the planted bugs as patches in tests/faults/ and the
+inputs the project wrote in tests/cases/. signoff/ holds the configurations, the locked limits
+and the open items (signoff/parts/ the corners, the drawn cells and the extraction set-up that
+the configurations include), char/ the block characterisation decks, mk/ the Makefile fragments,
+and doc/ the datasheet, the block notes, the failures record, the run times, the sweeps, the
+crossings, the two-tone record and the design review table.
