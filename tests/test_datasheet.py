@@ -80,3 +80,16 @@ def test_generator_fails_on_a_missing_run(tmp_path):
     assert ds.main(["--run", str(tmp_path / "none"), "--run-name", "no run", "--out", str(tmp_path / "d.md"),
                     "--img", str(tmp_path / "img")]) == 1
     assert not (tmp_path / "d.md").exists()
+
+
+def test_layout_pictures_must_exist(tmp_path):
+    img = tmp_path / "img"
+    img.mkdir()
+    out = tmp_path / "datasheet.md"
+    for cell in ds.LAYOUTS[:-1]:
+        (img / f"layout_{cell}.png").write_bytes(b"")
+    with pytest.raises(MeasError):
+        ds.layout_images(img, out)
+    (img / f"layout_{ds.LAYOUTS[-1]}.png").write_bytes(b"")
+    lines = ds.layout_images(img, out).splitlines()
+    assert lines[0] == "![ilorcn_lna](img/layout_ilorcn_lna.png)" and len(lines) == len(ds.LAYOUTS)

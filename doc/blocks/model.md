@@ -162,6 +162,14 @@ file (meas/ilorcn_model.py, tests in tests/test_model_meas.py).
 | NF | benches/nf.sp | s_mix_a2hz from the macro's DSB NF estimate at 5 MHz and f_lna |
 | wake-up | benches/wakeup.sp, the sequencer's d_cosim copy with the root filled in | t_wake_s, t_ready_s |
 
+The tones at LO+10 and LO+15 MHz put the IM3 product 2f1-f2 at 5 MHz, where the second-order
+product f2-f1 lands too, and 2f2-f1 at 20 MHz, where no second-order product lands. The bench
+prints the mixer stage's intercept from the 20 MHz product beside the 5 MHz one
+(mix_iip3_20mhz_dbm, referred through the transimpedance at 15 MHz), and the model takes the
+5 MHz one. With mismatch the two bins moved against each other by at most 0.08 dB in three
+fixed-seed samples at tt, so second-order products change the 5 MHz figure by at most 0.1 dB
+(doc/two-tone.md, Section 6, schematic).
+
 The LNA's input division is taken from the gain run and not from the LNA run, whose shorted drain
 removes the feedback of the drain's swing through Cgd (doc/failures.md). The bench prints the
 block figures (lna_*, mix_*, blocks_iip3_dbm, tr_*), the model's own figures (Table 3) and
