@@ -87,10 +87,12 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
    * - R9
      - The sign-off run had no time budget: 210 to 250 CPU-minutes, over CI's cut on 2 cores.
      - moderate
-     - CPU budget per bench; transients from .op with at most 100 ns of settling.
+     - CPU budget per bench; transients from .op with at most 100 ns of settling; the model
+       fault seen first by the LNA's run, the shortest block run of the model bench.
      - doc/runtime.md
-     - done: CI 8 min 22 s on 8 cores, 50.0 CPU-minutes (doc/runtime.md); the function
-       bench is over its own 4-minute budget
+     - done: the CI run of commit a67ca06, 19 min 29 s on 8 cores and 72.4 CPU-minutes with
+       the model bench and its fault (doc/runtime.md); the function bench is over its own
+       4-minute budget, and the model fault reruns the whole model bench at five corners
    * - R10
      - With the IF pole at 28 MHz the mixer's 10 and 15 MHz tones sit on it and IIP3 reads
        1 to 2 dB optimistic.

@@ -27,67 +27,63 @@ SPICE on sg13_lv MOS, 1.14 to 1.26 V, -40 to 105 C, with no trim.
 
 ## Results
 
-Table 1 gives the figures of the CI run of commit 69caebc on 2026-12-23 (`bash .ci/run` on a
-clean clone, which ends in `signoff run signoff/ilorcn.toml`; from build/signoff/ilorcn/spec/table.md)
-at the five corners of the specification (tt 1.2 V 27 C; ss_cold and ss_hot 1.14 V at -40 and
-105 C; ff_cold and ff_hot 1.26 V at -40 and 105 C). "Extracted core" means that the LNA, the quad
-and the bias are simulated as their extracted layouts (doc/layout.md) while ilorcn_mixio,
-ilorcn_pwr, the lumped coils and the sequencer's kit cells stay schematic; signoff's own table
-labels these rows "on the schematic" because two leaf cells are not drawn. Conversion gain and S11
-are met on the extracted core at every corner. No figure comes from the model. Mismatch rows
-(suffix _mc) hold every one of 30 fixed-seed samples at tt. The run ended SIGNOFF OPEN: every row
-that failed stands in signoff/pending. Rows from noise_figure_1mhz on are the project's own.
+Table 1 gives the figures of the CI run of commit a67ca06 on 2026-12-23 (`bash .ci/run` on a
+clean clone, which ends in `signoff run signoff/ilorcn.toml`) at the five corners of the
+specification (tt 1.2 V 27 C, ss_cold and ss_hot 1.14 V at -40 and 105 C, ff_cold and ff_hot
+1.26 V at -40 and 105 C). It is written from that run's spec/values.csv by `meas/datasheet.py
+--table`, as the datasheet's Table 3. "Extracted core" means that the LNA, the quad and the bias
+are simulated as their extracted layouts (doc/layout.md) while ilorcn_mixio, ilorcn_pwr, the
+lumped coils and the sequencer's kit cells stay schematic, so signoff's own table labels these
+rows "on the schematic". "Model" means the real-number model (model/ilorcn_model.sv) with
+parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
 
-| Row | What | Limit | Worst (where) | Range over the runs | Unit | Status | From |
-|---|---|---|---|---|---|---|---|
-| function_tt | Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, typical corner | at least 10 | 14.79 (tt) | 14.79 | dB | met | extracted core |
-| function | Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | at least 10 | 12.855 (ff_hot) | 12.855 to 15.109 | dB | met | extracted core |
-| conversion_gain | Voltage conversion gain, differential IF over RF at the matched input, 5 MHz IF, -40 dBm | at least 10 | 12.874 (ff_hot) | 12.874 to 15.098 | dB | met | extracted core |
-| conversion_gain_stretch | Voltage conversion gain, stretch goal | at least 15 | 12.874 (ff_hot) | 12.874 to 15.098 | dB | missed (stretch) | extracted core |
-| s11 | Worst S11 from 5.4 to 5.6 GHz, LO held static | at most -8 | -10.596 (ff_hot) | -19.876 to -10.596 | dB | met | extracted core |
-| noise_figure | DSB noise figure at 5 MHz IF, estimated from .noise with the switches held in one state | at most 13 | 10.968 (ss_hot) | 9.8563 to 10.968 | dB | met | extracted core |
-| noise_figure_stretch | DSB noise figure estimate, stretch goal | at most 10 | 10.968 (ss_hot) | 9.8563 to 10.968 | dB | missed (stretch) | extracted core |
-| iip3 | Two-tone IIP3 of the cascade, from the model with per-corner block parameters | at least -18 | - | - | dBm | open (signoff/pending) | - |
-| active_current | Active supply current, LO running, LO drive excluded | at most 2 | 1.9284 (tt) | 1.9284 | mA | met | extracted core |
-| powerdown_current | Power-down supply current of the whole macro, sequencer as kit cells, CLK running, LO at its DC level | at most 2 | 1.2628 (ff_hot) | 0.0010847 to 1.2628 | uA | met | extracted core |
-| wakeup | Enable to LNA current and IF common mode within 1% of final, LO at its DC level | at most 2 | 0.68681 (ss_cold) | 0.32337 to 0.68681 | us | met | extracted core |
-| lna_stability | Least mu-factor of the LNA two-port from 100 MHz to 10 GHz | at least 1 | 1.2545 (ss_hot) | 1.2545 to 1.3186 |  | met | extracted core |
-| vr_loop_stability | Phase margin of the tail's V/R feedback loop, the smaller of fast-charge off and on | at least 45 | 87.906 (ff_cold) | 87.906 to 94.221 | deg | met | extracted core |
-| bias_startup | Reference plus start-up branch current after supply ramps from zero and after PD release, over the core's operating point: worst case | at least 0.99, at most 1.01 | 0.99999 (ff_hot) | 0.99999 to 1 |  | met | extracted core |
-| if_offset_a | IF DC offset, LO static in state A: standard deviation over 30 fixed-seed samples | no limit | 2.8007 (tt, sigma of 30 samples) | 2.8007 | mV | measured (stretch) | extracted core |
-| if_offset_b | IF DC offset, LO static in state B: standard deviation over 30 fixed-seed samples | no limit | 2.6567 (tt, sigma of 30 samples) | 2.6567 | mV | measured (stretch) | extracted core |
-| model_agreement | Model against transistors: absolute difference in conversion gain | at most 1 | - | - | dB | open (signoff/pending) | - |
-| seq_bench | Sequencer: failed checks of the self-checking bench around its model | at most 0 | 0 (tt) | 0 |  | met | logic simulation |
-| seq_reset | Sequencer: outputs unknown after reset in Icarus | at most 0 | 0 (tt) | 0 |  | met | logic simulation |
-| seq_setup_slack | Sequencer layout: worst setup slack over slow and fast corners | at least 0 | - | - | ns | open (signoff/pending) | - |
-| seq_hold_slack | Sequencer layout: worst hold slack over slow and fast corners | at least 0 | - | - | ns | open (signoff/pending) | - |
-| seq_route | Sequencer layout: violations after detailed routing | at most 0 | - | - |  | open (signoff/pending) | - |
-| noise_figure_1mhz | DSB noise-figure estimate at the low end of the IF band (1 MHz), where switch flicker noise is largest: the specification's 13 dB holds over the whole 1 to 5 MHz IF | at most 13 | 13.546 (ss_hot) | 12.897 to 13.546 | dB | missed (signoff/pending) | extracted core |
-| ready_after_wake | READY never rises before the LNA current and the IF common mode are within 1% of final and stay there (t_ready - t_wake) | at least 0 | 0.38854 (ss_cold) | 0.38854 to 0.75195 | us | met | extracted core |
-| ready_time | READY rises within 2 us of EN with the default FCN, EN rising just after a CLK falling edge (the longest synchronisation in the RTL): the chip that waits for READY is receiving in time | at most 2 | 1.0754 (ss_cold) | 1.0753 to 1.0754 | us | met | extracted core |
-| if_common_mode | IF common mode (I_tail*RL/2) with the LO at its DC level, within +-20% of its 280 mV design value at every corner | at least 224, at most 336 | 248.52 (ss_cold) | 248.52 to 285.99 | mV | met | extracted core |
-| bias_startup_branch | Start-up branch current from VDDSU once started, after supply ramps and PD release: at most 0.5% of the core's least own current (98.5 uA, ss_cold), so an injector left half on cannot hide behind a started core | at most 500 | 238.03 (ff_cold) | 83.926 to 238.03 | nA | met | extracted core |
-| if_common_mode_mc | IF common mode with the LO at its DC level under mismatch (MR against MT, R_R against RL), within +-20% of its 280 mV design value | at least 224, at most 336 | 260.14 (tt sample 17) | 260.14 to 276.6 | mV | met | extracted core |
-| lna_current_mc | LNA current in the primary with the LO at its DC level under mismatch (M1 against its replica, the IBN mirror, the core): within +-30% of its 0.50 mA design value, inside the 0.30 to 0.82 mA over which the five corners meet every row | at least 0.35, at most 0.65 | 0.61493 (tt sample 2) | 0.45039 to 0.61493 | mA | met | extracted core |
-| bias_startup_mc | Core's own current after supply ramps and PD release over its operating point under mismatch: worst case | at least 0.99, at most 1.01 | 0.99997 (tt sample 5) | 0.99997 to 1 |  | met | extracted core |
-| bias_startup_branch_mc | Start-up branch current from VDDSU once started, under mismatch: at most 0.5% of the core's least own current | at most 500 | 151.69 (tt sample 29) | 134.72 to 151.69 | nA | met | extracted core |
-| vr_loop_stability_mc | Phase margin of the V/R tail loop under mismatch, the smaller of fast-charge off and on | at least 45 | 90.309 (tt sample 14) | 90.309 to 90.781 | deg | met | extracted core |
+| Parameter | tt | Worst (corner) | Limit | From |
+|---|---|---|---|---|
+| Voltage conversion gain, differential IF over RF at the matched input, 5 MHz IF, -40 dBm | 14.789 | 12.874 (ff_hot) | >= 10 dB | extracted core |
+| Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | 14.79 | 12.855 (ff_hot) | >= 10 dB | extracted core |
+| Worst S11 from 5.4 to 5.6 GHz, LO held static | -16.216 | -10.596 (ff_hot) | <= -8 dB | extracted core |
+| DSB noise figure at 5 MHz IF, estimated from .noise with the switches held in one state | 10.116 | 10.968 (ss_hot) | <= 13 dB | extracted core |
+| DSB noise-figure estimate at the low end of the IF band (1 MHz), where switch flicker noise is largest: the specification's 13 dB holds over the whole 1 to 5 MHz IF | 12.899 | 13.546 (ss_hot, missed) | <= 13 dB | extracted core |
+| Two-tone IIP3 of the cascade, from the model with per-corner block parameters | -5.2504 | -6.0382 (ss_cold) | >= -18 dBm | model |
+| Model against transistors: absolute difference in conversion gain | 0.0045 | 0.0172 (ff_cold) | <= 1 dB | model and extracted core |
+| Active supply current, LO running, LO drive excluded | 1.9284 | 1.9284 | <= 2 mA | extracted core |
+| Power-down supply current of the whole macro, sequencer as kit cells, CLK running, LO at its DC level | 0.012454 | 1.2628 (ff_hot) | <= 2 uA | extracted core, sequencer as kit cells |
+| Enable to LNA current and IF common mode within 1% of final, LO at its DC level | 0.45138 | 0.68681 (ss_cold) | <= 2 us | extracted core |
+| READY rises within 2 us of EN with the default FCN, EN rising just after a CLK falling edge (the longest synchronisation in the RTL): the chip that waits for READY is receiving in time | 1.0753 | 1.0754 (ss_hot) | <= 2 us | extracted core, sequencer RTL |
+| READY never rises before the LNA current and the IF common mode are within 1% of final and stay there (t_ready - t_wake) | 0.62395 | 0.38854 (ss_cold) | >= 0 us | extracted core, sequencer RTL |
+| Least mu-factor of the LNA two-port from 100 MHz to 10 GHz | 1.3025 | 1.2545 (ss_hot) | >= 1 | extracted core |
+| Phase margin of the tail's V/R feedback loop, the smaller of fast-charge off and on | 90.576 | 87.906 (ff_cold) | >= 45 deg | extracted core |
+| Reference plus start-up branch current after supply ramps from zero and after PD release, over the core's operating point: worst case | 1 | 0.99999 (ff_hot) | 0.99 to 1.01 | extracted core |
+| Start-up branch current from VDDSU once started, after supply ramps and PD release: at most 0.5% of the core's least own current (98.5 uA, ss_cold), so an injector left half on cannot hide behind a started core | 143.38 | 238.03 (ff_cold) | <= 500 nA | extracted core |
+| IF common mode (I_tail*RL/2) with the LO at its DC level, within +-20% of its 280 mV design value at every corner | 268.34 | 248.52 (ss_cold) | 224 to 336 mV | extracted core |
+| IF DC offset, LO static in state A: standard deviation over 30 fixed-seed samples | - | 2.8007 | reported | extracted core, 30 mismatch samples |
+| IF DC offset, LO static in state B: standard deviation over 30 fixed-seed samples | - | 2.6567 | reported | extracted core, 30 mismatch samples |
+| Sequencer: failed checks of the self-checking bench around its model | 0 | 0 | <= 0 | RTL (Icarus) |
+| Sequencer: outputs unknown after reset in Icarus | 0 | 0 | <= 0 | RTL (Icarus) |
+| Sequencer layout: worst setup slack over slow and fast corners | 37.205 | 37.205 | >= 0 ns | routed layout (OpenROAD) |
+| Sequencer layout: worst hold slack over slow and fast corners | 0.083 | 0.083 | >= 0 ns | routed layout (OpenROAD) |
+| Sequencer layout: violations after detailed routing | 0 | 0 | <= 0 | routed layout (OpenROAD) |
 
-The IIP3 row and the model's agreement come from the real-number model, and the sequencer's
-slack and routing rows from its OpenROAD flow; none of those is built yet, so they stand in
-`signoff/pending` with the model, the flow and the model's planted fault still to come. The drawn
-cells' own configurations (signoff/ilorcn_lna.toml, ilorcn_quad.toml, ilorcn_bias.toml) ended
-SIGNOFF PASS in the same run, the planted layout fault caught.
-`make two-tone` measures the whole macro's IIP3 on the transistors at -2.92 to -5.45 dBm
-(doc/two-tone.md). The 1 MHz NF misses 13 dB at ss_cold, ss_hot and ff_hot after three recorded
-attempts (doc/failures.md). The crossings of the ranges (signoff/ilorcn_cross.toml,
-doc/crossings.md) passed in the same run. Datasheet: doc/datasheet.md. Only **SIGNOFF PASS**
-is signed off: until then the run ends SIGNOFF OPEN, with each open item listed.
+The run ended SIGNOFF OPEN: every row is met but the project's own 1 MHz NF row, which misses
+13 dB at ss_hot, ff_hot and ss_cold after three recorded attempts (doc/failures.md) and stands in
+signoff/pending. The drawn cells' own configurations (signoff/ilorcn_lna.toml, ilorcn_quad.toml,
+ilorcn_bias.toml) and the crossings (signoff/ilorcn_cross.toml, doc/crossings.md) ended
+SIGNOFF PASS in the same run. All four planted faults of signoff/ilorcn.toml were caught, each
+by the row of its cause: lna_replica_width_zero by iip3 (-20.66 dBm at ss_cold and -18.86 dBm at ff_cold), seq_sync_stage_skipped
+by seq_bench, startup_injector_to_vss by bias_startup and startup_shutoff_gate_to_vss by
+bias_startup_branch; the LNA's configuration caught its layout fault lna_feeds_stacked.
+`signoff run signoff/ilorcn.toml --release`, run in the CI clone of commit dbfbca2 (the same
+circuits, benches and model as a67ca06, which changed the datasheet generator and documents
+only), ended SIGNOFF FAIL with exit 1: under the release bars nothing may stand open, and the
+1 MHz NF row failed as in Table 1, while every other check passed and the four faults were
+caught. The datasheet is doc/datasheet.md.
+Only **SIGNOFF PASS** is signed off: until then the run ends SIGNOFF OPEN, with each open item
+listed.
 
 ## Using it
 
 Two commands on a fresh machine of this kind (Debian with the IHP SG13G2 kit under $PDK_ROOT,
-ngspice, Icarus Verilog, Yosys and `signoff` on the PATH):
+ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under $FLOW_HOME, KLayout, Magic, Netgen and `signoff` on the PATH):
 
     make function      # the main job: the whole analog macro downconverting at the typical corner
     make test          # measurement tests and the whole sign-off run

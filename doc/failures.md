@@ -315,6 +315,11 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   it after loading, so two layout builds at once (the faults' copies build in parallel) race on
   the same file. Fix: each klayout run of mk/layout.mk gets a TMPDIR of its own under build/tmp.
 
+- **`make rcn-sweep` stops on a warning** (2026-12-23): its check refuses any "singular matrix"
+  line, and the operating point of its bench-only rppd gate feeds (XRga to XRgc) now starts with
+  one before ngspice's gmin stepping completes. Not fixed: the datasheet's RCN curve reads the
+  recorded table of doc/rcn-sweep.md (schematic, before the quad's halves and Cex of 12.6u).
+
 ## Sequencer layout
 - **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the
   platform's power grid places TopMetal stripes at a 13.6 um offset and needs about 54 um of core
