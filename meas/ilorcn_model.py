@@ -122,23 +122,26 @@ def params(lna, h_in, mixer, nf_db, t_wake_us, t_ready_us, seed):
             ("seed", seed)]
 
 
+BLOCK_FIGURES = ["lna_gn_ms", "h_in", "lna_nf_db", "lna_iip3_dbm", "lna_tone_dbm", "mix_z5_ohm", "mix_z10_ohm",
+                 "mix_z15_ohm", "mix_iip3_dbm", "mix_iip3_20mhz_dbm", "blocks_iip3_dbm", "tr_gain_db", "tr_nf_db",
+                 "tr_t_wake_us", "tr_t_ready_us"]
+
+
 def block_figures(lna, h_in, mixer, gain_db, nf_db, t_wake_us, t_ready_us):
-    """Figures of the block runs, named apart from the model's own."""
+    """Figures of the block runs, named apart from the model's own (BLOCK_FIGURES)."""
     g_n = lna["g_n_s"]
     a_mix_emf = mixer["a_mix_a"] / g_n
-    return [("lna_gn_ms", g_n * 1e3), ("h_in", h_in), ("lna_nf_db", 10 * math.log10(lna["f_lna"])),
-            ("lna_iip3_dbm", dbm(lna["a_lna_v"])), ("lna_tone_dbm", dbm(lna["lna_emf_mv"] * 1e-3)),
-            ("mix_z5_ohm", mixer["z_mix5_ohm"]), ("mix_z10_ohm", mixer["z_mix10_ohm"]),
-            ("mix_z15_ohm", mixer["z_mix15_ohm"]),
-            ("mix_iip3_dbm", dbm(a_mix_emf)), ("mix_iip3_20mhz_dbm", dbm(mixer["a_mix_high_a"] / g_n)),
-            ("blocks_iip3_dbm", dbm(cascade(lna["a_lna_v"], a_mix_emf))),
-            ("tr_gain_db", gain_db), ("tr_nf_db", nf_db),
-            ("tr_t_wake_us", t_wake_us), ("tr_t_ready_us", t_ready_us)]
+    values = [g_n * 1e3, h_in, 10 * math.log10(lna["f_lna"]), dbm(lna["a_lna_v"]), dbm(lna["lna_emf_mv"] * 1e-3),
+              mixer["z_mix5_ohm"], mixer["z_mix10_ohm"], mixer["z_mix15_ohm"], dbm(a_mix_emf),
+              dbm(mixer["a_mix_high_a"] / g_n), dbm(cascade(lna["a_lna_v"], a_mix_emf)), gain_db, nf_db,
+              t_wake_us, t_ready_us]
+    return list(zip(BLOCK_FIGURES, values))
 
 
 # ---- the model against the transistors
 
-MODEL_FIGURES = ["gain_db", "gain_eq_db", "iip3_dbm", "iip3_eq_dbm", "nf_db", "nf_sim_db", "t_wake_us", "t_ready_us"]
+MODEL_FIGURES = ["gain_db", "gain_eq_db", "iip3_dbm", "iip3_eq_dbm", "nf_db", "nf_sim_db", "t_wake_us", "t_wake_if_us",
+                 "t_ready_us"]
 
 
 def gain_error(model_gain_db, transistor_gain_db):
@@ -198,9 +201,7 @@ def main(argv=None):
             for name, value in block_figures(lna, h_in, mixer, gain, nf, wake["t_wake_us"], wake["t_ready_us"]):
                 _print(name, value)
         elif args.what == "agree":
-            blocks = read_figures(args.blocks, [name for name, _ in block_figures(
-                {"g_n_s": 1, "f_lna": 1, "a_lna_v": 1, "lna_emf_mv": 1}, 1,
-                {"z_mix5_ohm": 1, "z_mix10_ohm": 1, "z_mix15_ohm": 1, "a_mix_a": 1, "a_mix_high_a": 1}, 0, 0, 0, 0)])
+            blocks = read_figures(args.blocks, BLOCK_FIGURES)
             model = read_figures(args.model, MODEL_FIGURES)
             for name, value in list(blocks.items()) + list(model.items()):
                 _print(name, value)

@@ -174,3 +174,14 @@ def test_params_file_names_and_units():
     assert rows["t_wake_s"] == pytest.approx(0.7e-6)
     assert rows["t_ready_s"] == pytest.approx(0.9e-6)
     assert rows["temp_c"] + 273.15 == pytest.approx(T0)
+
+
+def test_agree_prints_the_gain_error_and_needs_every_figure(tmp_path, capsys):
+    blocks = tmp_path / "blocks.txt"
+    blocks.write_text("".join(f"{name} = {14.0 if name == 'tr_gain_db' else 1.0}\n" for name in model.BLOCK_FIGURES))
+    run = tmp_path / "model_run.log"
+    run.write_text("".join(f"{name} = {15.5 if name == 'gain_db' else 2.0}\n" for name in model.MODEL_FIGURES))
+    assert model.main(["agree", "--blocks", str(blocks), "--model", str(run)]) == 0
+    assert "gain_err_db = 1.5\n" in capsys.readouterr().out
+    run.write_text("".join(f"{name} = 2.0\n" for name in model.MODEL_FIGURES if name != "iip3_dbm"))
+    assert model.main(["agree", "--blocks", str(blocks), "--model", str(run)]) == 1
