@@ -6,7 +6,8 @@ review of the plan, C1 to C3 from its second reading, D1 to D11 from the review 
 cut and E1 to E4 from the review of the revised budgets. Each row gives the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``. Figures are schematic
-simulations; "CI" is the run of commit c3a1edc named in the README.
+simulations of the CI run of commit c3a1edc ("CI") unless a row names another run; the model
+and extracted-core figures are from the CI run of commit a67ca06 named in the README.
 
 .. list-table:: Table 1. Findings
    :header-rows: 1
@@ -144,7 +145,8 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - The margin was spent on channel current and noise down to the E3 line; the gain is
        then bounded near 16 dB before switching losses (doc/failures.md).
      - ``make two-tone`` at five corners
-     - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the
+     - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the model's
+       cascade on the extracted core -3.90 to -6.04 dBm (ss_cold, model bench); the
        stretch gain of 15 dB is missed at every corner (13.48 to 14.72 dB), pinned by the
        linear input and the IF common mode
    * - D3
@@ -216,7 +218,8 @@ simulations; "CI" is the run of commit c3a1edc named in the README.
      - L1, I_tail and the switches' W*L chosen together, RF and IF parts printed; three
        attempts recorded.
      - ``benches/nf.sp`` (f_rf_part, f_if_part), doc/failures.md
-     - open: best 13.53 dB at ss_hot, ``noise_figure_1mhz`` pending
+     - open: best 13.53 dB at ss_hot (schematic), 13.55 dB on the extracted core;
+       ``noise_figure_1mhz`` pending
    * - E2
      - R_LNA = Q w L1 left out M1's output conductance, so L1 buys at most about 6 dB and Cd
        reaches zero near 7.8 nH.
