@@ -1,5 +1,6 @@
-# Wake-up sequencer: d_cosim image, kit-cell netlist and the Icarus bench.
-# Included by the top Makefile, run from the repository root.
+#------------------------------------------------------------------------------
+# seq.mk   Sequencer: d_cosim image, kit cells, bench and flow
+#------------------------------------------------------------------------------
 
 SEQ_BUILD   := build/seq
 SEQ_KIT     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

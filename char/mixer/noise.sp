@@ -1,12 +1,10 @@
-* mixer_noise: where the IF-band output noise comes from, the LO held static in state A (LOP 0.6 V,
-* LON 0 V through 50 ohm), set up as benches/nf.sp (whole macro, source and next-stage load
-* noiseless). With the LO static the two on switches (M3, M4) are a differential pair fed by the
-* tail: the secondary shorts SA-SB at IF, so their gate-referred flicker reaches the IF directly.
-* Prints, at 1 MHz and 5 MHz IF:
-*   mix_ifnoise_<f>_nv      differential IF output noise (nV/sqrt(Hz))
-*   mix_swflicker_<f>_pct   share of its power from the on switches' flicker (M3 + M4)
-*   mix_swthermal_<f>_pct   share from the on switches' channel thermal noise
-*   mix_rl_<f>_pct          share from the two loads RL
+* mixer_noise: sources of the IF-band output noise, LO static in state A
+*------------------------------------------------------------------------------
+* noise.sp   IF noise shares of switches and loads
+*------------------------------------------------------------------------------
+* Set up as benches/nf.sp. With the LO static the two on switches (M3, M4, each of two halves)
+* are a differential pair fed by the tail, and the secondary shorts SA-SB at IF, so their
+* gate-referred flicker reaches the IF directly.
 .include ../../cells/ilorcn_analog.spice
 Vdd vdd 0 {vdd}
 Vrf rf 0 dc 0 ac 1
