@@ -39,11 +39,14 @@ optran 1 1 1 0 1u 0
 op
 
 * RF band: channel and coil currents per source volt, LO-5 MHz to LO+5 MHz
+* The tail current is the DC through both IF probes at the operating point (plot op1), written
+* as a column so that the post script can give the linear input I_tail/(2*X_ch).
 ac lin 11 5.490e9 5.500e9
 let i_ch = (i(vqn) - i(vqp))/2
 let i_coil = -(l.xa.xt.l2a#branch + l.xa.xt.l2b#branch)/2
 let v_rfin = v(rfin)
-wrdata nf_ac_rf.dat v_rfin i_ch i_coil
+let i_tail = 0*frequency + op1.i(vqp) + op1.i(vqn)
+wrdata nf_ac_rf.dat v_rfin i_ch i_coil i_tail
 
 * RF band: input-referred noise up to the quad input
 noise v(xa.sa,xa.sb) vrf lin 11 5.490e9 5.500e9

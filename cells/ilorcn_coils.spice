@@ -22,7 +22,8 @@ C1 A B {cp}
 .ends ilorcn_ls
 
 * ---- RCN transformer balun: primary P1 (VDD) - P2 (drain D); centre-tapped secondary SA - CT - SB.
-* l1: primary. 2.0n sets R_LNA so that the channel current stays within the tail's linear input.
+* l1: primary. 3.0n sets R_LNA, and with it the channel current, as high as a linear input
+*   I_tail/(2*X_ch) of 35 mV at the slow corners allows.
 * l2: whole secondary, SA to SB, halves coupled. 1.55n resonates the quad's input (192u/0.3u
 *   switches, state A) at 5.5 GHz.
 * kab: coupling between the two secondary halves, 0.4 estimated for a symmetric centre-tapped
@@ -31,7 +32,7 @@ C1 A B {cp}
 * k: primary to the WHOLE secondary; each half then couples to the primary with
 *   kh = k*sqrt((1+kab)/2), which keeps the K matrix physical (positive) for every k <= 1.
 * Loss: primary R = w0*l1/10; each half R = w0*(l2/2)/10, so the whole secondary has Q = 10.
-.subckt ilorcn_xfmr P1 P2 SA CT SB l1=2.0n l2=1.55n k=0.5 kab=0.4
+.subckt ilorcn_xfmr P1 P2 SA CT SB l1=3.0n l2=1.55n k=0.5 kab=0.4
 .param lh={l2/(2*(1+kab))} kh={k*sqrt((1+kab)/2)}
 .param r1q={3.4558e9*l1} r2q={3.4558e9*l2/2}
 .param cp1={5e-15*l1/1e-9} cp2={5e-15*l2/1e-9}

@@ -22,6 +22,7 @@ XRT   IBN  VBN  VSS  rppd  w=0.5u  l=0.5u
 XCdc  G    IN   cap_cmim  w=36.5u  l=36.5u
 XCex  G    S    cap_cmim  w=12.6u  l=12.6u
 
-* resonator 1 with L1 = 2.0 nH
-XCd   D    VSS  cap_cmim  w=13.5u  l=13.5u
+* resonator 1 with L1 = 3.0 nH
+* 10.4u centres it between the slow and fast capacitor corners on the extracted core.
+XCd   D    VSS  cap_cmim  w=10.4u  l=10.4u
 .ends ilorcn_lna

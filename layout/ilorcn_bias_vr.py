@@ -11,17 +11,17 @@ cell = draw.Cell("ilorcn_bias_vr")
 STRIP = 0.16
 
 # ---- R_R: twenty RL units in one row, a dummy at each end
-# Every unit is the rppd PCell at w=2u l=3.1u, unrotated, the form in which RL is to be drawn,
+# Every unit is the rppd PCell at w=1.7u l=3.1u, unrotated, the form in which RL is to be drawn,
 # so that RL/R_R = 1/20 holds with the same heads.
-UNIT_W, UNIT_L = 2.0, 3.1
-PITCH = 2.3
+UNIT_W, UNIT_L = 1.7, 3.1
+PITCH = UNIT_W + 0.3
 HEAD_BOT = (-0.43, -0.13)
 HEAD_TOP = (UNIT_L + 0.13, UNIT_L + 0.43)
 
 units = []
 for i in range(22):
     x = i * PITCH
-    cell.pcell("rppd", x, 0.0, w="2u", l="3.1u")
+    cell.pcell("rppd", x, 0.0, w=f"{UNIT_W}u", l=f"{UNIT_L}u")
     units.append(x)
 ROW_X2 = units[-1] + UNIT_W
 

@@ -16,7 +16,7 @@ def via_column(x, y, rows):
 
 
 # capacitor sides (um) and the D stack beside Cd
-CDC, CEX, CD = 36.5, 12.6, 13.5
+CDC, CEX, CD = 36.5, 12.6, 10.4
 D_X, D_Y = 10.6, 7.2
 
 
@@ -138,7 +138,7 @@ c.rect("TopMetal1", D_X, D_Y - 0.9, CD_X + 1.0, D_Y + 0.9)
 
 # Cd's bottom plate down to the return bar
 c.rect("Metal5", CD_X + 1.0, RY0 + 0.5, CD_X + CD - 1.0, CD_Y)
-for x in (CD_X + 3.5, CD_X + 10.0):
+for x in (CD_X + 3.5, CD_X + CD - 3.5):
     c.via("Metal1", "Metal5", x, RY0 + 1.5, cols=6, rows=3)
 
 # ==============================================================================

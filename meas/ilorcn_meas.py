@@ -238,6 +238,16 @@ def implied_gain_db(h, v_in, z_if):
     return 20 * math.log10(2 / math.pi * abs(z_if) * abs(h) / abs(v_in))
 
 
+def linear_input(i_tail, x_ch):
+    """Peak RF voltage at the matched input at which the switch channels' RF current equals half
+    the tail current, I_tail/(2*|X_ch|): the quad's linear input."""
+    if not i_tail > 0:
+        raise MeasError(f"the tail current is {i_tail}")
+    if not np.isfinite(abs(x_ch)) or abs(x_ch) == 0:
+        raise MeasError(f"the channel current per input volt is {x_ch}")
+    return i_tail / (2 * abs(x_ch))
+
+
 def at(data, scale, freq, column):
     """The column's value at the scale point equal to freq (within 1 ppm)."""
     hits = np.nonzero(np.abs(data[scale].real - freq) <= 1e-6 * freq)[0]
@@ -276,7 +286,7 @@ def main(argv=None):
     m.add_argument("--fmax", type=float, required=True)
 
     n = sub.add_parser("nf", help="DSB noise figure estimate")
-    n.add_argument("--ac-rf", required=True, help="frequency, v_rfin, i_ch, i_coil: input voltage, channel and coil currents per source volt")
+    n.add_argument("--ac-rf", required=True, help="frequency, v_rfin, i_ch, i_coil, i_tail: input voltage, channel and coil currents per source volt, tail DC")
     n.add_argument("--noise-rf", required=True, help="frequency, inoise_spectrum: RF path to the quad input")
     n.add_argument("--noise-if", required=True, help="frequency, onoise_spectrum: IF output, the source noiseless")
     n.add_argument("--z-if", required=True, help="frequency, z_if: IF voltage per differential test ampere")
@@ -319,7 +329,7 @@ def main(argv=None):
             _print("mu_min", float(mu[i]))
             _print("mu_min_freq_ghz", float(f[keep][i]) / 1e9)
         elif args.what == "nf":
-            ac_rf = read_wrdata(args.ac_rf, ["frequency", "v_rfin", "i_ch", "i_coil"])
+            ac_rf = read_wrdata(args.ac_rf, ["frequency", "v_rfin", "i_ch", "i_coil", "i_tail"])
             noise_rf = read_wrdata(args.noise_rf, ["frequency", "inoise_spectrum"])
             noise_if = read_wrdata(args.noise_if, ["frequency", "onoise_spectrum"])
             z_if = read_wrdata(args.z_if, ["frequency", "z_if"])
@@ -344,6 +354,9 @@ def main(argv=None):
                     _print("gain_implied_db", implied_gain_db(at(ac_rf, "frequency", upper, "i_ch"), v_in, z))
                     _print("x_ch_ms", abs(at(ac_rf, "frequency", upper, "i_ch") / v_in) * 1e3)
                     _print("x_coil_ms", abs(at(ac_rf, "frequency", upper, "i_coil") / v_in) * 1e3)
+                    i_tail = float(at(ac_rf, "frequency", upper, "i_tail").real)
+                    _print("i_tail_ma", i_tail * 1e3)
+                    _print("vlin_mv", linear_input(i_tail, at(ac_rf, "frequency", upper, "i_ch") / v_in) * 1e3)
     except MeasError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

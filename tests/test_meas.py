@@ -338,6 +338,16 @@ def test_nf_command_line_known_answer():
     assert figures["f_if_part_5mhz"] == pytest.approx(7.2, abs=1e-6)
     assert figures["gain_implied_db"] == pytest.approx(20 * math.log10(2 / math.pi * 1000 * 8e-3 / 0.5), abs=1e-4)
     assert figures["x_ch_ms"] == pytest.approx(16.0) and figures["x_coil_ms"] == pytest.approx(32.0)
+    assert figures["i_tail_ma"] == pytest.approx(1.2) and figures["vlin_mv"] == pytest.approx(37.5)
+
+
+def test_linear_input_is_half_the_tail_over_the_channel_current():
+    assert m.linear_input(1.0e-3, 12.5e-3) == pytest.approx(0.04, rel=1e-12)
+    assert m.linear_input(1.0e-3, -12.5e-3j) == pytest.approx(0.04, rel=1e-12)
+    assert m.linear_input(2.0e-3, 12.5e-3) == pytest.approx(2 * m.linear_input(1.0e-3, 12.5e-3))
+    for i_tail, x_ch in ((0.0, 1e-2), (-1e-3, 1e-2), (1e-3, 0.0), (float("nan"), 1e-2)):
+        with pytest.raises(m.MeasError):
+            m.linear_input(i_tail, x_ch)
 
 
 def test_nf_command_line_missing_or_garbled_file_fails(tmp_path):
@@ -348,6 +358,9 @@ def test_nf_command_line_missing_or_garbled_file_fails(tmp_path):
     assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
     no_channel = write(tmp_path, "ac.dat", (CASES / "nf_ac_rf.dat").read_text().replace("i_ch i_ch", "i_d i_d"))
     done = nf_command(ac_rf=no_channel)
+    assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
+    no_tail = write(tmp_path, "ac_tail.dat", (CASES / "nf_ac_rf.dat").read_text().replace("i_tail i_tail", "i_x i_x"))
+    done = nf_command(ac_rf=no_tail)
     assert done.returncode != 0 and "nf_dsb_db" not in done.stdout
 
 
