@@ -56,6 +56,21 @@ def lna_files(tmp_path, g_n, h_in, inoise, a_lna, e1, e2):
     return tmp_path / "ac.dat", tmp_path / "noise.dat", tmp_path / "tran.dat"
 
 
+def lna_products_files(tmp_path, g_n, a_lower, a_upper, e1, e2):
+    """An LNA whose product at 2f1-f2 sets the intercept a_lower and that at 2f2-f1 a_upper, as a
+    transconductor with memory gives them."""
+    freq = np.array([5.49e9, 5.50e9, 5.51e9])
+    write_complex(tmp_path / "ac.dat", freq, {"i_n": g_n * np.ones(3), "v_rfin": 0.5 * np.ones(3)})
+    write(tmp_path / "noise.dat", ("frequency", freq), {"inoise_spectrum": 1e-10 * np.ones(3)})
+    dt, length = 5e-12, 100e-9
+    t = np.arange(int(round(length / dt)) + 1) * dt
+    x = e1 * np.cos(2 * np.pi * F1 * t) + e2 * np.cos(2 * np.pi * F2 * t)
+    lower = e1 * e1 * e2 / a_lower ** 2 * np.cos(2 * np.pi * (2 * F1 - F2) * t + 0.7)
+    upper = e1 * e2 * e2 / a_upper ** 2 * np.cos(2 * np.pi * (2 * F2 - F1) * t - 0.2)
+    write(tmp_path / "tran.dat", ("time", t), {"v(rf)": x, "v(rfin)": 0.5 * x, "i_n": g_n * (x + lower + upper)})
+    return tmp_path / "ac.dat", tmp_path / "noise.dat", tmp_path / "tran.dat"
+
+
 def lna_of(files):
     ac, noise, tran = files
     return model.lna_stage(model.read_wrdata(ac), model.read_wrdata(noise), model.read_wrdata(tran), (F1, F2))
@@ -75,6 +90,12 @@ def test_lna_stage_takes_the_lower_intercept_in_both_orders(tmp_path):
     for e1, e2 in ((tt.emf(-28), tt.emf(-32)), (tt.emf(-32), tt.emf(-28))):
         lna = lna_of(lna_files(tmp_path, 7.5e-3, 0.5, 1e-10, 0.4, e1, e2))
         assert lna["a_lna_v"] == pytest.approx(0.4, rel=0.01)
+
+
+@pytest.mark.parametrize("a_lower,a_upper", [(0.25, 0.5), (0.5, 0.25)])
+def test_lna_stage_takes_the_lower_of_unequal_products_both_orders(tmp_path, a_lower, a_upper):
+    lna = lna_of(lna_products_files(tmp_path, 7.5e-3, a_lower, a_upper, tt.emf(-30), tt.emf(-34)))
+    assert lna["a_lna_v"] == pytest.approx(0.25, rel=1e-3)
 
 
 def test_lna_command_fails_on_missing_or_garbled_input(tmp_path):

@@ -146,14 +146,25 @@ def test_stage_slope_2_fails_the_check():
     assert tt.slopes_hold(tt.stage_if(stage_figures([-35.0, -30, -25], -2.0, 3.0), "macro", 3.0), "macro")
 
 
-def lna_runs(levels, iip3_dbm, gain_s):
+def lna_runs(levels, iip3_dbm, gain_s, upper_dbm=None):
+    """LNA figures with the product at 2f1-f2 from iip3_dbm and that at 2f2-f1 from upper_dbm."""
+    upper_dbm = iip3_dbm if upper_dbm is None else upper_dbm
     runs = {}
     for p in levels:
         x = tt.emf(p)
-        im3 = gain_s * x ** 3 / tt.emf(iip3_dbm) ** 2
+        im3_lo = gain_s * x ** 3 / tt.emf(iip3_dbm) ** 2
+        im3_hi = gain_s * x ** 3 / tt.emf(upper_dbm) ** 2
         runs[p] = {"emf1_mv": x * 1e3, "emf2_mv": x * 1e3, "id1_ua": gain_s * x * 1e6, "id2_ua": gain_s * x * 1e6,
-                   "id_lo_ua": im3 * 1e6, "id_hi_ua": im3 * 1e6, "gn1_ms": gain_s * 1e3, "gn2_ms": gain_s * 1e3}
+                   "id_lo_ua": im3_lo * 1e6, "id_hi_ua": im3_hi * 1e6, "gn1_ms": gain_s * 1e3, "gn2_ms": gain_s * 1e3}
     return runs
+
+
+@pytest.mark.parametrize("lower_dbm,upper_dbm", [(3.0, -1.0), (-1.0, 3.0)])
+def test_lna_takes_the_lower_of_unequal_products_both_orders(lower_dbm, upper_dbm):
+    stage = tt.stage_lna(lna_runs([-35.0, -30.0, -25.0], lower_dbm, 0.015, upper_dbm))
+    assert stage["iip3_lo"] == pytest.approx([lower_dbm] * 3, abs=1e-9)
+    assert stage["iip3_hi"] == pytest.approx([upper_dbm] * 3, abs=1e-9)
+    assert stage["iip3"] == pytest.approx(-1.0, abs=1e-9)
 
 
 def mixer_runs(levels, iip3_dbm, gain_s, z_ohm):
@@ -182,7 +193,8 @@ def test_corner_cascade_and_the_stage_that_sets_it_both_orders(lna_dbm, mixer_db
     expected = tt.dbm(tt.cascade(tt.emf(lna_dbm), tt.emf(mixer_dbm)))
     assert result["cascade"] == pytest.approx(expected, abs=1e-9)
     assert result["sets"] == sets
-    assert "cascade is set by the " + sets in tt.format_table(result)
+    # 1/IIP3 of the stages stand 9 dB apart, so the one that sets the cascade carries 89% of it
+    assert f"cascade is set by the {sets} (89% of 1/IIP3)" in tt.format_table(result)
     assert f"| {sets} | none |" in tt.summary_row(result)
 
 
