@@ -8,9 +8,10 @@ The extraction (`signoff extract`) gives every finger of a multi-finger MOS its 
 Fingers that share model, gate, bulk, channel length, finger width and the pair of source and
 drain nets are one device: they become one instance with w the sum, ng the count, and the
 junction areas and perimeters summed per net (the kit's model takes given areas as the device's
-totals). A floating island (a net that only wiring capacitors and the extractor's Rfloat reach)
-is eliminated by the star-mesh transform, exact for capacitors: its capacitors C_i to nets i
-become C_i*C_j/sum(C) between each pair. Every other line is kept as it is.
+totals). A floating island (a net other than a port that only wiring capacitors and the
+extractor's Rfloat reach) is eliminated by the star-mesh transform, exact for capacitors: its
+capacitors C_i to nets i become C_i*C_j/sum(C) between each pair. Every other line is kept as it
+is.
 
     python3 layout/pex_merge.py IN.spice OUT.spice
 """
@@ -101,6 +102,19 @@ def merge(lines):
     return text
 
 
+def ports(lines):
+    """The port nets of the netlist's one .subckt, its continuation lines included."""
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(starts) != 1:
+        raise MergeError("the netlist must hold one .subckt")
+    fields = lines[starts[0]].split()[2:]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        fields += line[1:].split()
+    return {f for f in fields if "=" not in f}
+
+
 def eliminate_floating(lines):
     """Lines with every floating island of wiring capacitors folded into its neighbours."""
     caps, tied, body = {}, {}, []
@@ -121,7 +135,8 @@ def eliminate_floating(lines):
             body.append(line)
 
     # an island is a net tied by Rfloat that no other element reaches
-    floating = set(tied)
+    # A port reached only by capacitors is still driven from outside the cell, so it is never folded.
+    floating = set(tied) - ports(body)
     for line in body:
         fields = line.split()
         if fields and not fields[0].startswith((".", "*")):

@@ -111,8 +111,21 @@ def test_tied_net_reached_by_a_device_is_kept():
     assert "Cw0 A sub 1e-15" in out and "Rfloat0 sub 0 1e15" in out
 
 
+def test_port_reached_only_by_capacitors_is_kept():
+    lines = [".subckt cell A Q", "+ P", "Cw0 A P 1e-15", "Cw1 P n1 2e-15", "Cw2 n1 A 2e-15", "Cw3 A Q 3e-15",
+             "Rfloat0 P 0 1e15", "Rfloat1 n1 0 1e15", "Rfloat2 Q 0 1e15", ".ends cell"]
+    out = pex_merge.eliminate_floating(lines)
+    caps = {tuple(sorted(l.split()[1:3])): float(l.split()[3]) for l in out if l.startswith("Cw")}
+    # n1 folds into the ports: 1f from A to P and the 2f-2f series
+    assert caps == {("A", "P"): pytest.approx(2e-15), ("A", "Q"): pytest.approx(3e-15)}
+    assert "Rfloat0 P 0 1e15" in out and "Rfloat2 Q 0 1e15" in out
+    assert not any(l.startswith("Rfloat1") for l in out)
+
+
 def test_island_without_ends_or_garbled_fails():
     with pytest.raises(pex_merge.MergeError):
         pex_merge.eliminate_floating([".subckt cell A", "Cw0 A n1 1e-15", "Rfloat0 n1 0 1e15"])
     with pytest.raises(pex_merge.MergeError):
         pex_merge.eliminate_floating([".subckt cell A", "Cw0 A n1", ".ends cell"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.eliminate_floating(["Cw0 A n1 1e-15", "Rfloat0 n1 0 1e15", ".ends cell"])

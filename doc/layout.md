@@ -51,23 +51,39 @@ doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
 and merges the fingers of each MOS back into one multi-finger device (layout/pex_merge.py, tests
 in tests/test_pex_merge.py): fingers that share model, gate, bulk, length, finger width and the
 pair of source and drain nets become one instance with w the sum, ng the count, and the junction
-areas and perimeters of the layout summed per net. Every wiring capacitor of the extraction is
-kept. The configurations name the merged netlist as each drawn cell's `extracted` netlist
-(signoff/parts/drawn.toml), and the sign-off checks that it matches the schematic and holds
-Magic's capacitance.
+areas and perimeters of the layout summed per net. The configurations name the merged netlist
+as each drawn cell's `extracted` netlist (signoff/parts/drawn.toml), and the sign-off checks that
+it matches the schematic and holds at least half of Magic's capacitance.
 
-A floating island, a net that only wiring capacitors reach (Magic ties it to ground through
-1e15 ohm), is folded into its neighbours by the star-mesh transform, which is exact for
-capacitors: its capacitors C_i to nets i become C_i*C_j/sum(C) between each pair. The bias cells
-have 42 such islands beside their resistors; folding them took conv at tt from 196 s to 157 s
-with the same gain (14.789 dB, `signoff sim signoff/ilorcn.toml conv --corner tt`).
+The merge also folds the floating islands. An island is a net that Magic ties to ground through
+its 1e15 ohm Rfloat and that no device, no other element and no port of the cell reaches. Its
+capacitors C_i to nets i are replaced by C_i*C_j/sum(C) between each pair (the star-mesh
+transform, exact for capacitors). In the drawn cells every island is the wiring piece of an rppd
+body, one for each resistor, dummies included. The piece couples strongly to VSS and weakly to
+the resistor's two pins, and folding it removes nearly all of its capacitance. That capacitance
+is already simulated, because the kit's rppd model carries its own body capacitance to the body
+pin (postsim=0). Every other wiring capacitor is kept unchanged, and so is every Rfloat on
+a net that another element reaches (the quad's untied substrate) or on a port. A port reached
+only by capacitors is never folded, because the level above drives it. Table 2 lists the
+islands and the wiring capacitance before and after the merge (`make pex` on commit 28cd1bd,
+with the same netlists once ports were exempted).
+
+| Cell | Islands folded | Wiring, Magic (fF) | Wiring, merged (fF) |
+|---|---|---|---|
+| ilorcn_lna | 1 (the replica's rppd XRT) | 55.9 | 55.8 |
+| ilorcn_quad | 0 | 186.7 | 186.7 |
+| ilorcn_bias_ref | 20 (the RD, RDEG and RS units and their dummies) | 275.2 | 218.8 |
+| ilorcn_bias_vr | 22 (the twenty R_R units and two dummies) | 37.3 | 19.0 |
+
+Folding the 42 islands of the bias cells took conv at tt from 196 s to 157 s with the same gain
+(14.789 dB, `signoff sim signoff/ilorcn.toml conv --corner tt`).
 
 The merge is needed for run time. Magic gives every finger its own PSP instance, 104 in the quad
 against the schematic's 8, and the conv bench then took 272 s at tt against 88 s merged (both
 with the extracted LNA and quad, 2026-12-23). It also changes the figures, because the kit's
 model treats one multi-finger device (the form of the schematic and of the kit's PCell) and
 twelve or twenty-four one-finger devices differently: the kit's notes give the one-finger form up
-to 20% more gate capacitance. Table 2 compares the two forms at tt (`signoff sim ... --corner tt`
+to 20% more gate capacitance. Table 3 compares the two forms at tt (`signoff sim ... --corner tt`
 with the merged netlist, and with Magic's netlist given in its place; Cex 12u for the macro rows,
 12.6u for the cell rows).
 
@@ -81,11 +97,11 @@ with the merged netlist, and with Magic's netlist given in its place; Cex 12u fo
 | lna_s11.s11_max_db, Cex 12.6u | -17.69 dB | -20.16 dB |
 | quad.share_db | -5.62 dB | -6.28 dB |
 
-The macro rows of Table 2 were run with the LNA and the quad extracted and the bias still
+The macro rows of Table 3 were run with the LNA and the quad extracted and the bias still
 schematic.
 
 The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
-one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 2.
+one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 3.
 
 ## 3. Retuning
 
