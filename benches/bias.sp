@@ -2,8 +2,16 @@
 *------------------------------------------------------------------------------
 * bias.sp   Bias cells alone: start-up after supply ramps and PD release
 *------------------------------------------------------------------------------
-* ilorcn_bias_ref and ilorcn_bias_vr are leaf cells, supplied by the simulation set-up.
+* ilorcn_bias_ref and ilorcn_bias_vr are leaf cells, supplied by the simulation set-up. Their
+* neighbours are those of the macro's wiring: the LNA's replica on IBN, ilorcn_pwr between the
+* bias lines and the LNA gate and tail gate, the tail of ilorcn_mixio through the secondary and
+* the quad, the LO static in state A.
 .options method=gear reltol=1e-4
+.include ../cells/ilorcn_coils.spice
+.include ../cells/ilorcn_lna.spice
+.include ../cells/ilorcn_mixio.spice
+.include ../cells/ilorcn_pwr.spice
+.include ../cells/ilorcn_quad.spice
 
 * supplies
 * An operating point, also a transient's first, takes the dc values and a transient the pwl,
@@ -13,23 +21,32 @@ Vcore vdd    vddb   0
 Vsu   vsus   0      dc {vdd} pwl(0 0 1u {vdd})
 Rsu   vsus   vddsu  1m
 
-* power-down inputs
-* Each through 5 kohm, about the on-resistance of ilorcn_pwr's small inverters.
-Vpd   pds    0      dc 0 pwl(0 0 1 0)
-Rpd   pds    pd     5k
-Vpdb  pdbs   0      dc {vdd} pwl(0 0 1u {vdd})
-Rpdb  pdbs   pdb    5k
+* power-down and fast-charge inputs of ilorcn_pwr
+Ven   en_pd  0      dc 0 pwl(0 0 1 0)
+Vfc   en_fc  0      0
 
 * bias cells, the V/R loop closed as in ilorcn_bias
 Xref  vddb   vddsu  0    pd   pdb  ibn  vbpr x     ilorcn_bias_ref
 Xvr   vddb   0      vbpr x                       ilorcn_bias_vr
 
-* stand-ins at the edges
-* IBN into the LNA's replica diode (one 6u/0.13u finger of M1), VBPR on the gate of one unit
-* of the tail MT. Vibn meters IBN.
+* power switches and the LNA, Vibn metering IBN
+XP    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp  ilorcn_pwr
 Vibn  ibn    ibnl   0
-XMD   ibnl   ibnl   0    0    sg13_lv_nmos w=6u  l=0.13u ng=1
-XMT   0      vbpr   vdd  vdd  sg13_lv_pmos w=16u l=0.5u  ng=2
+Rs    rfin   0      50
+XLG   rfin   in     ilorcn_lg
+XLS   s      0      ilorcn_ls
+XLNA  in     g      s    d    ibnl vbn  0    ilorcn_lna
+
+* mixer with the LO static in state A
+XT    vdd    d      sa   ct   sb   ilorcn_xfmr
+XQ    sa     sb     lop  lon  ifp  ifn  vdd  ilorcn_quad
+XM    ct     ifp    ifn  vbp  vdd  0    ilorcn_mixio
+Vlop  lops   0      0.6
+Vlon  lons   0      0
+Rlop  lops   lop    50
+Rlon  lons   lon    50
+Rload ifp    ifn    10k
+Cload ifp    ifn    2p
 
 .nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55}
 
@@ -64,7 +81,6 @@ set s1_s = "$&s1"
 * case 2: 100 us ramp from all-zero nodes
 alter @vdd[pwl] = [ 0 0 100u $vds ]
 alter @vsu[pwl] = [ 0 0 100u $vds ]
-alter @vpdb[pwl] = [ 0 0 100u $vds ]
 tran 100n 106u 0 200n uic
 meas tran icore_2 avg i(vcore) from=105u to=106u
 meas tran isu_2 avg i(vsu) from=105u to=106u
@@ -76,10 +92,8 @@ set s2_s = "$&s2"
 * case 3: PD released at 100 ns with VDD up, from the power-down operating point
 alter @vdd[pwl] = [ 0 $vds 1 $vds ]
 alter @vsu[pwl] = [ 0 $vds 1 $vds ]
-alter vpd dc = $vds
-alter @vpd[pwl] = [ 0 $vds 100n $vds 102n 0 ]
-alter vpdb dc = 0
-alter @vpdb[pwl] = [ 0 0 100n 0 102n $vds ]
+alter ven dc = $vds
+alter @ven[pwl] = [ 0 $vds 100n $vds 102n 0 ]
 tran 1n 4u 0 5n
 meas tran icore_3 avg i(vcore) from=3.95u to=4u
 meas tran isu_3 avg i(vsu) from=3.95u to=4u

@@ -2,32 +2,40 @@
 *------------------------------------------------------------------------------
 * lna_s11.sp   LNA input reflection with its coils, 5.4 to 5.6 GHz
 *------------------------------------------------------------------------------
-* The LNA alone between its lumped coils. Stand-ins at its edges: 25 uA into IBN for the bias,
-* the gate feed rppd of ilorcn_pwr from VBN to G, and resonator 1 at resonance.
+* The LNA between its lumped coils, biased by ilorcn_bias through the gate feed of ilorcn_pwr
+* (enabled), with a stand-in for resonator 1 at the drain.
 .include ../cells/ilorcn_coils.spice
+.include ../cells/ilorcn_bias.spice
+.include ../cells/ilorcn_bias_ref.spice
+.include ../cells/ilorcn_bias_vr.spice
+.include ../cells/ilorcn_pwr.spice
 
-* supplies
+* supplies and enables
 Vdd   vdd   0     {vdd}
+XTPD  en_pd vdd   0     sg13g2_tielo
+XTFC  en_fc vdd   0     sg13g2_tielo
 
 * RF source: with 1 V AC behind 50 ohm, S11 = 2 v(rfin) - 1
 Vrf   rf    0     dc 0  ac 1
 Rs    rf    rfin  50
 
-* bias and gate feed
-Ibn   vdd   ibn   25u
-XRG   vbn   g     0     rppd  w=0.5u  l=38.2u
+* bias and power switches, IBN metered
+XB    vdd   vdd   0     pd    pdb   ibnb  vbpr  ilorcn_bias
+Vibn  ibnb  ibn   0
+XP    vdd   0     en_pd en_fc pd    pdb   vbn   g     vbpr  vbp   ilorcn_pwr
 
 * coils
 XLG   rfin  in    ilorcn_lg
 XLS   s     0     ilorcn_ls
 
-* resonator 1
+* resonator 1, metered
 * In the macro the drain sees 310 ohm at 5.5 GHz through the loaded transformer. L1 alone (2.0 nH)
 * would resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which
 * resonates the drain's design capacitance (Cd, M1 and the 10 fF that the wire was allowed) at
 * 5.5 GHz, with 680 ohm for the tank and secondary losses.
-XL1   vdd   d     ilorcn_lg  l=2.43n
-Rtank vdd   d     680
+Vmd   vdd   vddd  0
+XL1   vddd  d     ilorcn_lg  l=2.43n
+Rtank vddd  d     680
 
 * device
 XLNA  in    g     s     d     ibn   vbn   0     ilorcn_lna
@@ -36,8 +44,10 @@ XLNA  in    g     s     d     ibn   vbn   0     ilorcn_lna
 * no transient fallback: a failed operating point is an error
 optran 1 1 1 0 1u 0
 op
-let id_ma = -1000*i(vdd) - 0.025
+let id_ma = 1000*i(vmd)
+let ibn_ua = 1e6*i(vibn)
 echo "id_ma = $&id_ma"
+echo "ibn_ua = $&ibn_ua"
 ac lin 41 5.4e9 5.6e9
 let s11db = db(2*v(rfin)-1)
 meas ac s11_max_db max s11db

@@ -2,21 +2,37 @@
 *------------------------------------------------------------------------------
 * quad.sp   Share of the secondary's RF current that the on switches carry
 *------------------------------------------------------------------------------
-* The secondary and the tail are stood in by current sources from VDD: half the 1.3 mA tail into
-* SA and into SB, with a differential 5.5 GHz current on top. With the LO held static, the share
-* is the differential RF current out of the IF ports over the differential current into SA/SB;
-* the rest charges the quad's own capacitance and is never commutated (X_ch against the
-* secondary's current). Both LO states are run, and the smaller share is the figure.
-.param itail=1.3m
+* The quad in the macro's wiring: the tail of ilorcn_mixio through the secondary, its gate from
+* ilorcn_bias through ilorcn_pwr (enabled), the LNA on the primary and RL of ilorcn_mixio on the
+* IF ports. A differential 5.5 GHz test current is injected at SA/SB. With the LO held static,
+* the share is the differential RF current out of the IF ports over the differential current
+* into SA/SB; the rest charges the quad's own capacitance and is never commutated (X_ch against
+* the secondary's current). Both LO states are run, and the smaller share is the figure.
+.include ../cells/ilorcn_coils.spice
+.include ../cells/ilorcn_bias.spice
+.include ../cells/ilorcn_bias_ref.spice
+.include ../cells/ilorcn_bias_vr.spice
+.include ../cells/ilorcn_lna.spice
+.include ../cells/ilorcn_mixio.spice
+.include ../cells/ilorcn_pwr.spice
 
-* supplies
+* supplies and enables
 Vdd   vdd    0      {vdd}
+XTPD  en_pd  vdd    0    sg13g2_tielo
+XTFC  en_fc  vdd    0    sg13g2_tielo
 
-* tail and secondary stand-ins, probed where they enter SA and SB
-Isa   vdd    sai    dc {itail/2} ac 1
-Isb   vdd    sbi    dc {itail/2} ac 1 180
-Vpsa  sai    sa     0
-Vpsb  sbi    sb     0
+* LNA on the primary, its input terminated
+Rs    rfin   0      50
+XLG   rfin   in     ilorcn_lg
+XLS   s      0      ilorcn_ls
+XLNA  in     g      s    d    ibn  vbn  0    ilorcn_lna
+XT    vdd    d      sxa  ct   sxb  ilorcn_xfmr
+
+* test current at SA and SB, probed where it enters the quad
+Isa   0      sxa    dc 0 ac 1
+Isb   0      sxb    dc 0 ac 1 180
+Vpsa  sxa    sa     0
+Vpsb  sxb    sb     0
 
 * LO static in state A through 50 ohm (state B by alter)
 Vlop  lops   0      0.6
@@ -24,13 +40,16 @@ Vlon  lons   0      0
 Rlop  lops   lop    50
 Rlon  lons   lon    50
 
-* IF load: RL of ilorcn_mixio and the next stage, probed at the quad's IF ports
+* tail, IF loads and the next stage, probed at the quad's IF ports
 Vpip  qifp   ifp    0
 Vpin  qifn   ifn    0
-XRLP  ifp    0      0    rppd  w=2u  l=3.1u
-XRLN  ifn    0      0    rppd  w=2u  l=3.1u
+XM    ct     ifp    ifn  vbp  vdd  0    ilorcn_mixio
 Rload ifp    ifn    10k
 Cload ifp    ifn    2p
+
+* bias and power switches
+XB    vdd    vdd    0    pd   pdb  ibn  vbpr ilorcn_bias
+XP    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp  ilorcn_pwr
 
 * device
 XQ    sa     sb     lop  lon  qifp qifn vdd  ilorcn_quad
@@ -42,8 +61,10 @@ optran 1 1 1 0 1u 0
 
 * state A
 op
+let itail_ma = (i(vpsa)+i(vpsb))*1e3
 let vs_mv = (v(sa)+v(sb))/2*1e3
 let vif_mv = (v(ifp)+v(ifn))/2*1e3
+echo "itail_ma = $&itail_ma"
 echo "vs_dc_mv = $&vs_mv"
 echo "vif_dc_mv = $&vif_mv"
 ac lin 1 5.5e9 5.5e9
