@@ -166,6 +166,16 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   over the core's operating point reads below 1 for a dead core and above 1 for an injector left
   on, so a half-started core with a half-on injector could read 1.00. Fix: the locked figure is
   the core's own VDD current, and a row of its own bounds the VDDSU current at 500 nA.
+- **The drawn cells' own benches fed ideal sources and retyped devices at the cells' edges.**
+  benches/quad.sp fed an ideal 1.3 mA tail and its own RL, benches/lna_s11.sp an ideal 25 uA into
+  IBN (M1 0.571 mA at ff_hot against 0.817 mA in the macro) and benches/bias.sp a retyped replica
+  and tail unit, so a change to the neighbours could not move the rows. Fix: the benches include
+  the neighbour cells' schematics (ilorcn_bias, ilorcn_pwr, ilorcn_mixio, ilorcn_lna and the
+  coils); the quad's share then reads -6.77 dB at ss_hot against -6.25 dB, with 1.09 mA of tail.
+- **The two-tone tests could not see a swapped worst-pick.** min replaced by max in the LNA's
+  intercept (meas/ilorcn_model.py) or in stage_lna and the cascade's share (meas/ilorcn_twotone.py)
+  passed every test, because a memoryless cubic gives equal lower and upper intercepts. Fix:
+  cases with unequal lower and upper products in both orders; each mutation now fails.
 
 ## Two-tone runs
 - **The LNA stage read the mixer's distortion.** The first interface between the stages was the RF
@@ -247,6 +257,10 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   the schematic; with the bias drawn, the layout no longer matched and the rows gave no value,
   which is no catch. Fix: each patch plants the same wrong net in the schematic and in
   layout/ilorcn_bias_ref.py, and its [[fault]] rebuilds the extraction (`make -s pex`).
+- **The extraction merge would fold a port away.** A port that Magic ties by Rfloat and that only
+  wiring capacitors reach counted as a floating island, and the notes said every wiring capacitor
+  was kept while the rppd bodies' pieces were folded (bias_vr 37.3 fF to 19.0 fF). Fix: ports are
+  exempt and tested, and doc/layout.md says what is folded and what is kept.
 
 ## Bias layout
 Figures here are from the kit's DRC deck, LVS and the extracted layout unless stated.

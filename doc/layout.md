@@ -42,6 +42,11 @@ Table 1 gives the figures of the CI run of commit 69caebc (extracted, merged for
 | ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -6.25 dB (ss_hot) |
 | ilorcn_bias_ref, ilorcn_bias_vr | 6352, 697 | 218.8, 19.0 | bias_cell_startup | 0.99 to 1.01 | 0.99999 (ff_hot) |
 
+Those runs fed ideal sources and retyped devices at the cells' edges. With the neighbour cells'
+schematics in the benches (commit 2acbf04, `signoff sim` at the five corners, extracted) the worst
+figures are -11.16 dB (ff_hot) for lna_s11, -6.77 dB (ss_hot) for quad_channel_share and
+0.999999 (ff_hot) for bias_cell_startup.
+
 The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
 doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
 
@@ -118,3 +123,4 @@ LVS pass, but the 50 um by 12 um overlap adds about 41 fF between D and S, the d
 reaches the degeneration node, and the input match fails. The [[fault]] of
 signoff/ilorcn_lna.toml rebuilds the cell's extraction on the patched copy and expects the row
 lna_s11 to fail. The CI run of commit 69caebc caught it (faults: 1 of 1); the patched copy read -8.26 dB at ff_hot.
+On the bench with the real bias (commit 2acbf04, `signoff sim` at ff_hot on a patched copy) it reads -7.80 dB.

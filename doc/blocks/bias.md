@@ -207,8 +207,9 @@ Table 6. Area and wiring capacitance.
 
 ### Block row
 signoff/ilorcn_bias.toml holds the two cells with one row, bias_cell_startup, on benches/bias.sp:
-the cells alone with the V/R loop closed, the LNA's replica diode (6u/0.13u) on IBN, one tail
-unit (16u/0.5u) on VBPR, PD and PDB through 5 kohm. Its figure is the locked start-up figure on
+the cells with the V/R loop closed in the macro's wiring, the LNA's replica on IBN, ilorcn_pwr
+between the bias lines and the gates (PD and PDB from its inverters, fast-charge off) and the
+tail of ilorcn_mixio on VBP through the secondary and the quad. Its figure is the locked start-up figure on
 the block alone: the cells' own VDD current after supply ramps of 1 us and 100 us and after PD
 release, over its operating point with VDDSU open, the ratio farthest from 1, held to the locked
 bias_startup bar of 0.99 to 1.01. Start-up is the function that the layout can break outright
@@ -228,6 +229,22 @@ Table 7. Block bench, extracted layout (schematic in parentheses).
 
 The layout moves only the start-up time, by 15 to 21%; at ss_cold it is 0.31 us against the
 0.3 us that the wake-up budget gives the bias start.
+
+Table 7 was run on the earlier bench, with the replica diode (6u/0.13u) on IBN, one tail unit
+(16u/0.5u) straight on VBPR and PD and PDB through 5 kohm. Table 7a gives the bench with the real
+neighbours (`signoff sim signoff/ilorcn_bias.toml bias --corner NAME` at commit 2acbf04, extracted).
+The operating point is unchanged. The start after PD release is slower, because the amplifier now
+drives the tail-gate line of ilorcn_pwr (50 kohm and 2 pF) and the tail's gate.
+
+Table 7a. Block bench with the real neighbours, extracted layout.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| iref_ratio (row) | 1 | 1 | 1 | 1 | 0.999999 |
+| own VDD current (uA) | 166.1 | 128.2 | 156.9 | 179.8 | 219.2 |
+| IBN (uA) | 25.7 | 16.1 | 28.0 | 24.3 | 40.4 |
+| PD release to the cells' current within 1% (us) | 0.681 | 0.916 | 0.822 | 0.550 | 0.505 |
+| the same with fast-charge held on (us) | 0.351 | 0.578 | - | - | - |
 
 ### Whole macro, schematic against extracted
 Table 8 compares the whole-macro benches that the bias layout can move, at tt, from
@@ -263,7 +280,8 @@ The idd bench took twice as long on the one-finger netlist (73 MOS instances in 
 
 ## Open points
 - IBN moves 16 to 40 uA over the corners, as a constant-gm current does (1/(mu*RS^2)).
-- The start-up after PD release takes 0.31 us at ss_cold on the extracted layout (0.26 us on the
-  schematic), over the 0.3 us that the wake-up budget gives the bias start; the wake-up row
-  itself has its margin.
+- The start-up after PD release takes 0.92 us at ss_cold on the extracted layout with the real
+  neighbours and fast-charge off, and 0.58 us with fast-charge held on (Table 7a), over the
+  0.3 us that the wake-up budget gives the bias start. The wake-up row judges the macro's own
+  sequence.
 - RL in ilorcn_mixio must be drawn as the R_R unit is (rppd PCell, w=2u, l=3.1u, unrotated).

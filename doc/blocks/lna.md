@@ -117,7 +117,8 @@ along the 6 um fingers, which the MOS model leaves out.
 ### The cell's row
 The row lna_s11 of signoff/ilorcn_lna.toml holds the LNA's worst S11 from 5.4 to 5.6 GHz to at
 most -9 dB, the plan's worst-corner budget, in benches/lna_s11.sp: the cell between its lumped
-Lg and Ls, 25 uA into IBN, the rppd gate feed of ilorcn_pwr and a stand-in for resonator 1. In
+Lg and Ls, biased by ilorcn_bias through the gate feed of ilorcn_pwr (enabled), and a stand-in
+for resonator 1. In
 the macro the drain sees 310 ohm at 5.5 GHz (tt, the loaded transformer). L1 alone would
 resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which resonates
 the drain's design capacitance at 5.5 GHz, with 680 ohm across it. Table 2 gives the row at the
@@ -125,15 +126,18 @@ five corners with Cex at 12.6u, on the merged extraction that the sign-off simul
 commit 69caebc, `signoff run signoff/ilorcn_lna.toml`) and on Magic's one-finger netlist
 (`signoff sim` at tt, ss_hot and ff_hot with that netlist named as the cell's extraction). The
 run ends SIGNOFF PASS: no DRC error in the kit's KLayout deck, LVS matched, the row met at every
-corner, and the planted layout fault lna_feeds_stacked caught (doc/layout.md, section 4).
+corner, and the planted layout fault lna_feeds_stacked caught (doc/layout.md, section 4). Those
+runs fed an ideal 25 uA into IBN. The last two columns are from the bench with the real bias
+(`signoff sim signoff/ilorcn_lna.toml lna_s11 --corner NAME` at commit 2acbf04, merged extraction),
+in which IBN follows the constant-gm reference and M1 carries 0.82 mA at ff_hot, as in the macro.
 
-| Corner | Merged extraction, dB | One-finger netlist, dB |
-|---|---|---|
-| tt | -17.69 | -20.2 |
-| ss_cold | -20.58 | - |
-| ss_hot | -20.40 | -15.0 |
-| ff_cold | -12.19 | - |
-| ff_hot | -11.85 | -14.7 |
+| Corner | Merged extraction, dB | One-finger netlist, dB | Real bias, dB | M1 with the real bias, mA |
+|---|---|---|---|---|
+| tt | -17.69 | -20.2 | -17.60 | 0.511 |
+| ss_cold | -20.58 | - | -17.64 | 0.299 |
+| ss_hot | -20.40 | -15.0 | -21.08 | 0.526 |
+| ff_cold | -12.19 | - | -12.23 | 0.494 |
+| ff_hot | -11.85 | -14.7 | -11.16 | 0.816 |
 
 ### Tuning after extraction
 Removing the 10 fF estimates and adding the extracted wiring pulled the input match up in

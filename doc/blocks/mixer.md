@@ -152,25 +152,36 @@ which the switches need whatever the routing.
 
 The row of signoff/ilorcn_quad.toml judges the share of the secondary's 5.5 GHz current that the
 on switches carry, X_ch over X_coil, which is what the quad's capacitance takes from the
-conversion (D1). benches/quad.sp stands in for the tail and the secondary with 0.65 mA into SA and
-into SB and a differential .ac current on top, holds the LO static through 50 ohm in either state,
-and loads the IF with RL's rppd and 10 kohm || 2 pF. Table 9 gives the share at the five corners,
-from `signoff run signoff/ilorcn_quad.toml -j 2` (extracted) and `signoff sim
-signoff/ilorcn_quad.toml quad --corner NAME --schematic` on this schematic and on that of commit
-c75586d with its estimated wire loads.
+conversion (D1). benches/quad.sp places the quad in the macro's wiring: the tail of ilorcn_mixio
+feeds it through the secondary, with its gate from ilorcn_bias through ilorcn_pwr (enabled) and
+the LNA on the primary, and the IF is loaded by RL of ilorcn_mixio and 10 kohm || 2 pF. A
+differential .ac current is injected at SA and SB, and the LO is held static through 50 ohm in
+either state. Table 9 gives the share at the five corners. The first four rows are from the
+earlier bench, which fed an ideal 1.3 mA tail and its own copy of RL (`signoff run
+signoff/ilorcn_quad.toml -j 2` extracted, and `signoff sim signoff/ilorcn_quad.toml quad --corner
+NAME --schematic` on this schematic and on that of commit c75586d with its estimated wire loads).
+The last row is from `signoff sim signoff/ilorcn_quad.toml quad --corner NAME` at commit 2acbf04
+(extracted quad, its neighbours schematic).
 
 | Share (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | schematic, estimated wire loads | -5.94 | -5.44 | -6.51 | -5.43 | -6.35 |
 | schematic, no wire loads | -5.78 | -5.28 | -6.33 | -5.30 | -6.21 |
 | extracted, LO state A | -6.19 | -5.65 | -6.83 | -5.61 | -6.65 |
-| extracted, LO state B (the row's figure) | -6.28 | -5.72 | -6.94 | -5.69 | -6.76 |
+| extracted, LO state B | -6.28 | -5.72 | -6.94 | -5.69 | -6.76 |
+| extracted, real tail and bias (the row's figure) | -5.67 | -5.51 | -6.77 | -4.72 | -5.73 |
+| tail current with the real bias (mA) | 1.27 | 1.11 | 1.09 | 1.49 | 1.47 |
+
+With the real tail the share rises with the tail current, which the V/R bias sets between
+1.09 mA (ss_hot) and 1.49 mA (ff_cold). Against the ideal 1.3 mA tail on the same layout (-6.25 dB
+at ss_hot, -5.07 dB at ff_cold) ss_hot loses 0.52 dB and stays the worst corner, 1.23 dB inside
+the limit.
 
 The limit is -8.0 dB. The conversion gain is X_ch*(4/pi)*RLeff, so every dB of share lost is a dB
 of gain. At ff_hot, the corner of least gain (13.48 dB on the schematic against the locked 10 dB),
 the estimated wire loads gave -6.35 dB, and -8.0 dB would spend 1.65 dB, under half of that
 3.48 dB margin; the rest is left to the LNA's layout. The other corners have more gain margin. The
-extracted quad holds it with 1.06 dB to spare at ss_hot. It loses 0.26 to 0.43 dB against the
+extracted quad held it with 1.06 dB to spare at ss_hot on the earlier bench. It loses 0.26 to 0.43 dB against the
 estimated loads: its wiring costs about 1 dB, and the extracted devices carry less junction
 capacitance than the areas that the model computes for the schematic's 12-finger instances (the
 tt run of benches/quad.sp, repeated in ngspice on its copy of the extracted netlist without the
