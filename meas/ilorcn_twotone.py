@@ -100,6 +100,91 @@ def least_on_current(lop, lon, lop_switches, lon_switches, swing=ON_SWING):
     return min(least)
 
 
+# ---- decks on the netlist simulated
+
+# the switches by their connections (gate, IF side, source side) and the input device
+QUAD_SWITCHES = {"i2": ("lop", "ifp", "sa"), "i3": ("lon", "ifn", "sa"),
+                 "i4": ("lon", "ifp", "sb"), "i5": ("lop", "ifn", "sb")}
+QUAD_PATH, LNA_PATH = "xa.xq", "xa.xlna"
+SAVE_MARK, LET_MARK = "*+save channel currents", "*+let channel currents"
+
+
+def subckt_devices(text, name):
+    """Instances (name, nodes, model) of the MOS of subcircuit name in a SPICE netlist."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    devices, inside, found = [], False, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            if len(nodes) == 5 and nodes[-1] in ("sg13_lv_pmos", "sg13_lv_nmos"):
+                devices.append((head, nodes[:4], nodes[-1]))
+    if not found:
+        raise MeasError(f"the netlist has no subcircuit {name}")
+    return devices
+
+
+def channel_probes(netlist, bench):
+    """{vector: [device internals]} of the channel currents that a bench reads: the quad's four
+    switches (each the sum of its devices, halves in the schematic, one merged device extracted),
+    or the LNA's input device. Names follow the netlist, so the schematic and the extracted
+    cells give the same vectors."""
+    if bench == "lna":
+        found = [f"@n.{LNA_PATH}.{n}.n{model}[ids]" for n, (d, g, s, b), model in subckt_devices(netlist, "ilorcn_lna")
+                 if model == "sg13_lv_nmos" and g == "g" and {d, s} == {"d", "s"}]
+        if len(found) != 1:
+            raise MeasError(f"{len(found)} input devices (gate G, drain and source D and S) in ilorcn_lna")
+        return {"id": found}
+    probes = {vector: [] for vector in QUAD_SWITCHES}
+    for n, (d, g, s, b), model in subckt_devices(netlist, "ilorcn_quad"):
+        for vector, (gate, if_side, source_side) in QUAD_SWITCHES.items():
+            if model == "sg13_lv_pmos" and g == gate and {d, s} == {if_side, source_side}:
+                probes[vector].append(f"@n.{QUAD_PATH}.{n}.n{model}[ids]")
+    empty = [v for v, names in probes.items() if not names]
+    if empty:
+        raise MeasError(f"no switch of ilorcn_quad for {', '.join(empty)}")
+    return probes
+
+
+def build_deck(deck, header, netlist, kit, root, bench):
+    """The run's deck: the corner's header, the cells, the kit cells, then the bench's deck with
+    the channel-current marks filled in, its cells' includes rooted and the parameters that the
+    header sets taken out of its own .param lines."""
+    probes = channel_probes(netlist, bench)
+    given = {m.group(1).lower() for m in re.finditer(r"^\.param\s+([a-z][a-z0-9_]*)\s*=", header, re.M | re.I)}
+    out = []
+    marks = {SAVE_MARK: 0, LET_MARK: 0}
+    for line in deck.splitlines():
+        if line.strip() == SAVE_MARK:
+            marks[SAVE_MARK] += 1
+            out += [f".save {name}" for names in probes.values() for name in names]
+        elif line.strip() == LET_MARK:
+            marks[LET_MARK] += 1
+            out += [f"let {vector} = {' + '.join(names)}" for vector, names in probes.items()]
+        elif line.lower().startswith(".param ") and given & {w.split("=")[0].lower() for w in line.split()[1:]}:
+            kept = [w for w in line.split()[1:] if w.split("=")[0].lower() not in given]
+            if kept:
+                out.append(".param " + " ".join(kept))
+        else:
+            out.append(line.replace("../../cells/", f"{root}/cells/"))
+    missing = [mark for mark, count in marks.items() if count != 1]
+    if missing:
+        raise MeasError(f"the deck must hold each of {', '.join(missing)} exactly once")
+    return "\n".join([header.rstrip(), netlist.rstrip(), f".include {kit}"] + out) + "\n"
+
+
 # ---- one run
 
 def _window(data):
@@ -171,9 +256,9 @@ def point(kind, path, lo=None, tones=None, swing=ON_SWING):
 def read_figures(folder):
     """The 'name = number' lines of a run folder's logs (the last value of each name)."""
     figures = {}
-    logs = [Path(folder) / name for name in ("run.log", "post.log")]
-    if not logs[0].is_file():
-        raise MeasError(f"{folder}: no run.log")
+    logs = [Path(folder) / name for name in ("run.log", "command.log", "post.log")]
+    if not logs[0].is_file() and not logs[1].is_file():
+        raise MeasError(f"{folder}: no run.log or command.log")
     for log in logs:
         if not log.is_file():
             continue
@@ -368,6 +453,13 @@ def main(argv=None):
     pt.add_argument("--lo", type=float, default=5.495e9)
     pt.add_argument("--tones", type=float, nargs=2, default=[5.49e9, 5.51e9], help="the LNA's two tones")
     pt.add_argument("--swing", type=float, default=ON_SWING)
+    dk = sub.add_parser("deck", help="a bench's deck on the netlist that signoff supplies, to standard output")
+    dk.add_argument("bench", choices=["lna", "mixer", "macro", "gain"])
+    dk.add_argument("deck")
+    dk.add_argument("--header", required=True)
+    dk.add_argument("--netlist", required=True)
+    dk.add_argument("--kit", required=True, help="the kit's standard-cell netlist")
+    dk.add_argument("--root", required=True, help="the repository root")
     tb = sub.add_parser("table", help="per-corner tables from the runs of `make two-tone`")
     tb.add_argument("--corner", action="append", required=True, help="CORNER=GROUP=LEVELS, levels in dBm with commas")
     tb.add_argument("--gain", required=True, help="the gain run's group folder")
@@ -387,6 +479,14 @@ def main(argv=None):
         if args.what == "point":
             for name, value in point(args.kind, args.file, args.lo, args.tones, args.swing):
                 _print(name, value)
+        elif args.what == "deck":
+            texts = []
+            for path in (args.deck, args.header, args.netlist):
+                try:
+                    texts.append(Path(path).read_text())
+                except OSError as error:
+                    raise MeasError(f"{path}: {error.strerror}") from None
+            sys.stdout.write(build_deck(*texts, args.kit, args.root, args.bench))
         elif args.what == "table":
             summary = []
             for spec in args.corner:

@@ -2,13 +2,16 @@
 # twotone.mk   Recorded two-tone runs and their tables
 #------------------------------------------------------------------------------
 # make two-tone          every run below, then the tables in build/twotone/two_tone.txt
+# make two-tone-macro    the macro alone at the five corners and its verdict, build/twotone/macro.txt
 # make two-tone-table    the tables again from the runs left in build/twotone/
+# make two-tone-doc      doc/two-tone.md from those tables
 # make two-tone-levels TWOTONE_STAGES=twotone_lna   one stage's level runs again
 # Not in CI. A point that signoff reports void fails the target, and so does a missing figure.
 # Each bench of each group runs into its own folder, build/twotone/GROUP/BENCH (log beside it).
+# The drawn cells are simulated as their extracted netlists (char/ilorcn_twotone.toml).
 
 TWOTONE         := build/twotone
-TWOTONE_CONFIG  := char/ilorcn_char.toml
+TWOTONE_CONFIG  := char/ilorcn_twotone.toml
 TWOTONE_JOBS    := 2
 TWOTONE_STAGES  := twotone_lna twotone_mixer twotone_macro
 TWOTONE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -19,6 +22,16 @@ TWOTONE_TOP     := -25
 TWOTONE_SAMPLES := 3
 TWOTONE_VOID    := gave no value|ngspice: Error|exited with|no line 'name = number'
 TWOTONE_MEAS    := $(PYTHON) meas/ilorcn_twotone.py
+TWOTONE_DOC     := $(PYTHON) meas/two_tone_doc.py
+
+# macro levels a corner: 2 dB steps, fewer at the edge corners, one macro point about 110 CPU-s
+TWOTONE_MACRO_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TWOTONE_MACRO_tt      := -35,-33,-31,-29,-27
+TWOTONE_MACRO_ss_cold := -33,-31,-29
+TWOTONE_MACRO_ss_hot  := -33,-31,-29
+TWOTONE_MACRO_ff_cold := -35,-33,-31
+TWOTONE_MACRO_ff_hot  := -35,-33,-31
+TWOTONE_MARGIN_UA     := 50
 TWOTONE_COMMA   := ,
 
 # signoff sim into GROUP/BENCH: run GROUP/BENCH BENCH ARGS...
@@ -29,8 +42,22 @@ TWOTONE_RUN = run() { out=$(TWOTONE)/$$1; log=$$out.log; shift; mkdir -p $$(dirn
 	  ! grep -qE "$(TWOTONE_VOID)" $$log || { echo "error: a void point, see $$log" >&2; exit 1; }; }
 
 .PHONY: two-tone two-tone-runs two-tone-gain two-tone-levels two-tone-inband two-tone-im2 two-tone-table
-two-tone: two-tone-runs
-	@$(MAKE) --no-print-directory two-tone-table
+.PHONY: two-tone-macro two-tone-macro-runs two-tone-macro-table two-tone-doc
+two-tone: two-tone-runs two-tone-macro-runs
+	@$(MAKE) --no-print-directory two-tone-table two-tone-macro-table
+
+two-tone-macro: two-tone-macro-runs
+	@$(MAKE) --no-print-directory two-tone-macro-table
+
+two-tone-macro-runs:
+	@$(TWOTONE_RUN); $(foreach c,$(TWOTONE_MACRO_CORNERS),\
+	  run macro/$(c)/twotone_macro twotone_macro --corner $(c) --at prf=$(TWOTONE_MACRO_$(c)) &&) true
+
+# the verdict fails the target, after the table is written
+two-tone-macro-table:
+	@set -o pipefail; $(TWOTONE_MEAS) window --margin-ua $(TWOTONE_MARGIN_UA) \
+	  $(foreach c,$(TWOTONE_MACRO_CORNERS),--corner $(c)=$(TWOTONE)/macro/$(c)=$(TWOTONE_MACRO_$(c))) \
+	  | tee $(TWOTONE)/macro.txt
 
 two-tone-runs:
 	@$(MAKE) --no-print-directory two-tone-gain

@@ -32,7 +32,8 @@ XTFC en_fc vdd 0 sg13g2_tielo
 XA vdd 0 rfin lop lon ifp ifn en_pd en_fc d ifp ifn ilorcn_analog_open
 
 * analysis
-.save v(rf) v(rfin) v(d) @n.xa.xlna.xm1.nsg13_lv_nmos[ids]
+.save v(rf) v(rfin) v(d)
+*+save channel currents
 .csparam tsettle={tsettle} tstop={tstop}
 .control
 * short-circuit current at D per volt of EMF at each tone: the ratio of the drain's responses to
@@ -56,7 +57,7 @@ let gn_deg = ph(gn)*180/pi
 echo "gn2_ms = $&gn_ms"
 echo "gn2_deg = $&gn_deg"
 tran 5p $&tstop $&tsettle 5p
-let id = @n.xa.xlna.xm1.nsg13_lv_nmos[ids]
+*+let channel currents
 linearize v(rf) v(rfin) v(d) id
 set wr_singlescale
 set wr_vecnames

@@ -34,15 +34,11 @@ Vqn qifn ifn 0
 
 * analysis
 .save v(rf) v(ifp) v(ifn) v(lop) v(lon) i(vqp) i(vqn)
-.save @n.xa.xq.xm2a.nsg13_lv_pmos[ids] @n.xa.xq.xm2b.nsg13_lv_pmos[ids] @n.xa.xq.xm3a.nsg13_lv_pmos[ids] @n.xa.xq.xm3b.nsg13_lv_pmos[ids]
-.save @n.xa.xq.xm4a.nsg13_lv_pmos[ids] @n.xa.xq.xm4b.nsg13_lv_pmos[ids] @n.xa.xq.xm5a.nsg13_lv_pmos[ids] @n.xa.xq.xm5b.nsg13_lv_pmos[ids]
+*+save channel currents
 .csparam tsettle={tsettle} tstop={tstop}
 .control
 tran 5p $&tstop $&tsettle 5p
-let i2 = @n.xa.xq.xm2a.nsg13_lv_pmos[ids] + @n.xa.xq.xm2b.nsg13_lv_pmos[ids]
-let i3 = @n.xa.xq.xm3a.nsg13_lv_pmos[ids] + @n.xa.xq.xm3b.nsg13_lv_pmos[ids]
-let i4 = @n.xa.xq.xm4a.nsg13_lv_pmos[ids] + @n.xa.xq.xm4b.nsg13_lv_pmos[ids]
-let i5 = @n.xa.xq.xm5a.nsg13_lv_pmos[ids] + @n.xa.xq.xm5b.nsg13_lv_pmos[ids]
+*+let channel currents
 let iqp = i(vqp)
 let iqn = i(vqn)
 linearize v(rf) v(ifp) v(ifn) v(lop) v(lon) iqp iqn i2 i3 i4 i5

@@ -44,8 +44,7 @@ Vqn qifn ifn 0
 
 * analysis
 .save v(d) v(ifp) v(ifn) v(lop) v(lon) i(vit) i(vqp) i(vqn)
-.save @n.xa.xq.xm2a.nsg13_lv_pmos[ids] @n.xa.xq.xm2b.nsg13_lv_pmos[ids] @n.xa.xq.xm3a.nsg13_lv_pmos[ids] @n.xa.xq.xm3b.nsg13_lv_pmos[ids]
-.save @n.xa.xq.xm4a.nsg13_lv_pmos[ids] @n.xa.xq.xm4b.nsg13_lv_pmos[ids] @n.xa.xq.xm5a.nsg13_lv_pmos[ids] @n.xa.xq.xm5b.nsg13_lv_pmos[ids]
+*+save channel currents
 .csparam fmid={flo+2.5*df} tsettle={tsettle} tstop={tstop}
 .control
 * short-circuit current at D per volt of EMF, between the tones: the ratio of the drain's
@@ -66,10 +65,7 @@ tran 5p $&tstop $&tsettle 5p
 let itest = i(vit)
 let iqp = i(vqp)
 let iqn = i(vqn)
-let i2 = @n.xa.xq.xm2a.nsg13_lv_pmos[ids] + @n.xa.xq.xm2b.nsg13_lv_pmos[ids]
-let i3 = @n.xa.xq.xm3a.nsg13_lv_pmos[ids] + @n.xa.xq.xm3b.nsg13_lv_pmos[ids]
-let i4 = @n.xa.xq.xm4a.nsg13_lv_pmos[ids] + @n.xa.xq.xm4b.nsg13_lv_pmos[ids]
-let i5 = @n.xa.xq.xm5a.nsg13_lv_pmos[ids] + @n.xa.xq.xm5b.nsg13_lv_pmos[ids]
+*+let channel currents
 linearize itest v(ifp) v(ifn) v(lop) v(lon) iqp iqn i2 i3 i4 i5
 set wr_singlescale
 set wr_vecnames
