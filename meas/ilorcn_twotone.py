@@ -17,6 +17,9 @@ from ilorcn_meas import MeasError, read_wrdata, tone  # noqa: E402
 
 R_SOURCE = 50.0
 SLOPE_TOLERANCE = 0.1
+WINDOW_TOLERANCE = 0.3  # IM3 step slopes inside the macro's fit window: 3 +- this
+SWITCH_MARGIN_UA = 50.0  # least on-switch current that counts as conducting
+MACRO_IIP3_MIN_DBM = -12.0
 ON_SWING = 0.4          # V between the LO gates before a switch counts as on
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -426,6 +429,113 @@ SUMMARY_HEAD = ["| corner | LNA | mixer stage, referred to RFIN | cascade comput
                 "|---|---|---|---|---|---|---|---|---|"]
 
 
+# ---- the macro's fit window
+
+def fit_window(levels_db, im3_db, switch_ua, margin_ua=SWITCH_MARGIN_UA, tolerance=WINDOW_TOLERANCE):
+    """Indices, in level order, of the levels fitted: no on-switch current at or under margin_ua
+    at any of them or below them, and every IM3 step slope between neighbours within 3 +-
+    tolerance. The highest such run of levels is taken, so the window moves down from the top
+    where it must. Fewer than two levels give an empty window."""
+    order = np.argsort(levels_db)
+    switch = np.asarray(switch_ua, dtype=float)[order]
+    steps = step_slopes(levels_db, im3_db)
+    cut = np.nonzero(~(switch > margin_ua))[0]
+    top = (int(cut[0]) if len(cut) else len(order)) - 1
+    while top >= 1:
+        bottom = top
+        while bottom >= 1 and abs(steps[bottom - 1] - 3) <= tolerance:
+            bottom -= 1
+        if bottom < top:
+            return [int(i) for i in order[bottom:top + 1]]
+        top -= 1
+    return []
+
+
+def macro_corner(corner, levels, margin_ua=SWITCH_MARGIN_UA, limit_dbm=MACRO_IIP3_MIN_DBM):
+    """The macro at one corner over its fit window. The 5 MHz product is referred to the source
+    through the fundamental's own gain at f1, so no gain run is needed."""
+    rows = []
+    for p, f in sorted(levels.items()):
+        where = f"macro at {corner}, {p:g} dBm"
+        x1, x2 = (v * 1e-3 for v in need(f, "emf1_mv", "emf2_mv", where=where))
+        y1, y2 = (v * 1e-3 for v in need(f, "if1_mv", "if2_mv", where=where))
+        ylo, yhi = (v * 1e-6 for v in need(f, "if_lo_uv", "if_hi_uv", where=where))
+        sw, = need(f, "sw_min_ua", where=where)
+        if not np.isfinite(sw):
+            raise MeasError(f"{where}: the least on-switch current is not finite")
+        rows.append((p, math.sqrt(x1 * x2), math.sqrt(y1 * y2), ylo, yhi, sw,
+                     dbm(ip3(x1, x2, ylo / (y1 / x1), "lower")), dbm(ip3(x1, x2, yhi / (y2 / x2), "upper"))))
+    p, x, fund, ylo, yhi, sw, lower, upper = (np.array(c) for c in zip(*rows))
+    xdb = db(x)
+    window = fit_window(xdb, db(ylo), sw, margin_ua)
+    result = {"corner": corner, "levels": p, "switch_ua": sw, "iip3_levels": lower,
+              "steps": step_slopes(xdb, db(ylo)), "window": window, "margin_ua": margin_ua, "limit_dbm": limit_dbm}
+    if len(window) >= 2:
+        result.update(slopes=(slope(xdb[window], db(fund[window])), slope(xdb[window], db(ylo[window])),
+                              slope(xdb[window], db(yhi[window]))),
+                      iip3=float(np.mean(lower[window])), iip3_20=float(np.mean(upper[window])))
+        result["passed"] = result["iip3"] >= limit_dbm
+    else:
+        result.update(slopes=None, iip3=None, iip3_20=None, passed=False)
+    return result
+
+
+def worst_corner(results):
+    """The corner that sets the macro's figure: one without a window, else the lowest IIP3."""
+    if not results:
+        raise MeasError("no corner")
+    empty = [r for r in results if r["iip3"] is None]
+    return empty[0] if empty else min(results, key=lambda r: r["iip3"])
+
+
+def _levels_text(values):
+    return ", ".join(f"{v:g}" for v in values)
+
+
+def format_window(result):
+    verdict = {True: "PASS", False: "FAIL"}[result["passed"]]
+    used = set(result["window"])
+    lines = [f"corner {result['corner']}: levels run {_levels_text(result['levels'])} dBm a tone",
+             "| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |",
+             "|---|---|---|---|---|"]
+    for i in range(len(result["levels"])):
+        step = f"{result['steps'][i]:.2f}" if i < len(result["steps"]) else "-"
+        lines.append(f"| {result['levels'][i]:g} | {result['switch_ua'][i]:.1f} | {step} | "
+                     f"{result['iip3_levels'][i]:.2f} | {'yes' if i in used else 'no'} |")
+    if result["iip3"] is None:
+        lines.append(f"fit: fewer than two levels hold; {verdict} against {result['limit_dbm']:g} dBm")
+    else:
+        fund, lower, upper = result["slopes"]
+        lines.append(f"fit over {_levels_text(result['levels'][result['window']])} dBm: slopes fundamental {fund:.2f}, "
+                     f"IM3 at 5 MHz {lower:.2f}, at 20 MHz {upper:.2f}; IIP3 {result['iip3']:.2f} dBm "
+                     f"(20 MHz product {result['iip3_20']:.2f} dBm); {verdict} against {result['limit_dbm']:g} dBm")
+    return "\n".join(lines)
+
+
+WINDOW_HEAD = ["| corner | levels fitted (dBm) | least on-switch current at them (uA) | slope fundamental | "
+               "slope IM3, 5 MHz | slope IM3, 20 MHz | IIP3 (dBm) | verdict |",
+               "|---|---|---|---|---|---|---|---|"]
+
+
+def window_row(result):
+    verdict = {True: "pass", False: "FAIL"}[result["passed"]]
+    if result["iip3"] is None:
+        return f"| {result['corner']} | none | - | - | - | - | - | {verdict} |"
+    w = result["window"]
+    fund, lower, upper = result["slopes"]
+    return (f"| {result['corner']} | {_levels_text(result['levels'][w])} | "
+            f"{', '.join(f'{v:.0f}' for v in result['switch_ua'][w])} | {fund:.2f} | {lower:.2f} | {upper:.2f} | "
+            f"{result['iip3']:.2f} | {verdict} |")
+
+
+def window_verdict(results):
+    worst = worst_corner(results)
+    passed = all(r["passed"] for r in results)
+    figure = "no fit window" if worst["iip3"] is None else f"IIP3 {worst['iip3']:.2f} dBm"
+    return passed, (f"macro: {'PASS' if passed else 'FAIL'}, worst corner {worst['corner']} ({figure}) against "
+                    f"{worst['limit_dbm']:g} dBm; on-switch margin {worst['margin_ua']:g} uA, IM3 steps 3 +- {WINDOW_TOLERANCE:g}")
+
+
 # ---- command line
 
 def _print(name, value):
@@ -463,6 +573,10 @@ def main(argv=None):
     tb = sub.add_parser("table", help="per-corner tables from the runs of `make two-tone`")
     tb.add_argument("--corner", action="append", required=True, help="CORNER=GROUP=LEVELS, levels in dBm with commas")
     tb.add_argument("--gain", required=True, help="the gain run's group folder")
+    wd = sub.add_parser("window", help="the macro's IIP3 over the fit window at each corner, and its verdict")
+    wd.add_argument("--corner", action="append", required=True, help="CORNER=GROUP=LEVELS, levels in dBm with commas")
+    wd.add_argument("--margin-ua", type=float, default=SWITCH_MARGIN_UA)
+    wd.add_argument("--limit-dbm", type=float, default=MACRO_IIP3_MIN_DBM)
     ib = sub.add_parser("inband", help="the mixer stage at LO+2df/LO+3df against the 10/15 MHz method")
     ib.add_argument("--corner", default="tt")
     ib.add_argument("--inband", required=True, help="the group folder of the in-band runs")
@@ -503,6 +617,25 @@ def main(argv=None):
                 summary.append(summary_row(result))
             print("Summary: IIP3 in dBm a tone")
             print("\n".join(SUMMARY_HEAD + summary))
+        elif args.what == "window":
+            results = []
+            for spec in args.corner:
+                try:
+                    corner, group, levels = spec.split("=")
+                except ValueError:
+                    raise MeasError(f"--corner {spec}: expected CORNER=GROUP=LEVELS") from None
+                expected = _levels(levels)
+                found = runs(bench_runs(group, "twotone_macro"), corner, expected)
+                found = {p: found[p] for p in expected}
+                results.append(macro_corner(corner, found, args.margin_ua, args.limit_dbm))
+                print(format_window(results[-1]))
+                print()
+            passed, line = window_verdict(results)
+            print("Summary: the macro's IIP3 a tone over the fit window")
+            print("\n".join(WINDOW_HEAD + [window_row(r) for r in results]))
+            print(line)
+            if not passed:
+                return 1
         elif args.what == "inband":
             gain = read_figures(bench_runs(args.gain, "twotone_gain") / args.corner)
             method = stage_if(runs(bench_runs(args.runs, "twotone_mixer"), args.corner), "mixer",

@@ -49,7 +49,13 @@ two-tone: two-tone-runs two-tone-macro-runs
 two-tone-macro: two-tone-macro-runs
 	@$(MAKE) --no-print-directory two-tone-macro-table
 
+# run record: the command as typed, the commit and the date
+TWOTONE_RECORD = mkdir -p $(TWOTONE); { echo "command = make $(MAKECMDGOALS) $(MAKEOVERRIDES)"; \
+	  echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- char meas mk cells signoff || echo ' with local changes')"; \
+	  echo "date = $$(date -u +%F)"; } >
+
 two-tone-macro-runs:
+	@$(TWOTONE_RECORD) $(TWOTONE)/macro.run
 	@$(TWOTONE_RUN); $(foreach c,$(TWOTONE_MACRO_CORNERS),\
 	  run macro/$(c)/twotone_macro twotone_macro --corner $(c) --at prf=$(TWOTONE_MACRO_$(c)) &&) true
 
@@ -60,6 +66,7 @@ two-tone-macro-table:
 	  | tee $(TWOTONE)/macro.txt
 
 two-tone-runs:
+	@$(TWOTONE_RECORD) $(TWOTONE)/record.run
 	@$(MAKE) --no-print-directory two-tone-gain
 	@$(MAKE) --no-print-directory two-tone-levels
 	@$(MAKE) --no-print-directory two-tone-inband
@@ -90,3 +97,6 @@ two-tone-table:
 	  echo && echo "Second-order products (tt, mixer stage at $(TWOTONE_TOP) dBm a tone, $(TWOTONE_SAMPLES) mismatch samples)" && \
 	  $(TWOTONE_MEAS) im2 --runs $(TWOTONE)/im2 --nominal $(TWOTONE)/tt --samples $(TWOTONE_SAMPLES) --level $(TWOTONE_TOP); \
 	} | tee $(TWOTONE)/two_tone.txt
+
+two-tone-doc:
+	$(TWOTONE_DOC) --root $(TWOTONE) --out doc/two-tone.md

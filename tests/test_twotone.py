@@ -280,3 +280,147 @@ def test_im2_table_compares_the_two_bins_and_fails_on_a_missing_sample(tmp_path,
     assert "| 1 | 200.00 | 100.00 | +6.021 | +6.021 |" in out
     assert "| 2 | 100.00 | 200.00 | -6.021 | -6.021 |" in out
     assert tt.main(args + ["--samples", "3"]) == 1
+
+
+# ---- the macro's fit window
+
+LEVELS = [-37.0, -35, -33, -31, -29, -27, -25]
+
+
+def macro_levels(levels, iip3_dbm, gain=2.5, switch=lambda p: 400.0, im3_slope=lambda p: 3.0):
+    """Macro figures of a cubic of intercept iip3_dbm, the IM3 growing with slope im3_slope(p)
+    between p and the next level up from the lowest, and the least on-switch current switch(p)."""
+    runs, extra = {}, 0.0
+    for i, p in enumerate(sorted(levels)):
+        if i:
+            extra += (im3_slope(sorted(levels)[i - 1]) - 3) * (p - sorted(levels)[i - 1])
+        x = tt.emf(p)
+        im3 = x ** 3 / tt.emf(iip3_dbm) ** 2 * 10 ** (extra / 20)
+        runs[p] = {"emf1_mv": x * 1e3, "emf2_mv": x * 1e3, "if1_mv": gain * x * 1e3, "if2_mv": gain * x * 1e3,
+                   "if_lo_uv": gain * im3 * 1e6, "if_hi_uv": 1.1 * gain * im3 * 1e6, "sw_min_ua": switch(p)}
+    return runs
+
+
+def test_window_known_cubic_moves_down_at_the_switch_cut_off():
+    # the current falls 60 uA for each 2 dB and reaches 40 uA (under the 50 uA margin) at -27 dBm
+    result = tt.macro_corner("ff_cold", macro_levels(LEVELS, -8.0, switch=lambda p: 400 - 30 * (p + 39)))
+    assert list(result["levels"][result["window"]]) == [-37.0, -35, -33, -31, -29]
+    assert result["iip3"] == pytest.approx(-8.0, abs=1e-9)
+    assert result["iip3_20"] == pytest.approx(-8.0 - 10 * math.log10(1.1), abs=1e-9)
+    assert result["slopes"] == pytest.approx((1.0, 3.0, 3.0), abs=1e-9)
+    assert result["passed"]
+    text = tt.format_window(result)
+    assert "| -27 | 40.0 |" in text and "| -29 | 100.0 | 3.00 | -8.00 | yes |" in text and "| -27 | 40.0 | 3.00 | -8.00 | no |" in text
+
+
+def test_window_moves_down_where_the_im3_slope_breaks():
+    # above -31 dBm the product grows as a fifth power, and the per-level figures rise with it
+    result = tt.macro_corner("tt", macro_levels(LEVELS, -10.0, im3_slope=lambda p: 5.0 if p >= -31 else 3.0))
+    assert list(result["levels"][result["window"]]) == [-37.0, -35, -33, -31]
+    assert result["iip3"] == pytest.approx(-10.0, abs=1e-9)
+    # a product at the lowest level off the line (a floor) leaves that level out too
+    floor = macro_levels(LEVELS, -10.0, im3_slope=lambda p: 1.5 if p == -37 else 3.0)
+    assert list(tt.macro_corner("tt", floor)["levels"][tt.macro_corner("tt", floor)["window"]]) == [-35.0, -33, -31, -29, -27, -25]
+    # 3.29 holds, 3.31 does not
+    assert len(tt.fit_window([-30.0, -28], [0.0, 6.58], [100, 100])) == 2
+    assert tt.fit_window([-30.0, -28], [0.0, 6.62], [100, 100]) == []
+
+
+def test_window_product_twice_as_large_reads_3_db_lower():
+    runs = macro_levels(LEVELS[:3], -8.0)
+    for f in runs.values():
+        f["if_lo_uv"] *= 2
+    assert tt.macro_corner("tt", runs)["iip3"] == pytest.approx(-8.0 - 3.0103, abs=1e-3)
+
+
+def test_window_fewer_than_two_levels_fails_the_corner():
+    # the current is under the margin from -35 dBm on, which leaves -37 dBm alone
+    result = tt.macro_corner("ss_hot", macro_levels(LEVELS, -5.0, switch=lambda p: 10.0 if p >= -35 else 300.0))
+    assert result["window"] == [] and result["iip3"] is None and not result["passed"]
+    assert "fewer than two levels" in tt.format_window(result)
+    # a current exactly at the margin does not count as conducting
+    assert tt.fit_window([-31.0, -29, -27], [0.0, 6, 12], [60, 50, 60]) == []
+
+
+@pytest.mark.parametrize("first,second", [(-6.0, -13.0), (-13.0, -6.0)])
+def test_worst_corner_and_verdict_both_orders(first, second):
+    results = [tt.macro_corner("tt", macro_levels(LEVELS[:3], first)),
+               tt.macro_corner("ff_cold", macro_levels(LEVELS[:3], second))]
+    worst = tt.worst_corner(results)
+    assert worst["corner"] == ("ff_cold" if second < first else "tt")
+    assert worst["iip3"] == pytest.approx(-13.0, abs=1e-9)
+    passed, line = tt.window_verdict(results)
+    assert not passed and "worst corner " + worst["corner"] in line and "IIP3 -13.00 dBm" in line
+    better = [tt.macro_corner(r["corner"], macro_levels(LEVELS[:3], -11.9 if r["iip3"] < -12 else -6.0)) for r in results]
+    passed, line = tt.window_verdict(better)
+    assert passed and "IIP3 -11.90 dBm" in line
+
+
+def test_worst_corner_without_a_window_is_worst():
+    results = [tt.macro_corner("tt", macro_levels(LEVELS[:3], -20.0)),
+               tt.macro_corner("ss_cold", macro_levels(LEVELS[:3], -5.0, switch=lambda p: 0.0))]
+    assert tt.worst_corner(results)["corner"] == "ss_cold"
+    assert "no fit window" in tt.window_verdict(results)[1]
+
+
+def write_macro_runs(root, corner, runs):
+    for p, f in runs.items():
+        folder = root / "twotone_macro" / "spec" / "twotone_macro" / f"{corner}_prf_{float(p)}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{k} = {v:.9g}\n" for k, v in f.items()))
+    return f"{corner}={root}={','.join(f'{p:g}' for p in runs)}"
+
+
+def test_window_command_line_passes_and_fails_on_a_missing_or_garbled_point(tmp_path, capsys):
+    spec = write_macro_runs(tmp_path / "tt", "tt", macro_levels(LEVELS[:3], -6.0))
+    assert tt.main(["window", "--corner", spec]) == 0
+    out = capsys.readouterr().out
+    assert "| tt | -37, -35, -33 | 400, 400, 400 | 1.00 | 3.00 | 3.00 | -6.00 | pass |" in out
+    assert "macro: PASS, worst corner tt (IIP3 -6.00 dBm)" in out
+    # a level asked for and not run
+    assert tt.main(["window", "--corner", spec.replace("-33", "-33,-31")]) == 1
+    assert "no run at -31 dBm" in capsys.readouterr().err
+    # a garbled figure
+    log = tmp_path / "tt" / "twotone_macro" / "spec" / "twotone_macro" / "tt_prf_-35.0" / "command.log"
+    log.write_text(log.read_text().replace("sw_min_ua = 400", "sw_min_ua = 4x00"))
+    assert tt.main(["window", "--corner", spec]) == 1
+    assert "no sw_min_ua" in capsys.readouterr().err
+    # a corner under the limit fails the command after its table
+    spec = write_macro_runs(tmp_path / "ff", "ff_cold", macro_levels(LEVELS[:3], -12.5))
+    assert tt.main(["window", "--corner", spec]) == 1
+    assert "macro: FAIL, worst corner ff_cold (IIP3 -12.50 dBm)" in capsys.readouterr().out
+
+
+def test_probes_follow_the_netlist(tmp_path):
+    schematic = (ROOT / "cells" / "ilorcn_quad.spice").read_text() + (ROOT / "cells" / "ilorcn_lna.spice").read_text()
+    probes = tt.channel_probes(schematic, "macro")
+    assert probes["i2"] == ["@n.xa.xq.xm2a.nsg13_lv_pmos[ids]", "@n.xa.xq.xm2b.nsg13_lv_pmos[ids]"]
+    assert probes["i5"] == ["@n.xa.xq.xm5a.nsg13_lv_pmos[ids]", "@n.xa.xq.xm5b.nsg13_lv_pmos[ids]"]
+    assert tt.channel_probes(schematic, "lna") == {"id": ["@n.xa.xlna.xm1.nsg13_lv_nmos[ids]"]}
+    # extracted: merged devices, drain and source swapped, a shorted dummy
+    extracted = (".subckt ilorcn_quad SA SB LOP LON IFP IFN VDD\n"
+                 "X0 SB LON IFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X1 SA LOP IFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X3 SA LON IFN VDD sg13_lv_pmos w=0.000192\n+ ng=24 l=0.3u\n"
+                 "X6 IFN LOP SB VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X41 VDD VDD VDD VDD sg13_lv_pmos w=6.4e-05 ng=8 l=0.3u\n.ends ilorcn_quad\n")
+    probes = tt.channel_probes(extracted, "mixer")
+    assert {v: n[0].split(".")[3] for v, n in probes.items()} == {"i2": "x1", "i3": "x3", "i4": "x0", "i5": "x6"}
+    with pytest.raises(MeasError, match="i5"):
+        tt.channel_probes(extracted.replace("X6 IFN LOP SB", "X6 IFN LON SB"), "macro")
+    with pytest.raises(MeasError, match="no subcircuit ilorcn_lna"):
+        tt.channel_probes(extracted, "lna")
+
+
+def test_deck_fills_the_marks_and_drops_the_parameters_given():
+    deck = ("* bench\n.include ../../cells/ilorcn_analog.spice\n.param flo=5.495e9 prf=-30 df=5e6\n"
+            f".save v(ifp)\n{tt.SAVE_MARK}\n.control\ntran 5p 1n\n{tt.LET_MARK}\n.endc\n.end\n")
+    header = "* tt prf=-25.0\n.param vdd=1.2\n.param prf=-25.0\n"
+    netlist = (ROOT / "cells" / "ilorcn_quad.spice").read_text()
+    out = tt.build_deck(deck, header, netlist, "kit.spice", "/repo", "macro").splitlines()
+    assert ".param flo=5.495e9 df=5e6" in out and ".param prf=-25.0" in out
+    assert ".include /repo/cells/ilorcn_analog.spice" in out and ".include kit.spice" in out
+    assert "let i3 = @n.xa.xq.xm3a.nsg13_lv_pmos[ids] + @n.xa.xq.xm3b.nsg13_lv_pmos[ids]" in out
+    assert out.index(".save @n.xa.xq.xm2a.nsg13_lv_pmos[ids]") < out.index(".control")
+    with pytest.raises(MeasError, match="exactly once"):
+        tt.build_deck(deck.replace(tt.LET_MARK, ""), header, netlist, "kit.spice", "/repo", "macro")

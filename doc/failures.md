@@ -247,6 +247,11 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   the schematic; with the bias drawn, the layout no longer matched and the rows gave no value,
   which is no catch. Fix: each patch plants the same wrong net in the schematic and in
   layout/ilorcn_bias_ref.py, and its [[fault]] rebuilds the extraction (`make -s pex`).
+- **The two-tone decks could not read the extracted quad.** They probed the switches' and M1's
+  channel currents by their schematic names (xm2a to xm5b, xm1), which the extraction renumbers
+  and merges (x0, x1, x3, x6 in the quad, x0 in the LNA), so `make two-tone` ran only on the
+  schematic. Fix: the two-tone benches became command benches (char/twotone/run.sh) that find
+  the devices by their connections in the netlist of the run and fill in the deck's probes.
 
 ## Bias layout
 Figures here are from the kit's DRC deck, LVS and the extracted layout unless stated.
