@@ -532,7 +532,8 @@ def window_verdict(results):
     worst = worst_corner(results)
     passed = all(r["passed"] for r in results)
     figure = "no fit window" if worst["iip3"] is None else f"IIP3 {worst['iip3']:.2f} dBm"
-    return passed, (f"macro: {'PASS' if passed else 'FAIL'}, worst corner {worst['corner']} ({figure}) against "
+    return passed, (f"macro: {'PASS' if passed else 'FAIL'} at {', '.join(r['corner'] for r in results)}, "
+                    f"worst corner {worst['corner']} ({figure}) against "
                     f"{worst['limit_dbm']:g} dBm; on-switch margin {worst['margin_ua']:g} uA, IM3 steps 3 +- {WINDOW_TOLERANCE:g}")
 
 

@@ -42,7 +42,8 @@ def test_document_carries_the_tables_and_names_the_run(tmp_path, capsys):
             "ilorcn_mixio, ilorcn_pwr as schematics") in text
     assert "| tt | -37, -35, -33 | 400, 400, 400 | 1.00 | 3.00 | 3.00 | -6.00 | pass |" in text
     assert "| ff_cold | -37, -35, -33 | 400, 400, 400 | 1.00 | 3.00 | 3.00 | -9.00 | pass |" in text
-    assert "macro: PASS, worst corner ff_cold (IIP3 -9.00 dBm)" in text
+    assert "macro: PASS at tt, ff_cold, worst corner ff_cold (IIP3 -9.00 dBm)" in text
+    assert "The corners ss_cold, ss_hot, ff_hot were not run" in text
     assert "Table 4 lists the levels run at ff_cold (-37, -35, -33 dBm a tone)." in text
     assert "| macro/ff_cold/twotone_macro | 3 | 200 | 300 |" in text
     assert "The runs took 10.0 CPU-minutes in all." in text
@@ -52,7 +53,7 @@ def test_document_carries_the_tables_and_names_the_run(tmp_path, capsys):
 def test_document_of_a_failing_run_says_so(tmp_path, capsys):
     root = targets_output(tmp_path, capsys, iip3=(-13.0, -6.0))
     assert doc.main(["--root", str(root), "--out", str(tmp_path / "two-tone.md")]) == 0
-    assert "macro: FAIL, worst corner tt (IIP3 -13.00 dBm)" in (tmp_path / "two-tone.md").read_text()
+    assert "macro: FAIL at tt, ff_cold, worst corner tt (IIP3 -13.00 dBm)" in (tmp_path / "two-tone.md").read_text()
 
 
 @pytest.mark.parametrize("damage", ["no macro", "no run record", "no commit", "no verdict", "garbled corner", "no logs",
@@ -81,6 +82,6 @@ def test_missing_or_garbled_output_fails(tmp_path, capsys, damage):
 
 
 def test_summary_must_list_every_corner():
-    text = "corner tt: levels run -31, -29 dBm a tone\n| a |\n|---|\n| 1 |\nfit over x\n\nSummary: s\n| h |\n|---|\nmacro: PASS, worst corner tt (x)\n"
+    text = "corner tt: levels run -31, -29 dBm a tone\n| a |\n|---|\n| 1 |\nfit over x\n\nSummary: s\n| h |\n|---|\nmacro: PASS at tt, worst corner tt (x)\n"
     with pytest.raises(MeasError, match="every corner"):
         doc.split_macro(text)

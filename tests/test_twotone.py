@@ -376,7 +376,7 @@ def test_window_command_line_passes_and_fails_on_a_missing_or_garbled_point(tmp_
     assert tt.main(["window", "--corner", spec]) == 0
     out = capsys.readouterr().out
     assert "| tt | -37, -35, -33 | 400, 400, 400 | 1.00 | 3.00 | 3.00 | -6.00 | pass |" in out
-    assert "macro: PASS, worst corner tt (IIP3 -6.00 dBm)" in out
+    assert "macro: PASS at tt, worst corner tt (IIP3 -6.00 dBm)" in out
     # a level asked for and not run
     assert tt.main(["window", "--corner", spec.replace("-33", "-33,-31")]) == 1
     assert "no run at -31 dBm" in capsys.readouterr().err
@@ -388,7 +388,7 @@ def test_window_command_line_passes_and_fails_on_a_missing_or_garbled_point(tmp_
     # a corner under the limit fails the command after its table
     spec = write_macro_runs(tmp_path / "ff", "ff_cold", macro_levels(LEVELS[:3], -12.5))
     assert tt.main(["window", "--corner", spec]) == 1
-    assert "macro: FAIL, worst corner ff_cold (IIP3 -12.50 dBm)" in capsys.readouterr().out
+    assert "macro: FAIL at ff_cold, worst corner ff_cold (IIP3 -12.50 dBm)" in capsys.readouterr().out
 
 
 def test_probes_follow_the_netlist(tmp_path):
