@@ -261,6 +261,11 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   wiring capacitors reach counted as a floating island, and the notes said every wiring capacitor
   was kept while the rppd bodies' pieces were folded (bias_vr 37.3 fF to 19.0 fF). Fix: ports are
   exempt and tested, and doc/layout.md says what is folded and what is kept.
+- **The two-tone decks could not read the extracted quad.** They probed the switches' and M1's
+  channel currents by their schematic names (xm2a to xm5b, xm1), which the extraction renumbers
+  and merges (x0, x1, x3, x6 in the quad, x0 in the LNA), so `make two-tone` ran only on the
+  schematic. Fix: the two-tone benches became command benches (char/twotone/run.sh) that find
+  the devices by their connections in the netlist of the run and fill in the deck's probes.
 
 ## Bias layout
 Figures here are from the kit's DRC deck, LVS and the extracted layout unless stated.
