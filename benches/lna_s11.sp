@@ -3,12 +3,14 @@
 * lna_s11.sp   LNA input reflection with its coils, 5.4 to 5.6 GHz
 *------------------------------------------------------------------------------
 * The LNA between its lumped coils, biased by ilorcn_bias through the gate feed of ilorcn_pwr
-* (enabled), with a stand-in for resonator 1 at the drain.
+* (enabled), its drain loaded by the transformer, the quad and ilorcn_mixio as in the macro.
 .include ../cells/ilorcn_coils.spice
 .include ../cells/ilorcn_bias.spice
 .include ../cells/ilorcn_bias_ref.spice
 .include ../cells/ilorcn_bias_vr.spice
 .include ../cells/ilorcn_pwr.spice
+.include ../cells/ilorcn_quad.spice
+.include ../cells/ilorcn_mixio.spice
 
 * supplies and enables
 Vdd   vdd   0     {vdd}
@@ -28,14 +30,17 @@ XP    vdd   0     en_pd en_fc pd    pdb   vbn   g     vbpr  vbp   ilorcn_pwr
 XLG   rfin  in    ilorcn_lg
 XLS   s     0     ilorcn_ls
 
-* resonator 1, metered
-* In the macro the drain sees 310 ohm at 5.5 GHz through the loaded transformer. L1 alone (2.0 nH)
-* would resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which
-* resonates the drain's design capacitance (Cd, M1 and the 10 fF that the wire was allowed) at
-* 5.5 GHz, with 680 ohm for the tank and secondary losses.
+* coupling network and mixer as in the macro, LO static in state A, drain current metered
 Vmd   vdd   vddd  0
-XL1   vddd  d     ilorcn_lg  l=2.43n
-Rtank vddd  d     680
+XT    vddd  d     sa    ct    sb    ilorcn_xfmr
+XQ    sa    sb    lop   lon   ifp   ifn   vdd   ilorcn_quad
+XM    ct    ifp   ifn   vbp   vdd   0     ilorcn_mixio
+Vlop  lops  0     0.6
+Vlon  lons  0     0
+Rlop  lops  lop   50
+Rlon  lons  lon   50
+Rload ifp   ifn   10k
+Cload ifp   ifn   2p
 
 * device
 XLNA  in    g     s     d     ibn   vbn   0     ilorcn_lna
