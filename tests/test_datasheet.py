@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "meas"))
 import datasheet as ds  # noqa: E402
+import rcn_sweep  # noqa: E402
 from ilorcn_meas import MeasError  # noqa: E402
 
 
@@ -66,14 +67,21 @@ def test_figures_of_a_run_folder(tmp_path):
         ds.figures_of(tmp_path / "none")
 
 
-def test_rcn_table_from_the_record(tmp_path):
-    path = tmp_path / "rcn.md"
-    path.write_text("| k | ai | x_ms |\n|---|---|---|\n| 0.20 | 0.722 | 10.91 |\n| 0.50 | 1.572 | 23.80 |\n"
-                    "| 0.90 | 1.100 | 17.0 |\n")
-    assert ds.read_rcn_table(path) == [(0.2, 0.722), (0.5, 1.572), (0.9, 1.1)]
-    path.write_text("| k | ai |\n|---|---|\n| 0.20 | 0.722 |\n")
+def test_rcn_figure_and_record_of_one_run(tmp_path):
+    case = ROOT / "tests" / "cases" / "rcn_sweep"
+    record, figure = tmp_path / "rcn-sweep.md", tmp_path / "rcn.png"
+    args = [str(case / "tt"), "--cells", str(case / "cells"), "--out", str(record), "--img", str(figure)]
+    assert rcn_sweep.main(args + ["--commit", "abc1234"]) == 0
+    assert ds.read_rcn(record, figure).startswith("the rcn_sweep run of commit abc1234 on ")
+    other = tmp_path / "other"
+    other.mkdir()
+    assert rcn_sweep.main(args[:-4] + ["--out", str(other / "rcn-sweep.md"), "--img", str(figure),
+                                       "--commit", "def5678"]) == 0
     with pytest.raises(MeasError):
-        ds.read_rcn_table(path)
+        ds.read_rcn(record, figure)
+    record.write_text("# RCN k-sweep\n\n| k | ai |\n|---|---|\n| 0.20 | 0.722 |\n| 0.50 | 1.572 |\n| 0.90 | 1.1 |\n")
+    with pytest.raises(MeasError):
+        ds.read_rcn(record, figure)
 
 
 def test_generator_fails_on_a_missing_run(tmp_path):
