@@ -1,4 +1,4 @@
-* headers of the cells of the rcn_sweep run of commit 28cd1bd, bodies left out
+* headers of the cells of an rcn_sweep run (tt, extracted), bodies left out
 * sg13g2_tielo, extracted by Magic
 .subckt sg13g2_tielo L_LO VDD VSS
 .ends

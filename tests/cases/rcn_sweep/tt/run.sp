@@ -1,2 +1,2 @@
 * run at tt, 1.2 V, 27 C
-* title line of the rcn_sweep run deck of commit 28cd1bd
+* title line of an rcn_sweep run deck (tt, extracted)

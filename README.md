@@ -102,16 +102,17 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in si
 
 Other targets: `make BENCH` runs one bench at the typical corner (function, conv, s11, nf, idd,
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling
-network with the LO static (doc/rcn-sweep.md); `make fcn-sweep` steps the fast-charge count
-(doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO common mode (doc/lo-cm-sweep.md); `make
-two-tone` runs the LNA, mixer and whole-macro two-tone decks at five corners (doc/two-tone.md,
-about two CPU-hours); `make seq` builds the sequencer for d_cosim and as kit cells and `make
-seq-test` runs its Icarus bench; `make seq-flow` takes it through the kit's stock OpenROAD flow
-into build/seq_flow and times the routed layout at the slow and fast corners (the bench
-seq_flow, doc/blocks/seq.md); `make model` builds the real-number model's run and `make
-model-test` runs its self-checking bench (doc/blocks/model.md); `make datasheet` writes
-doc/datasheet.md and its plots from the last sign-off run (meas/datasheet.py). Block
-characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml BENCH --corner NAME`.
+network with the LO static (part of `make test`) and `make rcn-record` writes doc/rcn-sweep.md;
+`make fcn-sweep` steps the fast-charge count (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO
+common mode (doc/lo-cm-sweep.md); `make two-tone` runs the LNA, mixer and whole-macro two-tone
+decks at five corners (doc/two-tone.md, about two CPU-hours); `make seq` builds the sequencer for
+d_cosim and as kit cells and `make seq-test` runs its Icarus bench; `make seq-flow` takes it
+through the kit's stock OpenROAD flow into build/seq_flow and times the routed layout at the slow
+and fast corners (the bench seq_flow, doc/blocks/seq.md); `make model` builds the real-number
+model's run and `make model-test` runs its self-checking bench (doc/blocks/model.md); `make
+datasheet` writes doc/datasheet.md and its plots from the last sign-off run (meas/datasheet.py).
+Block characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml BENCH --corner
+NAME`.
 
 Operating conditions that the rows assume: LO DC coupled, common mode 0.30 V (0.20 to 0.35 V allowed,
 doc/lo-cm-sweep.md), each side +-0.3 V through 50 ohm; CLK 20 MHz; FCN held static while EN is

@@ -315,10 +315,12 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   it after loading, so two layout builds at once (the faults' copies build in parallel) race on
   the same file. Fix: each klayout run of mk/layout.mk gets a TMPDIR of its own under build/tmp.
 
-- **`make rcn-sweep` stops on a warning** (2026-12-23): its check refuses any "singular matrix"
-  line, and the operating point of its bench-only rppd gate feeds (XRga to XRgc) now starts with
-  one before ngspice's gmin stepping completes. Not fixed: the datasheet's RCN curve reads the
-  recorded table of doc/rcn-sweep.md (schematic, before the quad's halves and Cex of 12.6u).
+- **`make rcn-sweep` stops on a singular matrix** (2026-12-23) at the bench's own rppd gate feed.
+  Cause: ideal 25 uA stand-ins for the bias drove IBN past the rppd model's vmax at the first
+  Newton step, and the gate feed had been retyped (40u against 38.2u in ilorcn_pwr). Fix: the
+  bench runs ilorcn_analog_open with the real bias and power switches through `signoff sim
+  char/rcn.toml`, ngspice's errors (not a singular matrix that gmin stepping recovers) fail it in
+  meas/rcn_sweep.py, and `make rcn-record` generates doc/rcn-sweep.md and its figure.
 
 ## Sequencer layout
 - **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the

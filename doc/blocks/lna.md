@@ -40,9 +40,7 @@ With the secondary series-resonant and loaded by the quad's input resistance R_M
 reflected conductance at the primary is k^2*L2/(L1*R_MIX) (parallel form). Critical coupling is
 the power match k_c^2 = L1*R_MIX/(L2*R_LNA); there the loop current over M1's drain current is
 0.5*sqrt(R_LNA/R_MIX), and it is flat in k to first order: Ai/Ai_max = 2x/(1+x^2), x = k/k_c.
-Measured (`make rcn-sweep`, doc/rcn-sweep.md): R_LNA 504 ohm, R_MIX 53 ohm (series form),
-theory 1.54, peak 1.645 near k = 0.6, 1.572 at k = 0.5; within 5% of the peak from k = 0.45 to
-0.75.
+The measured sweep, with R_LNA, R_MIX and the peak, is doc/rcn-sweep.md (`make rcn-record`).
 
 ## Measured
 Command: `signoff sim char/ilorcn_char.toml lna_ac --corner C --schematic` (deck
