@@ -13,6 +13,11 @@ if [ "${#points[@]}" -ne "$npoints" ]; then
   echo "error: ${#points[@]} point folders for $corner in $dir, expected $npoints" >&2; exit 1
 fi
 
+# the run: commit, date of the first point, netlist of the drawn cells
+netlist=schematic
+grep -q ', extracted by the project' "${points[0]}/cells.spice" 2>/dev/null && netlist=extracted
+echo "run $corner commit $(git rev-parse --short HEAD) date $(date -u -r "${points[0]}/run.log" +%F) netlist $netlist"
+
 # one row a point
 echo "corner $param $*"
 for d in "${points[@]}"; do

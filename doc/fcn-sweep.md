@@ -7,7 +7,8 @@ sequencer in d_cosim, CLK 20 MHz, EN just after a CLK falling edge (the longest 
 with the AND clock gate). Figures are from the measurement
 code (`meas/ilorcn_meas.py wake`): t_wake = EN to the last entry of LNA current and IF common
 mode into +-1% of their final values; t_ready = EN to READY; margin = t_ready - t_wake.
-Schematic simulation, run on 2026-12-23 with the cells of this revision.
+Schematic simulation of an earlier revision, before the drawn cells were extracted. The next
+full run of the target writes this record again from its own table.
 
 | FCN | t_wake ss_cold (us) | t_ready ss_cold (us) | margin ss_cold (us) | t_wake tt (us) | t_ready tt (us) | margin tt (us) |
 |---|---|---|---|---|---|---|

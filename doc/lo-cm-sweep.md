@@ -5,7 +5,8 @@ signoff/ilorcn.toml conv --at locm=0.2,...,0.45` (conversion gain at 5 MHz IF an
 mode with the LO running, +-0.3 V a side) and `signoff sim signoff/ilorcn.toml offset --samples 0
 --at locm=...` (IF common mode with the LO at its DC level, both gates at the common mode, the
 wake-up state and the hardest for the tail). Table in build/sweeps/lo_cm_sweep.txt. Schematic
-simulation, run on 2026-12-23 with the cells of this revision.
+simulation of an earlier revision, before the drawn cells were extracted. The next full run of
+the target writes this record again from its own table.
 
 | LO CM (V) | gain ss_cold (dB) | IF CM, LO running, ss_cold (mV) | IF CM, LO at DC level, ss_cold (mV) | gain ff_hot (dB) | IF CM, LO running, ff_hot (mV) | IF CM, LO at DC level, ff_hot (mV) |
 |---|---|---|---|---|---|---|
