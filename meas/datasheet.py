@@ -126,19 +126,23 @@ def gain_nf_against_if(folder):
 
 
 def two_tone_levels(folder):
-    """(level dBm, fundamental dBm, IM3 dBm) of the macro's level runs at tt, both outputs
-    referred to the source EMF through the gain run's gain at 5 MHz (doc/two-tone.md)."""
-    gain = twotone.read_figures(twotone.bench_runs(folder / "gain", "twotone_gain") / "tt")
-    per_emf = 10 ** (need(gain, "gain_emf_db", "the two-tone gain run at tt") / 20)
-    points = []
-    for level, values in twotone.runs(twotone.bench_runs(folder / "tt", "twotone_macro"), "tt").items():
-        where = f"twotone_macro at {level:g} dBm"
-        emf = (need(values, "emf1_mv", where) + need(values, "emf2_mv", where)) / 2 * 1e-3
-        points.append((dbm(emf), dbm(need(values, "if1_mv", where) * 1e-3 / per_emf),
-                       dbm(need(values, "if_lo_uv", where) * 1e-6 / per_emf)))
-    if len(points) < 3:
+    """(level dBm, fundamental dBm, IM3 dBm) of the macro's level runs at tt (make two-tone-macro),
+    both outputs referred to the source EMF through the fundamental's gain at the lowest level,
+    the small-signal gain at 10 MHz (doc/two-tone.md)."""
+    runs = twotone.runs(twotone.bench_runs(folder / "macro" / "tt", "twotone_macro"), "tt")
+    if len(runs) < 3:
         raise MeasError(f"{folder}: fewer than three level runs of twotone_macro at tt")
-    return sorted(points)
+    rows = []
+    for level, values in sorted(runs.items()):
+        where = f"twotone_macro at {level:g} dBm"
+        emf1, emf2, if1, im3 = need(values, "emf1_mv", where), need(values, "emf2_mv", where), \
+            need(values, "if1_mv", where), need(values, "if_lo_uv", where)
+        rows.append(((emf1 + emf2) / 2 * 1e-3, if1 * 1e-3, im3 * 1e-6))
+    emf_low, if_low, _ = rows[0]
+    per_emf = if_low / emf_low
+    if not per_emf > 0:
+        raise MeasError(f"{folder}: no fundamental at the lowest level")
+    return [(dbm(emf), dbm(fund / per_emf), dbm(im3 / per_emf)) for emf, fund, im3 in rows]
 
 
 # ---- plots
@@ -400,8 +404,9 @@ in phase, and the model's own figures measured on its output.
 
 Figure 2 shows the fundamental and the 5 MHz IM3 of the whole macro referred to the input
 against the input power per tone at tt, from the recorded two-tone runs of the whole macro at tt
-(char/twotone.toml, benches twotone_gain and twotone_macro, schematic, tones at LO+10 and LO+15
-MHz), both referred through the gain at 5 MHz, with the intercept of their fit ({two_tone_iip3:.1f} dBm) and that of
+(`make two-tone-macro`, char/ilorcn_twotone.toml, extracted core, tones at LO+10 and LO+15 MHz),
+both referred through the small-signal gain of the fundamental, with the intercept of their fit
+({two_tone_iip3:.1f} dBm) and that of
 the model at tt ({tt_model['iip3_dbm']:.1f} dBm, extracted core).
 
 ## 6. Wake-up sequence

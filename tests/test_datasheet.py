@@ -101,3 +101,48 @@ def test_layout_pictures_must_exist(tmp_path):
     (img / f"layout_{ds.LAYOUTS[-1]}.png").write_bytes(b"")
     lines = ds.layout_images(img, out).splitlines()
     assert lines[0] == "![ilorcn_lna](img/layout_ilorcn_lna.png)" and len(lines) == len(ds.LAYOUTS)
+
+
+# ---- two-tone levels of the macro
+
+def _macro_runs(root, levels, iip3_dbm=-5.0, gain=3.0, drop=None):
+    from ilorcn_twotone import emf
+    intercept = emf(iip3_dbm)
+    for level in levels:
+        folder = root / "macro" / "tt" / "twotone_macro" / "spec" / "twotone_macro" / f"tt_prf_{level:.1f}"
+        folder.mkdir(parents=True)
+        x = emf(level)
+        figures = {"emf1_mv": x * 1e3, "emf2_mv": x * 1e3, "if1_mv": gain * x * 1e3,
+                   "if_lo_uv": gain * x ** 3 / intercept ** 2 * 1e6}
+        figures.pop(drop, None)
+        (folder / "command.log").write_text("".join(f"{k} = {v:.9g}\n" for k, v in figures.items()))
+
+
+def test_two_tone_levels_known_cubic(tmp_path):
+    _macro_runs(tmp_path, (-35, -31, -27), iip3_dbm=-5.0, gain=3.0)
+    points = ds.two_tone_levels(tmp_path)
+    assert [round(p[0], 6) for p in points] == [-35, -31, -27]
+    for level, fundamental, im3 in points:
+        assert fundamental == pytest.approx(level, abs=1e-6)
+        assert (3 * level - im3) / 2 == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_two_tone_levels_refers_through_the_lowest_level(tmp_path):
+    # A gain that falls by half at the top level must show as a 6 dB drop of the fundamental.
+    root = tmp_path
+    _macro_runs(root, (-35, -31), gain=3.0)
+    _macro_runs(root, (-27,), gain=1.5)
+    points = ds.two_tone_levels(root)
+    assert points[-1][1] == pytest.approx(-27 - 20 * 0.30103, abs=1e-3)
+    assert points[0][1] == pytest.approx(-35, abs=1e-6)
+
+
+def test_two_tone_levels_missing_figure_or_levels_fail(tmp_path):
+    _macro_runs(tmp_path / "a", (-35, -31, -27), drop="if_lo_uv")
+    with pytest.raises(MeasError):
+        ds.two_tone_levels(tmp_path / "a")
+    _macro_runs(tmp_path / "b", (-35, -31))
+    with pytest.raises(MeasError):
+        ds.two_tone_levels(tmp_path / "b")
+    with pytest.raises(MeasError):
+        ds.two_tone_levels(tmp_path / "none")

@@ -83,6 +83,21 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   50 mV, the gain (4/pi) X_ch RLeff cannot exceed about (4/pi)*0.56 V/0.1 V*RLeff/RL, 16.3 dB,
   before switching losses. More gain needs a higher IF common mode or a smaller linear input;
   both are budget lines of the plan and neither was changed.
+- **The 1 MHz NF was held out of reach by a plan line, not by a row.** All three attempts kept
+  I_tail/(2 X_ch) at 50 mV, while the whole macro's transistor two-tone put IIP3 about 13 dB
+  above the -18 dBm row. Cause: the linear-input line was a first-cut budget that was never
+  checked against the two-tone. Fix (attempt 4, kept): the line is 35 mV at every corner, held by
+  the macro's two-tone at five corners (IIP3 >= -12 dBm, doc/two-tone.md). L1 3.0 nH with Cd
+  10.4u raises X_ch, and RL and the R_R units of 1.7u x 3.1u lower the V/R tail to 1.09 mA at the
+  same I_tail*RL. On the extracted core the 1 MHz estimate is 10.95 to 12.29 dB (ss_hot), the 5 MHz
+  estimate 8.23 to 9.92 dB, the transient gain 16.07 (ff_hot) to 17.61 dB, Vlin 36.6 mV least
+  (ss_cold) and the supply 1.733 mA at tt (`signoff sim signoff/ilorcn.toml nf|conv|idd`, cells
+  of commit a2d8c8d). The stretch rows of gain (15 dB) and of the 5 MHz estimate (10 dB) are met
+  at every corner.
+- **Cd at 10u left the fast corners short of gain.** With L1 at 3.0 nH resonator 1 is sharper,
+  and Cd 10u (a tuning of the slow corners) gave an implied gain of 15.17 dB at ff_hot and
+  Vlin 35.3 mV at ss_cold. Cause: the bcs capacitors of the fast corners pull the resonance up.
+  Fix: Cd 10.4u, centred on the corners and the crossings together (doc/blocks/lna.md, Table 4).
 
 ## Power switches and sequencer
 - **d_cosim vector order.** The first node of a bridge list is the vector's most significant bit,
@@ -177,6 +192,14 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   passed every test, because a memoryless cubic gives equal lower and upper intercepts. Fix:
   cases with unequal lower and upper products in both orders; each mutation now fails.
 
+- **The gate-injection bench's post script failed in the shell.** Its vector name v(inj) was
+  passed unquoted, and the shell read the parenthesis. Fix: the name is quoted in
+  char/mixer.toml.
+- **The LNA's block bench held a stand-in for resonator 1** (the coil model at 2.43 nH with
+  680 ohm), tuned to the old Cd, which the retune of L1 and Cd would have left behind. Fix:
+  benches/lna_s11.sp loads the drain with the transformer, the quad (LO static) and
+  ilorcn_mixio, and char/lna/lna_ac.sp is biased by ilorcn_bias and ilorcn_pwr.
+
 ## Two-tone runs
 - **The LNA stage read the mixer's distortion.** The first interface between the stages was the RF
   current from D into the primary, read in the macro with the LO static. It put the LNA's IIP3 at
@@ -269,6 +292,12 @@ A limit still missed after three recorded attempts stays in signoff/pending with
 
 ## Bias layout
 Figures here are from the kit's DRC deck, LVS and the extracted layout unless stated.
+- **R_R units of 2u x 3.7u were refused as an extraction.** The rebalanced core first lengthened
+  the RL and R_R units from 3.1u to 3.7u. The merge folds each rppd body's wiring piece (the
+  resistor model carries that capacitance itself), and the longer bodies left 19.05 of Magic's
+  40.78 fF in ilorcn_bias_vr, under the half that the sign-off requires of an extracted netlist.
+  Fix: units of 1.7u x 3.1u, the same resistance (514 ohm with the model's heads) on less area,
+  which keep 17.0 of 33.3 fF. Their matching area is 15% smaller than the 2u x 3.1u units'.
 - **pSD.b, EXTB.b, EXTB.c and Sal.b between the R_R units** at 2.6 um pitch (0.6 um between
   bodies): the implant and salicide blocks of neighbouring units stood 0.2 um apart. Fix: 2.3 um
   pitch, so that the blocks of neighbours merge.

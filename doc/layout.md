@@ -71,14 +71,21 @@ pin (postsim=0). Every other wiring capacitor is kept unchanged, and so is every
 a net that another element reaches (the quad's untied substrate) or on a port. A port reached
 only by capacitors is never folded, because the level above drives it. Table 2 lists the
 islands and the wiring capacitance before and after the merge (`make pex` on commit 28cd1bd,
-with the same netlists once ports were exempted).
+with the same netlists once ports were exempted, and on commit 5ed16b2 for the two cells that the
+rebalanced core redrew).
 
 | Cell | Islands folded | Wiring, Magic (fF) | Wiring, merged (fF) |
 |---|---|---|---|
-| ilorcn_lna | 1 (the replica's rppd XRT) | 55.9 | 55.8 |
+| ilorcn_lna, Cd 13.5u (28cd1bd) | 1 (the replica's rppd XRT) | 55.9 | 55.8 |
+| ilorcn_lna, Cd 10.4u (5ed16b2) | 1 | 55.5 | 55.4 |
 | ilorcn_quad | 0 | 186.7 | 186.7 |
 | ilorcn_bias_ref | 20 (the RD, RDEG and RS units and their dummies) | 275.2 | 218.8 |
-| ilorcn_bias_vr | 22 (the twenty R_R units and two dummies) | 37.3 | 19.0 |
+| ilorcn_bias_vr, units 2u x 3.1u (28cd1bd) | 22 (the twenty R_R units and two dummies) | 37.3 | 19.0 |
+| ilorcn_bias_vr, units 1.7u x 3.1u (5ed16b2) | 22 | 33.3 | 17.0 |
+
+The sign-off refuses a netlist that keeps under half of the wiring that Magic finds. The body
+pieces grow with the rppd's area, so R_R units of 2u x 3.7u (the same resistance as 1.7u x 3.1u)
+left 19.05 of 40.78 fF and were refused; the narrower units keep 51%.
 
 Folding the 42 islands of the bias cells took conv at tt from 196 s to 157 s with the same gain
 (14.789 dB, `signoff sim signoff/ilorcn.toml conv --corner tt`).
@@ -112,8 +119,9 @@ one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit i
 
 Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
 match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
-merged netlist (doc/blocks/lna.md, Table 4); Cd and the coils are unchanged, because resonator 1
-stays centred at 5.50 GHz. At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
+merged netlist (doc/blocks/lna.md, Table 3). The rebalanced core (L1 3.0 nH) then centred Cd at
+10.4u on the extracted core, at the corners and the crossings together (doc/blocks/lna.md,
+Table 4). At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
 
 ## 4. Planted layout fault
 

@@ -18,7 +18,7 @@ extracted layout.
   holds S low in power-down.
 - IBN: MPO (50u/1u) mirrors 2.5x the core branch: 25.8 uA at tt into the LNA's replica diode.
 - V/R tail generator: VREF = (2/3)*VDD from three equal rppd units. MR, one unit of MT
-  (16u/0.5u), drives X into R_R = 20 segments of RL's geometry (2u x 3.1u) in series. An NMOS
+  (16u/0.5u), drives X into R_R = 20 segments of RL's geometry (1.7u x 3.1u) in series. An NMOS
   pair MA1 (X) / MA2 (VREF) with a PMOS mirror load forces V(X) = VREF, so I_R = VREF/R_R and
   the tail MT (14 units) carries I_tail = 14*I_R: I_tail*RL = (14/20)*(2/3)*VDD = 0.56 V at
   1.2 V, free of process and temperature because RL/R_R = 1/20 by construction. VREF at 2/3 of
@@ -36,8 +36,9 @@ extracted layout.
 The start-up and loop figures come from the sign-off benches, run one corner at a time from the
 repository root with `signoff sim signoff/ilorcn.toml BENCH --corner NAME`. The others come from
 the block runs `signoff sim char/ilorcn_char.toml BENCH --corner NAME` (benches listed in
-char/mixer.toml). Table 1 lists them at the five corners, run on 2026-12-23 with the 1.3 mA tail
-(R_R of 2u x 3.1u units, I_R about 93 uA at tt).
+char/mixer.toml). Table 1 lists them at the five corners, run on 2026-12-23 at commit 5ed16b2 with
+the 1.09 mA tail (R_R of 1.7u x 3.1u units, I_R about 78 uA at tt), the bias cells extracted in
+the sign-off benches and schematic in the block runs.
 
 Table 1. Bias figures at the five corners.
 
@@ -45,17 +46,17 @@ Table 1. Bias figures at the five corners.
 |---|---|---|---|---|---|---|
 | Core's own VDD current at the end of each case over its operating point, worst of three cases | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | startup, iref_ratio |
 | Start-up branch current from VDDSU once started, largest of three cases (nA) | 143 | 134 | 84 | 238 | 152 | startup, isu_na |
-| Core's own VDD current at its operating point (uA; incl. IBN and I_R) | 166.2 | 128.3 | 156.9 | 179.9 | 219.3 | startup, icore_op |
-| EN_PD falling to IBN within 1% of final (us) | 0.166 | 0.244 | 0.209 | 0.132 | 0.117 | startup, startup_ibn_us |
-| EN_PD falling to the cell's current within 1% of final, filter not bypassed (us) | 0.665 | 0.893 | 0.801 | 0.539 | 0.497 | startup, startup_cell_us |
-| Power-down current, VDD + VDDSU (uA; limit 0.1 at ff_hot) | 0.0005 | 0.00002 | 0.0059 | 0.0004 | 0.055 | startup, ipd_bias_ua (initial point of the PD-release case) |
+| Core's own VDD current at its operating point (uA; incl. IBN and I_R) | 153.1 | 116.7 | 145.9 | 164.5 | 204.3 | startup, icore_op |
+| EN_PD falling to IBN within 1% of final (us) | 0.179 | 0.263 | 0.229 | 0.140 | 0.124 | startup, startup_ibn_us |
+| EN_PD falling to the cell's current within 1% of final, filter not bypassed (us) | 0.664 | 0.900 | 0.802 | 0.538 | 0.488 | startup, startup_cell_us |
+| Power-down current, VDD + VDDSU (uA; limit 0.1 at ff_hot) | 0.0005 | 0.00002 | 0.0058 | 0.0003 | 0.054 | startup, ipd_bias_ua (initial point of the PD-release case) |
 | Power-down current from a 2 us transient (uA) | 0.0005 | 0.00002 | 0.0058 | 0.0004 | 0.055 | mixer_pd, mix_pd_bias_ua |
 | IBN (uA) | 25.8 | 16.3 | 28.0 | 24.5 | 40.4 | mixer_dc, mix_ibn_ua |
-| V/R loop phase margin, FC=0 / FC=1 (deg) | 88.6 / 100.4 | 87.3 / 107.6 | 92.7 / 101.6 | 85.2 / 98.8 | 90.2 / 95.5 | vrloop, vr_pm_fc0_deg and vr_pm_fc1_deg |
-| V/R loop gain at DC (dB) | 34.0 | 37.6 | 27.5 | 36.9 | 30.2 | vrloop, vr_t0_db_fc0 |
-| V/R loop unity gain, FC=0 / FC=1 (MHz) | 19.7 / 6.9 | 18.4 / 7.2 | 13.9 / 4.9 | 27.6 / 9.4 | 20.9 / 7.0 | vrloop, vr_fu_mhz_fc0 and vr_fu_mhz_fc1 |
-| PD release to VN within 1% (us), FC stand-in | 0.168 | 0.232 | 0.211 | 0.134 | 0.125 | mixer_supd, bias_vn_start_us |
-| PD release to VBP within 1 mV of final (us), FC on | 0.371 | 0.565 | 0.468 | 0.293 | 0.263 | mixer_supd, bias_vbp_settle_us |
+| V/R loop phase margin, FC=0 / FC=1 (deg) | 89.2 / 103.0 | 87.9 / 113.5 | 92.3 / 104.3 | 86.5 / 100.7 | 90.5 / 96.3 | vrloop, vr_pm_fc0_deg and vr_pm_fc1_deg |
+| V/R loop gain at DC (dB) | 35.2 | 38.3 | 30.5 | 37.6 | 32.0 | vrloop, vr_t0_db_fc0 |
+| V/R loop unity gain, FC=0 / FC=1 (MHz) | 21.1 / 7.6 | 19.7 / 9.0 | 14.9 / 5.5 | 29.7 / 10.2 | 22.6 / 7.6 | vrloop, vr_fu_mhz_fc0 and vr_fu_mhz_fc1 |
+| PD release to VN within 1% (us), FC stand-in | 0.156 | 0.212 | 0.193 | 0.126 | 0.120 | mixer_supd, bias_vn_start_us |
+| PD release to VBP within 1 mV of final (us), FC on | 0.348 | 0.540 | 0.438 | 0.276 | 0.248 | mixer_supd, bias_vbp_settle_us |
 
 The core's own current ends equal to its operating point in every case (within 3e-6), so the
 start-up leaves no error of its own. IF common mode and I_tail over the corners are in
@@ -144,7 +145,7 @@ takes its sources and drains up on Metal1 and its gates down on poly, to Metal2 
 channel between rows, and each track ends on the trunk of its net. VDDSU is a port and a net of
 its own (MS1's source and MS3's drain only, with its own tracks and trunk).
 
-ilorcn_bias_vr is 57.3 um x 12.2 um: MR (16u/0.5u in two fingers) in its own well at the left,
+ilorcn_bias_vr is 50.7 um x 12.2 um: MR (16u/0.5u in two fingers) in its own well at the left,
 and the 20 units of R_R in one row with a substrate tie under it.
 
 ### Matching
@@ -161,10 +162,10 @@ Table 4. Matched groups.
 | MA3 / MA4 | 5u/1u PMOS | one 6-finger device, A B B A on shared VDD strips; the end fingers share MA3's drains and are shorted whole on AM |
 | RD1, RD2, RD3 | rppd 0.5u x 25u | three segments each, nine side by side at 0.8 um pitch; a dummy at each end |
 | RDEG, RS | rppd 0.5u x 18.5u, 15.5u | four segments and one, each group between dummies, 1.4 um from the next group |
-| R_R | rppd 2u x 3.1u | 20 units in one row at 2.3 um pitch, a dummy at each end |
+| R_R | rppd 1.7u x 3.1u | 20 units in one row at 2.0 um pitch, a dummy at each end |
 
 RD and RDEG are split into equal series segments in the schematic as in the layout (same total
-length and width). Every R_R unit is the rppd PCell at w=2u, l=3.1u, unrotated: RL must be
+length and width). Every R_R unit is the rppd PCell at w=1.7u, l=3.1u, unrotated: RL must be
 placed the same way when ilorcn_mixio is drawn, so that RL/R_R = 1/20 holds with the same heads.
 Dummy resistors have both heads on VSS and dummy transistors are shorted, so LVS drops them.
 
@@ -284,4 +285,4 @@ The idd bench took twice as long on the one-finger netlist (73 MOS instances in 
   neighbours and fast-charge off, and 0.58 us with fast-charge held on (Table 7a), over the
   0.3 us that the wake-up budget gives the bias start. The wake-up row judges the macro's own
   sequence.
-- RL in ilorcn_mixio must be drawn as the R_R unit is (rppd PCell, w=2u, l=3.1u, unrotated).
+- RL in ilorcn_mixio must be drawn as the R_R unit is (rppd PCell, w=1.7u, l=3.1u, unrotated).

@@ -21,10 +21,10 @@ turns the bias current into VBN (0.461 V at tt with 25 uA); the 20 kohm rppd fee
 | Replica | 6u/0.13u, 1 finger (a unit of M1) | 12 units; DIBL at Vds 1.2 V against ~0.5 V lifts the ratio to 20: 25 uA gives 0.50 mA |
 | Cdc | cap_cmim 36.5u x 36.5u, ~2.0 pF | 14 ohm at 5.5 GHz, absorbed in Lg; top plate on G, so that the bottom plate's 14 fF to the substrate loads IN |
 | Cex | cap_cmim 12.6u x 12.6u, ~0.24 pF | Ct = Cgg (~0.19 pF) + Cex ~ 0.4 pF: gm*Ls/Ct (gm 7.4 mS) plus coil loss ~ 50 ohm; 12.6u recentres the match on the extracted core |
-| Cd | cap_cmim 13.5u x 13.5u, ~0.28 pF | resonates L1 = 2.0 nH with M1's drain, the wire and the coil estimate; stays well above zero for the recentring after extraction |
+| Cd | cap_cmim 10.4u x 10.4u, ~0.17 pF | resonates L1 = 3.0 nH with M1's drain, the wire and the coil estimate; centred between the slow and fast capacitor corners on the extracted core (section on tuning) |
 | Lg | 1.4 nH, Q 10 | (Lg + Ls) resonates Ct and Cdc at 5.5 GHz |
 | Ls | 1.9 nH, Q 10 | sets Gm ~ 0.84/(w*Ls) ~ 14 mS, nearly independent of gm and corner |
-| L1 | 2.0 nH, Q 10 | R_LNA = Q*w*L1 parallel M1's output, 0.50 kohm; sets the channel current X_ch so that I_tail/(2 X_ch) >= 50 mV with the 1.3 mA tail (doc/blocks/mixer.md) |
+| L1 | 3.0 nH, Q 10 | R_LNA = Q*w*L1 parallel M1's output, 0.71 kohm (doc/rcn-sweep.md); sets the channel current X_ch as high as I_tail/(2 X_ch) >= 35 mV allows with the 1.09 mA tail (doc/blocks/mixer.md) |
 | L2 | 1.55 nH whole secondary, Q 10 | resonates the quad's input reactance (-103 ohm series at 5.5 GHz with 192u/0.3u switches) |
 | k | 0.5 | on the flat top of the RCN curve (peak near 0.6, 4.4% higher) |
 | kab | 0.4 | estimated coupling of the two secondary halves; halves are l2/(2(1+kab)) so SA-SB is l2 |
@@ -43,29 +43,27 @@ the power match k_c^2 = L1*R_MIX/(L2*R_LNA); there the loop current over M1's dr
 The measured sweep, with R_LNA, R_MIX and the peak, is doc/rcn-sweep.md (`make rcn-record`).
 
 ## Measured
-Command: `signoff sim char/ilorcn_char.toml lna_ac --corner C --schematic` (deck
-char/lna/lna_ac.sp; real ilorcn_quad and ilorcn_mixio; bench stand-ins: 25 uA into IBN, an rppd
-gate feed, the tail gate from a diode unit of MT fed 93 uA; LO static in state A), run with the
-cells of this revision: the LNA's schematic has no wire loads, since its extracted netlist
-brings them.
+Command: `signoff sim char/ilorcn_char.toml lna_ac --corner C` (deck char/lna/lna_ac.sp: the
+macro's RF path with ilorcn_bias and ilorcn_pwr enabled, the real quad and ilorcn_mixio, LO static
+in state A; schematic cells, so the LNA carries no wiring), commit 5ed16b2, 2026-12-23.
 
 | Corner | I(M1) mA | S11 max 5.4-5.6 GHz dB | X at 5.5 GHz mS | Gm mS | RCN Ai | NF to the quad dB |
 |---|---|---|---|---|---|---|
-| tt | 0.501 | -15.7 | 23.4 | 15.3 | 1.54 | 6.1 |
-| ss_cold | 0.427 | -21.7 | 23.1 | 14.7 | 1.57 | 4.7 |
-| ss_hot | 0.482 | -21.1 | 24.1 | 14.7 | 1.65 | 6.8 |
-| ff_cold | 0.505 | -11.4 | 20.3 | 14.8 | 1.37 | 5.7 |
-| ff_hot | 0.572 | -10.6 | 20.2 | 14.6 | 1.39 | 7.7 |
+| tt | 0.512 | -17.7 | 28.8 | 16.5 | 1.74 | 5.6 |
+| ss_cold | 0.299 | -12.8 | 25.5 | 13.7 | 1.85 | 5.1 |
+| ss_hot | 0.527 | -13.2 | 28.1 | 15.3 | 1.84 | 6.5 |
+| ff_cold | 0.495 | -14.0 | 25.9 | 16.2 | 1.60 | 4.9 |
+| ff_hot | 0.818 | -12.8 | 27.2 | 17.2 | 1.58 | 6.4 |
 
 NF here is the RF-band noise figure from the 50-ohm source to the quad's differential input
 current (.noise, 290 K reference), not the receiver's DSB figure. X is the current in the
 secondary per volt at RFIN, which includes the current into the quad's gate, junction and wire
-capacitances; the switch channels carry about half of it (12.3 mS at tt, doc/blocks/mixer.md).
+capacitances; the switch channels carry about half of it (doc/blocks/mixer.md, Table 5).
 The LNA's stability is the sign-off bench's (benches/stab.sp, row lna_stability).
 
 ## Layout
 `layout/ilorcn_lna.py` draws the core from the kit's PCells (`make layout` writes
-build/gds/ilorcn_lna.gds). The cell is 72.7 um by 37.7 um, 2741 um2 (figure
+build/gds/ilorcn_lna.gds). The cell is 69.6 um by 37.7 um, 2624 um2 (figure
 ilorcn_lna.area_um2), and most of it is Cdc. Cdc fills the left side, M1 and the replica MR sit
 in one ring of ptap1 in the middle, Cex lies below the ring and Cd to its right, so that G, S
 and D each reach their capacitor within a few micrometres. The ring's Metal1 continues into a
@@ -115,11 +113,10 @@ along the 6 um fingers, which the MOS model leaves out.
 ### The cell's row
 The row lna_s11 of signoff/ilorcn_lna.toml holds the LNA's worst S11 from 5.4 to 5.6 GHz to at
 most -9 dB, the plan's worst-corner budget, in benches/lna_s11.sp: the cell between its lumped
-Lg and Ls, biased by ilorcn_bias through the gate feed of ilorcn_pwr (enabled), and a stand-in
-for resonator 1. In
-the macro the drain sees 310 ohm at 5.5 GHz (tt, the loaded transformer). L1 alone would
-resonate the drain near 6.1 GHz, so the stand-in is the coil model at 2.43 nH, which resonates
-the drain's design capacitance at 5.5 GHz, with 680 ohm across it. Table 2 gives the row at the
+Lg and Ls, biased by ilorcn_bias through the gate feed of ilorcn_pwr (enabled), its drain loaded
+by the transformer, the quad (LO static in state A) and ilorcn_mixio as in the macro. The
+earlier bench held a stand-in for resonator 1 at the drain (the coil model at 2.43 nH with
+680 ohm across it), which the retune of L1 and Cd would have left behind. Table 2 gives the row at the
 five corners with Cex at 12.6u, on the merged extraction that the sign-off simulates (CI run of
 commit 69caebc, `signoff run signoff/ilorcn_lna.toml`) and on Magic's one-finger netlist
 (`signoff sim` at tt, ss_hot and ff_hot with that netlist named as the cell's extraction). The
@@ -137,10 +134,14 @@ in which IBN follows the constant-gm reference and M1 carries 0.82 mA at ff_hot,
 | ff_cold | -12.19 | - | -12.23 | 0.494 |
 | ff_hot | -11.85 | -14.7 | -11.16 | 0.816 |
 
+On the rebalanced core (L1 3.0 nH, Cd 10.4u) with the drain loaded by the real network, the row
+reads -15.21, -15.35, -16.73, -11.60 and -10.43 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot
+(`signoff sim signoff/ilorcn_lna.toml lna_s11`, commit 5ed16b2), and the layout fault
+lna_feeds_stacked gives -6.38 dB at ff_hot (`signoff run signoff/ilorcn_lna.toml -j 2`).
+
 ### Tuning after extraction
 Removing the 10 fF estimates and adding the extracted wiring pulled the input match up in
-frequency; resonator 1 stays centred at 5.50 GHz, so Cd stays at 13.5u, where the gain peaks.
-Table 3 shows what Cex does on the merged extraction of the whole macro (`signoff sim
+frequency. Table 3 shows what Cex does on the merged extraction of the whole macro (`signoff sim
 signoff/ilorcn.toml s11|nf --corner C`, the layout script and the schematic changed together).
 
 | Cex | S11 tt, dB | S11 ff_hot, dB | S11 ss_cold, dB | 1 MHz NF ss_hot, dB |
@@ -153,6 +154,27 @@ Cex is 12.6u: it meets the S11 budget (-12 dB typical, -9 dB worst) with 2.6 dB 
 ff_hot and costs the open 1 MHz NF row least. On Magic's one-finger netlist, before the merge,
 the same trade had been read with Cex at 12u (S11 -16.7 dB at tt and -11.8 dB at ff_hot); the
 kit's model gives that form more gate capacitance, which hides the shift of the match.
+
+With L1 at 3.0 nH resonator 1 is sharper, and its tuning moves with the capacitors' corner: the
+slow corners (wcs capacitors) want a smaller Cd and the fast ones a larger. Cd was therefore
+centred on the 1 MHz NF estimate at the corners and at the crossings together. Table 4 gives the
+nf bench on the extracted core with Cd in the layout script and the schematic changed together
+(`signoff sim signoff/ilorcn.toml nf` at the five corners and `signoff sim
+signoff/ilorcn_cross.toml nf` at the five crossings, 2026-12-23, the other cells as in commit
+a2d8c8d). Gain is the gain that the estimate implies.
+
+| Cd | 1 MHz NF ss_hot / ff_hot, dB | Worst 1 MHz NF at a crossing, dB | Least implied gain, dB | Least Vlin, mV |
+|---|---|---|---|---|
+| 9.5u | 12.62 / 12.95 | 12.95 (ff_lowv_hot) | 13.88 (ff_lowv_hot) | 37.1 (ss_cold) |
+| 10u | 12.20 / 12.18 | - | 15.17 (ff_hot) | 35.3 (ss_cold) |
+| 10.25u | 12.21 / 11.84 | 11.83 (ff_lowv_hot) | 15.67 (ff_lowv_hot) | 35.9 (ss_cold) |
+| 10.4u | 12.29 / 11.66 | 11.65 (ss_highv_cold) | 15.99 (ff_lowv_hot) | 36.6 (ss_cold) |
+| 10.5u | 12.37 / 11.54 | 11.71 (ss_highv_cold) | 16.18 (ff_lowv_hot) | 37.3 (ss_cold) |
+| 11u | 13.13 / 11.13 | 12.32 (ss_highv_cold) | 15.63 (ss_hot) | 38.3 (ff_lowv_cold) |
+
+Cd is 10.4u. It keeps the 1 MHz estimate under 12.5 dB at every corner, leaves the ff corners at
+least 15 dB of gain, and holds the linear input above 35 mV at ss_cold. Each 0.5u of Cd moves the
+1 MHz figure of one end by 0.2 to 0.8 dB.
 
 ## Open
 - The receiver's DSB NF is the nf bench's; this note gives only the front end's RF part.

@@ -7,8 +7,8 @@ enters at SA/SB; M2 (SA to IFP, LOP), M3 (SA to IFN, LON), M4 (SB to IFP, LON) a
 LOP) commutate it into RL. The LO is DC coupled: common mode 0.30 V, gates at 0 V (on) or 0.6 V
 (off). Every switch is its own instance, so mismatch is drawn per device. I_tail*RL is held by
 the V/R generator in ilorcn_bias: MR there is one unit of MT and R_R is 20 segments of RL's
-geometry, so I_tail*RL = (14/20)*(2/3)*VDD (doc/blocks/bias.md). Figures in sections 1 to 3 are
-schematic; section 4 says which of its figures are extracted.
+geometry, so I_tail*RL = (14/20)*(2/3)*VDD (doc/blocks/bias.md). Section 2 is on the extracted core,
+section 3 schematic, and section 4 says which of its figures are extracted.
 
 ## 1. Sizes
 
@@ -16,81 +16,123 @@ Table 1 gives each device and the reason for its size.
 
 | Item | Value | Why |
 |---|---|---|
-| M2..M5 | sg13_lv_pmos 192u/0.3u, 24 fingers of 8u, bulk VDD, each as two 96u halves | L sets the switches' flicker at the IF with the LO static; W*L is the most gate area that the 50-ohm LO still switches (section 3) |
-| MT | sg13_lv_pmos 224u/0.5u, 28 fingers (14 units of 16u/0.5u) | 1.3 mA at tt; Vsd 0.266 V against Vsd,sat 0.202 V at ss_cold with the LO at its DC level |
+| M2..M5 | sg13_lv_pmos 192u/0.3u, 24 fingers of 8u, bulk VDD, each as two 96u halves | L sets the switches' flicker at the IF with the LO static; W*L is the most gate area that the 50-ohm LO still switches (section 2) |
+| MT | sg13_lv_pmos 224u/0.5u, 28 fingers (14 units of 16u/0.5u) | 1.09 mA at tt in state A; Vsd 0.273 V against Vsd,sat 0.190 V at ss_cold with the LO at its DC level |
 | Cct | cap_cmim 25u x 25u (about 0.95 pF) | about 30 ohm at 5.5 GHz on the centre tap |
-| RL | rppd 2u x 3.1u, one a side | I_tail*RL = 0.56 V with the 1.3 mA tail; the unit segment of R_R |
-| Wire loads | cparasitic: CT 10 fF, VBP 5 fF, IFP, IFN 15 fF (mixio) | estimates until drawn; the quad's (SA, SB 14 fF; IFP, IFN, LOP, LON 18 fF, to VDD) gave way to its extraction (section 4) |
+| RL | rppd 1.7u x 3.1u (about 514 ohm), one a side | I_tail*RL = 0.56 V with the 1.09 mA tail; the unit segment of R_R |
+| Wire loads | cparasitic: CT 10 fF, VBP 5 fF, IFP, IFN 15 fF (mixio) | estimates until drawn; the quad's gave way to its extraction (section 4) |
 
 No tuning capacitor sits across SA-SB: the secondary, 1.55 nH in ilorcn_xfmr, resonates the
 quad's input.
 
-## 2. Noise with the LO static
+## 2. Noise, linear input and gain
 
 With the LO held in state A (the nf bench), the secondary shorts SA to SB at IF, so the two on
 switches form a differential pair fed by the tail and their flicker reaches the IF directly.
-In strong inversion that current is about I/L^2 at a fixed current, so L is the lever. The
-linear input sets the tail, I_tail >= 2*50 mV*X_ch (X_ch the RF current that the channels carry
-per volt at RFIN), so a larger X_ch needs a larger tail, whose flicker grows with it. The supply
-limit (2.0 mA at tt) caps the tail near 1.3 mA.
+In strong inversion that current is about I/L^2 at a fixed current, so L is the lever. At a
+fixed linear input Vlin = I_tail/(2*X_ch) (X_ch the RF current that the channels carry per volt
+at RFIN) the IF part of the 1 MHz estimate scales about as Vlin^2/I_tail, so the linear input
+that is kept, not the supply, sets the 1 MHz floor. The first cuts held Vlin at 50 mV. The whole
+macro's two-tone (doc/two-tone.md) showed IIP3 about 13 dB above the -18 dBm row at that point,
+so Vlin is now held at 35 mV at every corner, with the transistor two-tone at five corners
+checking IIP3 >= -12 dBm: a 3.0 nH primary raises X_ch, and RL units of 1.7u x 3.1u lower the V/R
+tail to 1.09 mA at the same I_tail*RL.
 
-Table 2 lists the three attempts that led here, from scratch runs of the nf, mixer_rf and conv
-benches on parametrised copies of the cells (the NF is the estimate of benches/nf.sp).
+Table 2 lists the attempts, from runs of the nf and conv benches (the NF is the estimate of
+benches/nf.sp). The rows before the last are the records of the earlier revisions
+(doc/failures.md); the last is `signoff sim signoff/ilorcn.toml nf|conv --corner NAME` with
+the cells of commit a2d8c8d on the extracted core.
 
 | Quad, L1, tail | NF 1 MHz, worst (dB) | NF 5 MHz, worst (dB) | Conversion gain tt, transient against estimate (dB) |
 |---|---|---|---|
 | first cut: 128u/0.2u, 1.8 nH, 0.79 mA | 17.40 (ss_hot) | 13.66 (ss_hot) | 15.24 against 14.48 |
 | 128u/0.2u, 4.0 nH, tail raised to 50 mV | 15.97 (ss_hot) | 11.75 (ss_hot) | not run |
 | 192u/0.4u, 1.7 nH, 1.25 mA | 12.11 (ss_hot) | 10.19 (ss_hot) | 13.07 against 15.91 |
-| 192u/0.3u, 2.0 nH, 1.3 mA (this revision) | 13.53 (ss_hot) | 10.92 (ss_hot) | 14.71 against 15.21 |
+| 192u/0.3u, 2.0 nH, 1.3 mA (extracted core) | 13.55 (ss_hot) | 10.97 (ss_hot) | 14.79 against 14.94 |
+| 192u/0.3u, 3.0 nH, Cd 10.4u, 1.09 mA (this revision, extracted core) | 12.29 (ss_hot) | 9.92 (ss_hot) | 17.61 against 17.80 |
 
 The 0.4u switches hold 77 um^2 of gate on each side of the 50-ohm LO, about 100 ps of RC
 against a 91 ps half period. They no longer commutate fully, and the transient gain falls 2.8 to
 3.8 dB under the gain that the static estimate assumes. 0.34u still lost 1.2 dB at tt, so 0.3u
-is the longest kept.
+is the longest kept. On this revision the transient gain stays within 0.7 dB of the estimate's
+implied gain at every corner (ss_hot 16.60 against 17.29 dB, the largest gap).
+
+Table 3 gives the figures of this revision at the five corners (nf and conv, extracted core,
+cells of commit a2d8c8d).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF estimate 1 MHz (dB) | 11.30 | 11.75 | 12.29 | 10.95 | 11.66 |
+| NF estimate 5 MHz (dB) | 8.79 | 9.09 | 9.92 | 8.23 | 9.22 |
+| Conversion gain, transient (dB) | 17.61 | 17.46 | 16.60 | 16.92 | 16.07 |
+| Tail current, state A (mA) | 1.089 | 0.948 | 0.930 | 1.276 | 1.254 |
+| X_ch (mS) | 14.36 | 12.94 | 12.22 | 14.10 | 13.19 |
+| Vlin = I_tail/(2 X_ch) (mV) | 37.9 | 36.6 | 38.1 | 45.3 | 47.5 |
 
 ## 3. Figures
 
 Block runs use `signoff sim char/ilorcn_char.toml BENCH --corner NAME` (decks under
-char/mixer/). Table 3 gives the DC state (mixer_dc: quad, mixio and ilorcn_bias, the LO static
-through 50 ohm, the filter of ilorcn_pwr stood in, the LNA replica on IBN, the IF loaded by
-10 kohm || 2 pF).
+char/mixer/, schematic cells). Table 4 gives the DC state (mixer_dc: quad, mixio and
+ilorcn_bias, the LO static through 50 ohm, the filter of ilorcn_pwr stood in, the LNA replica on
+IBN, the IF loaded by 10 kohm || 2 pF).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IF CM, LO at DC level (V) | 0.268 | 0.249 | 0.251 | 0.286 | 0.286 |
-| I_tail, DC level (mA) | 1.232 | 1.050 | 1.045 | 1.450 | 1.436 |
-| MT Vsd / Vsd,sat, DC level (V) | 0.370 / 0.244 | 0.266 / 0.202 | 0.323 / 0.268 | 0.433 / 0.222 | 0.488 / 0.289 |
-| I_tail, state A (mA) | 1.275 | 1.110 | 1.087 | 1.494 | 1.467 |
-| R_MIX, differential, parallel form, state A (ohm) | 255 | 244 | 317 | 207 | 261 |
-| C_in, differential, parallel form (fF) | 222 | 222 | 215 | 229 | 221 |
-| IF pole, differential, with 10k \|\| 2p (MHz) | 93.3 | 86.5 | 85.4 | 102.3 | 100.9 |
+| IF CM, LO at DC level (V) | 0.270 | 0.250 | 0.253 | 0.287 | 0.288 |
+| I_tail, DC level (mA) | 1.054 | 0.899 | 0.898 | 1.238 | 1.228 |
+| MT Vsd / Vsd,sat, DC level (V) | 0.379 / 0.230 | 0.273 / 0.190 | 0.332 / 0.254 | 0.442 / 0.209 | 0.499 / 0.273 |
+| I_tail, state A (mA) | 1.089 | 0.948 | 0.931 | 1.276 | 1.254 |
+| R_MIX, differential, parallel form, state A (ohm) | 281 | 267 | 350 | 227 | 288 |
+| C_in, differential, parallel form (fF) | 215 | 216 | 208 | 223 | 215 |
+| IF pole, differential, with 10k \|\| 2p (MHz) | 80.9 | 75.0 | 74.1 | 88.5 | 87.3 |
 
-Table 4 gives the RF currents (mixer_rf: the macro as ilorcn_analog_open, 0 V probes in the
+Table 5 gives the RF currents (mixer_rf: the macro as ilorcn_analog_open, 0 V probes in the
 quad's IF ports, LO static in state A, 5.5 GHz).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| X_coil: secondary current per volt at RFIN (mS) | 25.5 | 22.0 | 24.0 | 22.7 | 24.4 |
-| X_ch: RF current out of the quad's IF ports per volt at RFIN (mS) | 12.32 | 10.80 | 10.26 | 12.22 | 11.75 |
-| I_tail/(2 X_ch), state A (mV) | 51.7 | 51.4 | 53.0 | 61.1 | 62.4 |
+| X_coil: secondary current per volt at RFIN (mS) | 30.6 | 25.4 | 27.7 | 28.8 | 30.8 |
+| X_ch: RF current out of the quad's IF ports per volt at RFIN (mS) | 14.34 | 12.13 | 11.52 | 15.02 | 14.35 |
+| I_tail/(2 X_ch), state A (mV) | 38.0 | 39.1 | 40.4 | 42.5 | 43.7 |
 
-Table 5 gives the IF output noise (mixer_noise, set up as benches/nf.sp, the source noiseless).
+Table 6 gives the IF output noise (mixer_noise, set up as benches/nf.sp, the source noiseless).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IF output noise at 1 MHz (nV/sqrt(Hz)) | 13.6 | 13.6 | 14.4 | 12.5 | 13.1 |
-| share: on switches' flicker / thermal / RL at 1 MHz (%) | 72 / 17 / 6.5 | 73 / 17 / 5.6 | 68 / 19 / 7.8 | 74 / 16 / 5.7 | 69 / 19 / 7.6 |
-| IF output noise at 5 MHz (nV/sqrt(Hz)) | 8.8 | 8.7 | 9.7 | 7.9 | 8.7 |
+| IF output noise at 1 MHz (nV/sqrt(Hz)) | 14.4 | 14.4 | 15.2 | 13.2 | 13.8 |
+| share: on switches' flicker / thermal / RL at 1 MHz (%) | 70 / 19 / 6.7 | 71 / 18 / 5.7 | 66 / 21 / 7.9 | 72 / 17 / 5.8 | 67 / 20 / 7.8 |
+| IF output noise at 5 MHz (nV/sqrt(Hz)) | 9.5 | 9.3 | 10.4 | 8.5 | 9.3 |
 
-Table 6 gives the power-down leakage (mixer_pd: VBP clamped to VDD, LO at its DC level).
+Table 7 gives the power-down leakage (mixer_pd: VBP clamped to VDD, LO at its DC level).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | quad + mixio from VDD (uA) | 0.0008 | 0.00001 | 0.048 | 0.0002 | 0.166 |
 | of which MT's channel (uA) | 0.0007 | 0.000001 | 0.010 | 0.00004 | 0.115 |
 
-Runs made on 2026-12-23 with the cells of this revision.
+Tables 4 to 7 are from runs of commit 5ed16b2 on 2026-12-23.
+
+### 3.1 Gate injection, LO static against running
+
+The nf bench holds the LO static, where the two on switches act as a differential pair and a
+gate-referred flicker source reaches the IF at full weight. With the LO running, each switch is
+on for half of the period and its gm is modulated, so the same source reaches the IF more weakly.
+`make gate-injection` (mk/gateinj.mk) makes a copy of the quad and of the macro's wiring with the
+gate of M3 (both halves) on a port of its own, generated from cells/ilorcn_quad.spice and
+cells/ilorcn_analog.spice, and runs char/mixer/gate.sp with 1 mV at 5 MHz in series with that gate,
+the LO static in state A (M3 on) or running as in conv. Table 8 gives the 5 MHz IF over the
+injected voltage (schematic, commit 5ed16b2, 2026-12-23).
+
+| Corner | LO static (V/V) | LO running (V/V) | Running against static (dB) |
+|---|---|---|---|
+| tt | 2.51 | 0.870 | -9.2 |
+| ss_hot | 2.23 | 0.777 | -9.2 |
+
+The running mixer passes a switch's gate-referred source about 9 dB more weakly than the static
+estimate assumes, so the flicker share of the 1 MHz estimate overstates the running mixer's. The
+rows stay defined by the estimate. Switch sizes are therefore judged on the transient gain as
+well (section 2), because the estimate alone rewards longer switches that the LO no longer
+commutates.
 
 ## 4. Layout
 
@@ -98,7 +140,7 @@ The quad is drawn by `layout/ilorcn_quad.py` (`make layout`) from the kit's pmos
 PCells. Each switch is two halves of 96u/0.3u (12 fingers of 8u), listed as separate instances in
 the schematic so that mismatch stays per half; LVS merges each pair. The halves sit in two rows
 of four, and each switch has one half in each row in mirrored columns (M2a first in the upper
-row, M2b last in the lower), so the four centroids coincide at the array's centre. Table 7 gives
+row, M2b last in the lower), so the four centroids coincide at the array's centre. Table 9 gives
 the floorplan from top to bottom.
 
 | Band | Content |
@@ -130,7 +172,7 @@ The cell has no substrate tap and no VSS port, since DRC and LVS pass without th
 the substrate as an untied node, which the simulations tie to ground. It carries 17 fF in all,
 6 fF from each LO line.
 
-Table 8 gives the extracted wiring capacitance of each port, the sum of the Cw elements on that
+Table 10 gives the extracted wiring capacitance of each port, the sum of the Cw elements on that
 net in build/signoff/ilorcn_quad/netlists/ilorcn_quad.spice after `signoff run
 signoff/ilorcn_quad.toml -j 2` (extracted; 186.7 fF in all, the wiring_fF figure), against the
 estimate that the schematic held until drawn.
@@ -156,7 +198,7 @@ conversion (D1). benches/quad.sp places the quad in the macro's wiring: the tail
 feeds it through the secondary, with its gate from ilorcn_bias through ilorcn_pwr (enabled) and
 the LNA on the primary, and the IF is loaded by RL of ilorcn_mixio and 10 kohm || 2 pF. A
 differential .ac current is injected at SA and SB, and the LO is held static through 50 ohm in
-either state. Table 9 gives the share at the five corners. The first four rows are from the
+either state. Table 11 gives the share at the five corners. The first four rows are from the
 earlier bench, which fed an ideal 1.3 mA tail and its own copy of RL (`signoff run
 signoff/ilorcn_quad.toml -j 2` extracted, and `signoff sim signoff/ilorcn_quad.toml quad --corner
 NAME --schematic` on this schematic and on that of commit c75586d with its estimated wire loads).
@@ -171,11 +213,14 @@ The last row is from `signoff sim signoff/ilorcn_quad.toml quad --corner NAME` a
 | extracted, LO state B | -6.28 | -5.72 | -6.94 | -5.69 | -6.76 |
 | extracted, real tail and bias (the row's figure) | -5.67 | -5.51 | -6.77 | -4.72 | -5.73 |
 | tail current with the real bias (mA) | 1.27 | 1.11 | 1.09 | 1.49 | 1.47 |
+| extracted, real tail and bias, rebalanced core (commit 5ed16b2) | -6.11 | -5.95 | -7.24 | -5.12 | -6.17 |
+| tail current, rebalanced core (mA) | 1.089 | 0.948 | 0.930 | 1.276 | 1.254 |
 
 With the real tail the share rises with the tail current, which the V/R bias sets between
 1.09 mA (ss_hot) and 1.49 mA (ff_cold). Against the ideal 1.3 mA tail on the same layout (-6.25 dB
 at ss_hot, -5.07 dB at ff_cold) ss_hot loses 0.52 dB and stays the worst corner, 1.23 dB inside
-the limit.
+the limit. On the rebalanced core (RL 1.7u x 3.1u, tail 0.93 to 1.28 mA) the share falls with the
+tail to -7.24 dB at ss_hot, 0.76 dB inside the limit.
 
 The limit is -8.0 dB. The conversion gain is X_ch*(4/pi)*RLeff, so every dB of share lost is a dB
 of gain. At ff_hot, the corner of least gain (13.48 dB on the schematic against the locked 10 dB),
@@ -189,7 +234,7 @@ Cw elements, gives -5.30 dB against the schematic's -5.78 dB). The two LO states
 between them is that the SA line runs beside IFP and SB beside IFN, 2.9 fF more from SA to IFP
 than to IFN.
 
-Table 10 gives the whole-macro figures that the quad's layout moves, at tt, from `signoff sim
+Table 12 gives the whole-macro figures that the quad's layout moves, at tt, from `signoff sim
 signoff/ilorcn.toml BENCH --corner tt` (extracted quad, every other cell schematic), the same with
 `--schematic`, and with `--schematic` on the schematic of commit c75586d.
 
