@@ -3,11 +3,18 @@ Design review
 
 Table 1 holds every finding on the ILO-RCN plan and its first circuit: R1 to R11 from the
 review of the plan, C1 to C3 from its second reading, D1 to D11 from the review of the first
-cut and E1 to E4 from the review of the revised budgets. Each row gives the failing case, its
+cut, E1 to E4 from the review of the revised budgets and F1 to F19 from the review of the drawn
+core, the model and the documents. Each row gives the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it and where it stands.
-A row is open when its remainder stands in ``signoff/pending``. Figures are schematic
+A row is open when its remainder stands in ``signoff/pending``, or, marked "a later revision",
+when its fix belongs to work that the plan places after this revision (the drawn core, the model
+from block runs, the buyer's datasheet); every row and part of the specification is built and
+met meanwhile, so these have no pending row. Figures are schematic
 simulations of the CI run of commit c3a1edc ("CI") unless a row names another run; the model
-and extracted-core figures are from the CI run of commit a67ca06 named in the README.
+and extracted-core figures are from the CI run of commit a67ca06 named in the README. The rows
+of F1 to F19, and the rows that the rebalanced core changed (R1, D2, E1 to E3), give runs on the
+extracted core with the cells of commit a2d8c8d (unchanged since), and the last column says
+whether this revision or a later one closes each finding.
 
 .. list-table:: Table 1. Findings
    :header-rows: 1
@@ -24,11 +31,11 @@ and extracted-core figures are from the CI run of commit a67ca06 named in the RE
        X of 17 to 32 mS the quad cuts off at -34 to -28 dBm and IIP3 cannot reach -18 dBm.
      - serious
      - Current moved from the LNA to the tail; the linear input is budgeted on the channel
-       current, I_tail/(2 X_ch) >= 50 mV at every corner (E3).
-     - ``signoff sim char/ilorcn_char.toml mixer_rf`` (51.2 to 62.5 mV); ``make two-tone``
-       (least on-switch current at -25 dBm a tone)
-     - done: no on-switch current reaches zero at -25 dBm a tone; the least is 346 uA
-       (ss_cold), about half of its -40 dBm value (doc/two-tone.md)
+       current, I_tail/(2 X_ch), now at least 35 mV at every corner (F1).
+     - ``benches/nf.sp`` (vlin_mv, stretch row ``linear_input``: 36.6 mV least, ss_cold);
+       ``make two-tone-macro`` (least on-switch current at each fitted level)
+     - done: no on-switch current falls under 231 uA at any fitted level (ss_cold, -29 dBm a
+       tone, doc/two-tone.md)
    * - R2
      - ilorcn_lna alone has no DC path at G and an open drain fails mu at 100 MHz, so the
        stability bench could not be biased.
@@ -142,13 +149,12 @@ and extracted-core figures are from the CI run of commit a67ca06 named in the RE
      - The linear-input budget was 15 dB too cautious (IIP3 -3.1 dBm at ff_hot) and cost
        conversion gain.
      - serious
-     - The margin was spent on channel current and noise down to the E3 line; the gain is
-       then bounded near 16 dB before switching losses (doc/failures.md).
-     - ``make two-tone`` at five corners
-     - done: whole-macro IIP3 -2.92 to -5.45 dBm (ff_cold), 12.6 dB over the row; the model's
-       cascade on the extracted core -3.90 to -6.04 dBm (ss_cold, model bench); the
-       stretch gain of 15 dB is missed at every corner (13.48 to 14.72 dB), pinned by the
-       linear input and the IF common mode
+     - The margin is spent on channel current and noise down to Vlin = 35 mV (F1): L1 3.0 nH,
+       RL and R_R units 1.7u x 3.1u, tail 1.09 mA.
+     - ``make two-tone-macro`` at five corners, extracted core
+     - done: whole-macro IIP3 -5.19 to -7.04 dBm (ff_cold), 11 dB over the row; the model's
+       cascade -5.32 to -7.64 dBm (ff_cold); the stretch gain of 15 dB met at every corner
+       (16.07 to 17.61 dB)
    * - D3
      - Power-down margin 3.8% at ff_hot (1.923 uA against 2 uA).
      - moderate
@@ -215,26 +221,29 @@ and extracted-core figures are from the CI run of commit a67ca06 named in the RE
    * - E1
      - L1 and RL alone cannot bring the 1 MHz NF to 12 dB.
      - serious
-     - L1, I_tail and the switches' W*L chosen together, RF and IF parts printed; three
-       attempts recorded.
-     - ``benches/nf.sp`` (f_rf_part, f_if_part), doc/failures.md
-     - open: best 13.53 dB at ss_hot (schematic), 13.55 dB on the extracted core;
-       ``noise_figure_1mhz`` pending
+     - L1, I_tail and the switches' W*L chosen together with the RF and IF parts printed; three
+       attempts under the 50 mV line recorded, the fourth (F1) under the 35 mV line kept.
+     - ``benches/nf.sp`` (f_rf_part, f_if_part), doc/failures.md, doc/blocks/mixer.md Table 2
+     - done: 10.95 to 12.29 dB at 1 MHz (ss_hot) on the extracted core; ``noise_figure_1mhz``
+       met
    * - E2
      - R_LNA = Q w L1 left out M1's output conductance, so L1 buys at most about 6 dB and Cd
        reaches zero near 7.8 nH.
      - serious
-     - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 2.0 nH keeps Cd at 0.28 pF.
-     - ``make rcn-sweep``; the extracted core (CI run of commit 69caebc): resonator 1 stays
-       centred at 5.50 GHz with Cd unchanged, and Cex alone was retuned (doc/layout.md)
+     - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 3.0 nH gives R_LNA 706 ohm and keeps Cd at
+       10.4u (about 0.17 pF).
+     - ``make rcn-sweep`` (in ``make test``, doc/rcn-sweep.md); the Cd sweep on the extracted
+       core (doc/blocks/lna.md, Table 4)
      - done
    * - E3
      - More gain brings the quad's cut-off into the IIP3 fit window.
      - serious
-     - I_tail/(2 X_ch) >= 50 mV at every corner, the tail at 1.3 mA.
-     - ``signoff sim char/ilorcn_char.toml mixer_rf``; ``make two-tone``
-     - done: 51.4 to 62.4 mV; the mixer stage's slopes hold from -35 to -25 dBm a tone at
-       every corner
+     - The 50 mV line is withdrawn (F1); the fit window is chosen from the data instead: only
+       levels whose least on-switch current stays above 50 uA and whose IM3 steps stay within
+       3 +- 0.3 are fitted, and the window moves down where it must.
+     - ``make two-tone-macro`` (meas/ilorcn_twotone.py window, tests in tests/test_twotone.py)
+     - done: at ss_cold the window moved to -31 and -29 dBm (slope 2.76); every corner passes
+       -12 dBm
    * - E4
      - The power-down budget left out the clocked current in sleep.
      - moderate
@@ -243,3 +252,139 @@ and extracted-core figures are from the CI run of commit a67ca06 named in the RE
        bias 0.055, quad 0.05 uA.
      - ``benches/pd.sp`` with CLK running and stopped
      - done
+   * - F1
+     - The 1 MHz NF was listed as out of reach under a plan line (Vlin >= 50 mV), not under a
+       row, while the macro's IIP3 sat about 12 dB above its limit.
+     - serious
+     - The line is Vlin >= 35 mV with the macro's two-tone at five corners; L1 3.0 nH, Cd 10.4u,
+       RL and R_R units 1.7u x 3.1u (tail 1.09 mA at tt).
+     - nf, conv, s11, idd at five corners and nf at the crossings (``signoff sim``); ``make two-
+       tone-macro``
+     - done, this revision: 1 MHz 10.95 to 12.29 dB, 5 MHz 8.23 to 9.92 dB, gain 16.07 to 17.61
+       dB, 1.733 mA at tt, macro IIP3 -7.04 dBm worst
+   * - F2
+     - The static-LO estimate overstates switch flicker and rewards long switches that the 50-ohm
+       LO no longer commutates.
+     - method
+     - The rows stay defined by the estimate; switch sizes are judged on the transient gain too
+       (192u/0.3u kept); the gate-injection comparison is recorded.
+     - ``make gate-injection`` (char/mixer/gate.sp, schematic): 2.51 against 0.870 V/V at tt,
+       2.23 against 0.777 V/V at ss_hot (doc/blocks/mixer.md, section 3.1)
+     - done, this revision
+   * - F3
+     - ``make rcn-sweep`` stopped on a singular matrix at the ideal bias stand-ins, and its
+       record predated the cells.
+     - serious
+     - The sweep simulates the macro's wiring with the real bias and power cells (drawn cells
+       extracted) and runs in ``make test``; doc/rcn-sweep.md and its figure are generated
+       (meas/rcn_sweep.py) and name their run.
+     - ``make rcn-sweep`` in CI; tests/test_rcn_sweep.py
+     - done, this revision
+   * - F4
+     - The LO common-mode and FCN sweeps behind the operating ranges were stale.
+     - moderate
+     - Both rerun on the extracted core of this revision; their records are generated
+       (meas/sweep_record.py) and name commit and date.
+     - ``make lo-cm-sweep``, ``make fcn-sweep`` (doc/lo-cm-sweep.md, doc/fcn-sweep.md)
+     - done, this revision
+   * - F5
+     - The model's agreement row cannot fail: its gain takes h_in from the conv run it is
+       compared with, and its wake-up times and noise come from whole-macro runs.
+     - serious
+     - Every model parameter from block runs, the fast-charge length computed in the model.
+     - model bench without whole-macro decks; a slip that moves model and transistors apart
+     - open, a later revision
+   * - F6
+     - The model fault lna_replica_width_zero edits a generated extracted netlist that LVS would
+       reject.
+     - serious
+     - A slip made in a cell and its layout script alike that moves a model figure.
+     - the fault in CI
+     - open, a later revision
+   * - F7
+     - The bias layout carries switches for its faults (MS3's Metal1 and MS2's poly drawn to the
+       VSS track).
+     - moderate
+     - Each net to its own track; the patches carry the geometry.
+     - both bias faults still caught
+     - open, a later revision (the whole core drawn)
+   * - F8
+     - min for max in the LNA intercept or in meas/ilorcn_twotone.py passed every test (equal
+       lower and upper intercepts in the cases).
+     - moderate
+     - Cases with unequal lower and upper intercepts in both orders for both functions.
+     - tests/test_model_meas.py, tests/test_twotone.py; each mutation fails them
+     - done, this revision
+   * - F9
+     - The drawn cells' own benches stood in for their neighbours (ideal 1.3 mA tail, ideal 25 uA
+       into IBN, retyped replica and tail unit).
+     - moderate
+     - quad.sp, lna_s11.sp and bias.sp instantiate the real neighbour cells; lna_s11 loads the
+       drain with the transformer, quad and tail.
+     - rows quad_channel_share (-7.24 dB worst), lna_s11 (-10.43 dB worst), bias_cell_startup;
+       each fails on a broken block
+     - done, this revision
+   * - F10
+     - The 1 MHz NF at the crossing ss_bcs_cold (13.64 dB) stood only in a pending reason.
+     - minor
+     - Row noise_figure_1mhz_cross in signoff/ilorcn_cross.toml at every crossing.
+     - that row in CI (11.65 dB worst, ss_highv_cold, before CI)
+     - done, this revision
+   * - F11
+     - The merge's notes were wrong (the folded islands are rppd body pieces) and a port reached
+       only by capacitors would be folded.
+     - minor
+     - Notes corrected (doc/layout.md, Table 2), ports exempt.
+     - tests/test_pex_merge.py, a port reached only by capacitors
+     - done, this revision
+   * - F12
+     - The tail cannot be matched to its reference: MR and MT, R_R and RL lie in different cells.
+     - serious
+     - Cells re-cut so that MT and MR share one array and RL and R_R one row, all drawn.
+     - mismatch rows on I_tail and the IF common mode on the extracted cells
+     - open, a later revision
+   * - F13
+     - The LNA replica is a lone finger whose ratio rests on DIBL.
+     - moderate
+     - Dummies at M1's pitch on one diffusion row; the replica nearer M1's Vds.
+     - lna_current_mc on the extracted cell
+     - open, a later revision
+   * - F14
+     - Substrate and ground returns are not modelled (no tie ring in the quad, LO over bare
+       substrate, Metal1 VSS in the LNA).
+     - moderate
+     - Tie ring, LO over the n-well or shielded, thick-metal VSS with one landing for Ls.
+     - s11 and conv with 50 to 100 pH in the VSS return
+     - open, a later revision
+   * - F15
+     - layout/ilorcn_bias_ref.py is a small channel router with its own spacing checker.
+     - style
+     - Keep the row lists, draw each strap by hand, leave spacing to the kit's DRC.
+     - DRC and LVS of ilorcn_bias
+     - open, a later revision
+   * - F16
+     - The datasheet showed the typical active current as the worst (2.48 mA at ff_hot).
+     - moderate
+     - Stretch row active_current_corners at every corner, printed beside the locked tt row.
+     - row active_current_corners in CI
+     - done, this revision (the row); the buyer's table in a later revision
+   * - F17
+     - The datasheet is not what a buyer reads, and an about field claimed what its figure
+       missed.
+     - moderate
+     - Every row's about states its condition (this revision); min, typ, max and labelled plots
+       later.
+     - signoff/ilorcn.toml read against its rows
+     - open in part, a later revision
+   * - F18
+     - The LNA's intercept in CI comes from one level.
+     - minor
+     - Two levels and a checked slope.
+     - the model bench prints the slope
+     - open, a later revision
+   * - F19
+     - A new user waits in silence and meets the kit's warnings and bare file errors.
+     - minor
+     - Run times printed, warnings to a log, a PDK_ROOT guard and ``make help``.
+     - a run of the README's commands
+     - open, a later revision

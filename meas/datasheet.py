@@ -240,9 +240,9 @@ CONDITIONS = """| Item | Value |
 |---|---|
 | Supply | 1.14 to 1.26 V |
 | Temperature | -40 to 105 C |
-| LO | square, 20 ps edges, 0.6 V swing a side through 50 ohm (1.2 V peak-to-peak differential), common mode 0.30 V (0.20 to 0.35 V allowed, doc/lo-cm-sweep.md); 5.495 GHz in the benches |
+| LO | square, 20 ps edges, 0.6 V swing a side through 50 ohm (1.2 V peak-to-peak differential), common mode 0.30 V (0.20 to 0.40 V allowed, doc/lo-cm-sweep.md); 5.495 GHz in the benches |
 | IF load | 10 kohm parallel 2 pF, differential |
-| FCN | 6 to 15 at every corner (doc/fcn-sweep.md), 7 in every bench |"""
+| FCN | 6 to 15 at every corner (READY at least 0.28 us after the wake-up at ss_cold, doc/fcn-sweep.md), 7 in every bench |"""
 
 SEQUENCE = """EN rises, and after the two-flop synchroniser PD falls and FC rises together. FC holds for
 (FCN+1)*2 clocks, and READY rises 4 clocks after FC falls, so t_ready = 0.375 + 0.10*FCN us at

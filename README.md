@@ -114,7 +114,7 @@ datasheet` writes doc/datasheet.md and its plots from the last sign-off run (mea
 Block characterisation runs behind doc/blocks/: `signoff sim char/ilorcn_char.toml BENCH --corner
 NAME`.
 
-Operating conditions that the rows assume: LO DC coupled, common mode 0.30 V (0.20 to 0.35 V allowed,
+Operating conditions that the rows assume: LO DC coupled, common mode 0.30 V (0.20 to 0.40 V allowed,
 doc/lo-cm-sweep.md), each side +-0.3 V through 50 ohm; CLK 20 MHz; FCN held static while EN is
 high, 6 to 15 allowed (READY no earlier than the wake-up at ss_cold, doc/fcn-sweep.md), 7 in
 every bench.

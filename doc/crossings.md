@@ -47,7 +47,8 @@ power-down no DC current flows through an rppd or a cap_cmim, so the passives' c
 move it, and at ff_lowv_hot the lower supply lowers it.
 
 The 1 MHz NF at ss_highv_cold (13.12 dB) is worse than at tt and the fast corners but not than
-at ss_hot (13.53 dB); it stands with the row `noise_figure_1mhz` in signoff/pending.
+at ss_hot (13.53 dB); it stood with the row `noise_figure_1mhz` in signoff/pending on that
+revision.
 
 ## 3. Extracted core
 
@@ -75,6 +76,36 @@ Nothing stops working at a crossing, and every limit met at the sign-off corners
 crossings. Two figures are worse at a crossing than at every sign-off corner. The IF common mode
 at ss_bcs_cold (245.7 mV against 224 mV) is the row if_common_mode_cross, which CI runs. The
 1 MHz NF estimate at ss_bcs_cold (13.64 dB) exceeds its 13 dB as it does at ss_hot, ss_cold and
-ff_hot, and stands with the row noise_figure_1mhz in signoff/pending: slow transistors with fast
-resistors give the least tail current, so the switches' flicker is referred through the smallest
+ff_hot, and stood with the row noise_figure_1mhz in signoff/pending on that core: slow
+transistors with fast resistors give the least tail current, so the switches' flicker is referred through the smallest
 channel current.
+
+## 4. Rebalanced core
+
+The rebalanced core (L1 3.0 nH, Cd 10.4u, RL and R_R units 1.7u x 3.1u, tail 1.09 mA at tt) was
+run once more at the crossings with `signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME
+--samples 0` on the cells of commit a2d8c8d (extracted LNA, quad and bias; ilorcn_mixio and
+ilorcn_pwr schematic), 2026-12-23, outside CI. Table 4 lists the figures beside the worst of the
+five sign-off corners from `signoff sim signoff/ilorcn.toml BENCH` on the same cells.
+
+| Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
+|---|---|---|---|---|---|---|
+| s11.s11_max_db | -10.90 | -16.05 | -11.91 | -17.76 | -11.86 | -10.84 (ff_hot) |
+| stab.mu_min | 1.177 | 1.193 | 1.201 | 1.168 | 1.203 | 1.160 (ss_hot) |
+| nf.nf_dsb_db (5 MHz) | 9.30 | 8.88 | 8.78 | 9.28 | 8.33 | 9.92 (ss_hot) |
+| nf.nf_dsb_1mhz_db | 11.64 | 11.65 | 11.61 | 11.50 | 10.93 | 12.29 (ss_hot) |
+| nf.vlin_mv | 43.9 | 38.9 | 42.5 | 38.9 | 41.6 | 36.6 (ss_cold) |
+| offset.vcm_dc_mv | 257.3 | 283.3 | **247.8** | 289.2 | 255.4 | 250.1 (ss_cold) to 287.6 (ff_hot) |
+| offset.ilna_ma | 0.746 | 0.338 | 0.365 | 0.679 | 0.445 | 0.299 (ss_cold) to 0.816 (ff_hot) |
+| startup.iref_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| startup.isu_na | 120.9 | 181.5 | 134.3 | 151.7 | 188.0 | 238.0 (ff_cold) |
+| vrloop.vr_pm_deg | 91.7 | 87.4 | 87.0 | 90.9 | 87.1 | 86.5 (ff_cold) |
+| wakeup.t_wake_us | 0.341 | 0.589 | 0.569 | 0.365 | 0.401 | 0.696 (ss_cold) |
+| pd.ipd_ua | 1.173 | 0.0010 | 0.0011 | 1.263 | 0.0093 | 1.263 (ff_hot) |
+
+Nothing stops working at a crossing and every limit is met there. One figure is worse at a
+crossing than at every sign-off corner: the IF common mode at ss_bcs_cold (247.8 mV against
+224 mV), the row if_common_mode_cross. The 1 MHz NF estimate is 11.65 dB at worst
+(ss_highv_cold), under the 12.29 dB of ss_hot, and the row noise_figure_1mhz_cross holds it to
+13 dB at every crossing in CI. The larger primary lowers the LNA's least mu from 1.255 to 1.160
+(ss_hot), still above the 1.0 of the row.

@@ -63,7 +63,7 @@ from them and the second-order check, and they are not needed for the macro's ve
 
 ## 2. Runs
 
-The tables below are from `make two-tone-macro-runs TWOTONE_MACRO_CORNERS="tt ff_cold" TWOTONE_MACRO_tt=-29,-27,-25 TWOTONE_MACRO_ff_cold=-29,-27,-25` at commit 0972965, run on 2026-12-23. The runs simulated the drawn cells ilorcn_lna, ilorcn_quad, ilorcn_bias_ref, ilorcn_bias_vr as their extracted netlists and ilorcn_mixio, ilorcn_pwr as schematics.
+The tables below are from `make two-tone-macro TWOTONE_JOBS=5` at commit 5ed16b2, run on 2026-12-23. The runs simulated the drawn cells ilorcn_lna, ilorcn_quad, ilorcn_bias_ref, ilorcn_bias_vr as their extracted netlists and ilorcn_mixio, ilorcn_pwr as schematics.
 
 ## 3. The macro at the corners
 
@@ -71,32 +71,65 @@ Table 2 lists the macro's IIP3 a tone over each corner's fit window.
 
 | corner | levels fitted (dBm) | least on-switch current at them (uA) | slope fundamental | slope IM3, 5 MHz | slope IM3, 20 MHz | IIP3 (dBm) | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | -29, -27, -25 | 484, 420, 341 | 0.99 | 3.01 | 3.22 | -4.96 | pass |
-| ff_cold | -29, -27, -25 | 627, 551, 465 | 1.00 | 3.05 | 3.19 | -4.85 | pass |
+| tt | -33, -31, -29, -27 | 452, 412, 358, 292 | 0.99 | 3.02 | 3.00 | -6.61 | pass |
+| ss_cold | -31, -29 | 268, 231 | 0.99 | 2.76 | 3.03 | -6.63 | pass |
+| ss_hot | -33, -31, -29 | 323, 294, 258 | 0.99 | 2.88 | 3.02 | -5.19 | pass |
+| ff_cold | -35, -33, -31 | 618, 577, 524 | 1.00 | 3.03 | 3.10 | -7.04 | pass |
+| ff_hot | -35, -33, -31 | 601, 563, 517 | 0.99 | 2.95 | 3.00 | -5.98 | pass |
 
-The verdict line of the run reads: macro: PASS at tt, ff_cold, worst corner tt (IIP3 -4.96 dBm) against -12 dBm; on-switch margin 50 uA, IM3 steps 3 +- 0.3.
+The verdict line of the run reads: macro: PASS at tt, ss_cold, ss_hot, ff_cold, ff_hot, worst corner ff_cold (IIP3 -7.04 dBm) against -12 dBm; on-switch margin 50 uA, IM3 steps 3 +- 0.3.
 
-The corners ss_cold, ss_hot, ff_hot were not run, so this verdict covers tt, ff_cold only and is no verdict on the macro.
-
-Table 3 lists the levels run at tt (-29, -27, -25 dBm a tone).
-
-| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
-|---|---|---|---|---|
-| -29 | 483.9 | 2.95 | -4.96 | yes |
-| -27 | 419.6 | 3.07 | -4.92 | yes |
-| -25 | 341.5 | - | -5.00 | yes |
-
-Fit over -29, -27, -25 dBm: slopes fundamental 0.99, IM3 at 5 MHz 3.01, at 20 MHz 3.22; IIP3 -4.96 dBm (20 MHz product -4.53 dBm); PASS against -12 dBm.
-
-Table 4 lists the levels run at ff_cold (-29, -27, -25 dBm a tone).
+Table 3 lists the levels run at tt (-35, -33, -31, -29, -27 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -29 | 626.6 | 3.02 | -4.80 | yes |
-| -27 | 550.7 | 3.07 | -4.83 | yes |
-| -25 | 465.2 | - | -4.90 | yes |
+| -35 | 485.0 | 2.28 | -7.25 | no |
+| -33 | 451.9 | 3.10 | -6.54 | yes |
+| -31 | 411.7 | 2.93 | -6.64 | yes |
+| -29 | 358.1 | 3.07 | -6.59 | yes |
+| -27 | 292.1 | - | -6.67 | yes |
 
-Fit over -29, -27, -25 dBm: slopes fundamental 1.00, IM3 at 5 MHz 3.05, at 20 MHz 3.19; IIP3 -4.85 dBm (20 MHz product -4.51 dBm); PASS against -12 dBm.
+Fit over -33, -31, -29, -27 dBm: slopes fundamental 0.99, IM3 at 5 MHz 3.02, at 20 MHz 3.00; IIP3 -6.61 dBm (20 MHz product -6.40 dBm); PASS against -12 dBm.
+
+Table 4 lists the levels run at ss_cold (-33, -31, -29 dBm a tone).
+
+| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
+|---|---|---|---|---|
+| -33 | 299.1 | 2.70 | -7.05 | no |
+| -31 | 268.2 | 2.76 | -6.75 | yes |
+| -29 | 231.3 | - | -6.51 | yes |
+
+Fit over -31, -29 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.76, at 20 MHz 3.03; IIP3 -6.63 dBm (20 MHz product -6.03 dBm); PASS against -12 dBm.
+
+Table 5 lists the levels run at ss_hot (-33, -31, -29 dBm a tone).
+
+| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
+|---|---|---|---|---|
+| -33 | 322.9 | 2.74 | -5.34 | yes |
+| -31 | 293.7 | 3.03 | -5.09 | yes |
+| -29 | 258.3 | - | -5.13 | yes |
+
+Fit over -33, -31, -29 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.88, at 20 MHz 3.02; IIP3 -5.19 dBm (20 MHz product -4.77 dBm); PASS against -12 dBm.
+
+Table 6 lists the levels run at ff_cold (-35, -33, -31 dBm a tone).
+
+| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
+|---|---|---|---|---|
+| -35 | 618.2 | 3.03 | -7.01 | yes |
+| -33 | 576.6 | 3.03 | -7.04 | yes |
+| -31 | 524.4 | - | -7.07 | yes |
+
+Fit over -35, -33, -31 dBm: slopes fundamental 1.00, IM3 at 5 MHz 3.03, at 20 MHz 3.10; IIP3 -7.04 dBm (20 MHz product -6.65 dBm); PASS against -12 dBm.
+
+Table 7 lists the levels run at ff_hot (-35, -33, -31 dBm a tone).
+
+| level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
+|---|---|---|---|---|
+| -35 | 601.2 | 3.05 | -5.99 | yes |
+| -33 | 563.4 | 2.85 | -6.05 | yes |
+| -31 | 516.9 | - | -5.91 | yes |
+
+Fit over -35, -33, -31 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.95, at 20 MHz 3.00; IIP3 -5.98 dBm (20 MHz product -5.84 dBm); PASS against -12 dBm.
 
 ## 4. Stages and cascade
 
@@ -104,11 +137,14 @@ The stage runs (section 1.4) were not part of this run.
 
 ## 5. Run times
 
-Table 5 lists the CPU time of each group of runs, two ngspice runs at a time, one thread each.
+Table 8 lists the CPU time of each group of runs, two ngspice runs at a time, one thread each.
 
 | Group | Runs | Wall (s) | CPU (s) |
 |---|---|---|---|
-| macro/ff_cold/twotone_macro | 3 | 225 | 324 |
-| macro/tt/twotone_macro | 3 | 206 | 302 |
+| macro/ff_cold/twotone_macro | 3 | 97 | 278 |
+| macro/ff_hot/twotone_macro | 3 | 100 | 287 |
+| macro/ss_cold/twotone_macro | 3 | 95 | 271 |
+| macro/ss_hot/twotone_macro | 3 | 91 | 260 |
+| macro/tt/twotone_macro | 5 | 95 | 443 |
 
-The runs took 10.4 CPU-minutes in all.
+The runs took 25.7 CPU-minutes in all.
