@@ -550,6 +550,15 @@ def _levels(text):
         raise argparse.ArgumentTypeError(f"not a list of levels: {text}") from None
 
 
+def _corner_spec(spec):
+    """(corner, group folder, levels) of a --corner CORNER=GROUP=LEVELS argument."""
+    try:
+        corner, group, levels = spec.split("=")
+    except ValueError:
+        raise MeasError(f"--corner {spec}: expected CORNER=GROUP=LEVELS") from None
+    return corner, group, _levels(levels)
+
+
 def bench_runs(group, bench):
     """The point folders of one bench run by `make two-tone` into GROUP/BENCH."""
     return Path(group) / bench / "spec" / bench
@@ -605,11 +614,7 @@ def main(argv=None):
         elif args.what == "table":
             summary = []
             for spec in args.corner:
-                try:
-                    corner, group, levels = spec.split("=")
-                except ValueError:
-                    raise MeasError(f"--corner {spec}: expected CORNER=GROUP=LEVELS") from None
-                expected = _levels(levels)
+                corner, group, expected = _corner_spec(spec)
                 stages = [runs(bench_runs(group, bench), corner, expected)
                           for bench in ("twotone_lna", "twotone_mixer", "twotone_macro")]
                 result = corner_table(corner, *stages, read_figures(bench_runs(args.gain, "twotone_gain") / corner))
@@ -621,11 +626,7 @@ def main(argv=None):
         elif args.what == "window":
             results = []
             for spec in args.corner:
-                try:
-                    corner, group, levels = spec.split("=")
-                except ValueError:
-                    raise MeasError(f"--corner {spec}: expected CORNER=GROUP=LEVELS") from None
-                expected = _levels(levels)
+                corner, group, expected = _corner_spec(spec)
                 found = runs(bench_runs(group, "twotone_macro"), corner, expected)
                 found = {p: found[p] for p in expected}
                 results.append(macro_corner(corner, found, args.margin_ua, args.limit_dbm))

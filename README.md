@@ -104,8 +104,11 @@ Other targets: `make BENCH` runs one bench at the typical corner (function, conv
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling
 network with the LO static (part of `make test`) and `make rcn-record` writes doc/rcn-sweep.md;
 `make fcn-sweep` steps the fast-charge count (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO
-common mode (doc/lo-cm-sweep.md); `make two-tone` runs the LNA, mixer and whole-macro two-tone
-decks at five corners (doc/two-tone.md, about two CPU-hours); `make seq` builds the sequencer for
+common mode (doc/lo-cm-sweep.md); `make two-tone-macro` runs the whole macro's two-tone on the
+extracted core at five corners and judges its fit window (about 26 CPU-minutes), `make two-tone`
+adds the LNA and mixer-stage runs (about 100 CPU-minutes), and `make two-tone-doc` writes
+doc/two-tone.md; `make gate-injection` compares a switch's gate injection with the LO static and
+running (doc/blocks/mixer.md); `make seq` builds the sequencer for
 d_cosim and as kit cells and `make seq-test` runs its Icarus bench; `make seq-flow` takes it
 through the kit's stock OpenROAD flow into build/seq_flow and times the routed layout at the slow
 and fast corners (the bench seq_flow, doc/blocks/seq.md); `make model` builds the real-number

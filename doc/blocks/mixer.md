@@ -33,7 +33,7 @@ In strong inversion that current is about I/L^2 at a fixed current, so L is the 
 fixed linear input Vlin = I_tail/(2*X_ch) (X_ch the RF current that the channels carry per volt
 at RFIN) the IF part of the 1 MHz estimate scales about as Vlin^2/I_tail, so the linear input
 that is kept, not the supply, sets the 1 MHz floor. The first cuts held Vlin at 50 mV. The whole
-macro's two-tone (doc/two-tone.md) showed IIP3 about 13 dB above the -18 dBm row at that point,
+macro's two-tone (the schematic record of commit a67ca06) showed IIP3 about 13 dB above the -18 dBm row at that point,
 so Vlin is now held at 35 mV at every corner, with the transistor two-tone at five corners
 checking IIP3 >= -12 dBm: a 3.0 nH primary raises X_ch, and RL units of 1.7u x 3.1u lower the V/R
 tail to 1.09 mA at the same I_tail*RL.

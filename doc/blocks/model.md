@@ -65,7 +65,7 @@ Table 2 lists the block values and the block run that supplies each at a corner.
 
 | Name | Unit | Meaning | Block run |
 |---|---|---|---|
-| g_n_s | A/V | G_N, short-circuit RF current at D per volt of source EMF (about 7.5 mS at tt) | LNA two-tone deck, its .ac runs (doc/two-tone.md, section 1.2) |
+| g_n_s | A/V | G_N, short-circuit RF current at D per volt of source EMF (about 7.5 mS at tt) | LNA two-tone deck, its .ac runs (benches/model_lna.sp) |
 | h_in | V/V | RFIN voltage per volt of source EMF (about 0.5 when matched) | gain run at LO+5 MHz (twotone_gain) |
 | a_lna_v | V peak | LNA intercept as a source EMF | LNA two-tone (twotone_lna) |
 | z_mix10_ohm, z_mix15_ohm | ohm | \|V_IF\| / \|I_D\| at 10 and 15 MHz IF | mixer two-tone at LO+10/15 MHz (twotone_mixer) |
@@ -168,7 +168,8 @@ prints the mixer stage's intercept from the 20 MHz product beside the 5 MHz one
 (mix_iip3_20mhz_dbm, referred through the transimpedance at 15 MHz), and the model takes the
 5 MHz one. With mismatch the two bins moved against each other by at most 0.08 dB in three
 fixed-seed samples at tt, so second-order products change the 5 MHz figure by at most 0.1 dB
-(doc/two-tone.md, Section 6, schematic).
+(`make two-tone-im2` on the schematic of commit a67ca06; `make two-tone` repeats it with the stage
+runs).
 
 The LNA's input division is taken from the gain run and not from the LNA run, whose shorted drain
 removes the feedback of the drain's swing through Cgd (doc/failures.md). The bench prints the
