@@ -252,8 +252,9 @@ READY = 0) and stops its clock at a kit AND gate."""
 # rows of Table 3 in order, with the source of their figure
 ROWS = [
     ("conversion_gain", "extracted core"), ("function", "extracted core"), ("s11", "extracted core"),
-    ("noise_figure", "extracted core"), ("noise_figure_1mhz", "extracted core"), ("iip3", "model"),
+    ("noise_figure", "extracted core"), ("noise_figure_1mhz", "extracted core"), ("linear_input", "extracted core"), ("iip3", "model"),
     ("model_agreement", "model and extracted core"), ("active_current", "extracted core"),
+    ("active_current_corners", "extracted core"),
     ("powerdown_current", "extracted core, sequencer as kit cells"), ("wakeup", "extracted core"),
     ("ready_time", "extracted core, sequencer RTL"), ("ready_after_wake", "extracted core, sequencer RTL"),
     ("lna_stability", "extracted core"), ("vr_loop_stability", "extracted core"),
@@ -269,12 +270,14 @@ ROWS = [
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec and "max" in spec:
-        return f"{spec['min']:g} to {spec['max']:g}{unit}"
-    if "min" in spec:
-        return f">= {spec['min']:g}{unit}"
-    if "max" in spec:
-        return f"<= {spec['max']:g}{unit}"
-    return "reported"
+        text = f"{spec['min']:g} to {spec['max']:g}{unit}"
+    elif "min" in spec:
+        text = f">= {spec['min']:g}{unit}"
+    elif "max" in spec:
+        text = f"<= {spec['max']:g}{unit}"
+    else:
+        return "reported"
+    return text + " (stretch)" if spec.get("stretch") else text
 
 
 def worst(spec, values):
@@ -380,8 +383,11 @@ Table 3 lists each row of the specification with its figure at tt and at its wor
 {table3(specs, values)}
 
 The NF figures are estimates from .noise with the switches held in one state, because ngspice
-has no periodic noise analysis. The 1 MHz NF row is the project's own and stands in
-signoff/pending where it is missed (Section 10).
+has no periodic noise analysis. The 1 MHz NF row is the project's own, at the low end of the IF
+band where the switches' flicker is largest, and signoff/ilorcn_cross.toml holds it to the same
+13 dB at every crossing (doc/crossings.md). Rows marked stretch are printed and gate nothing: the
+active current exceeds 2.0 mA at ff_hot, where the V/R tail follows the fast resistors and the
+LNA's current rises, and is held to 2.0 mA at tt only, as the specification sets it.
 
 ## 4. Gain and noise against IF
 

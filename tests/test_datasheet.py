@@ -146,3 +146,11 @@ def test_two_tone_levels_missing_figure_or_levels_fail(tmp_path):
         ds.two_tone_levels(tmp_path / "b")
     with pytest.raises(MeasError):
         ds.two_tone_levels(tmp_path / "none")
+
+
+def test_limit_text_marks_stretch_rows():
+    assert ds.limit_text({"max": 2.0, "unit": "mA"}) == "<= 2 mA"
+    assert ds.limit_text({"max": 2.0, "unit": "mA", "stretch": True}) == "<= 2 mA (stretch)"
+    assert ds.limit_text({"min": 35, "unit": "mV", "stretch": True}) == ">= 35 mV (stretch)"
+    assert ds.limit_text({"min": 224, "max": 336, "unit": "mV"}) == "224 to 336 mV"
+    assert ds.limit_text({"stretch": True}) == "reported"

@@ -34,18 +34,17 @@ signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml) that CI runs: zero errors in
 KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and one row on
 the block alone at the five corners on the extracted netlist. Table 1 lists them.
 
-Table 1 gives the figures of the CI run of commit 69caebc (extracted, merged form).
+Table 1 gives the figures of the CI run of commit 39599e8 (extracted, merged form), whose benches
+instantiate the neighbour cells' schematics around the drawn cell.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|
-| ilorcn_lna | 2741 | 55.8 | lna_s11 | at most -9 dB | -11.85 dB (ff_hot) |
-| ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -6.25 dB (ss_hot) |
-| ilorcn_bias_ref, ilorcn_bias_vr | 6352, 697 | 218.8, 19.0 | bias_cell_startup | 0.99 to 1.01 | 0.99999 (ff_hot) |
+| ilorcn_lna | 2624 | 55.4 | lna_s11 | at most -9 dB | -10.43 dB (ff_hot) |
+| ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -7.24 dB (ss_hot) |
+| ilorcn_bias_ref, ilorcn_bias_vr | 6352, 616 | 218.8, 17.0 | bias_cell_startup | 0.99 to 1.01 | 0.999998 (ff_cold) |
 
-Those runs fed ideal sources and retyped devices at the cells' edges. With the neighbour cells'
-schematics in the benches (commit 2acbf04, `signoff sim` at the five corners, extracted) the worst
-figures are -11.16 dB (ff_hot) for lna_s11, -6.77 dB (ss_hot) for quad_channel_share and
-0.999999 (ff_hot) for bias_cell_startup.
+The CI run of commit 69caebc, before the rebalanced core and with ideal sources and retyped
+devices at the cells' edges, gave -11.85 dB (ff_hot), -6.25 dB (ss_hot) and 0.99999 (ff_hot).
 
 The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
 doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.

@@ -2,15 +2,14 @@
 
 ## 1. Whole CI run
 
-The CI run of commit a67ca06 on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME,
-on this 8-core machine) took 19 min 29 s of wall time and 72.4 CPU-minutes (4276 s user, 68 s system,
-`/usr/bin/time`). That is within the 30-minute budget on 8 cores, and on a 2-core machine the
-same CPU time needs about 36 minutes, within CI's 120. It simulates the LNA, the quad and the
-bias as their extracted layouts and includes the real-number model's bench at five corners and
-its planted fault, which reruns that bench at five corners (605 s of wall time for the four
-faults together). The CI run of commit dbfbca2 before it, with the same circuits and benches,
-took 20 min 44 s and 77.7 CPU-minutes, and `signoff run signoff/ilorcn.toml --release` in its
-clone 21 min 8 s and 84.5 CPU-minutes.
+The CI run of commit 39599e8 on 2026-12-23 (`bash .ci/run` on a clean clone with an empty HOME,
+on this 8-core machine) took 19 min 41 s of wall time and 76.0 CPU-minutes (4487 s user, 70 s
+system, `time`). That is within the 30-minute budget on 8 cores, and on a 2-core machine the same
+CPU time needs about 38 minutes, within CI's 120. It simulates the LNA, the quad and the bias as
+their extracted layouts, runs the real-number model's bench at five corners and its planted fault,
+which reruns that bench at five corners (594 s of wall time for the four faults together), and
+`make rcn-sweep` (about 8 s). The CI run of commit a67ca06 before the rebalanced core took
+19 min 29 s and 72.4 CPU-minutes; the active-current row at every corner adds four idd runs.
 
 ## 2. Benches
 
@@ -20,26 +19,25 @@ folder, with one ngspice thread a run and at most eight runs at once on eight co
 
 | Bench | Budget (a corner) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function | 4 min | 274.6 | 283.7 | 277.4 | 270.9 | 270.2 |
-| model (command: five block runs and the model) | 4 min | 190.4 | 210.6 | 205.9 | 207.3 | 202.0 |
-| conv | 1.5 min | 86.2 | 86.1 | 83.6 | 73.1 | 73.1 |
-| idd (tt only) | 0.5 min | 40.4 | - | - | - | - |
-| seq_flow (once, OpenROAD on two threads) | 0.5 min | 62.4 | - | - | - | - |
-| wakeup | 1 min | 11.0 | 11.3 | 10.8 | 11.5 | 12.4 |
-| pd | 0.5 min | 6.6 | 10.2 | 6.1 | 6.4 | 6.6 |
-| startup | 0.5 min | 2.3 | 2.7 | 3.0 | 3.4 | 3.7 |
-| nf | 0.5 min | 0.8 | 0.8 | 1.1 | 0.7 | 0.7 |
-| stab | 0.5 min | 0.6 | 0.6 | 0.9 | 0.9 | 0.8 |
-| vrloop | 0.5 min | 0.5 | 0.7 | 0.6 | 0.8 | 0.4 |
-| offset (one run) | 0.5 min | 0.5 | 0.5 | 0.8 | 0.6 | 0.4 |
-| s11 | 0.5 min | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 |
+| function | 4 min | 278.1 | 286.7 | 282.1 | 266.9 | 264.0 |
+| model (command: five block runs and the model) | 2 min | 202.1 | 221.8 | 211.8 | 224.7 | 221.7 |
+| conv | 1.5 min | 76.1 | 74.0 | 77.3 | 68.3 | 67.3 |
+| idd | 0.5 min | 40.2 | 51.0 | 46.7 | 47.4 | 48.3 |
+| seq_flow (once, OpenROAD on two threads) | 0.5 min | 61.9 | - | - | - | - |
+| wakeup | 1 min | 9.8 | 11.2 | 9.8 | 10.0 | 9.6 |
+| pd | 0.5 min | 8.4 | 12.0 | 9.0 | 7.6 | 6.1 |
+| startup | 0.5 min | 2.2 | 2.4 | 2.1 | 2.5 | 2.4 |
+| nf | 0.5 min | 0.7 | 0.7 | 0.7 | 0.8 | 0.7 |
+| stab | 0.5 min | 0.6 | 0.7 | 0.5 | 0.6 | 0.5 |
+| vrloop | 0.5 min | 0.7 | 0.6 | 0.6 | 0.7 | 0.7 |
+| offset (one run) | 0.5 min | 0.4 | 1.0 | 0.5 | 0.9 | 0.7 |
+| s11 | 0.5 min | 0.4 | 0.4 | 0.3 | 0.4 | 0.4 |
 | seq_sim (once) | 0.5 min | 0.1 | - | - | - | - |
 
-The model bench's time is the sum of its runs: at tt in a run of its own (`signoff sim`,
-2026-12-23) the LNA's run took 36 s, the mixer stage's 108 s, the gain run 90 s, the NF
-estimate 1 s, the wake-up run 15 s and the model 3 s. The function bench is over its own
-4-minute budget on the extracted core, and seq_flow over the 0.5 minutes of a small bench. The
-30-sample mismatch runs at tt (offset, startup, vrloop) and the crossings' row run besides.
+The function bench is over its own 4-minute budget on the extracted core, the model bench over
+its 2 minutes (its own copy of the conv run is about 80 s of that), and idd and seq_flow over
+the 0.5 minutes of a small bench. The 30-sample mismatch runs at tt (offset, startup, vrloop) and
+the crossings' rows run besides.
 
 ## 3. Method
 
