@@ -101,7 +101,7 @@ def group_logs(root):
         if not times:
             continue
         schematic = re.search(r"Schematic of ([a-z0-9_, ]+);", text)
-        runs = len(re.findall(r"^twotone_[a-z]+ [a-z_]+ ", text, re.M))
+        runs = len(re.findall(r"^twotone_[a-z]+ [a-z_]+[ :]", text, re.M))
         name = str(log.relative_to(root))[:-len(".log")]
         groups[name] = (runs, float(times[-1][0]), float(times[-1][1]),
                         [c.strip() for c in schematic.group(1).split(",")] if schematic else [])
@@ -141,6 +141,13 @@ def runs_text(record, groups):
             f"{record['date']}. The runs simulated {netlists}.")
 
 
+def jobs_text(*records):
+    """How many runs at a time the targets ran (TWOTONE_JOBS on their command lines, 2 by default)."""
+    jobs = sorted({int(m.group(1)) if (m := re.search(r"TWOTONE_JOBS=(\d+)", r["command"])) else 2
+                   for r in records if r})
+    return " or ".join(str(j) for j in jobs)
+
+
 def render(macro_text, macro_run, groups, record_text=None, record_run=None):
     corners, summary, verdict = split_macro(macro_text)
     out = [GENERATED, "", "# Two-tone linearity of the macro", "", "## 1. Method", "", METHOD.rstrip(), "",
@@ -165,7 +172,8 @@ def render(macro_text, macro_run, groups, record_text=None, record_run=None):
     else:
         out += ["The stage runs (section 1.4) were not part of this run.", ""]
     out += ["## 5. Run times", "",
-            f"Table {n} lists the CPU time of each group of runs, two ngspice runs at a time, one thread each.", "",
+            f"Table {n} lists the CPU time of each group of runs, {jobs_text(macro_run, record_run)} ngspice runs "
+            "at a time, one thread each.", "",
             "| Group | Runs | Wall (s) | CPU (s) |", "|---|---|---|---|"]
     out += [f"| {g} | {r} | {w:.0f} | {c:.0f} |" for g, (r, w, c, _) in groups.items()]
     total = sum(c for _, _, c, _ in groups.values())

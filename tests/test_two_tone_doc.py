@@ -85,3 +85,10 @@ def test_summary_must_list_every_corner():
     text = "corner tt: levels run -31, -29 dBm a tone\n| a |\n|---|\n| 1 |\nfit over x\n\nSummary: s\n| h |\n|---|\nmacro: PASS at tt, worst corner tt (x)\n"
     with pytest.raises(MeasError, match="every corner"):
         doc.split_macro(text)
+
+
+def test_jobs_text_reads_the_command_line():
+    assert doc.jobs_text({"command": "make two-tone TWOTONE_JOBS=7"}) == "7"
+    assert doc.jobs_text({"command": "make two-tone-macro"}) == "2"
+    assert doc.jobs_text({"command": "make two-tone-macro TWOTONE_JOBS=5"}, {"command": "make two-tone"}) == "2 or 5"
+    assert doc.jobs_text({"command": "make two-tone TWOTONE_JOBS=7"}, None) == "7"

@@ -75,9 +75,14 @@ signoff/ilorcn.toml were caught, each by the row of its cause: lna_replica_width
 (-20.66 dBm at ss_cold), seq_sync_stage_skipped by seq_bench, startup_injector_to_vss by
 bias_startup and startup_shutoff_gate_to_vss by bias_startup_branch; the LNA's configuration
 caught its layout fault lna_feeds_stacked. The whole macro's transistor two-tone on the extracted
-core (`make two-tone-macro`, doc/two-tone.md) gives IIP3 from -5.19 to -7.04 dBm (ff_cold), fitted
+core (`make two-tone`, doc/two-tone.md) gives IIP3 from -5.19 to -7.04 dBm (ff_cold), fitted
 only over levels where no on-switch current falls under 50 uA and the IM3 slope stays within
-3 +- 0.3. The datasheet is doc/datasheet.md.
+3 +- 0.3; the mixer stage sets it at every corner, as the model's cascade does. `signoff run signoff/ilorcn.toml --release`, run in the CI clone of commit 8ce4389
+(the same circuits, benches and model as 39599e8, whose later commits changed the measurement
+code's structure, the datasheet generator and documents only), ended SIGNOFF PASS with exit 0 in
+17 min 47 s: every check passed under the release bars, nothing stood open, and the four faults
+were caught. CI on a clean clone of 8ce4389 exited 0 in 18 min 55 s (72.8 CPU-minutes). The
+datasheet is doc/datasheet.md.
 Only **SIGNOFF PASS** is signed off: until then the run ends SIGNOFF OPEN, with each open item
 listed.
 
@@ -107,7 +112,7 @@ network with the LO static (part of `make test`) and `make rcn-record` writes do
 `make fcn-sweep` steps the fast-charge count (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO
 common mode (doc/lo-cm-sweep.md); `make two-tone-macro` runs the whole macro's two-tone on the
 extracted core at five corners and judges its fit window (about 26 CPU-minutes), `make two-tone`
-adds the LNA and mixer-stage runs (about 100 CPU-minutes), and `make two-tone-doc` writes
+adds the LNA and mixer-stage runs (127 CPU-minutes in all, 33 minutes with TWOTONE_JOBS=7), and `make two-tone-doc` writes
 doc/two-tone.md; `make gate-injection` compares a switch's gate injection with the LO static and
 running (doc/blocks/mixer.md); `make seq` builds the sequencer for
 d_cosim and as kit cells and `make seq-test` runs its Icarus bench; `make seq-flow` takes it

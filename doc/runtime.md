@@ -9,7 +9,9 @@ CPU time needs about 38 minutes, within CI's 120. It simulates the LNA, the quad
 their extracted layouts, runs the real-number model's bench at five corners and its planted fault,
 which reruns that bench at five corners (594 s of wall time for the four faults together), and
 `make rcn-sweep` (about 8 s). The CI run of commit a67ca06 before the rebalanced core took
-19 min 29 s and 72.4 CPU-minutes; the active-current row at every corner adds four idd runs.
+19 min 29 s and 72.4 CPU-minutes; the active-current row at every corner adds four idd runs. The CI run of commit 8ce4389
+(the same circuits and benches) took 18 min 55 s and 72.8 CPU-minutes, and `signoff run
+signoff/ilorcn.toml --release` in its clone 17 min 47 s and 70.3 CPU-minutes.
 
 ## 2. Benches
 

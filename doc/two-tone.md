@@ -63,7 +63,7 @@ from them and the second-order check, and they are not needed for the macro's ve
 
 ## 2. Runs
 
-The tables below are from `make two-tone-macro TWOTONE_JOBS=5` at commit 5ed16b2, run on 2026-12-23. The runs simulated the drawn cells ilorcn_lna, ilorcn_quad, ilorcn_bias_ref, ilorcn_bias_vr as their extracted netlists and ilorcn_mixio, ilorcn_pwr as schematics.
+The tables below are from `make two-tone TWOTONE_JOBS=7` at commit 8ce4389, run on 2026-12-24. The runs simulated the drawn cells ilorcn_lna, ilorcn_quad, ilorcn_bias_ref, ilorcn_bias_vr as their extracted netlists and ilorcn_mixio, ilorcn_pwr as schematics.
 
 ## 3. The macro at the corners
 
@@ -133,18 +133,94 @@ Fit over -35, -33, -31 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.95, at 20 MH
 
 ## 4. Stages and cascade
 
-The stage runs (section 1.4) were not part of this run.
+The stage tables are from `make two-tone TWOTONE_JOBS=7` at commit 8ce4389, run on 2026-12-24, as the target prints them.
+
+corner tt: IIP3 in dBm of available power a tone from 50 ohm (levels -35, -33, -31, -29, -27, -25 dBm)
+| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
+|---|---|---|---|---|---|---|---|---|
+| LNA, products at 5.47 and 5.53 GHz | 6.53 | 5.34 to 8.23 | 1.00 | 3.48 and 3.40 | NO | 3.21 to 3.71 | - | - |
+| mixer stage, referred to RFIN | -6.57 | -6.63 to -6.48 | 0.99 | 2.98 | yes | 2.90 to 3.09 | 3.02, -6.36, -0.57 | 226.5 / -52.7 |
+| macro, measured | -6.67 | -7.23 to -6.51 | 0.99 | 2.91 | yes | 2.28 to 3.10 | 2.96, -6.45, -0.62 | 215.0 / -110.2 |
+| cascade, computed from the LNA and the mixer stage | -6.77 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (95% of 1/IIP3); the macro measures +0.10 dB against the cascade computed.
+
+corner ss_cold: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
+| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
+|---|---|---|---|---|---|---|---|---|
+| LNA, products at 5.47 and 5.53 GHz | 2.91 | 2.64 to 4.27 | 1.00 | 2.66 and 2.73 | NO | 2.65 to 2.73 | - | - |
+| mixer stage, referred to RFIN | -6.01 | -6.20 to -5.77 | 0.98 | 2.79 | NO | 2.73 to 2.84 | 2.81, -5.88, -0.52 | 130.6 / -154.0 |
+| macro, measured | -6.25 | -6.46 to -5.98 | 0.98 | 2.76 | NO | 2.69 to 2.83 | 2.87, -5.96, -0.81 | 137.5 / -156.0 |
+| cascade, computed from the LNA and the mixer stage | -6.53 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (89% of 1/IIP3); the macro measures +0.28 dB against the cascade computed.
+
+corner ss_hot: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
+| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
+|---|---|---|---|---|---|---|---|---|
+| LNA, products at 5.47 and 5.53 GHz | 4.88 | 4.57 to 5.40 | 0.99 | 3.25 and 3.29 | NO | 3.12 to 3.39 | - | - |
+| mixer stage, referred to RFIN | -5.00 | -5.02 to -4.95 | 0.97 | 2.97 | yes | 2.93 to 3.01 | 2.97, -4.89, -0.51 | 159.3 / -24.7 |
+| macro, measured | -5.04 | -5.06 to -5.02 | 0.97 | 2.98 | yes | 2.98 to 2.99 | 3.05, -4.89, -0.60 | 171.0 / -13.2 |
+| cascade, computed from the LNA and the mixer stage | -5.42 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (91% of 1/IIP3); the macro measures +0.38 dB against the cascade computed.
+
+corner ff_cold: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
+| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
+|---|---|---|---|---|---|---|---|---|
+| LNA, products at 5.47 and 5.53 GHz | 6.91 | 6.08 to 10.30 | 1.00 | 2.11 and 1.53 | NO | 1.13 to 2.30 | - | - |
+| mixer stage, referred to RFIN | -6.93 | -7.01 to -6.88 | 0.98 | 3.01 | yes | 2.89 to 3.13 | 3.02, -6.84, -0.29 | 307.0 / -46.1 |
+| macro, measured | -7.03 | -7.05 to -7.00 | 0.99 | 3.03 | yes | 3.00 to 3.05 | 3.10, -6.86, -0.45 | 286.8 / -74.4 |
+| cascade, computed from the LNA and the mixer stage | -7.10 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (96% of 1/IIP3); the macro measures +0.07 dB against the cascade computed.
+
+corner ff_hot: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
+| stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
+|---|---|---|---|---|---|---|---|---|
+| LNA, products at 5.47 and 5.53 GHz | 6.22 | 5.99 to 6.61 | 1.00 | 3.18 and 3.22 | NO | 3.14 to 3.25 | - | - |
+| mixer stage, referred to RFIN | -5.78 | -5.80 to -5.76 | 0.98 | 2.98 | yes | 2.97 to 3.00 | 3.00, -5.68, -0.36 | 318.5 / -6.4 |
+| macro, measured | -5.71 | -5.72 to -5.70 | 0.98 | 3.00 | yes | 2.99 to 3.01 | 3.02, -5.66, -0.27 | 306.6 / -4.2 |
+| cascade, computed from the LNA and the mixer stage | -6.05 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (94% of 1/IIP3); the macro measures +0.34 dB against the cascade computed.
+
+Summary: IIP3 in dBm a tone
+| corner | LNA | mixer stage, referred to RFIN | cascade computed | macro measured | set by | slopes outside 0.1 | least on-switch current at the top level, macro / mixer stage (uA) | IIP3 from the 20 MHz product, mixer stage / macro |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.53 | -6.57 | -6.77 | -6.67 | mixer | LNA | 215.0 / 226.5 | -6.36 / -6.45 |
+| ss_cold | 2.91 | -6.01 | -6.53 | -6.25 | mixer | LNA, mixer stage, macro | 137.5 / 130.6 | -5.88 / -5.96 |
+| ss_hot | 4.88 | -5.00 | -5.42 | -5.04 | mixer | LNA | 171.0 / 159.3 | -4.89 / -4.89 |
+| ff_cold | 6.91 | -6.93 | -7.10 | -7.03 | mixer | LNA | 286.8 / 307.0 | -6.84 / -6.86 |
+| ff_hot | 6.22 | -5.78 | -6.05 | -5.71 | mixer | LNA | 306.6 / 318.5 | -5.68 / -5.66 |
+
+In band (tt): the mixer stage at LO+2 and LO+3 MHz against the 10/15 MHz method, IIP3 referred to RFIN
+| level (dBm) | 10/15 MHz, 5 MHz gain (dBm) | 10/15 MHz, 10 MHz gain (dBm) | 2/3 MHz in band (dBm) | method minus in band (dB) |
+|---|---|---|---|---|
+| -25 | -6.48 | -6.57 | -6.40 | -0.08 |
+
+Second-order products (tt, mixer stage at -25 dBm a tone, 3 mismatch samples)
+| mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz over 20 MHz (dB) | change from none (dB) |
+|---|---|---|---|---|
+| none | 1687.37 | 1616.51 | +0.373 | +0.000 |
+| 1 | 1690.63 | 1652.64 | +0.197 | -0.175 |
+| 2 | 1896.18 | 1822.79 | +0.343 | -0.030 |
+| 3 | 1742.48 | 1668.41 | +0.377 | +0.005 |
 
 ## 5. Run times
 
-Table 8 lists the CPU time of each group of runs, two ngspice runs at a time, one thread each.
+Table 8 lists the CPU time of each group of runs, 7 ngspice runs at a time, one thread each.
 
 | Group | Runs | Wall (s) | CPU (s) |
 |---|---|---|---|
-| macro/ff_cold/twotone_macro | 3 | 97 | 278 |
-| macro/ff_hot/twotone_macro | 3 | 100 | 287 |
-| macro/ss_cold/twotone_macro | 3 | 95 | 271 |
-| macro/ss_hot/twotone_macro | 3 | 91 | 260 |
-| macro/tt/twotone_macro | 5 | 95 | 443 |
+| edges/twotone_lna | 12 | 118 | 670 |
+| edges/twotone_macro | 12 | 225 | 1324 |
+| edges/twotone_mixer | 12 | 221 | 1294 |
+| gain/twotone_gain | 5 | 91 | 413 |
+| im2/twotone_mixer | 1 | 100 | 276 |
+| inband/twotone_mixer | 1 | 402 | 399 |
+| macro/ff_cold/twotone_macro | 3 | 95 | 272 |
+| macro/ff_hot/twotone_macro | 3 | 86 | 245 |
+| macro/ss_cold/twotone_macro | 3 | 109 | 308 |
+| macro/ss_hot/twotone_macro | 3 | 110 | 306 |
+| macro/tt/twotone_macro | 5 | 128 | 563 |
+| tt/twotone_lna | 6 | 53 | 287 |
+| tt/twotone_macro | 6 | 119 | 609 |
+| tt/twotone_mixer | 6 | 125 | 646 |
 
-The runs took 25.7 CPU-minutes in all.
+The runs took 126.8 CPU-minutes in all.
