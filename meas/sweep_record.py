@@ -139,6 +139,13 @@ def within_up_to(merged, name, low, high):
     return last
 
 
+def sweep(blocks, key, what):
+    """(merged points, run name, corners, points) of a sweep's table blocks."""
+    merged = merge(blocks, key)
+    corners = list(merged)
+    return merged, run_name(blocks, what), corners, sorted(merged[corners[0]])
+
+
 def point_table(merged, corners, points, point_column, columns):
     """Markdown table of a sweep: one row a point, for each corner the columns (figure, heading
     with {} for the corner, format)."""
@@ -156,10 +163,7 @@ def point_table(merged, corners, points, point_column, columns):
 
 
 def fcn_document(blocks, ready_max, fcn_default):
-    merged = merge(blocks, "fcn")
-    name = run_name(blocks, "wakeup")
-    corners = list(merged)
-    points = sorted(merged[corners[0]])
+    merged, name, corners, points = sweep(blocks, "fcn", "wakeup")
     table = point_table(merged, corners, points, ("FCN", "{:g}", "FCN = {:g}"),
                         [("t_wake_us", "t_wake {} (us)", ".3f"), ("t_ready_us", "t_ready {} (us)", ".3f"),
                          ("ready_margin_us", "margin {} (us)", "+.3f")])
@@ -205,10 +209,7 @@ Table 1 lists the wake-up against FCN.
 
 
 def locm_document(blocks, vcm_min, vcm_max, locm_default):
-    merged = merge(blocks, "locm")
-    name = run_name(blocks, "conv and offset")
-    corners = list(merged)
-    points = sorted(merged[corners[0]])
+    merged, name, corners, points = sweep(blocks, "locm", "conv and offset")
     table = point_table(merged, corners, points, ("LO CM (V)", "{:.2f}", "LO CM = {:g} V"),
                         [("gain_db", "gain {} (dB)", ".2f"), ("vcm_mv", "IF CM, LO running, {} (mV)", ".1f"),
                          ("vcm_dc_mv", "IF CM, LO at DC level, {} (mV)", ".1f")])

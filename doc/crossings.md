@@ -4,7 +4,7 @@ The sign-off corners tie process to supply and temperature and the passives to t
 crossings below break those ties: fast transistors at low supply and high temperature, slow
 transistors at high supply and low temperature, and passives against transistors. Each block's
 short bench was run once at each crossing with
-`signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME` (schematic, cells of this revision,
+`signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME` (schematic, cells of commit 4e0d935, before the layout,
 2026-12-23). The configuration's corners are in Table 1.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives |

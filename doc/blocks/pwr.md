@@ -25,18 +25,18 @@ repository root with the benches of `char/pwr.toml` (decks in `char/pwr/`).
 `ilorcn_bias` drives VBN (through the LNA replica) and VBPR. EN_PD falls and EN_FC rises at
 100 ns, EN_FC falls at 1.6 us (the bias has settled by then at both corners, so the wake-up
 figures are with fast-charge on throughout), each through a kit sg13g2_buf_1; LO at its DC
-level, no RF.
+level, no RF. The table gives runs of commit 4858efc (the rebalanced core's 1.09 mA tail).
 
 | Figure | tt | ss_cold | Run |
 |---|---|---|---|
-| VBP settled (FC on) | 0.632 V | 0.527 V | `signoff sim char/ilorcn_char.toml pwr_fc --corner tt` (and `--corner ss_cold`), schematic |
+| VBP settled (FC on) | 0.593 V | 0.494 V | `signoff sim char/ilorcn_char.toml pwr_fc --corner tt` (and `--corner ss_cold`), schematic |
 | G settled (FC on) | 0.462 V | 0.531 V | same |
-| VBP within 1 mV of its settled value, from EN_PD falling (bias start-up included) | 338 ns | 632 ns | same |
-| G within 5 mV of its settled value, from EN_PD falling | 202 ns | 398 ns | same |
-| VBPR (the bias block's output) within 1 mV of its settled value, from EN_PD falling | 325 ns | 582 ns | same |
-| Largest lag of VBP behind VBPR through the FC switches while the bias starts | 36 mV | 91 mV | same |
-| VBP step when FC opens (5 ns after minus 1 ns before) | -0.082 mV | -0.095 mV | same |
-| VBP excursion while FC opens (within 6 ns) | +0.28 / -0.09 mV | +0.26 / -0.10 mV | same |
+| VBP within 1 mV of its settled value, from EN_PD falling (bias start-up included) | 347 ns | 581 ns | same |
+| G within 5 mV of its settled value, from EN_PD falling | 191 ns | 379 ns | same |
+| VBPR (the bias block's output) within 1 mV of its settled value, from EN_PD falling | 336 ns | 556 ns | same |
+| Largest lag of VBP behind VBPR through the FC switches while the bias starts | 38 mV | 97 mV | same |
+| VBP step when FC opens (5 ns after minus 1 ns before) | -0.096 mV | -0.101 mV | same |
+| VBP excursion while FC opens (within 6 ns) | +0.27 / -0.11 mV | +0.25 / -0.10 mV | same |
 | G step when FC opens | -0.040 mV | -0.031 mV | same |
 | VBP offset left 1 us after FC opens | +0.013 mV | +0.003 mV | same |
 
@@ -81,14 +81,14 @@ inverters' NMOS at l=0.3u the cell took 0.0237 uA at ff_hot; two of them are off
 
 The table below splits the `pd` row's figure at ff_hot (EN low, LO at its DC level, FCN = 7) by block.
 The block runs hold each block alone in its power-down state, so their sum differs slightly from
-the macro's figure.
+the macro's figure. The table gives the CI run of commit 39599e8 and block runs of 4858efc.
 
 | Part | Current | Run |
 |---|---|---|
-| Whole macro, CLK running / stopped | 1.249 / 1.247 uA | `signoff sim signoff/ilorcn.toml pd --corner ff_hot` |
+| Whole macro, CLK running / stopped | 1.263 / 1.261 uA | `signoff sim signoff/ilorcn.toml pd --corner ff_hot` |
 | Sequencer and its three buffers (VDDD), CLK running / stopped | 0.620 / 0.618 uA | same (ipd_seq_run_ua, ipd_seq_stop_ua) |
 | LNA: M1, gate clamped to VSS, drain at VDD through L1 | 0.413 uA | same (ipd_lna_ua); `signoff sim char/ilorcn_char.toml lna_pd --corner ff_hot` gives 0.413 uA |
-| Quad and mixio, tail gate clamped to VDD (MT's channel 0.115 uA) | 0.151 uA | `signoff sim char/ilorcn_char.toml mixer_pd --corner ff_hot` |
+| Quad and mixio, tail gate clamped to VDD (MT's channel 0.115 uA) | 0.166 uA | `signoff sim char/ilorcn_char.toml mixer_pd --corner ff_hot` |
 | ilorcn_bias | 0.055 uA | same |
 | ilorcn_pwr | 0.006 uA | `signoff sim char/ilorcn_char.toml pwr_leak --corner ff_hot` |
 
