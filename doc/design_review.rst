@@ -3,8 +3,8 @@ Design review
 
 Table 1 holds every finding on the ILO-RCN plan and its first circuit: R1 to R11 from the
 review of the plan, C1 to C3 from its second reading, D1 to D11 from the review of the first
-cut, E1 to E4 from the review of the revised budgets and F1 to F19 from the review of the drawn
-core, the model and the documents. Each row gives the failing case, its
+cut, E1 to E4 from the review of the revised budgets, F1 to F19 from the review of the drawn
+core, the model and the documents, and G0 to G6 from the probe and review of the Q-channel plan. Each row gives the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``, or, marked "a later revision",
 when its fix belongs to work that the plan places after this revision (the drawn core, the model
@@ -388,3 +388,53 @@ whether this revision or a later one closes each finding.
      - Run times printed, warnings to a log, a PDK_ROOT guard and ``make help``.
      - a run of the README's commands
      - open, a later revision
+   * - G0
+     - Probe of the Q-channel plan on copies of the rebalanced cells (not a fault): full-size
+       quads 19.3 / 18.0 dB a channel, 1 MHz NF 11.7 / 12.7 dB at tt / ss_hot; half-width quads
+       13.9 dB.
+     - none
+     - Its numbers set the Q-channel budgets of the plan.
+     - the Q-channel benches when that mode is built
+     - open, a later revision (the Q-channel mode)
+   * - G1
+     - Neither I-only option met both the 35 mV linear input and the 1 MHz NF: 30.4 mV in I/Q
+       mode and 22.8 mV with half the tail at ss_hot.
+     - serious
+     - Budgets per mode (I/Q >= 30 mV, IIP3 >= -15 dBm in both modes, 1 MHz NF <= 12.7 dB with a
+       knob besides l2).
+     - two-tone at five corners in both modes
+     - open, a later revision (the Q-channel mode)
+   * - G2
+     - The LO gate RC turns any I/Q path difference into quadrature error: 1% of R or C is about
+       0.22 degrees.
+     - moderate
+     - Extracted I and Q LO nets equal within 1%; the LO driver's match and skew stated; an iq
+       run with the Q source at 50.5 ohm.
+     - iq bench and its recorded run
+     - open, a later revision (the Q-channel mode)
+   * - G3
+     - READY stayed high through a mode change while the IF common mode moved to 0.555 V.
+     - serious
+     - The macro drives LOQ_EN; READY falls first, the tail part and LOQ_EN switch together on
+       the next clock edge.
+     - wake-up bench with IQ toggled both ways
+     - open, a later revision (the Q-channel mode)
+   * - G4
+     - A settle count alone lets READY rise with the tail 15% low after IQ 0 to 1.
+     - serious
+     - A mode change fast-charges for the FCN count, then the settle count.
+     - t_ready >= t_settled in both directions at ss_cold and ff_hot
+     - open, a later revision (the Q-channel mode)
+   * - G5
+     - The added benches overran CI: about 23 CPU-minutes a corner, 140 for 30 mismatch samples.
+     - serious
+     - Rejection from the wanted tone's gain ratio and phase, a short mismatch bench, the full
+       run as a recorded target.
+     - CI time
+     - open, a later revision (the Q-channel mode)
+   * - G6
+     - With the Q LO lagging, I + jQ selects LO-IF.
+     - minor
+     - I - jQ selects LO+5 MHz, the tone that conv and function treat as wanted.
+     - the iq bench's known-answer test
+     - open, a later revision (the Q-channel mode)
