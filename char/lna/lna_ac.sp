@@ -44,7 +44,6 @@ XLsb  sb_s  0     ilorcn_ls
 XLNAb inb   gb    sb_s  db    ibnb  vbnb  0     ilorcn_lna
 XBb   vdd   vdd   0     pdb1  pdbb  ibnb  vbprb ilorcn_bias
 XPb   vdd   0     en_pd en_fc pdb1  pdbb  vbnb  gb    vbprb vbpb  ilorcn_pwr
-Rvbp  vbpb  vdd   1meg
 Vdb   vdd   db    0
 
 .control
