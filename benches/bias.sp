@@ -2,10 +2,10 @@
 *------------------------------------------------------------------------------
 * bias.sp   Bias cells alone: start-up after supply ramps and PD release
 *------------------------------------------------------------------------------
-* ilorcn_bias_ref and ilorcn_bias_vr are leaf cells, supplied by the simulation set-up. Their
-* neighbours are those of the macro's wiring: the LNA's replica on IBN, ilorcn_pwr between the
-* bias lines and the LNA gate and tail gate, the tail of ilorcn_mixio through the secondary and
-* the quad, the LO static in state A.
+* ilorcn_bias_ref is the leaf cell, supplied by the simulation set-up. Its neighbours are those
+* of the macro's wiring: the LNA's replica on IBN, ilorcn_pwr between the
+* bias lines and the LNA gate and tail gate, the tail of ilorcn_mixio (with the V/R loop's MR and R_R)
+* through the secondary and the quad, the LO static in state A.
 .options method=gear reltol=1e-4
 .include ../cells/ilorcn_coils.spice
 .include ../cells/ilorcn_lna.spice
@@ -15,7 +15,7 @@
 
 * supplies
 * An operating point, also a transient's first, takes the dc values and a transient the pwl,
-* so both are altered per case. Vcore meters the two cells' own VDD current.
+* so both are altered per case. Vcore meters the bias cell's own VDD current.
 VDD   vdd    0      dc {vdd} pwl(0 0 1u {vdd})
 Vcore vdd    vddb   0
 Vsu   vsus   0      dc {vdd} pwl(0 0 1u {vdd})
@@ -25,9 +25,8 @@ Rsu   vsus   vddsu  1m
 Ven   en_pd  0      dc 0 pwl(0 0 1 0)
 Vfc   en_fc  0      0
 
-* bias cells, the V/R loop closed as in ilorcn_bias
+* bias cell
 Xref  vddb   vddsu  0    pd   pdb  ibn  vbpr x     ilorcn_bias_ref
-Xvr   vddb   0      vbpr x                       ilorcn_bias_vr
 
 * power switches and the LNA, Vibn metering IBN
 XP    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp  ilorcn_pwr
@@ -40,7 +39,7 @@ XLNA  in     g      s    d    ibnl vbn  0    ilorcn_lna
 * mixer with the LO static in state A
 XT    vdd    d      sa   ct   sb   ilorcn_xfmr
 XQ    sa     sb     lop  lon  ifp  ifn  vdd  ilorcn_quad
-XM    ct     ifp    ifn  vbp  vdd  0    ilorcn_mixio
+XM    ct     ifp    ifn  vbp  vbpr x    vdd  0    ilorcn_mixio
 Vlop  lops   0      0.6
 Vlon  lons   0      0
 Rlop  lops   lop    50
@@ -100,7 +99,7 @@ meas tran isu_3 avg i(vsu) from=3.95u to=4u
 let r3 = icore_3/$icore_s
 let s3 = -isu_3*1e9
 
-* start-up time: PD falling to the cells' current within 1% of final
+* start-up time: PD falling to the cell's current within 1% of final
 meas tran t_cell when i(vcore)=0.99*icore_3 cross=last
 let t_cell_us = (t_cell-101n)*1e6
 

@@ -2,12 +2,10 @@
 *------------------------------------------------------------------------------
 * lna_s11.sp   LNA input reflection with its coils, 5.4 to 5.6 GHz
 *------------------------------------------------------------------------------
-* The LNA between its lumped coils, biased by ilorcn_bias through the gate feed of ilorcn_pwr
+* The LNA between its lumped coils, biased by ilorcn_bias_ref through the gate feed of ilorcn_pwr
 * (enabled), its drain loaded by the transformer, the quad and ilorcn_mixio as in the macro.
 .include ../cells/ilorcn_coils.spice
-.include ../cells/ilorcn_bias.spice
 .include ../cells/ilorcn_bias_ref.spice
-.include ../cells/ilorcn_bias_vr.spice
 .include ../cells/ilorcn_pwr.spice
 .include ../cells/ilorcn_quad.spice
 .include ../cells/ilorcn_mixio.spice
@@ -22,7 +20,7 @@ Vrf   rf    0     dc 0  ac 1
 Rs    rf    rfin  50
 
 * bias and power switches, IBN metered
-XB    vdd   vdd   0     pd    pdb   ibnb  vbpr  ilorcn_bias
+XB    vdd   vdd   0     pd    pdb   ibnb  vbpr  x     ilorcn_bias_ref
 Vibn  ibnb  ibn   0
 XP    vdd   0     en_pd en_fc pd    pdb   vbn   g     vbpr  vbp   ilorcn_pwr
 
@@ -34,7 +32,7 @@ XLS   s     0     ilorcn_ls
 Vmd   vdd   vddd  0
 XT    vddd  d     sa    ct    sb    ilorcn_xfmr
 XQ    sa    sb    lop   lon   ifp   ifn   vdd   ilorcn_quad
-XM    ct    ifp   ifn   vbp   vdd   0     ilorcn_mixio
+XM    ct    ifp   ifn   vbp   vbpr  x     vdd   0     ilorcn_mixio
 Vlop  lops  0     0.6
 Vlon  lons  0     0
 Rlop  lops  lop   50

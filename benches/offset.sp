@@ -51,14 +51,17 @@ let vcm_b = (v(ifp)+v(ifn))/2*1e3
 echo "vos_b_mv = $&vos_b"
 echo "vcm_b_mv = $&vcm_b"
 
-* LO at its DC level: IF common mode and the LNA current in the primary
+* LO at its DC level: IF common mode, the LNA current in the primary and the tail current in
+* the secondary's halves
 let lo_cm = v(locm)
 alter vlop dc = $&lo_cm
 alter vlon dc = $&lo_cm
 op
 let vcm_dc = (v(ifp)+v(ifn))/2*1e3
 let ilna = l.xa.xc.xt.l1#branch*1e3
+let itail = (l.xa.xc.xt.l2b#branch - l.xa.xc.xt.l2a#branch)*1e3
 echo "vcm_dc_mv = $&vcm_dc"
 echo "ilna_ma = $&ilna"
+echo "itail_ma = $&itail"
 .endc
 .end

@@ -3,15 +3,13 @@
 * quad.sp   Share of the secondary's RF current that the on switches carry
 *------------------------------------------------------------------------------
 * The quad in the macro's wiring: the tail of ilorcn_mixio through the secondary, its gate from
-* ilorcn_bias through ilorcn_pwr (enabled), the LNA on the primary and RL of ilorcn_mixio on the
+* ilorcn_bias_ref through ilorcn_pwr (enabled), the LNA on the primary and RL of ilorcn_mixio on the
 * IF ports. A differential 5.5 GHz test current is injected at SA/SB. With the LO held static,
 * the share is the differential RF current out of the IF ports over the differential current
 * into SA/SB; the rest charges the quad's own capacitance and is never commutated (X_ch against
 * the secondary's current). Both LO states are run, and the smaller share is the figure.
 .include ../cells/ilorcn_coils.spice
-.include ../cells/ilorcn_bias.spice
 .include ../cells/ilorcn_bias_ref.spice
-.include ../cells/ilorcn_bias_vr.spice
 .include ../cells/ilorcn_lna.spice
 .include ../cells/ilorcn_mixio.spice
 .include ../cells/ilorcn_pwr.spice
@@ -43,12 +41,12 @@ Rlon  lons   lon    50
 * tail, IF loads and the next stage, probed at the quad's IF ports
 Vpip  qifp   ifp    0
 Vpin  qifn   ifn    0
-XM    ct     ifp    ifn  vbp  vdd  0    ilorcn_mixio
+XM    ct     ifp    ifn  vbp  vbpr x    vdd  0    ilorcn_mixio
 Rload ifp    ifn    10k
 Cload ifp    ifn    2p
 
 * bias and power switches
-XB    vdd    vdd    0    pd   pdb  ibn  vbpr ilorcn_bias
+XB    vdd    vdd    0    pd   pdb  ibn  vbpr x    ilorcn_bias_ref
 XP    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp  ilorcn_pwr
 
 * device

@@ -24,16 +24,15 @@ Rlon  los    lon    50
 * The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
 * the primary at VDD, the input behind the 50 ohm source. The secondary joins SA and SB to CT.
 * Vibn meters IBN.
-.include ../cells/ilorcn_bias.spice
-Xb    vddb   vddsu  0    pd   pdb  ibn  vbpr           ilorcn_bias
+Xb    vddb   vddsu  0    pd   pdb  ibn  vbpr x         ilorcn_bias_ref
 Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
 Vibn  ibn    ibnl   0
 Xl    in     g      0    vdd  ibnl vbn  0              ilorcn_lna
 Rin   in     0      50
-Xm    ct     ifp    ifn  vbp  vdd  0                   ilorcn_mixio
+Xm    ct     ifp    ifn  vbp  vbpr x    vdd  0         ilorcn_mixio
 Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
 
-.nodeset v(xb.xref.vn)=0.35 v(xb.xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
+.nodeset v(xb.vn)=0.35 v(xb.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
 
 .control
 * no transient fallback: a failed operating point is an error
@@ -44,7 +43,7 @@ alter rsu = 1e12
 op
 let icore_op = i(vcore)
 let isu_open = -i(vsu)
-print icore_op isu_open v(xb.xref.vn) v(xb.xref.vp) v(vbpr) v(ibn)
+print icore_op isu_open v(xb.vn) v(xb.vp) v(vbpr) v(ibn)
 set icore_s = "$&icore_op"
 let vdv = v(vdd)
 set vds = "$&vdv"

@@ -2,7 +2,6 @@
 *------------------------------------------------------------------------------
 * vrloop.sp   Phase margin of the V/R tail loop
 *------------------------------------------------------------------------------
-* ilorcn_bias_ref and ilorcn_bias_vr are leaf cells, supplied by the simulation set-up.
 
 * supplies, enables and LO at its DC level
 VDD   vdd    0      {vdd}
@@ -13,13 +12,12 @@ Vlo   los    0      0.3
 Rlop  los    lop    50
 Rlon  los    lon    50
 
-* bias, broken between the amplifier's output VBPR and MR's gate JN
+* bias, broken between the amplifier's output VBPR and MR's gate GR (node jn)
 * The probe lives in this bench only: a 0 V source in series and a current source into the
 * junction (Middlebrook's double injection), one .ac run each.
 Xref  vdd    vdd    0    pd   pdb  ibn  vbpr x         ilorcn_bias_ref
 Vp    jn     vbpr   dc 0 ac 0
 Ip    0      jn     dc 0 ac 0
-Xvr   vdd    0      jn   x                             ilorcn_bias_vr
 
 * loads
 * The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
@@ -27,7 +25,7 @@ Xvr   vdd    0      jn   x                             ilorcn_bias_vr
 Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
 Xl    in     g      0    vdd  ibn  vbn  0              ilorcn_lna
 Rin   in     0      50
-Xm    ct     ifp    ifn  vbp  vdd  0                   ilorcn_mixio
+Xm    ct     ifp    ifn  vbp  jn   x    vdd  0         ilorcn_mixio
 Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
 
 .nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}

@@ -329,7 +329,7 @@ def table_linearity(model):
     return "\n".join(lines)
 
 
-LAYOUTS = ["ilorcn_lna", "ilorcn_quad", "ilorcn_bias_ref", "ilorcn_bias_vr", "ilorcn_seq"]
+LAYOUTS = ["ilorcn_lna", "ilorcn_quad", "ilorcn_bias_ref", "ilorcn_seq"]
 
 
 def layout_images(img, out):

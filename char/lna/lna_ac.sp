@@ -26,13 +26,13 @@ Rsb   src   rfinb 50
 XLga  rfin  ina   ilorcn_lg
 XLsa  sa_s  0     ilorcn_ls
 XLNAa ina   ga    sa_s  da    ibna  vbna  0     ilorcn_lna
-XBa   vdd   vdd   0     pda   pdba  ibna  vbpra ilorcn_bias
+XBa   vdd   vdd   0     pda   pdba  ibna  vbpra xa    ilorcn_bias_ref
 XPa   vdd   0     en_pd en_fc pda   pdba  vbna  ga    vbpra vbpa  ilorcn_pwr
 XTa   vdd   da    sa    cta   sb    ilorcn_xfmr
 Vpa   sa    qa    0
 Vpb   sb    qb    0
 XQa   qa    qb    lop   lon   ifpa  ifna  vdd   ilorcn_quad
-XMa   cta   ifpa  ifna  vbpa  vdd   0     ilorcn_mixio
+XMa   cta   ifpa  ifna  vbpa  vbpra xa    vdd   0     ilorcn_mixio
 Rifa  ifpa  ifna  10k
 Cifa  ifpa  ifna  2p
 Ha    nx    ny    Vpa   0.5
@@ -42,7 +42,8 @@ Hb    ny    0     Vpb   -0.5
 XLgb  rfinb inb   ilorcn_lg
 XLsb  sb_s  0     ilorcn_ls
 XLNAb inb   gb    sb_s  db    ibnb  vbnb  0     ilorcn_lna
-XBb   vdd   vdd   0     pdb1  pdbb  ibnb  vbprb ilorcn_bias
+XBb   vdd   vdd   0     pdb1  pdbb  ibnb  vbprb xb    ilorcn_bias_ref
+XMb   ctb   ifpb  ifnb  vbpb  vbprb xb    vdd   0     ilorcn_mixio
 XPb   vdd   0     en_pd en_fc pdb1  pdbb  vbnb  gb    vbprb vbpb  ilorcn_pwr
 Vdb   vdd   db    0
 

@@ -1,5 +1,5 @@
 * mixer_dc: the mixer's operating point and small-signal figures with its bias, LO held static.
-* Cells: ilorcn_quad, ilorcn_mixio, ilorcn_bias (schematics). Stand-ins at the block's edges:
+* Cells: ilorcn_quad, ilorcn_mixio, ilorcn_bias_ref (schematics). Stand-ins at the block's edges:
 * ilorcn_pwr's tail-gate filter by an rppd (~50 kohm) and a cap_cmim (~2 pF) to VDD; the LNA's
 * replica diode on IBN by an NMOS diode; the secondary's DC path by two 1 mH inductors from CT to
 * SA and SB; the LO through 50 ohm; the IF loaded by 10 kohm || 2 pF.
@@ -7,7 +7,7 @@
 *   mix_cm_dc_v, mix_itail_dc_ma, mix_vsd_mt_dc_v, mix_vdsat_mt_dc_v   IF CM, I_tail, MT Vsd and
 *                                        Vsd,sat at the DC level (MT saturated while Vsd > Vsd,sat)
 *   mix_cm_a_v, mix_itail_a_ma           IF CM and I_tail in state A
-*   mix_ibias_ua, mix_ibn_ua             ilorcn_bias supply current and IBN (DC level)
+*   mix_ibias_ua, mix_ibn_ua             ilorcn_bias_ref supply current and IBN (DC level)
 *   mix_rmix_ohm, mix_cin_ff             quad differential input at 5.5 GHz, state A, parallel form
 *   mix_if_pole_mhz, mix_zif_ohm         differential IF -3 dB frequency and low-frequency
 *                                        impedance, IF load included, state A
@@ -17,13 +17,12 @@ Vmt vddm 0 {vdd}
 Vsu vddsu 0 {vdd}
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-.include ../../cells/ilorcn_bias.spice
-Xb vdd vddsu 0 pd pdb ibn vbpr ilorcn_bias
+Xb vdd vddsu 0 pd pdb ibn vbpr x ilorcn_bias_ref
 Vibn ibn ibn2 0
 XMrep ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 XRf vbpr vbp 0 rppd w=0.5u l=92u
 XCf vbp vdd cap_cmim w=36u l=36u
-Xio ct ifp ifn vbp vddm 0 ilorcn_mixio
+Xio ct ifp ifn vbp vbpr x vddm 0 ilorcn_mixio
 Lsa ct sa 1m
 Lsb ct sb 1m
 Iin sb sa dc 0 ac 1

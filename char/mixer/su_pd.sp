@@ -1,7 +1,7 @@
-* mixer_supd: ilorcn_bias released from power-down with the tail-gate line fast-charged.
+* mixer_supd: ilorcn_bias_ref released from power-down with the tail-gate line fast-charged.
 * PD falls (PDB rises) at 100 ns with 20 ns edges. Stand-ins for ilorcn_pwr: the VBPR-to-VBP
 * filter (rppd ~50 kohm, cap_cmim ~2 pF to VDD) with a transmission gate across it (the FC
-* bypass), on from PD release to 1.5 us; the tail's gate by a PMOS of MT's size; the LNA's
+* bypass), on from PD release to 1.5 us; the quad's on switches by 1 ohm from CT to the IF ports; the LNA's
 * replica diode on IBN by an NMOS diode. Supply ramps and start-up are benches/startup.sp's.
 * Prints:
 *   bias_vn_start_us     PD release to the core's gate line VN within 1% of final (first time)
@@ -11,12 +11,13 @@ VDD vdd 0 {vdd}
 Vsu vddsu 0 {vdd}
 Vpd pd 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 120n 0)
 Vpdb pdb 0 dc 0 pwl(0 0 100n 0 120n {vdd})
-.include ../../cells/ilorcn_bias.spice
-Xb vdd vddsu 0 pd pdb ibn vbpr ilorcn_bias
+Xb vdd vddsu 0 pd pdb ibn vbpr x ilorcn_bias_ref
 XMrep ibn ibn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 XRf vbpr vbp 0 rppd w=0.5u l=92u
 XCf vbp vdd cap_cmim w=36u l=36u
-XMTg vdd vbp vdd vdd sg13_lv_pmos w=224u l=0.5u ng=28
+Xio ct ifp ifn vbp vbpr x vdd 0 ilorcn_mixio
+Rsp ct ifp 1
+Rsn ct ifn 1
 * FC bypass (transmission gate stand-in), on from PD release to 1.5 us
 XMfc vbp vfcg vbpr vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMfcn vbp vfcn vbpr 0 sg13_lv_nmos w=4u l=0.13u ng=1
@@ -25,10 +26,10 @@ Vfcn vfcn 0 dc 0 pwl(0 0 100n 0 120n {vdd} 1.5u {vdd} 1.52u 0)
 .options method=gear reltol=1e-4
 .control
 tran 1n 3u 0 2n
-let vnf = v(xb.xref.vn)[length(time)-1]
+let vnf = v(xb.vn)[length(time)-1]
 let pf = v(vbp)[length(time)-1]
 let ibf = v(ibn)[length(time)-1]
-meas tran tvn when v(xb.xref.vn)=0.99*vnf cross=1
+meas tran tvn when v(xb.vn)=0.99*vnf cross=1
 meas tran tp when v(vbp)=pf+0.001 cross=last
 let tvn_us = (tvn-100n)*1e6
 let tp_us = (tp-100n)*1e6

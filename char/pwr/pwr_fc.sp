@@ -1,5 +1,5 @@
 * pwr_fc: ilorcn_pwr waking up with the real bias, inside the whole analog macro
-* (cells/ilorcn_analog.spice: ilorcn_bias drives VBN through the LNA replica, and VBPR).
+* (cells/ilorcn_analog.spice: ilorcn_bias_ref drives VBN through the LNA replica, and VBPR).
 * EN_PD falls and EN_FC rises at 100 ns; EN_FC falls at 1.6 us, after the bias has settled
 * (at ss_cold, the slowest corner, by about 0.7 us; pwr_*_fcon_drift_mv shows it), so the
 * wake-up below is with fast-charge on throughout and the step when FC opens is the switches'

@@ -1,6 +1,6 @@
 * pwr_leak: ilorcn_pwr alone in power down (EN_PD = 1, EN_FC = 0), settled.
 * The bias lines are held by fixed sources at the values the bias block gives them when it is
-* off (cells/ilorcn_bias.spice with PD = 1: IBN sources nothing, so the replica leaves VBN at 0;
+* off (cells/ilorcn_bias_ref.spice with PD = 1: IBN sources nothing, so the replica leaves VBN at 0;
 * VBPR is pulled to VDD). PD and PDB carry a 7 um x 7 um cap_cmim each (about 75 fF) for the
 * bias block's gating gates. Prints the cell's supply current from VDD (pwr_leak_ua), the
 * current the VBPR source gives (pwr_leak_vbpr_ua) and their sum, in uA, averaged over 1 us
