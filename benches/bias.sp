@@ -38,7 +38,7 @@ XLNA  in     g      s    d    ibnl vbn  0    ilorcn_lna
 
 * mixer with the LO static in state A
 XT    vdd    d      sa   ct   sb   ilorcn_xfmr
-XQ    sa     sb     lop  lon  ifp  ifn  vdd  ilorcn_quad
+XQ    sa     sb     lop  lon  ifp  ifn  vdd  0    ilorcn_quad
 XM    ct     ifp    ifn  vbp  vbpr x    vdd  0    ilorcn_mixio
 Vlop  lops   0      0.6
 Vlon  lons   0      0

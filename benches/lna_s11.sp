@@ -31,7 +31,7 @@ XLS   s     0     ilorcn_ls
 * coupling network and mixer as in the macro, LO static in state A, drain current metered
 Vmd   vdd   vddd  0
 XT    vddd  d     sa    ct    sb    ilorcn_xfmr
-XQ    sa    sb    lop   lon   ifp   ifn   vdd   ilorcn_quad
+XQ    sa    sb    lop   lon   ifp   ifn   vdd   0     ilorcn_quad
 XM    ct    ifp   ifn   vbp   vbpr  x     vdd   0     ilorcn_mixio
 Vlop  lops  0     0.6
 Vlon  lons  0     0

@@ -50,7 +50,7 @@ XB    vdd    vdd    0    pd   pdb  ibn  vbpr x    ilorcn_bias_ref
 XP    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp  ilorcn_pwr
 
 * device
-XQ    sa     sb     lop  lon  qifp qifn vdd  ilorcn_quad
+XQ    sa     sb     lop  lon  qifp qifn vdd  0    ilorcn_quad
 
 * analysis
 .control

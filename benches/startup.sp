@@ -30,7 +30,7 @@ Vibn  ibn    ibnl   0
 Xl    in     g      0    vdd  ibnl vbn  0              ilorcn_lna
 Rin   in     0      50
 Xm    ct     ifp    ifn  vbp  vbpr x    vdd  0         ilorcn_mixio
-Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
+Xq    ct     ct     lop  lon  ifp  ifn  vdd  0     ilorcn_quad
 
 .nodeset v(xb.vn)=0.35 v(xb.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
 

@@ -28,7 +28,7 @@ XLG   rfin   in     ilorcn_lg
 XLS   s      0      ilorcn_ls
 XLNA  in     g      s    d    ibn  vbn  0    ilorcn_lna
 XT    vdd    d      sa   ctq  sb   ilorcn_xfmr
-XQ    sa     sb     lop  lon  ifp  ifn  vdd  ilorcn_quad
+XQ    sa     sb     lop  lon  ifp  ifn  vdd  0    ilorcn_quad
 Rload ifp    ifn    10k
 Cload ifp    ifn    2p
 

@@ -26,7 +26,7 @@ Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
 Xl    in     g      0    vdd  ibn  vbn  0              ilorcn_lna
 Rin   in     0      50
 Xm    ct     ifp    ifn  vbp  jn   x    vdd  0         ilorcn_mixio
-Xq    ct     ct     lop  lon  ifp  ifn  vdd            ilorcn_quad
+Xq    ct     ct     lop  lon  ifp  ifn  vdd  0     ilorcn_quad
 
 .nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
 

@@ -20,7 +20,7 @@ XLNA  IN   G    S    D    IBN  VBN  VSS  ilorcn_lna
 
 * resonator coupling network and mixer
 XT    VDD  D    SA   CT   SB   ilorcn_xfmr
-XQ    SA   SB   LOP  LON  QIFP QIFN VDD  ilorcn_quad
+XQ    SA   SB   LOP  LON  QIFP QIFN VDD  VSS  ilorcn_quad
 XM    CT   IFP  IFN  VBP  VBPR X    VDD  VSS  ilorcn_mixio
 
 * bias and power switches (VDDSU joined to VDD)

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * ilorcn_quad.spice   PMOS switching quad, bulks at VDD
 *------------------------------------------------------------------------------
-.subckt ilorcn_quad SA SB LOP LON IFP IFN VDD
+.subckt ilorcn_quad SA SB LOP LON IFP IFN VDD VSS
 
 * switches, each as two equal halves on the diagonals of the common centroid
 * L = 0.3u sets the switches' flicker at the IF with the LO static (about I/L^2 in strong

@@ -41,8 +41,8 @@ TAP_Y      = (12.60, 13.60)
 # channel lines (Metal2), centres; the mirror exchanges SA/SB and IFP/IFN
 LINE_Y     = {"SA": 1.65, "IFP": 0.55, "IFN": -0.55, "SB": -1.65}
 LINE_H     = 0.60
-S_LINE_X   = (-26.5, 15.5)
-IF_LINE_X  = (-16.5, 26.5)
+S_LINE_X   = (-28.2, 15.5)
+IF_LINE_X  = (-16.5, 28.2)
 
 # vertical Metal3 slots within a column: upper row left of centre, lower row right of it
 SLOT = {(+1, "S"): 3.63, (+1, "D"): 2.43, (-1, "S"): 4.83, (-1, "D"): 6.03}
@@ -56,8 +56,12 @@ LO_X       = 19.0
 TRUNK_X    = 25.0
 TRUNK_W    = 0.60
 
-# n-well tie ring
+# n-well tie ring, the well, and the substrate tie ring outside it
 RING_X     = (22.18, 23.18)
+WELL_X     = 25.80
+WELL_Y     = 16.40
+SUB_X      = (26.40, 27.40)
+SUB_Y      = (17.00, 18.00)
 
 
 def vertical(c, x, y1, y2, layer="Metal3", width=VERT_W):
@@ -152,8 +156,23 @@ def main():
         c.rect("Metal1", sx * (ring_in + inset), -TAP_Y[1] + inset, sx * (ring_out - inset), TAP_Y[1] - inset)
     for sy in (-1, +1):
         c.rect("Metal1", -ring_out + inset, sy * (TAP_Y[0] + inset), ring_out - inset, sy * (TAP_Y[1] - inset))
-    well = 0.24
-    c.rect("NWell", -ring_out - well, -TAP_Y[1] - well, ring_out + well, TAP_Y[1] + well)
+    # The well runs on under the LO lines and trunks, so that they face VDD, not the substrate.
+    c.rect("NWell", -WELL_X, -WELL_Y, WELL_X, WELL_Y)
+
+    # substrate tie ring of ptap1 outside the well, VSS
+    sub_in, sub_out = SUB_X
+    sub_bot, sub_top = SUB_Y
+    c.pcell("ptap1", -sub_out, -sub_top, w=f"{2 * sub_out:g}u", l=f"{sub_top - sub_bot:g}u")
+    c.pcell("ptap1", -sub_out, sub_bot, w=f"{2 * sub_out:g}u", l=f"{sub_top - sub_bot:g}u")
+    for x0 in (-sub_out, sub_in):
+        c.pcell("ptap1", x0, -sub_bot + 0.30, w=f"{sub_out - sub_in:g}u", l=f"{2 * sub_bot - 0.60:g}u")
+    # pSD over the corner gaps, which would otherwise leave the pieces' pSD closer than pSD.b
+    for x0 in (-sub_out, sub_in):
+        c.rect("pSD", x0 - 0.03, -sub_top, x0 + (sub_out - sub_in) + 0.03, sub_top)
+    for sx in (-1, +1):
+        c.rect("Metal1", sx * (sub_in + inset), -sub_top + inset, sx * (sub_out - inset), sub_top - inset)
+    for sy in (-1, +1):
+        c.rect("Metal1", -sub_out + inset, sy * (sub_bot + inset), sub_out - inset, sy * (sub_top - inset))
 
     # channel lines
     for net, y in LINE_Y.items():
@@ -183,6 +202,7 @@ def main():
     c.label("Metal3", "LOP", -TRUNK_X, 0.0)
     c.label("Metal3", "LON", TRUNK_X, 0.0)
     c.label("Metal1", "VDD", -(ring_in + ring_out) / 2, 0.0)
+    c.label("Metal1", "VSS", 0.0, sum(SUB_Y) / 2)
 
     c.write(out)
 

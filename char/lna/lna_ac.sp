@@ -31,7 +31,7 @@ XPa   vdd   0     en_pd en_fc pda   pdba  vbna  ga    vbpra vbpa  ilorcn_pwr
 XTa   vdd   da    sa    cta   sb    ilorcn_xfmr
 Vpa   sa    qa    0
 Vpb   sb    qb    0
-XQa   qa    qb    lop   lon   ifpa  ifna  vdd   ilorcn_quad
+XQa   qa    qb    lop   lon   ifpa  ifna  vdd 0 ilorcn_quad
 XMa   cta   ifpa  ifna  vbpa  vbpra xa    vdd   0     ilorcn_mixio
 Rifa  ifpa  ifna  10k
 Cifa  ifpa  ifna  2p

@@ -27,7 +27,7 @@ Lsa ct sa 1m
 Lsb ct sb 1m
 Iin sb sa dc 0 ac 1
 Iif ifn ifp dc 0 ac 0
-Xq sa sb lop lon ifp ifn vddm ilorcn_quad
+Xq sa sb lop lon ifp ifn vddm 0 ilorcn_quad
 Rlop lop lopd 50
 Rlon lon lond 50
 Vlop lopd 0 0.3

@@ -23,7 +23,7 @@ Vclamp vbpm vddm 0
 Xio ct ifp ifn vbpm vbpr x vddm 0 ilorcn_mixio
 Rsa ct sa 1
 Rsb ct sb 1
-Xq sa sb lop lon ifp ifn vddm ilorcn_quad
+Xq sa sb lop lon ifp ifn vddm 0 ilorcn_quad
 Vlop lop 0 0.3
 Vlon lon 0 0.3
 Rif ifp ifn 10k
