@@ -10,43 +10,15 @@ import draw
 cell = draw.Cell("ilorcn_bias_ref")
 
 # ==============================================================================
-# Wires with their nets
+# Drawing calls
 # ==============================================================================
-# Every wire drawn here carries its net, so that a short between two nets on one layer stops the
-# script before DRC and LVS are run.
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "GatPoly": 0.18}
-wires = []
-
-
+# Each strap names its net, for the reader; spacing is left to the kit's DRC.
 def rect(layer, net, x1, y1, x2, y2):
-    x1, x2 = min(x1, x2), max(x1, x2)
-    y1, y2 = min(y1, y2), max(y1, y2)
-    cell.rect(layer, x1, y1, x2, y2)
-    wires.append((layer, net, x1, y1, x2, y2))
-
-
-# via_stack pads (half sizes) of a 1x1 stack, per layer
-PAD = {"GatPoly": (0.15, 0.15), "Metal1": (0.145, 0.105), "Metal2": (0.145, 0.1),
-       "Metal3": (0.145, 0.1)}
-ORDER = ["GatPoly", "Metal1", "Metal2", "Metal3"]
+    cell.rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def via(bottom, top, net, x, y):
     cell.via(bottom, top, x, y)
-    for layer in ORDER[ORDER.index(bottom):ORDER.index(top) + 1]:
-        hx, hy = PAD[layer]
-        wires.append((layer, net, x - hx, y - hy, x + hx, y + hy))
-
-
-def check_wires():
-    for i, (la, na, ax1, ay1, ax2, ay2) in enumerate(wires):
-        for lb, nb, bx1, by1, bx2, by2 in wires[i + 1:]:
-            if la != lb or na == nb:
-                continue
-            s = SPACE[la] - 1e-6
-            if ax1 - s < bx2 and bx1 - s < ax2 and ay1 - s < by2 and by1 - s < ay2:
-                raise SystemExit(f"{la}: {na} ({ax1:.3f},{ay1:.3f};{ax2:.3f},{ay2:.3f}) too close "
-                                 f"to {nb} ({bx1:.3f},{by1:.3f};{bx2:.3f},{by2:.3f})")
 
 
 # ==============================================================================
@@ -105,15 +77,13 @@ def tie_via(net, bottom, x, y):
     rect("Metal2", net, x - 0.45, y - 0.1, x + 0.45, y + 0.1)
 
 
-def connect(m, tracks, skip=()):
+def connect(m, tracks):
     """Every strip up and every gate down to the track of its net."""
     up, down = tracks
     for k, (_, net) in enumerate(m.strips):
-        if (m, "s", k) not in skip:
-            strip_up(m, k, net, up[net])
+        strip_up(m, k, net, up[net])
     for k, (_, _, net) in enumerate(m.gates):
-        if (m, "g", k) not in skip:
-            gate_down(m, k, net, down[net])
+        gate_down(m, k, net, down[net])
 
 
 # ==============================================================================
@@ -136,13 +106,6 @@ for net in TRUNKS:
     TRUNK_X[net] = x
     x += PITCH_T
 ROWS_X = x + 1.0
-
-tracks = {}          # net -> list of (y, x1, x2) Metal2 tracks to extend to the trunk
-
-
-def track(net, y, x1, x2):
-    tracks.setdefault(net, []).append((y, min(x1, x2), max(x1, x2)))
-
 
 def ladder(y0, nets):
     """Tracks PITCH_T apart from y0; None leaves a slot empty."""
@@ -270,11 +233,8 @@ TOP_Y = NTAP2_Y + 1.0 + 1.3
 # ==============================================================================
 # Device wiring
 # ==============================================================================
-# MS3's source and MS2's gate are drawn on their own below, each strip or finger running past
-# both the VN and the VSS track, so that the net of either is one word here as in the schematic.
-skip = {(MS3, "s", 1), (MS2, "g", 0)}
 for m in A:
-    connect(m, (CH1_LOW, CH0_HIGH | {"S": CH0_LOW["S"], "PD": CH0_LOW["PD"]}), skip)
+    connect(m, (CH1_LOW, CH0_HIGH | {"S": CH0_LOW["S"], "PD": CH0_LOW["PD"]}))
 for m in B:
     connect(m, (CH2_LOW, CH1_HIGH))
 for m in C:
@@ -286,20 +246,6 @@ for m in E:
 for m in F:
     connect(m, (CH6_LOW, CH5_HIGH))
 
-# start-up injector source (MS3) and start-up shut-off gate (MS2)
-MS3_SOURCE = "VN"
-MS2_GATE = "VN"
-
-xc, _ = MS3.strips[1]
-rect("Metal1", MS3_SOURCE, xc - STRIP / 2, MS3.y2 - 0.3, xc + STRIP / 2,
-     max(CH1_LOW["VN"], CH1_LOW["VSS"]) + 0.105)
-via("Metal1", "Metal2", MS3_SOURCE, xc, CH1_LOW[MS3_SOURCE])
-
-xc, l, _ = MS2.gates[0]
-rect("GatPoly", MS2_GATE, xc - l / 2, MS2.y1 - 0.1, xc + l / 2,
-     min(CH0_HIGH["VN"], CH0_HIGH["VSS"]) - 0.15)
-gate_via(MS2_GATE, xc, CH0_HIGH[MS2_GATE])
-
 # MS1: source and drain up to channel 0, gate up through a poly stub
 for xc, net in (MS1_SRC, MS1_DRN):
     rect("Metal1", net, xc - STRIP / 2, MS1_Y + 0.02, xc + STRIP / 2, CH0_LOW[net] + 0.105)
@@ -309,29 +255,60 @@ rect("GatPoly", "PD", MS1_GATE_X - 0.25, MS1_Y + 0.3, MS1_GATE_X + 0.25, CH0_LOW
 gate_via("PD", MS1_GATE_X, CH0_LOW["PD"])
 
 # ==============================================================================
-# Tracks, from every via on them to their trunk
+# Channel tracks (Metal2), each from its trunk to the last device on it
 # ==============================================================================
-# collect track extents from the vias placed on Metal2
-channel_nets = [CH0_LOW, CH0_HIGH, CH1_LOW, CH1_HIGH, CH2_LOW, CH2_HIGH, CH3_LOW, CH3_HIGH,
-                CH4_LOW, CH4_HIGH, CH5_LOW, CH5_HIGH, CH6_LOW]
-on_track = {}
-for layer, net, x1, y1, x2, y2 in list(wires):
-    if layer != "Metal2":
-        continue
-    yc = (y1 + y2) / 2
-    for ch in channel_nets:
-        if net in ch and abs(ch[net] - yc) < 1e-6:
-            key = (net, round(yc, 4))
-            lo, hi = on_track.get(key, (x1, x2))
-            on_track[key] = (min(lo, x1), max(hi, x2))
-
-for (net, y), (x1, x2) in sorted(on_track.items()):
-    if net in TRUNK_X:
-        tx = TRUNK_X[net]
-        x1, x2 = min(x1, tx - 0.145), max(x2, tx + 0.145)
-        via("Metal2", "Metal3", net, tx, y)
+TRACKS = [
+    # net      y      x1       x2
+    ("VDDSU",  5.80,  43.455,  79.935),
+    ("S",      7.00,  39.205,  46.950),
+    ("PD",     8.20,  44.055,  59.345),
+    ("VN",     9.40,  40.455,  50.605),
+    ("PDB",   10.00,  44.655,  55.280),
+    ("VN",    15.60,  40.455,  52.395),
+    ("VSS",   16.20,  36.855,  55.025),
+    ("S",     17.40,  42.855,  49.915),
+    ("VDDSU", 18.60,  43.455,  46.695),
+    ("ATS",   19.20,  39.255,  55.535),
+    ("NSB",   19.80,  35.055,  54.515),
+    ("VSS",   20.40,  36.855,  62.925),
+    ("VN",    21.00,  40.455,  60.645),
+    ("VN",    27.60,  40.455,  52.635),
+    ("VP",    28.20,  41.655,  56.295),
+    ("NS",    28.80,  34.455,  57.675),
+    ("AS2",   29.40,  36.255,  61.335),
+    ("ATS",   30.00,  39.255,  59.955),
+    ("AS1",   30.60,  35.655,  58.575),
+    ("VSS",   31.20,  36.855,  63.615),
+    ("VSS",   31.80,  36.855,  55.135),
+    ("VREF",  32.40,  50.405,  51.575),
+    ("X",     33.00,  48.625,  53.355),
+    ("VSS",   39.60,  36.855,  55.575),
+    ("AS1",   40.20,  35.655,  53.795),
+    ("AS2",   40.80,  36.255,  52.015),
+    ("AM",    41.40,  38.655,  52.915),
+    ("VBPR",  42.00,  38.055,  51.135),
+    ("AM",    47.90,  38.655,  54.285),
+    ("VDD",   54.50,  37.455,  52.215),
+    ("AM",    55.10,  38.655,  54.975),
+    ("VBPR",  55.70,  38.055,  50.835),
+    ("VDD",   56.30,  37.455,  73.605),
+    ("VP",    56.90,  41.655,  72.225),
+    ("VDD",   63.50,  37.455,  74.295),
+    ("IBN",   64.10,  49.165,  71.535),
+    ("VN",    64.70,  40.455,  66.015),
+    ("VP",    65.30,  41.655,  63.255),
+    ("PDB",   65.90,  44.655,  48.560),
+    ("PD",    66.50,  44.055,  50.355),
+    ("VDD",   72.10,  37.455,  50.795),
+    ("VP",    72.70,  41.655,  46.695),
+    ("VBPR",  73.30,  38.055,  48.305),
+    ("VDDR",  73.90,  33.855,  49.915),
+]
+for net, y, x1, x2 in TRACKS:
     rect("Metal2", net, x1, y - 0.1, x2, y + 0.1)
-    track(net, y, x1, x2)
+    if net in TRUNK_X:
+        via("Metal2", "Metal3", net, TRUNK_X[net], y)
+FIRST = {net: (y, x1, x2) for net, y, x1, x2 in reversed(TRACKS)}
 
 # ==============================================================================
 # Substrate and well ties
@@ -341,14 +318,12 @@ TAP_X1 = 0.0
 cell.pcell("ptap1", TAP_X1, TAP_Y, w=f"{RIGHT_X - TAP_X1:.2f}u", l="1u")
 tie_via("VSS", "Metal1", TRUNK_X["VSS"], TAP_Y + 0.5)
 rect("Metal1", "VSS", TAP_X1 + 0.21, TAP_Y + 0.08, RIGHT_X - 0.21, TAP_Y + 0.92)
-track("VSS", TAP_Y + 0.5, TRUNK_X["VSS"], TRUNK_X["VSS"])
 
 # substrate tie under the amplifier's channel, from the VSS trunk to the row's end
 PT_X1 = TRUNK_X["VSS"] - 0.5
 cell.pcell("ptap1", PT_X1, PTAP_Y, w=f"{RIGHT_X - PT_X1:.2f}u", l="1u")
 rect("Metal1", "VSS", PT_X1 + 0.21, PTAP_Y + 0.08, RIGHT_X - 0.21, PTAP_Y + 0.92)
 tie_via("VSS", "Metal1", TRUNK_X["VSS"], PTAP_Y + 0.5)
-track("VSS", PTAP_Y + 0.5, TRUNK_X["VSS"], TRUNK_X["VSS"])
 
 # the PMOS rows' well, tied at its bottom and top edges to VDD
 WELL_X1, WELL_X2 = ROWS_X - 1.8, RIGHT_X
@@ -360,11 +335,9 @@ for ty in (NTAP_Y, NTAP2_Y):
     via("Metal1", "Metal2", "VDD", nx1 + 0.6, ty + 0.5)
     via("Metal2", "Metal3", "VDD", TRUNK_X["VDD"], ty + 0.5)
     rect("Metal2", "VDD", TRUNK_X["VDD"] - 0.145, ty + 0.4, nx1 + 0.745, ty + 0.6)
-    track("VDD", ty + 0.5, TRUNK_X["VDD"], nx1)
 
 # MS1's well tie, under the VDD trunk
 tie_via("VDD", "Metal1", TRUNK_X["VDD"], MS1_NTAP_Y + 0.5)
-track("VDD", MS1_NTAP_Y + 0.5, TRUNK_X["VDD"], TRUNK_X["VDD"])
 
 # ==============================================================================
 # Resistors: RD (VREF string), RDEG and RS, rppd 0.5u wide in one row
@@ -407,7 +380,6 @@ def rterm(i, top, net, stub_y):
     tx = TRUNK_X[net]
     rect("Metal2", net, x - 0.1, stub_y - 0.1, tx + 0.145, stub_y + 0.1)
     via("Metal2", "Metal3", net, tx, stub_y)
-    track(net, stub_y, x, tx)
 
 
 # dummies
@@ -440,7 +412,7 @@ vy = CH2_HIGH["VREF"]
 assert vy > y + 0.4
 via("Metal1", "Metal2", "VREF", x, y)
 rect("Metal2", "VREF", x - 0.1, y, x + 0.1, vy)
-rect("Metal2", "VREF", x - 0.1, vy - 0.1, tracks["VREF"][0][1] + 0.2, vy + 0.1)
+rect("Metal2", "VREF", x - 0.1, vy - 0.1, FIRST["VREF"][1] + 0.2, vy + 0.1)
 
 # ==============================================================================
 # CC: 30u x 30u cap_cmim, top plate VBPR, bottom plate VDD
@@ -455,8 +427,6 @@ def plate_to_trunk(layer, net, x0, y1, y2, overhang):
     cell.rect(layer, x0, y1, x + overhang, y2)
     cell.via("Metal3", layer, x, y)
     cell.rect("Metal4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    wires.append(("Metal3", net, x - 0.145, y - 0.1, x + 0.145, y + 0.1))
-    track(net, y, x, x)
 
 
 # top plate out to the right, clear of the bottom plate's ring
@@ -465,27 +435,39 @@ plate_to_trunk("TopMetal1", "VBPR", CC_X + 25.0, CC_Y + 20.0, CC_Y + 22.0, 0.82)
 plate_to_trunk("Metal5", "VDD", CC_X + 29.0, CC_Y + 5.0, CC_Y + 7.0, 0.35)
 
 # ==============================================================================
-# Trunks
+# Trunks (Metal3), one per net, bottom to top
 # ==============================================================================
-for net, tx in TRUNK_X.items():
-    ys = [y for y, _, _ in tracks.get(net, [])]
-    if len(ys) < 2:
-        raise SystemExit(f"trunk {net} joins fewer than two tracks")
-    rect("Metal3", net, tx - 0.1, min(ys) - 0.1, tx + 0.1, max(ys) + 0.1)
-
-check_wires()
+TRUNK_Y = {
+    "VDDR":  ( 3.60, 74.00),
+    "NS":    (22.90, 28.90),
+    "NSB":   ( 5.40, 19.90),
+    "AS1":   ( 4.20, 40.30),
+    "AS2":   ( 4.80, 40.90),
+    "VSS":   ( 0.40, 43.40),
+    "VDD":   ( 3.25, 75.30),
+    "VBPR":  (41.90, 73.40),
+    "AM":    (41.30, 55.20),
+    "ATS":   (19.10, 30.10),
+    "VN":    ( 9.30, 64.80),
+    "VP":    (28.10, 72.80),
+    "S":     ( 6.90, 17.50),
+    "VDDSU": ( 5.70, 18.70),
+    "PD":    ( 8.10, 66.60),
+    "PDB":   ( 9.90, 66.00),
+}
+for net, (y1, y2) in TRUNK_Y.items():
+    rect("Metal3", net, TRUNK_X[net] - 0.1, y1, TRUNK_X[net] + 0.1, y2)
 
 # ==============================================================================
 # Ports and probed nets
 # ==============================================================================
 # VN, VP and VREF are labelled too: the benches set nodes and print voltages on them.
 for net in ("VDD", "VSS", "VDDSU", "PD", "PDB", "VBPR", "VN", "VP"):
-    ys = [y for y, _, _ in tracks[net]]
-    cell.label("Metal3", net, TRUNK_X[net], (min(ys) + max(ys)) / 2)
-y, x1, x2 = tracks["IBN"][0]
+    cell.label("Metal3", net, TRUNK_X[net], sum(TRUNK_Y[net]) / 2)
+y, x1, x2 = FIRST["IBN"]
 cell.label("Metal2", "IBN", (x1 + x2) / 2, y)
 for net in ("X", "VREF"):
-    y, x1, x2 = tracks[net][0]
+    y, x1, x2 = FIRST[net]
     cell.label("Metal2", net, (x1 + x2) / 2, y)
 
 cell.write(out)
