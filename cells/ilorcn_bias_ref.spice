@@ -67,7 +67,7 @@ XMAT2 AS2 VN ATS VSS sg13_lv_nmos w=5u l=1u ng=1
 XMSWA ATS PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMA3 AM AM VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 XMA4 VBPR AM VDD VDD sg13_lv_pmos w=10u l=1u ng=2
-* CC ~1.3 pF: dominant pole on VBPR (with the filter: phase margin >= 78 deg, benches/vrloop.sp)
+* CC ~1.3 pF: dominant pole on VBPR, which sets the loop's phase margin with the filter (benches/vrloop.sp)
 XCC VBPR VDD cap_cmim w=30u l=30u
 * power-down: VBPR to VDD
 XMPD2 VBPR PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

@@ -6,7 +6,7 @@
 * tail and its reference unit, one PMOS array
 * MT is 14 units of MR in two halves on either side of MR, so the array's centroid is MR's and
 * I_tail = 14*I_R holds to layout matching. L = 0.5u for output resistance, matching and low
-* off-state leakage in power-down. 1.09 mA at tt.
+* off-state leakage in power-down. 1.05 mA at tt.
 * GR is MR's gate, joined to VBPR at the level above: a bench can break the V/R loop there.
 XMTa  CT   VBP  VDD  VDD  sg13_lv_pmos  w=112u  l=0.5u  ng=14
 XMTb  CT   VBP  VDD  VDD  sg13_lv_pmos  w=112u  l=0.5u  ng=14
@@ -16,8 +16,8 @@ XMR   X    GR   VDD  VDD  sg13_lv_pmos  w=16u   l=0.5u  ng=2
 XCct  CT   VSS  cap_cmim  w=25u  l=25u
 
 * IF loads and R_R, one interleaved row of equal rppd units
-* R_R is 20 units in series, so I_tail*RL = (14/20)*VREF with VREF = (2/3)*VDD: 0.56 V at 1.2 V,
-* free of process and temperature. 514 ohm a unit: the V/R tail falls as RL rises, so the gain
+* R_R is 20 units in series, so I_tail*RL = (14/20)*VREF with VREF = (2/3)*VDD, free of process
+* and temperature: an IF common mode of I_tail*RL/2 = 0.28 V at 1.2 V. 514 ohm a unit: the V/R tail falls as RL rises, so the gain
 * grows at a fixed IF common mode while the switches carry less flicker-making current.
 XRLP  IFP  VSS  VSS  rppd  w=1.7u  l=3.1u
 XRLN  IFN  VSS  VSS  rppd  w=1.7u  l=3.1u

@@ -1,8 +1,8 @@
 #------------------------------------------------------------------------------
 # ilorcn_mixio.py   Tail array with its reference, load row, CT cap
 #------------------------------------------------------------------------------
-# Coordinates are um. About 71 um x 36 um: the PMOS row (dummy, MT half a, MR, MT half b,
-# dummy) in its n-well ring above the rppd row of RL and R_R, Cct to the right.
+# Coordinates are um. About 73 um x 36 um: the PMOS row (two dummies, MT half a, MR, MT half b,
+# two dummies) in its n-well ring above the rppd row of RL and R_R, Cct to the right.
 import os
 import sys
 
@@ -32,7 +32,7 @@ def vertical(layer, x, y1, y2, width=0.5):
 # ==============================================================================
 P0 = 9.5                      # active's lower edge
 GAP = 1.0                     # Activ to Activ between devices
-ROW = [("DL", 1), ("MTa", 14), ("MR", 2), ("MTb", 14), ("DR", 1)]
+ROW = [("DL", 2), ("MTa", 14), ("MR", 2), ("MTb", 14), ("DR", 2)]
 FINGER = 0.88                 # PCell strip pitch at L = 0.5u
 
 devices = {}
