@@ -2,6 +2,7 @@
 *------------------------------------------------------------------------------
 * vrloop.sp   Phase margin of the V/R tail loop
 *------------------------------------------------------------------------------
+.include ../cells/ilorcn_coils.spice
 
 * supplies, enables and LO at its DC level
 VDD   vdd    0      {vdd}
@@ -12,29 +13,29 @@ Vlo   los    0      0.3
 Rlop  los    lop    50
 Rlon  los    lon    50
 
-* bias, broken between the amplifier's output VBPR and MR's gate GR (node jn)
+* core with its coils, the V/R loop broken between the amplifier's output VBPR and MR's gate GR
+* (node jn)
 * The probe lives in this bench only: a 0 V source in series and a current source into the
-* junction (Middlebrook's double injection), one .ac run each.
-Xref  vdd    vdd    0    pd   pdb  ibn  vbpr x         ilorcn_bias_ref
+* junction (Middlebrook's double injection), one .ac run each. The LNA's input sits behind the
+* 50 ohm source and the IF pins carry the next stage's load.
+Rin   rfin   0      50
+XLG   rfin   in     ilorcn_lg
+XLS   s      0      ilorcn_ls
+XT    vdd    d      sa   ct   sb   ilorcn_xfmr
+XC    vdd    vdd    vdd  0    rfin in   s    d    sa   ct   sb   lop  lon  ifp  ifn  ifp  ifn
++     jn     vbpr   en_pd en_fc ilorcn_core
 Vp    jn     vbpr   dc 0 ac 0
 Ip    0      jn     dc 0 ac 0
+Rload ifp    ifn    10k
+Cload ifp    ifn    2p
 
-* loads
-* The LNA's RF ports sit at their DC levels: the source through Ls at VSS, the drain through
-* the primary at VDD, the input behind the 50 ohm source. The secondary joins SA and SB to CT.
-Xp    vdd    0      en_pd en_fc pd pdb  vbn  g    vbpr vbp ilorcn_pwr
-Xl    in     g      0    vdd  ibn  vbn  0              ilorcn_lna
-Rin   in     0      50
-Xm    ct     ifp    ifn  vbp  jn   x    vdd  0         ilorcn_mixio
-Xq    ct     ct     lop  lon  ifp  ifn  vdd  0     ilorcn_quad
-
-.nodeset v(xref.vn)=0.35 v(xref.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(vbp)={vdd-0.55}
+.nodeset v(xc.xb.vn)=0.35 v(xc.xb.vp)={vdd-0.5} v(vbpr)={vdd-0.55} v(xc.vbp)={vdd-0.55}
 
 .control
 * no transient fallback: a failed operating point is an error
 optran 1 1 1 0 1u 0
 op
-print v(vbpr) v(x) v(xref.vref) v(xref.vn) v(vbp)
+print v(vbpr) v(jn)
 let vddv = v(vdd)
 set vdds = "$&vddv"
 

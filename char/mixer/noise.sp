@@ -23,9 +23,9 @@ op
 noise v(ifp,ifn) vrf lin 5 1e6 5e6 1
 setplot noise1
 let tot = onoise_spectrum^2
-let fl = (onoise_n.xa.xc.xq.xm3a.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xq.xm3b.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xq.xm4a.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xq.xm4b.nsg13_lv_pmos_flicker^2)/tot*100
-let th = (onoise_n.xa.xc.xq.xm3a.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xq.xm3b.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xq.xm4a.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xq.xm4b.nsg13_lv_pmos_idid^2)/tot*100
-let rl = (onoise_n.xa.xc.xm.xrlp.nr1^2 + onoise_n.xa.xc.xm.xrln.nr1^2)/tot*100
+let fl = (onoise_n.xa.xc.xcore.xq.xm3a.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xcore.xq.xm3b.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xcore.xq.xm4a.nsg13_lv_pmos_flicker^2 + onoise_n.xa.xc.xcore.xq.xm4b.nsg13_lv_pmos_flicker^2)/tot*100
+let th = (onoise_n.xa.xc.xcore.xq.xm3a.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xcore.xq.xm3b.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xcore.xq.xm4a.nsg13_lv_pmos_idid^2 + onoise_n.xa.xc.xcore.xq.xm4b.nsg13_lv_pmos_idid^2)/tot*100
+let rl = (onoise_n.xa.xc.xcore.xm.xrlp.nr1^2 + onoise_n.xa.xc.xcore.xm.xrln.nr1^2)/tot*100
 let nv = onoise_spectrum*1e9
 let a = nv[0]
 let b = fl[0]

@@ -37,28 +37,28 @@ Rfc fcs fci 50
 Xb1 enpd pdi vdd 0 sg13g2_buf_1
 Xb2 enfc fci vdd 0 sg13g2_buf_1
 XA vdd 0 rfin lop lon ifp ifn enpd enfc ilorcn_analog
-.save v(enpd) v(enfc) v(xa.xc.vbp) v(xa.xc.g) v(xa.xc.vbpr)
+.save v(enpd) v(enfc) v(xa.xc.xcore.vbp) v(xa.xc.xcore.g) v(xa.xc.vbpr)
 .control
 tran 0.1n 2.6u
 meas tran t_pd when v(enpd)=0.6 fall=1
 meas tran t_fcoff when v(enfc)=0.6 fall=1
-meas tran vbp_b0 find v(xa.xc.vbp) at=1.399u
-meas tran pwr_vbp_fcon_v find v(xa.xc.vbp) at=1.599u
-meas tran vbp_a find v(xa.xc.vbp) at=1.605u
-meas tran vbp_end find v(xa.xc.vbp) at=2.599u
+meas tran vbp_b0 find v(xa.xc.xcore.vbp) at=1.399u
+meas tran pwr_vbp_fcon_v find v(xa.xc.xcore.vbp) at=1.599u
+meas tran vbp_a find v(xa.xc.xcore.vbp) at=1.605u
+meas tran vbp_end find v(xa.xc.xcore.vbp) at=2.599u
 meas tran vbpr_fcon find v(xa.xc.vbpr) at=1.599u
-meas tran g_b0 find v(xa.xc.g) at=1.399u
-meas tran pwr_g_fcon_v find v(xa.xc.g) at=1.599u
-meas tran g_a find v(xa.xc.g) at=1.605u
-meas tran g_end find v(xa.xc.g) at=2.599u
-meas tran vbp_hi max v(xa.xc.vbp) from=1.599u to=1.605u
-meas tran vbp_lo min v(xa.xc.vbp) from=1.599u to=1.605u
+meas tran g_b0 find v(xa.xc.xcore.g) at=1.399u
+meas tran pwr_g_fcon_v find v(xa.xc.xcore.g) at=1.599u
+meas tran g_a find v(xa.xc.xcore.g) at=1.605u
+meas tran g_end find v(xa.xc.xcore.g) at=2.599u
+meas tran vbp_hi max v(xa.xc.xcore.vbp) from=1.599u to=1.605u
+meas tran vbp_lo min v(xa.xc.xcore.vbp) from=1.599u to=1.605u
 let pwr_fc_spike_vbp_hi_mv = (vbp_hi - pwr_vbp_fcon_v)*1e3
 let pwr_fc_spike_vbp_lo_mv = (vbp_lo - pwr_vbp_fcon_v)*1e3
 echo "pwr_fc_spike_vbp_hi_mv = $&pwr_fc_spike_vbp_hi_mv"
 echo "pwr_fc_spike_vbp_lo_mv = $&pwr_fc_spike_vbp_lo_mv"
 * VBP's lag behind VBPR through the FC switches while the line moves (FC on)
-let lag = v(xa.xc.vbp) - v(xa.xc.vbpr)
+let lag = v(xa.xc.xcore.vbp) - v(xa.xc.vbpr)
 meas tran lag_max max lag from=110n to=1.59u
 let pwr_fc_lag_max_mv = lag_max*1e3
 echo "pwr_fc_lag_max_mv = $&pwr_fc_lag_max_mv"
@@ -76,8 +76,8 @@ echo "pwr_fc_shift_vbp_mv = $&pwr_fc_shift_vbp_mv"
 echo "pwr_fc_shift_g_mv = $&pwr_fc_shift_g_mv"
 * settling with FC on: walk back from 1.599 us to the last sample outside the band
 let tt = time
-let dv = abs(v(xa.xc.vbp) - pwr_vbp_fcon_v)
-let dg = abs(v(xa.xc.g) - pwr_g_fcon_v)
+let dv = abs(v(xa.xc.xcore.vbp) - pwr_vbp_fcon_v)
+let dg = abs(v(xa.xc.xcore.g) - pwr_g_fcon_v)
 let dr = abs(v(xa.xc.vbpr) - vbpr_fcon)
 let k0 = length(tt) - 1
 while tt[k0] > 1.599e-6
