@@ -356,10 +356,10 @@ V/R-biased tail, power-down and fast-charge switches and a wake-up sequencer. Th
 50 ohm, the IF is differential from 1 to 5 MHz, and nothing is trimmed.
 
 Every figure below comes from {run_name} (`signoff run signoff/ilorcn.toml`, five corners) or from
-the recorded runs that it names. "Extracted core" means that the LNA, the quad and the bias are
-simulated as their extracted layouts (capacitance only, doc/layout.md) while the mixer's tail and
-loads (ilorcn_mixio) and the power switches (ilorcn_pwr) are schematics with estimated wire loads
-and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
+the recorded runs that it names. "Extracted core" means that the LNA, the quad, the bias and the
+power switches are simulated as their extracted layouts (capacitance only, doc/layout.md) while
+the mixer's tail and loads (ilorcn_mixio) are a schematic with estimated wire loads and the coils
+are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
 with parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
 
 ## 1. Pins

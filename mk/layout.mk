@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_CELLS := ilorcn_lna ilorcn_quad ilorcn_bias_ref ilorcn_bias_vr
+LAYOUT_CELLS := ilorcn_lna ilorcn_quad ilorcn_bias_ref ilorcn_bias_vr ilorcn_pwr
 GDS          := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export KLAYOUT_PATH
 
