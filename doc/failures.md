@@ -370,6 +370,15 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
   char/rcn.toml`, ngspice's errors (not a singular matrix that gmin stepping recovers) fail it in
   meas/rcn_sweep.py, and `make rcn-record` generates doc/rcn-sweep.md and its figure.
 
+## Power switch layout
+Figures here are from the kit's DRC deck (`signoff run signoff/ilorcn_pwr.toml`).
+- **pSD.b between the PMOS columns** at a 1.6 um pitch. Each PMOS PCell draws its own pSD, 0.18 um
+  beyond its active on the sides, so neighbours stood 0.26 um apart against 0.31 um. Fix: one pSD
+  rectangle over the whole PMOS row.
+- **M2.d on the Metal1 to Metal3 stacks** that take EN_PD, EN_FC and the four resistor heads to
+  Metal3. Their Metal2 islands (0.29 um x 0.20 um) are under the 0.144 um2 minimum. Fix: a
+  0.5 um x 0.3 um Metal2 pad on each.
+
 ## Sequencer layout
 - **PDN-0185 at floorplan** with the core sized from 30% utilisation (53 um). Cause: the
   platform's power grid places TopMetal stripes at a 13.6 um offset and needs about 54 um of core

@@ -1,15 +1,15 @@
 # Layout of the core
 
-The LNA core, the switching quad and the bias are drawn, each by a short KLayout script under
-layout/ that places the kit's PCells (library SG13_dev) one at a time and draws the few wires
-that its cell needs. `make layout` writes build/gds/CELL.gds, which is never committed. The
-coils, the tail and IF loads (ilorcn_mixio) and the power switches (ilorcn_pwr) stay schematic,
-the coils as lumped models and the other two with their estimated wire loads, and the wire loads
-between blocks stay in ilorcn_analog. The bias is drawn as its two leaf cells, the reference
+The LNA core, the switching quad, the bias and the power switches are drawn, each by a short
+KLayout script under layout/ that places the kit's PCells (library SG13_dev) one at a time and
+draws the few wires that its cell needs. `make layout` writes build/gds/CELL.gds, which is never
+committed. The coils and the tail and IF loads (ilorcn_mixio) stay schematic, the coils as lumped
+models and ilorcn_mixio with its estimated wire loads, and the wire loads between blocks stay in
+ilorcn_analog. The bias is drawn as its two leaf cells, the reference
 (ilorcn_bias_ref) and the V/R replica (ilorcn_bias_vr), so that benches/vrloop.sp can break the
 V/R loop between them on the extracted netlists.
 
-Figure 1 to Figure 4 show the cells (`make layout-png`, layout/plot_layout.py, from the GDS).
+Figure 1 to Figure 5 show the cells (`make layout-png`, layout/plot_layout.py, from the GDS).
 
 ![ilorcn_lna](img/layout_ilorcn_lna.png)
 
@@ -27,21 +27,28 @@ Figure 3. ilorcn_bias_ref: constant-gm core, start-up, IBN mirror, VREF string, 
 
 Figure 4. ilorcn_bias_vr: MR and the twenty R_R units, each drawn as the IF load unit RL.
 
+![ilorcn_pwr](img/layout_ilorcn_pwr.png)
+
+Figure 5. ilorcn_pwr: the 2 pF tail cap on the left, the switch rows at the lower right, the six
+rppd pieces of the two filters above them.
+
 ## 1. Checks and rows of the drawn cells
 
 Each drawn cell has its own configuration of kind analog (signoff/ilorcn_lna.toml,
-signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml) that CI runs: zero errors in the kit's
+signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml, signoff/ilorcn_pwr.toml) that CI runs: zero errors in the kit's
 KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and one row on
 the block alone at the five corners on the extracted netlist. Table 1 lists them.
 
 Table 1 gives the figures of the CI run of commit 39599e8 (extracted, merged form), whose benches
-instantiate the neighbour cells' schematics around the drawn cell.
+instantiate the neighbour cells' schematics around the drawn cell. The ilorcn_pwr row is from
+`signoff run signoff/ilorcn_pwr.toml` at commit d9bc049.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|
 | ilorcn_lna | 2624 | 55.4 | lna_s11 | at most -9 dB | -10.43 dB (ff_hot) |
 | ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -7.24 dB (ss_hot) |
 | ilorcn_bias_ref, ilorcn_bias_vr | 6352, 616 | 218.8, 17.0 | bias_cell_startup | 0.99 to 1.01 | 0.999998 (ff_cold) |
+| ilorcn_pwr | 2148 | 61.8 | pwr_pd_current | at most 0.03 uA | 0.00695 uA (ff_hot) |
 
 The CI run of commit 69caebc, before the rebalanced core and with ideal sources and retyped
 devices at the cells' edges, gave -11.85 dB (ff_hot), -6.25 dB (ss_hot) and 0.99999 (ff_hot).
@@ -70,8 +77,8 @@ pin (postsim=0). Every other wiring capacitor is kept unchanged, and so is every
 a net that another element reaches (the quad's untied substrate) or on a port. A port reached
 only by capacitors is never folded, because the level above drives it. Table 2 lists the
 islands and the wiring capacitance before and after the merge (`make pex` on commit 28cd1bd,
-with the same netlists once ports were exempted, and on commit 5ed16b2 for the two cells that the
-rebalanced core redrew).
+with the same netlists once ports were exempted, on commit 5ed16b2 for the two cells that the
+rebalanced core redrew, and on commit d9bc049 for ilorcn_pwr).
 
 | Cell | Islands folded | Wiring, Magic (fF) | Wiring, merged (fF) |
 |---|---|---|---|
@@ -81,6 +88,7 @@ rebalanced core redrew).
 | ilorcn_bias_ref | 20 (the RD, RDEG and RS units and their dummies) | 275.2 | 218.8 |
 | ilorcn_bias_vr, units 2u x 3.1u (28cd1bd) | 22 (the twenty R_R units and two dummies) | 37.3 | 19.0 |
 | ilorcn_bias_vr, units 1.7u x 3.1u (5ed16b2) | 22 | 33.3 | 17.0 |
+| ilorcn_pwr (d9bc049) | 6 (the rppd pieces of the gate feed and the tail filter) | 77.5 | 61.8 |
 
 The sign-off refuses a netlist that keeps under half of the wiring that Magic finds. The body
 pieces grow with the rppd's area, so R_R units of 2u x 3.7u (the same resistance as 1.7u x 3.1u)

@@ -6,14 +6,80 @@ sg13_lv only, rppd resistors, cap_cmim; every size is explained beside its devic
 | Part | Devices | Why |
 |---|---|---|
 | Polarity inverters | 4 inverters, NMOS 0.5u/0.13u, PMOS 1u/0.3u | PDB = not EN_PD, PD = not PDB (bias off state PD=1, PDB=0); FCB/FCI likewise. Each device has the length of least off-state leakage at ff_hot: the kit's lv PMOS leaks 7.8 nA/um at 0.13u and 1.2 nA/um at 0.3u, its lv NMOS 3.6 nA/um at 0.13u and 19 nA/um at 0.3u (`signoff sim char/ilorcn_char.toml mos_leak --corner ff_hot`). |
-| Gate feed | rppd w=0.5u l=38.2u (20 kohm) VBN->G | keeps the RF gate unloaded. |
+| Gate feed | rppd w=0.5u, two pieces of l=18.96u in series (20 kohm) VBN->G | keeps the RF gate unloaded. |
 | G fast-charge | transmission gate 0.5u/0.13u each | VBN (equal to G settled: 0.46 V at tt, 0.53 V at ss_cold, below) is where an NMOS alone has little overdrive at ss_cold; small, so about 1 fF per side on G. |
 | G clamp | NMOS 0.3u/0.13u, gate PD | holds the LNA off; under 1 fF on the RF node. |
 | VBN decoupling | none | VBN is the replica diode's node; a cap there only adds its own C/gm to the wake-up, and G's capacitance with the 20 kohm already filters. |
-| Tail filter | rppd w=0.5u l=95.9u (50 kohm) VBPR->VBP, cap_cmim 36.5u x 36.5u (2 pF) VBP->VDD | 100 ns by calculation, a pole at 1.6 MHz; the cap to VDD keeps the tail gate with its source on supply steps. |
+| Tail filter | rppd w=0.5u, four pieces of l=23.77u in series (50 kohm) VBPR->VBP, cap_cmim 36.5u x 36.5u (2 pF) VBP->VDD | 100 ns by calculation, a pole at 1.6 MHz; the cap to VDD keeps the tail gate with its source on supply steps. |
 | VBP fast-charge | transmission gate 2u/0.13u each | VBP settles at 0.63 V at tt and 0.53 V at ss_cold (below); opposite NMOS and PMOS charges cancel most of the injection; its on-resistance is well below the 50 kohm it bypasses, but it lets VBP lag its line by up to 91 mV at ss_cold while the bias starts (below). |
 | VBP clamp | PMOS 0.5u/0.3u to VDD, gate PDB | tail off in power down; l=0.3u for low leakage into the 50 kohm node when off. |
-| Wire loads | cparasitic 5 fF on PD, PDB, FCI, FCB, VBP, VBPR; 2 fF on G | until drawn. |
+| Wiring | extracted | the cell is drawn (section Layout); its estimated wire loads are gone. |
+
+The pieces of each rppd carry their own heads of 70 ohm, which their lengths include. The table
+below compares them with the single resistors of 38.2u and 95.9u that they replace, with 1 V
+across each (`signoff sim char/ilorcn_char.toml rppd_pieces --corner NAME`, commit 021be3a). They
+agree within 0.03%, so the split leaves the filter figures below unchanged. Those figures were
+run on the schematic before the cell was drawn.
+
+| Resistance (kohm) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gate feed, one 38.2u device | 19.538 | 21.282 | 17.862 |
+| Gate feed, two 18.96u pieces | 19.536 | 21.276 | 17.862 |
+| Tail filter, one 95.9u device | 48.839 | 53.204 | 44.647 |
+| Tail filter, four 23.77u pieces | 48.843 | 53.197 | 44.655 |
+
+## Layout
+
+layout/ilorcn_pwr.py draws the cell in 52.4 um x 41.0 um (2148 um2, Figure 5 of doc/layout.md).
+The 2 pF cap fills the left side, with VBP on its top plate and its Metal5 bottom plate on VDD.
+The switches sit at the lower right in two rows, NMOS over the VSS strap and PMOS under the well
+tie, with the Metal2 tracks of the cell's nets in the channel between the rows. From left to right
+they are the four inverters, the VBP clamp, the VBP bypass, the G bypass and the G clamp, so that
+the devices on G are the ones next to G's port at the right edge. The bypass gates are contacted
+outside the rows, on an FCI line under the NMOS row and an FCB line over the PMOS row. The six
+rppd pieces stand upright above the switches, with their lower heads taken down to the channel
+on Metal3, and the gate feed piece on G sits directly above the G clamp. VDD runs along the
+upper edge and reaches the well tie through the cap's bottom plate.
+
+The ports are placed for the assembled core as the following table lists.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal1 and Metal2 strap | upper edge |
+| VSS | Metal1 and Metal2 strap on a substrate tie | lower edge |
+| EN_PD, PDB, PD, EN_FC | Metal3 | lower edge, below the inverters |
+| VBP, VBPR, VBN, G | Metal2 | right edge, on the channel tracks |
+
+The next table compares the extracted wiring of the merged netlist (build/pex/ilorcn_pwr.spice)
+with the wire loads that the schematic carried before.
+
+| Net | Extracted (fF) | Estimate before (fF) |
+|---|---|---|
+| G | 2.70 (1.30 of it to VBN) | 2 |
+| PD | 4.83 | 5 |
+| PDB | 5.36 | 5 |
+| FCB | 4.07 | 5 |
+| FCI | 2.49 | 5 |
+| VBP | 15.60 (besides the 2 pF) | 5 |
+| VBPR | 3.61 | 5 |
+
+The last table gives the runs of commit d9bc049, all on the extracted cell. The macro runs before
+the change are of commit 4ffd22e, with the schematic cell and its wire loads.
+
+| Run | Result |
+|---|---|
+| `signoff run signoff/ilorcn_pwr.toml` | SIGNOFF PASS: DRC clean, LVS 21 devices and 10 ports match, wiring 61.75 fF of Magic's 77.50 fF (six rppd body islands folded) |
+| pwr_pd_current (benches/pwr_pd.sp), at most 0.03 uA | 0.000217 uA tt, 0.000026 uA ss_cold, 0.000347 uA ss_hot, 0.000452 uA ff_cold, 0.00695 uA ff_hot; G within 0.05 mV of VSS and VBP within 0.005 mV of VDD at every corner |
+| `signoff sim signoff/ilorcn.toml pd --corner ff_hot`, ipd_ua | 1.26276 uA (before: 1.26283 uA) |
+| `signoff sim signoff/ilorcn.toml wakeup --corner ss_cold`, t_wake_us | 0.6967 us (before: 0.6961 us) |
+| same, t_ready_us | 1.0754 us (before: 1.0754 us) |
+
+The row's share of the plan's "bias and switches 0.1 uA" line is 0.03 uA. The bias takes 0.055 uA
+of that line at ff_hot, so the two together stay under it, and the cell's 0.007 uA leaves a
+factor of four. benches/pwr_pd.sp holds the cell among the schematics of its neighbours
+(ilorcn_bias in its off state on PD and PDB, the LNA with its coils on VBN and G, ilorcn_mixio
+on VBP, the transformer and the quad), with EN_PD and EN_FC from kit tie cells, and meters the
+cell's own VDD pin.
 
 ## Figures
 
