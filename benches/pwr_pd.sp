@@ -2,14 +2,12 @@
 *------------------------------------------------------------------------------
 * pwr_pd.sp   Power-down supply current of ilorcn_pwr among its neighbours
 *------------------------------------------------------------------------------
-* EN_PD high and EN_FC low from kit tie cells. ilorcn_bias takes PD and PDB from the cell, the
+* EN_PD high and EN_FC low from kit tie cells. ilorcn_bias_ref takes PD and PDB from the cell, the
 * LNA's replica drives VBN and its gate sits on G, the tail of ilorcn_mixio on VBP, with the
 * transformer, the quad (LO at its DC level) and the IF load as in the macro. Vpwr meters the
 * cell's own VDD pin, averaged over 1 us after 1 us of settling.
 .include ../cells/ilorcn_coils.spice
-.include ../cells/ilorcn_bias.spice
 .include ../cells/ilorcn_bias_ref.spice
-.include ../cells/ilorcn_bias_vr.spice
 .include ../cells/ilorcn_lna.spice
 .include ../cells/ilorcn_pwr.spice
 .include ../cells/ilorcn_quad.spice
@@ -32,15 +30,15 @@ Rs    rf    rfin  50
 XP    vddp  0     en_pd en_fc pd    pdb   vbn   g     vbpr  vbp   ilorcn_pwr
 
 * bias, LNA and coils
-XB    vdd   vdd   0     pd    pdb   ibn   vbpr  ilorcn_bias
+XB    vdd   vdd   0     pd    pdb   ibn   vbpr  x     ilorcn_bias_ref
 XLG   rfin  in    ilorcn_lg
 XLS   s     0     ilorcn_ls
 XLNA  in    g     s     d     ibn   vbn   0     ilorcn_lna
 
 * coupling network and mixer, LO at its DC level
 XT    vdd   d     sa    ct    sb    ilorcn_xfmr
-XQ    sa    sb    lop   lon   ifp   ifn   vdd   ilorcn_quad
-XM    ct    ifp   ifn   vbp   vdd   0     ilorcn_mixio
+XQ    sa    sb    lop   lon   ifp   ifn   vdd   0     ilorcn_quad
+XM    ct    ifp   ifn   vbp   vbpr  x     vdd   0     ilorcn_mixio
 Vlop  lops  0     0.3
 Vlon  lons  0     0.3
 Rlop  lops  lop   50
