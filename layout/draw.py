@@ -18,6 +18,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "prBoundary": (189, 4),
 }
 # port labels: text on the metal's own pin layer, in the top cell
 LABEL_DT = 25
