@@ -233,7 +233,7 @@ whether this revision or a later one closes each finding.
      - L1 chosen with R_LNA = Q w L1 || 1/g_o; L1 3.0 nH gives R_LNA 706 ohm and keeps Cd at
        10.4u (about 0.17 pF).
      - ``make rcn-sweep`` (in ``make test``, doc/rcn-sweep.md); the Cd sweep on the extracted
-       core (doc/blocks/lna.md, Table 4)
+       core (doc/blocks/lna.md, Table 7)
      - done
    * - E3
      - More gain brings the quad's cut-off into the IIP3 fit window.
@@ -346,16 +346,22 @@ whether this revision or a later one closes each finding.
    * - F13
      - The LNA replica is a lone finger whose ratio rests on DIBL.
      - moderate
-     - Dummies at M1's pitch on one diffusion row; the replica nearer M1's Vds.
-     - lna_current_mc on the extracted cell
-     - open, a later revision
+     - MR on M1's row at M1's 0.51 um pitch, one orientation, two dummies between them and one at
+       each end (doc/blocks/lna.md, section on the layout). A divider holding MR's drain at
+       0.8 V cost READY's margin at ss_cold (0.379 to 0.035 us) and did not narrow the spread,
+       so the diode stays (doc/blocks/lna.md, Table 2).
+     - lna_current_mc on the extracted cell of commit 935970d (0.410 to 0.609 mA, 30 samples);
+       wakeup at ss_cold and pd at ff_hot for the divider
+     - done, this revision
    * - F14
      - Substrate and ground returns are not modelled (no tie ring in the quad, LO over bare
        substrate, Metal1 VSS in the LNA).
      - moderate
-     - Tie ring, LO over the n-well or shielded, thick-metal VSS with one landing for Ls.
+     - Tie ring, LO over the n-well or shielded, thick-metal VSS with one landing for Ls. The
+       LNA has its Metal5 VSS over the ring, the replica and Cd, with one TopMetal1 landing for
+       Ls beside the S tab (commit 935970d).
      - s11 and conv with 50 to 100 pH in the VSS return
-     - open, a later revision
+     - open, a later revision (the quad, and the run with inductance in the return)
    * - F15
      - layout/ilorcn_bias_ref.py is a small channel router with its own spacing checker.
      - style

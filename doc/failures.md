@@ -97,7 +97,7 @@ A limit still missed after three recorded attempts stays in signoff/pending with
 - **Cd at 10u left the fast corners short of gain.** With L1 at 3.0 nH resonator 1 is sharper,
   and Cd 10u (a tuning of the slow corners) gave an implied gain of 15.17 dB at ff_hot and
   Vlin 35.3 mV at ss_cold. Cause: the bcs capacitors of the fast corners pull the resonance up.
-  Fix: Cd 10.4u, centred on the corners and the crossings together (doc/blocks/lna.md, Table 4).
+  Fix: Cd 10.4u, centred on the corners and the crossings together (doc/blocks/lna.md, Table 7).
 
 ## Power switches and sequencer
 - **d_cosim vector order.** The first node of a bridge list is the vector's most significant bit,
@@ -263,6 +263,20 @@ A limit still missed after three recorded attempts stays in signoff/pending with
   S11 as the schematic without them, and the match now sits near 5.63 GHz. Fix: none. A larger Cex
   recentres it but adds about 0.3 dB to the open 1 MHz NF row per 0.5u (doc/blocks/lna.md), and
   S11 stays within its budget at every corner.
+- **DRC M1.b at the replica's bars.** The first row drew each dummy's gate contact pad between two
+  strips and joined the strips by a bar that began above the pad's lower edge, which left 0.025
+  um notches. Fix: the bars start 0.2 um lower and enclose the pads.
+- **The planted fault lna_feeds_stacked no longer applied.** Its context held the two Metal1 to
+  Metal5 stacks of Cd's old return bar at fixed places, which the Cd 10.4u redraw had moved. Fix:
+  the patch regenerated against the redrawn script, the feeds leaving past the outline's right
+  edge (-6.55 dB at ff_hot).
+- **Replica held at 0.8 V by a divider: wake-up margin lost.** MR's drain was raised above its
+  gate by an rhigh divider (41.5u IBN to VBN, 56u VBN to VSS), and the IBN mirror grown from 50u
+  to 75u to keep I(M1) at 0.506 mA. Cause: VBN is then set through about 270 kohm instead of by
+  the diode, and G's 2.4 pF settles more slowly. t_wake at ss_cold went from 0.696 to 1.040 us and
+  READY's margin over it from 0.379 to 0.035 us, while lna_current_mc did not narrow (0.419 to
+  0.569 mA, sigma 0.037, against 0.450 to 0.614, sigma 0.036). Fix: the diode kept
+  (doc/blocks/lna.md, Table 2).
 
 ## Extracted core
 - **S11 at ff_hot -8.95 dB on the merged extraction.** With Magic's one-finger netlist the macro

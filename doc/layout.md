@@ -13,7 +13,8 @@ Figure 1 to Figure 4 show the cells (`make layout-png`, layout/plot_layout.py, f
 
 ![ilorcn_lna](img/layout_ilorcn_lna.png)
 
-Figure 1. ilorcn_lna: Cdc on the left, M1 and its replica in one ptap1 ring, Cex below, Cd right.
+Figure 1. ilorcn_lna: Cdc on the left, M1 and its replica on one row in a ptap1 ring, Cex below,
+Cd right, the Metal5 VSS strap to the landing of Ls at the bottom edge.
 
 ![ilorcn_quad](img/layout_ilorcn_quad.png)
 
@@ -39,9 +40,12 @@ instantiate the neighbour cells' schematics around the drawn cell.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|
-| ilorcn_lna | 2624 | 55.4 | lna_s11 | at most -9 dB | -10.43 dB (ff_hot) |
+| ilorcn_lna | 2518 | 60.2 | lna_s11 | at most -9 dB | -10.77 dB (ff_hot) |
 | ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -7.24 dB (ss_hot) |
 | ilorcn_bias_ref, ilorcn_bias_vr | 6352, 616 | 218.8, 17.0 | bias_cell_startup | 0.99 to 1.01 | 0.999998 (ff_cold) |
+
+The ilorcn_lna row is from `signoff run signoff/ilorcn_lna.toml -j 2` on commit 935970d, after
+the replica was redrawn on M1's row with dummies (2624 um2, 55.4 fF and -10.43 dB before).
 
 The CI run of commit 69caebc, before the rebalanced core and with ideal sources and retyped
 devices at the cells' edges, gave -11.85 dB (ff_hot), -6.25 dB (ss_hot) and 0.99999 (ff_hot).
@@ -77,6 +81,7 @@ rebalanced core redrew).
 |---|---|---|---|
 | ilorcn_lna, Cd 13.5u (28cd1bd) | 1 (the replica's rppd XRT) | 55.9 | 55.8 |
 | ilorcn_lna, Cd 10.4u (5ed16b2) | 1 | 55.5 | 55.4 |
+| ilorcn_lna, replica on M1's row (935970d) | 1 | 60.2 | 60.2 |
 | ilorcn_quad | 0 | 186.7 | 186.7 |
 | ilorcn_bias_ref | 20 (the RD, RDEG and RS units and their dummies) | 275.2 | 218.8 |
 | ilorcn_bias_vr, units 2u x 3.1u (28cd1bd) | 22 (the twenty R_R units and two dummies) | 37.3 | 19.0 |
@@ -118,7 +123,7 @@ one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit i
 
 Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
 match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
-merged netlist (doc/blocks/lna.md, Table 3). The rebalanced core (L1 3.0 nH) then centred Cd at
+merged netlist (doc/blocks/lna.md, Table 6). The rebalanced core (L1 3.0 nH) then centred Cd at
 10.4u on the extracted core, at the corners and the crossings together (doc/blocks/lna.md,
 Table 4). At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
 
@@ -130,4 +135,8 @@ LVS pass, but the 50 um by 12 um overlap adds about 41 fF between D and S, the d
 reaches the degeneration node, and the input match fails. The [[fault]] of
 signoff/ilorcn_lna.toml rebuilds the cell's extraction on the patched copy and expects the row
 lna_s11 to fail. The CI run of commit 69caebc caught it (faults: 1 of 1); the patched copy read -8.26 dB at ff_hot.
+The patch was regenerated for the redrawn cell of commit 935970d, whose feeds leave past its right
+edge. There the overlap adds 40.7 fF between D and S (49.5 against 8.7 fF), DRC and LVS still
+pass on the patched copy, and the row reads -6.55 dB at ff_hot (`signoff run
+signoff/ilorcn_lna.toml -j 2`, faults: 1 of 1).
 On the bench with the real bias (commit 2acbf04, `signoff sim` at ff_hot on a patched copy) it reads -7.80 dB.

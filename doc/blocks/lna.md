@@ -63,52 +63,94 @@ The LNA's stability is the sign-off bench's (benches/stab.sp, row lna_stability)
 
 ## Layout
 `layout/ilorcn_lna.py` draws the core from the kit's PCells (`make layout` writes
-build/gds/ilorcn_lna.gds). The cell is 69.6 um by 37.7 um, 2624 um2 (figure
-ilorcn_lna.area_um2), and most of it is Cdc. Cdc fills the left side, M1 and the replica MR sit
-in one ring of ptap1 in the middle, Cex lies below the ring and Cd to its right, so that G, S
-and D each reach their capacitor within a few micrometres. The ring's Metal1 continues into a
-3 um wide Metal1 return under Cd's lower edge, where two stacks take Cd's bottom plate down to
-it. Every port is labelled in the top cell: IN on Metal5, G and D on TopMetal1, S, IBN and VBN
-on Metal2, VSS on Metal1.
+build/gds/ilorcn_lna.gds). The cell has a rectangular outline (prBoundary) of 66.8 um by 37.7
+um, 2518 um2 (figure ilorcn_lna.area_um2), and most of it is Cdc. Cdc fills the left side, M1
+and the replica MR sit on one device row in a ring of ptap1 in the middle, Cex lies below the
+ring and Cd to its right, so that G, S and D each reach their capacitor within a few
+micrometres. Every port is labelled in the top cell on its own metal at the outline, so that
+the assembled core can reach it from outside. Table 1 lists where.
 
-M1 is one nmos PCell of 12 fingers. Its 13 strips alternate source and drain. Each drain strip
-goes up to Metal2 through seven vias in the upper half of the finger, and each source strip
-through seven in the lower half. The drain Metal2 runs up to a bar above the device and the
-source Metal2 down to a bar below it, so drain and source Metal2 never run side by side. The gate
-fingers are joined by a poly bar at each end, contacted at all four corners and strapped by
-Metal1 down both sides, the straps joined below the source bar, which keeps the gate resistance
-low. G leaves through one Metal1 to TopMetal1 stack on the left strap and runs on TopMetal1 to
-the top plates of Cdc and Cex. D leaves on Metal2 to a stack beside Cd and reaches its top
-plate on TopMetal1. S runs down on Metal2 to a stack onto Cex's bottom plate.
+| Port | Metal | Edge | Shape |
+|---|---|---|---|
+| IN | Metal5 | left | Cdc's bottom plate |
+| G | TopMetal1 | top | tab on Cdc's top plate |
+| IBN, VBN | Metal2 | top | lines from the replica |
+| D | TopMetal1 | right | tab on Cd's top plate |
+| S | Metal5 | bottom | tab on Cex's bottom plate |
+| VSS | TopMetal1 | bottom | landing of Ls's ground end, beside S |
 
-MR is one 6u/0.13u finger of the same PCell in the same orientation, 2.5 um left of M1's
-active area inside the same ring, so that it shares M1's gate length, finger width and
-substrate contact. Its gate contact is below the finger, XRT sits above its drain, and IBN and
-VBN leave upward on Metal2. The left gate strap of M1 runs between the two, so MR has no dummy
-neighbour. Its spread against M1 is held by the row lna_current_mc (schematic, 30 samples).
+The device row is one 0.51 um poly pitch from end to end. M1's 12 fingers have a dummy finger at
+each end on the same diffusion, then the row breaks for exactly one pitch (Activ 0.21 um apart),
+because the replica's source strip is on VSS and cannot share a strip with S. MR follows on a
+second diffusion with a dummy finger on each side, so two dummies lie between M1 and MR and one
+at each outer end. All fingers have the same PCell, width, length and orientation. The dummies
+beside M1 have source, drain and gate on S. MR's outer dummy is on IBN and its inner one on VSS.
+Each is a shorted device, which the match drops, so LVS still sees M1 as 12 x 6u and MR as
+1 x 6u.
+
+M1's 7 source strips (and the dummies' outer strips) go up to Metal2 through seven vias in the
+lower half of the finger and the 6 drain strips through seven in the upper half. The drain
+Metal2 runs up to a bar above the device and the source Metal2 down to a bar below it, so drain
+and source Metal2 never run side by side. The gate fingers are joined by a poly bar at each end,
+contacted along its length and strapped by Metal1 on the left, where G goes up to TopMetal1 and
+runs to the top plates of Cdc and Cex. D goes up to TopMetal1 above the drain bar and runs over
+the replica to Cd. S runs down on Metal2 to a stack onto Cex's bottom plate. MR's gate contact
+is below the row, XRT sits above its drain bar, and IBN and VBN leave upward on Metal2.
+
+The cell's VSS is thick metal. A Metal5 ring lies over the ptap1 ring, tied down at its
+corners, at the centres of its left and right sides and above the replica's source column, and
+a Metal5 plane covers the replica and runs into Cd's bottom plate. One 4 um Metal5 strap takes it down to the landing at the bottom
+edge, a TopMetal1 pad labelled VSS, where Ls's ground end lands next to the S tab. The plane lies
+between D's TopMetal1 and the replica, which shields IBN and VBN from the drain.
+
+### Replica drain voltage
+The replica's ratio rests on DIBL: MR is a diode at about 0.46 V while M1 sits at 1.2 V, so 25 uA
+into IBN gives 0.51 mA, 20 times the replica current on 12 units of width. One way to hold MR
+nearer M1's Vds was tried on a scratch copy, with the same change made to the schematic and the
+merged extraction. XRT became an rhigh of 41.5u (IBN to VBN) and a second rhigh of 56u went from
+VBN to VSS, so that MR's drain sits at about 0.8 V against its gate's 0.46 V. With the divider
+alone M1 fell to 0.353 mA at tt, so the IBN mirror (XMPO in ilorcn_bias_ref) had to grow from 50u
+to 75u to bring it back to 0.506 mA. Table 2 compares it with the diode on the extracted cells of
+commit 4ffd22e (`signoff sim signoff/ilorcn.toml BENCH --corner C`).
+
+| Figure | Diode | Divider, IBN x1.5 |
+|---|---|---|
+| MR's Vds at tt, V | 0.462 | 0.804 |
+| I(M1) at tt, mA | 0.511 | 0.506 |
+| Static supply current at tt, mA | 1.753 | 1.761 |
+| t_wake at ss_cold, us | 0.696 | 1.040 |
+| READY after wake-up at ss_cold, us | 0.379 | 0.035 |
+| I(M1) at ss_cold after wake-up, mA | 0.299 | 0.277 |
+| Power-down current at ff_hot, uA | 1.263 | 1.272 |
+| lna_current_mc at tt, 30 samples, mA | 0.450 to 0.614 (sigma 0.036) | 0.419 to 0.569 (sigma 0.037) |
+
+The divider did not narrow the spread in this run, and its resistors and the larger mirror carry
+mismatch of their own. VBN is then set through about 270 kohm of rhigh instead of by the diode
+alone, so G's 2.4 pF charges more slowly and READY came within 35 ns of the LNA's settling at
+ss_cold. The diode was therefore kept.
 
 ### Wiring capacitance
-Table 1 lists each net's capacitance in the extracted netlist (`signoff run
-signoff/ilorcn_lna.toml -j 2`, build/signoff/ilorcn_lna/netlists/ilorcn_lna.spice, Magic,
-capacitance only), drawn with Cex at 12u. Before the layout the schematic carried 10 fF from each
-of G, S and D to VSS. The cell's total is 55.4 fF (ilorcn_lna.wiring_fF), and 55.9 fF with Cex
-at 12.6u (CI run of commit 69caebc).
+Table 3 lists each net's capacitance in the merged extraction of commit 935970d (`make pex`,
+Magic, capacitance only). Before the layout the schematic carried 10 fF from each of G, S and D
+to VSS. The cell's total is 60.2 fF (ilorcn_lna.wiring_fF), against 55.4 fF for the earlier
+layout with the lone replica and the Metal1 VSS.
 
 | Net | To VSS, fF | To other nets, fF |
 |---|---|---|
-| G | 12.8 | IN 3.1, S 3.0, D 0.95, IBN 0.19, VBN 0.10 |
-| S | 4.1 | D 8.7, G 3.0, IN 0.16 |
-| D | 5.0 | S 8.7, G 0.95 |
-| IN | 14.1 | G 3.1, S 0.16 |
-| IBN | 1.2 | VBN 0.22, G 0.19 |
-| VBN | 1.5 | IBN 0.22, G 0.10 |
+| G | 11.7 | IN 3.2, S 3.3, D 1.4 |
+| S | 6.2 | D 8.7, G 3.3, IN 0.44, VBN 0.08 |
+| D | 5.1 | S 8.7, G 1.4, VBN 0.05, IBN 0.04 |
+| IN | 14.1 | G 3.2, S 0.44 |
+| IBN | 2.0 | VBN 1.8 |
+| VBN | 2.0 | IBN 1.8, S 0.08, D 0.05 |
 
-G to S adds to Cex and G to IN to Cdc. About half of G's 12.8 fF to VSS is the gate's own
-wiring (poly bars, straps and the link below the device), the rest the TopMetal1 route and the
-edges of the two top plates. This split comes from extracting scratch copies of the layout with
-parts left out. Cdc's bottom plate carries 14.1 fF to the substrate and is on IN for that
-reason. D to S is mostly the side-wall capacitance of M1's own Metal1 strips, 0.35 um apart
-along the 6 um fingers, which the MOS model leaves out.
+G to S adds to Cex and G to IN to Cdc. Cdc's bottom plate carries 14.1 fF to the substrate and
+is on IN for that reason. D to S is mostly the side-wall capacitance of M1's own Metal1 strips,
+0.35 um apart along the 6 um fingers, which the MOS model leaves out. S gained 2.1 fF of wiring
+to VSS, where the Metal5 VSS now lies near its Metal2 and Cex's bottom plate, and beside the
+wiring the junctions of the two end dummies (6.6 um2 of drain and of source on S). IBN and VBN now run side by side to the top
+edge, which raised their mutual capacitance from 0.22 to 1.8 fF across a resistor of a few
+hundred ohms.
 
 ### The cell's row
 The row lna_s11 of signoff/ilorcn_lna.toml holds the LNA's worst S11 from 5.4 to 5.6 GHz to at
@@ -116,7 +158,7 @@ most -9 dB, the plan's worst-corner budget, in benches/lna_s11.sp: the cell betw
 Lg and Ls, biased by ilorcn_bias through the gate feed of ilorcn_pwr (enabled), its drain loaded
 by the transformer, the quad (LO static in state A) and ilorcn_mixio as in the macro. The
 earlier bench held a stand-in for resonator 1 at the drain (the coil model at 2.43 nH with
-680 ohm across it), which the retune of L1 and Cd would have left behind. Table 2 gives the row at the
+680 ohm across it), which the retune of L1 and Cd would have left behind. Table 4 gives the row at the
 five corners with Cex at 12.6u, on the merged extraction that the sign-off simulates (CI run of
 commit 69caebc, `signoff run signoff/ilorcn_lna.toml`) and on Magic's one-finger netlist
 (`signoff sim` at tt, ss_hot and ff_hot with that netlist named as the cell's extraction). The
@@ -139,9 +181,33 @@ reads -15.21, -15.35, -16.73, -11.60 and -10.43 dB at tt, ss_cold, ss_hot, ff_co
 (`signoff sim signoff/ilorcn_lna.toml lna_s11`, commit 5ed16b2), and the layout fault
 lna_feeds_stacked gives -6.38 dB at ff_hot (`signoff run signoff/ilorcn_lna.toml -j 2`).
 
+Table 5 compares the cell before and after the replica row and the thick-metal VSS (commits
+4ffd22e and 935970d, merged extraction, `signoff sim` one corner at a time, and `signoff run
+signoff/ilorcn_lna.toml -j 2` for the row after). The run after ends SIGNOFF PASS with the
+regenerated fault lna_feeds_stacked caught at -6.55 dB (ff_hot).
+
+| Figure | Before | After |
+|---|---|---|
+| lna_s11 at tt, dB | -15.21 | -16.43 |
+| lna_s11 at ss_cold, ss_hot, ff_cold, dB | -15.35, -16.73, -11.60 | -15.45, -16.63, -12.09 |
+| lna_s11 at ff_hot, dB | -10.43 | -10.77 |
+| Macro s11 at ff_hot, dB | -10.84 | -11.26 |
+| Macro conversion gain at ff_hot, dB | 16.07 | 15.85 |
+| lna_current_mc at tt, 30 samples, mA | 0.450 to 0.614 (sigma 0.036) | 0.410 to 0.609 (sigma 0.039) |
+| t_wake at ss_cold, us | 0.696 | 0.696 |
+| Power-down current at ff_hot, uA | 1.263 | 1.263 |
+
+The added capacitance on S moved the match down by a little, from the band's upper edge towards
+its centre (S11 at 5.5 GHz -20.2 dB at tt against -18.1 dB), and cost 0.2 dB of conversion gain
+at ff_hot. Cex was left at 12.6u, because every S11 figure improved or held within 0.1 dB and the
+gain keeps 0.85 dB over the 15 dB stretch row at ff_hot. The spread of lna_current_mc is no
+figure of the layout. The kit's mismatch model knows area but not proximity or dummies, and the
+extracted netlist's extra dummy instances reorder the draws, which is why the IF common mode's
+sigma also moved (3.3 to 4.0 mV) though nothing changed on its path.
+
 ### Tuning after extraction
 Removing the 10 fF estimates and adding the extracted wiring pulled the input match up in
-frequency. Table 3 shows what Cex does on the merged extraction of the whole macro (`signoff sim
+frequency. Table 6 shows what Cex does on the merged extraction of the whole macro (`signoff sim
 signoff/ilorcn.toml s11|nf --corner C`, the layout script and the schematic changed together).
 
 | Cex | S11 tt, dB | S11 ff_hot, dB | S11 ss_cold, dB | 1 MHz NF ss_hot, dB |
@@ -157,7 +223,7 @@ kit's model gives that form more gate capacitance, which hides the shift of the 
 
 With L1 at 3.0 nH resonator 1 is sharper, and its tuning moves with the capacitors' corner: the
 slow corners (wcs capacitors) want a smaller Cd and the fast ones a larger. Cd was therefore
-centred on the 1 MHz NF estimate at the corners and at the crossings together. Table 4 gives the
+centred on the 1 MHz NF estimate at the corners and at the crossings together. Table 7 gives the
 nf bench on the extracted core with Cd in the layout script and the schematic changed together
 (`signoff sim signoff/ilorcn.toml nf` at the five corners and `signoff sim
 signoff/ilorcn_cross.toml nf` at the five crossings, 2026-12-23, the other cells as in commit
