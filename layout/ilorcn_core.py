@@ -116,13 +116,15 @@ pwr = Leaf("ilorcn_pwr", 6.0, RAIL + 1.0)
 bias = Leaf("ilorcn_bias_ref", pwr.box.right + 8.0, RAIL + 1.0)
 mixio = Leaf("ilorcn_mixio", bias.box.right + 8.0, RAIL + 1.0)
 CHANNEL = max(pwr.box.top, bias.box.top, mixio.box.top)
-VDD_Y = CHANNEL + 3.0
-VSS_Y = (CHANNEL + 5.0, CHANNEL + 8.0)
-TOP_Y = VSS_Y[1] + 4.0
+RUN = {"G": CHANNEL + 1.0, "VBN": CHANNEL + 1.8, "IBN": CHANNEL + 2.6}
+VDD_Y = CHANNEL + 4.0
+VSS_Y = (CHANNEL + 5.5, CHANNEL + 8.5)
+S_Y = CHANNEL + 10.0
+TOP_Y = CHANNEL + 12.0
 lna = Leaf("ilorcn_lna", 6.0, TOP_Y)
 quad = Leaf("ilorcn_quad", lna.box.right + 14.0, TOP_Y)
 WIDTH = mixio.box.right + 8.0
-HEIGHT = max(lna.box.top, quad.box.top) + 5.0
+HEIGHT = max(lna.box.top, quad.box.top) + 8.0
 EDGE_X = WIDTH - 1.0
 
 
@@ -238,7 +240,7 @@ mx, my = at(mixio, "X")
 X_COL = bias.box.right + 3.5
 path([(x_stub, y), (X_COL, y), (X_COL, my)], first="Metal4")
 stack("Metal5", "Metal2", X_COL, my, cols=1, rows=1)
-wire("Metal2", [(X_COL, my), (mixio.box.left + 1.5, my)], 0.3)
+wire("Metal2", [(X_COL, my), (mixio.port("X")[1] - 8.0, my)], 0.3)
 
 # VDDB and VDDSU: the bias's own supply pins, down to the bottom edge
 for net, pin_net in (("VDD", "VDDB"), ("VDDSU", "VDDSU")):
@@ -295,5 +297,54 @@ for net in ("IFP", "IFN"):
     x, y = at(mixio, net)
     wire("Metal2", [(x, y), (EDGE_X, y)], 0.5)
     pin("Metal2", net, EDGE_X, y, w=1.0, h=0.5)
+
+# ==============================================================================
+# LNA
+# ==============================================================================
+# G, VBN and IBN climb in the gap between the LNA and the quad, beside D's riser, and come down
+# onto the LNA's top edge; S and the VSS landing of Ls face the TopMetal1 VSS line below.
+GAP_COL = {"G": lna.box.right + 3.4, "VBN": lna.box.right + 4.2, "IBN": lna.box.right + 5.0}
+TOP_RUN = {"IBN": lna.box.top + 1.0, "VBN": lna.box.top + 2.5, "G": lna.box.top + 4.0}
+
+for net in ("G", "VBN"):
+    x, y = px[net]
+    path([(x, y), (x, RUN[net]), (GAP_COL[net], RUN[net]), (GAP_COL[net], TOP_RUN[net])])
+x, y = at(bias, "IBN")
+down("Metal2", x, y)
+path([(x, y), (x, RUN["IBN"]), (GAP_COL["IBN"], RUN["IBN"]), (GAP_COL["IBN"], TOP_RUN["IBN"])])
+
+for net in ("IBN", "VBN"):
+    x, y = at(lna, net)
+    wire("Metal2", [(x, y), (x, TOP_RUN[net])], 0.2)
+    stack("Metal2", "Metal4", x, TOP_RUN[net], cols=1, rows=1)
+    stack("Metal5", "Metal4", GAP_COL[net], TOP_RUN[net], cols=1, rows=1)
+    wire("Metal4", [(GAP_COL[net], TOP_RUN[net]), (x, TOP_RUN[net])], W)
+x, y = at(lna, "G")
+wire("TopMetal1", [(x, y), (x, TOP_RUN["G"])], WT)
+stack("TopMetal1", "Metal4", x, TOP_RUN["G"], cols=2, rows=2)
+stack("Metal5", "Metal4", GAP_COL["G"], TOP_RUN["G"], cols=1, rows=1)
+wire("Metal4", [(GAP_COL["G"], TOP_RUN["G"]), (x, TOP_RUN["G"])], W)
+
+# D: out of the right edge, up to the transformer's primary
+x, y = at(lna, "D")
+D_X = lna.box.right + 2.7
+wire("TopMetal1", [(x, y), (D_X, y), (D_X, HEIGHT - 1.0)], WT)
+pin("TopMetal1", "D", D_X, HEIGHT - 1.0, w=WT, h=2.0)
+
+# VSS landing of Ls onto the VSS line; S to the left edge beside it
+x, y = at(lna, "VSS")
+wire("TopMetal1", [(x, y), (x, VSS_Y[0])], WT)
+x, y = at(lna, "S")
+wire("Metal5", [(x, y), (x, S_Y)], W)
+stack("Metal5", "Metal4", x, S_Y, cols=1, rows=1)
+wire("Metal4", [(x, S_Y), (1.0, S_Y)], 0.8)
+pin("Metal4", "S", 1.0, S_Y, w=1.0, h=0.8)
+c.label("TopMetal1", "VSS", 1.5, VSS_Y[1] - 1.0)
+
+# IN to the left edge, with RFIN's landing below it
+x, y = at(lna, "IN")
+wire("Metal5", [(x, y), (1.0, y)], 2.0)
+pin("Metal5", "IN", 1.0, y, w=1.0, h=2.0)
+pin("Metal5", "RFIN", 1.0, y - 8.0, w=1.0, h=2.0)
 
 c.write(out)
