@@ -47,7 +47,7 @@ XI vdd vddd 0 rfin lop lon ifp ifn en clk fcn0 fcn1 fcn2 fcn3 ready ilorcn_open
 .ic v(xi.xseq.xff_sync1.net5)={vdd} v(xi.xseq.xff_sync2.net5)={vdd} v(xi.xseq.xff_fc.net5)=0
 +   v(xi.xseq.xff_ready.net5)={vdd} v(xi.xseq.xff_cnt0.net5)=0 v(xi.xseq.xff_cnt1.net5)=0
 +   v(xi.xseq.xff_cnt2.net5)={vdd} v(xi.xseq.xff_cnt3.net5)=0 v(xi.xseq.xff_cnt4.net5)=0
-.nodeset v(xi.xa.xc.xcore.xb.vn)=0.35 v(xi.xa.xc.xcore.xb.vp)={vdd-0.5} v(xi.xa.xc.vbpr)={vdd-0.55}
+.nodeset v(xi.xa.xc.xcore.xb_vn)=0.35 v(xi.xa.xc.xcore.xb_vp)={vdd-0.5} v(xi.xa.xc.vbpr)={vdd-0.55}
 +   v(xi.xa.xc.xcore.vbp)={vdd-0.55}
 
 * analysis

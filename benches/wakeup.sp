@@ -52,7 +52,8 @@ Cloadf ifpf ifnf 2p
 XTPDF en_pdf vdd 0 sg13g2_tielo
 XTFCF en_fcf vdd 0 sg13g2_tielo
 XF vdd 0 rfinf lopf lonf ifpf ifnf en_pdf en_fcf ilorcn_analog
-.nodeset v(xf.xc.xcore.xb.vn)=0.35 v(xf.xc.xcore.xb.vp)={vdd-0.5} v(xf.xc.vbpr)={vdd-0.55} v(xf.xc.xcore.vbp)={vdd-0.55}
+* inner nets by their names in the extracted core, which is flat (xb_vn is the bias cell's VN)
+.nodeset v(xf.xc.xcore.xb_vn)=0.35 v(xf.xc.xcore.xb_vp)={vdd-0.5} v(xf.xc.vbpr)={vdd-0.55} v(xf.xc.xcore.vbp)={vdd-0.55}
 .save v(en) v(ready) v(ifp) v(ifn) v(ifpf) v(ifnf) l.xi.xo.xa.xc.xt.l1#branch l.xf.xc.xt.l1#branch
 .control
 set wr_singlescale

@@ -298,6 +298,13 @@ for net in ("IFP", "IFN"):
     wire("Metal2", [(x, y), (EDGE_X, y)], 0.5)
     pin("Metal2", net, EDGE_X, y, w=1.0, h=0.5)
 
+# ---- inner nets that the benches set or probe, labelled by their names in the extracted core
+for net in ("VN", "VP"):
+    layer, x, y = bias.port(net)
+    c.label(layer, f"xb_{net.lower()}", x, y)
+layer, x, y = pwr.port("VBP")
+c.label(layer, "vbp", x, y)
+
 # ==============================================================================
 # LNA
 # ==============================================================================
