@@ -10,8 +10,10 @@ drain nets are one device: they become one instance with w the sum, ng the count
 junction areas and perimeters summed per net (the kit's model takes given areas as the device's
 totals). A floating island (a net other than a port that only wiring capacitors and the
 extractor's Rfloat reach) is eliminated by the star-mesh transform, exact for capacitors: its
-capacitors C_i to nets i become C_i*C_j/sum(C) between each pair. Every other line is kept as it
-is.
+capacitors C_i to nets i become C_i*C_j/sum(C) between each pair. Last, a device whose terminals
+are all on one net (a shorted dummy) carries nothing and is left out, and so is a wiring capacitor
+under CMIN (0.05 fF): in the assembled core such capacitors are two thirds of the count and 0.4%
+of the wiring, and they cost a quarter of a transient's time. Every other line is kept as it is.
 
     python3 layout/pex_merge.py IN.spice OUT.spice
 """
@@ -23,6 +25,7 @@ from collections import OrderedDict
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 AREA_KEYS = ("ad", "as", "pd", "ps")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+CMIN = 5e-17
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
@@ -162,6 +165,30 @@ def eliminate_floating(lines):
     return body[:ends[0]] + wiring + kept + body[ends[0]:]
 
 
+def drop_idle(lines):
+    """Lines without shorted devices and without wiring capacitors under CMIN."""
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("Cw"):
+            if len(fields) != 4:
+                raise MergeError(f"garbled line {line!r}")
+            if value(fields[3]) < CMIN:
+                continue
+        elif fields and fields[0][0] in "xX":
+            terminals = []
+            for field in fields[1:]:
+                if "=" in field:
+                    break
+                terminals.append(field)
+            if len(terminals) < 2:
+                raise MergeError(f"instance without terminals: {line!r}")
+            if len(set(terminals[:-1])) == 1:
+                continue
+        out.append(line)
+    return out
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: pex_merge.py IN.spice OUT.spice")
@@ -170,7 +197,7 @@ def main(argv):
             lines = handle.read().splitlines()
         if not any(l.lower().startswith(".subckt") for l in lines):
             raise MergeError(f"{argv[1]}: no .subckt")
-        merged = eliminate_floating(merge(lines))
+        merged = drop_idle(eliminate_floating(merge(lines)))
     except (OSError, MergeError) as error:
         raise SystemExit(f"pex_merge: {error}")
     with open(argv[2], "w") as handle:

@@ -129,3 +129,23 @@ def test_island_without_ends_or_garbled_fails():
         pex_merge.eliminate_floating([".subckt cell A", "Cw0 A n1", ".ends cell"])
     with pytest.raises(pex_merge.MergeError):
         pex_merge.eliminate_floating(["Cw0 A n1 1e-15", "Rfloat0 n1 0 1e15", ".ends cell"])
+
+
+def test_shorted_devices_and_small_capacitors_dropped():
+    lines = [".subckt cell A B", "X0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u",
+             "X1 VDD VDD VDD VDD sg13_lv_pmos w=2u l=0.3u", "X2 VSS VSS VSS rppd w=1u l=2u",
+             "X3 A VSS VSS rppd w=1u l=2u",
+             "Cw0 A B 4.9e-17", "Cw1 A VSS 5.1e-17", "Cw2 B VSS 2e-15", ".ends cell"]
+    out = pex_merge.drop_idle(lines)
+    assert out == [".subckt cell A B", "X0 A B VSS VSS sg13_lv_nmos w=1u l=0.13u",
+                   "X3 A VSS VSS rppd w=1u l=2u", "Cw1 A VSS 5.1e-17", "Cw2 B VSS 2e-15",
+                   ".ends cell"]
+
+
+def test_drop_idle_garbled_fails():
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.drop_idle(["Cw0 A B"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.drop_idle(["Cw0 A B 1x"])
+    with pytest.raises(pex_merge.MergeError):
+        pex_merge.drop_idle(["X0 w=1u"])
