@@ -32,7 +32,7 @@ C1 A B {cp}
 * k: primary to the WHOLE secondary; each half then couples to the primary with
 *   kh = k*sqrt((1+kab)/2), which keeps the K matrix physical (positive) for every k <= 1.
 * Loss: primary R = w0*l1/10; each half R = w0*(l2/2)/10, so the whole secondary has Q = 10.
-.subckt ilorcn_xfmr P1 P2 SA CT SB l1=3.0n l2=1.55n k=0.5 kab=0.4
+.subckt ilorcn_xfmr P1 P2 SA CT SB l1=3.0n l2=1.8n k=0.5 kab=0.4
 .param lh={l2/(2*(1+kab))} kh={k*sqrt((1+kab)/2)}
 .param r1q={3.4558e9*l1} r2q={3.4558e9*l2/2}
 .param cp1={5e-15*l1/1e-9} cp2={5e-15*l2/1e-9}
