@@ -24,5 +24,5 @@ XCex  G    S    cap_cmim  w=12.6u  l=12.6u
 
 * resonator 1 with L1 = 3.0 nH
 * 10.4u centres it between the slow and fast capacitor corners on the extracted core.
-XCd   D    VSS  cap_cmim  w=9.8u  l=9.8u
+XCd   D    VSS  cap_cmim  w=10.4u  l=10.4u
 .ends ilorcn_lna

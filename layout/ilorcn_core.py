@@ -73,59 +73,11 @@ def wire(layer, points, width):
         c.rect(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
 
-def route(segments, width=0.6):
-    """Wire from a port through (layer, points) legs, with via stacks at the layer changes.
-
-    SEGMENTS is [(layer, [points])...]; each leg starts where the last ended. A port (a
-    (layer, x, y) tuple) may stand as the first point of the first leg and the last point of
-    the last leg; it is stacked up or down to the leg's layer there.
-    """
-    previous = None
-    for k, (layer, points) in enumerate(segments):
-        pts = []
-        for p in points:
-            if len(p) == 3:
-                port_layer, x, y = p
-                stack(port_layer, layer, x, y)
-                pts.append((x, y))
-            else:
-                pts.append(p)
-        if previous is not None:
-            player, (px, py) = previous
-            if (px, py) != pts[0]:
-                pts.insert(0, (px, py))
-            stack(player, layer, px, py)
-        wire(layer, pts, width)
-        previous = (layer, pts[-1])
-
-
 def pin(layer, name, x, y, w=2.0, h=2.0):
     """A core pin: a pad on LAYER with its label."""
     c.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
     c.label(layer, name, x, y)
 
-
-# ==============================================================================
-# Floorplan
-# ==============================================================================
-# Bottom band, left to right: power switches, bias reference, tail cell, over a Metal1 VSS rail.
-# Top band: the LNA and the quad, whose coil ports face the top edge where the transformer
-# lands. Between the bands runs the TopMetal1 VSS line; the VDD line runs on Metal4.
-RAIL = 3.0
-pwr = Leaf("ilorcn_pwr", 6.0, RAIL + 1.0)
-bias = Leaf("ilorcn_bias_ref", pwr.box.right + 8.0, RAIL + 1.0)
-mixio = Leaf("ilorcn_mixio", bias.box.right + 8.0, RAIL + 1.0)
-CHANNEL = max(pwr.box.top, bias.box.top, mixio.box.top)
-RUN = {"G": CHANNEL + 1.0, "VBN": CHANNEL + 1.8, "IBN": CHANNEL + 2.6}
-VDD_Y = CHANNEL + 4.0
-VSS_Y = (CHANNEL + 5.5, CHANNEL + 8.5)
-S_Y = CHANNEL + 10.0
-TOP_Y = CHANNEL + 12.0
-lna = Leaf("ilorcn_lna", 6.0, TOP_Y)
-quad = Leaf("ilorcn_quad", lna.box.right + 14.0, TOP_Y)
-WIDTH = mixio.box.right + 8.0
-HEIGHT = max(lna.box.top, quad.box.top) + 8.0
-EDGE_X = WIDTH - 1.0
 
 
 def at(leaf, name, k=0):
@@ -133,164 +85,120 @@ def at(leaf, name, k=0):
     return x, y
 
 
-def layer_of(leaf, name, k=0):
-    return leaf.port(name, k)[0]
-
-
-W = 0.5          # signal wires, Metal2 to Metal5
-WT = 2.0         # TopMetal1
-
-# ==============================================================================
-# VSS: Metal1 rail under the bottom band, TopMetal1 line between the bands
-# ==============================================================================
-c.rect("Metal1", 0.0, 0.0, WIDTH, RAIL)
-for leaf in (pwr, bias, mixio):
-    c.rect("Metal1", leaf.box.left + 0.5, RAIL - 0.5, leaf.box.right - 0.5, leaf.box.bottom + 0.6)
-c.rect("TopMetal1", 0.5, 0.5, 2.5, VSS_Y[1])
-c.rect("TopMetal1", 0.5, VSS_Y[0], quad.box.right, VSS_Y[1])
-stack("Metal1", "TopMetal1", 1.5, RAIL / 2, cols=2, rows=4)
-c.label("Metal1", "VSS", WIDTH / 2, RAIL / 2)
-# the quad's substrate ring, bottom side
-x, _ = at(quad, "VSS")
-qy = quad.box.bottom + 0.5
-stack("Metal1", "TopMetal1", x, qy, cols=4, rows=2)
-c.rect("TopMetal1", x - WT / 2, VSS_Y[0], x + WT / 2, qy + 1.0)
-
-# ==============================================================================
-# Wires between the cells: Metal4 runs across, Metal5 up and down
-# ==============================================================================
-# Metal5 keeps off the MIM plates of the power switches, the bias and the LNA.
-def down(layer, x, y, cols=1, rows=1):
-    """From a port's layer to Metal5 (or Metal4) at (x, y)."""
-    stack(layer, "Metal5", x, y, cols=cols, rows=rows)
+def down(layer, x, y):
+    """From a port's layer to Metal5 at (x, y)."""
+    stack(layer, "Metal5", x, y, cols=1, rows=1)
 
 
 def path(points, first="Metal5"):
     """Alternating legs, FIRST then the other of Metal5 and Metal4, via stacks at the bends."""
     layer = first
-    for a, b in zip(points, points[1:]):
+    for k, (a, b) in enumerate(zip(points, points[1:])):
         wire(layer, [a, b], W)
-        other = "Metal4" if layer == "Metal5" else "Metal5"
-        if b != points[-1]:
+        if k < len(points) - 2:
+            other = "Metal4" if layer == "Metal5" else "Metal5"
             stack(layer, other, b[0], b[1], cols=1, rows=1)
-        layer = other
+            layer = other
 
 
-# ---- VDD: a Metal4 line between the bands, to the transformer's VDD pin at the top edge
-x, y = at(pwr, "VDD")
-PWR_VDD = (pwr.box.right - 4.0, y)
-MIX_VDD = (at(mixio, "VDD")[0], mixio.box.top - 13.6)
-QUAD_VDD = at(quad, "VDD")
-for px_, py_ in (PWR_VDD, MIX_VDD, QUAD_VDD):
-    down("Metal1", px_, py_, cols=1, rows=2)
-    wire("Metal5", [(px_, py_), (px_, VDD_Y)], W)
-    stack("Metal5", "Metal4", px_, VDD_Y, cols=1, rows=2)
-wire("Metal4", [(PWR_VDD[0], VDD_Y), (MIX_VDD[0], VDD_Y)], 1.0)
-VDD_RISER_X = quad.box.left - 0.7
-stack("Metal4", "Metal5", VDD_RISER_X, VDD_Y, cols=1, rows=2)
-VDD_PIN = (quad.box.left + 2.4, HEIGHT - 1.5)
-wire("Metal5", [(VDD_RISER_X, VDD_Y), (VDD_RISER_X, VDD_PIN[1])], 1.0)
-stack("Metal5", "Metal4", VDD_RISER_X, VDD_PIN[1], cols=1, rows=2)
-wire("Metal4", [(VDD_RISER_X, VDD_PIN[1]), VDD_PIN], 1.0)
-stack("Metal4", "TopMetal1", VDD_PIN[0], VDD_PIN[1], cols=2, rows=2)
-pin("TopMetal1", "VDD", VDD_PIN[0], VDD_PIN[1], w=2.0, h=2.0)
-
-# ---- power switches: their right-edge tracks carried on to a column each
-cols = {"VBP": 2.0, "VBPR": 4.0, "VBN": 6.0, "G": 7.5}
-px = {}
-for net, dx in cols.items():
-    x, y = at(pwr, net)
-    px[net] = (pwr.box.right + dx, y)
-    wire("Metal2", [(x, y), px[net]], 0.2)
-    down("Metal2", *px[net])
-
-# VBP: across the bias to the tail cell's VBP line
-vbp_end = at(mixio, "VBP")
-path([px["VBP"], (px["VBP"][0], vbp_end[1]), vbp_end])
-stack("Metal4", "Metal2", vbp_end[0], vbp_end[1], cols=1, rows=1)
-
-# PD and PDB: up from the switches' foot, across to the bias trunks
-for net, y_run in (("PD", bias.box.bottom + 10.0), ("PDB", bias.box.bottom + 11.0)):
-    x, y = at(pwr, net)
-    tx, _ = at(bias, net)
-    down("Metal3", x, y)
-    path([(x, y), (x, y_run), (tx, y_run)])
-    stack("Metal4", "Metal3", tx, y_run, cols=1, rows=1)
-
-# VBPR: the switches' filter input, the amplifier's output trunk and the VBPR pin
-tx, ty = at(bias, "VBPR")
-VBPR_PIN_X = bias.box.right + 5.0
-path([px["VBPR"], (px["VBPR"][0], ty), (VBPR_PIN_X, ty), (VBPR_PIN_X, 1.0)])
-stack("Metal4", "Metal3", tx, ty, cols=1, rows=1)
-pin("Metal5", "VBPR", VBPR_PIN_X, 1.0, w=0.8, h=1.6)
-
-# GR: MR's gate, up out of the tail cell and down to its pin beside VBPR's
-x, y = at(mixio, "GR")
-GR_PIN_X = VBPR_PIN_X + 1.5
-down("Metal3", x, y)
-path([(x, y), (x, mixio.box.top + 2.0), (GR_PIN_X, mixio.box.top + 2.0), (GR_PIN_X, 1.0)])
-pin("Metal5", "GR", GR_PIN_X, 1.0, w=0.8, h=1.6)
-
-# X: the amplifier's input to MR's drain
-x, y = at(bias, "X")
-x_stub = x + 2.5
-wire("Metal2", [(x, y), (x_stub, y)], 0.2)
-stack("Metal2", "Metal4", x_stub, y, cols=1, rows=1)
-mx, my = at(mixio, "X")
-X_COL = bias.box.right + 3.5
-path([(x_stub, y), (X_COL, y), (X_COL, my)], first="Metal4")
-stack("Metal5", "Metal2", X_COL, my, cols=1, rows=1)
-wire("Metal2", [(X_COL, my), (mixio.port("X")[1] - 8.0, my)], 0.3)
-
-# VDDB and VDDSU: the bias's own supply pins, down to the bottom edge
-for net, pin_net in (("VDD", "VDDB"), ("VDDSU", "VDDSU")):
-    x, _ = at(bias, net)
-    y = bias.box.bottom + 7.0
-    down("Metal3", x, y)
-    wire("Metal5", [(x, y), (x, 1.0)], W)
-    pin("Metal5", pin_net, x, 1.0, w=0.8, h=1.6)
-
-# enables: down to the bottom edge
-for net in ("EN_PD", "EN_FC"):
-    x, y = at(pwr, net)
-    wire("Metal3", [(x, y), (x, 1.0)], 0.3)
-    pin("Metal3", net, x, 1.0, w=0.3, h=1.6)
+W = 0.3          # signal wires, Metal2 to Metal5
+WT = 2.0         # TopMetal1
 
 # ==============================================================================
-# Quad and tail cell to the coils and the IF pins
+# Floorplan
 # ==============================================================================
-# SA and SB: left out of the quad, up on TopMetal1 to the transformer's secondary
+# RF band along the bottom edge, where the coils land: the LNA, the quad and the tail cell. Above
+# it, the power switches over the LNA's top edge, so that G, VBN and IBN are short, and the bias
+# beside them. Between the bands runs a channel of Metal4 tracks (Metal5 crosses it).
+# Lg lands on the left edge (RFIN, IN), Ls and the transformer on the bottom edge (S and VSS,
+# D, SB, SA, VDD, CT), the LO and the IF on the right edge, the enables on the left.
+RAIL = 3.0
+lna = Leaf("ilorcn_lna", 18.0, RAIL + 1.0)
+quad = Leaf("ilorcn_quad", lna.box.right + 14.0, RAIL + 1.0)
+mixio = Leaf("ilorcn_mixio", quad.box.right + 10.0, RAIL + 1.0)
+BAND = max(lna.box.top, quad.box.top, mixio.box.top)
+TRACK = {name: BAND + 1.5 + 0.8 * k for k, name in enumerate(
+    ["G", "VBN", "IBN", "X", "VBP", "PD", "PDB", "EN_FC", "EN_PD", "VDD", "GR"])}
+VSS_TOP = (TRACK["GR"] + 1.0, TRACK["GR"] + 3.0)
+UPPER = VSS_TOP[1] + 1.0
+pwr = Leaf("ilorcn_pwr", 4.0, UPPER)
+bias = Leaf("ilorcn_bias_ref", pwr.box.right + 8.0, UPPER)
+WIDTH = mixio.box.right + 6.0
+HEIGHT = max(pwr.box.top, bias.box.top) + 2.0
+EDGE_X = WIDTH - 1.0
+
+# ==============================================================================
+# VSS: Metal1 rail along the bottom edge, a Metal1 line under the upper band, joined at the left
+# ==============================================================================
+c.rect("Metal1", 0.0, 0.0, WIDTH, RAIL)
+for leaf in (quad, mixio):
+    c.rect("Metal1", leaf.box.left + 0.5, RAIL - 0.5, leaf.box.right - 0.5, leaf.box.bottom + 0.6)
+c.rect("Metal1", 0.5, VSS_TOP[0], bias.box.right, VSS_TOP[1])
+for leaf in (pwr, bias):
+    c.rect("Metal1", leaf.box.left + 0.5, VSS_TOP[1] - 0.5, leaf.box.right - 0.5, leaf.box.bottom + 0.6)
+c.rect("Metal1", 0.5, 0.0, 2.5, VSS_TOP[1])
+c.label("Metal1", "VSS", WIDTH / 2, RAIL / 2)
+
+# the LNA's VSS landing, where the ground end of Ls lands, down onto the rail
+x, y = at(lna, "VSS")
+wire("TopMetal1", [(x, y), (x, RAIL / 2)], WT)
+stack("Metal1", "TopMetal1", x, RAIL / 2, cols=2, rows=4)
+c.label("TopMetal1", "VSS", x, RAIL / 2)
+
+# ==============================================================================
+# LNA: S to the bottom edge beside the VSS landing, IN and RFIN on the left edge
+# ==============================================================================
+x, y = at(lna, "S")
+wire("Metal5", [(x, y), (x, 1.0)], 2.0)
+pin("Metal5", "S", x, 1.0, w=2.0, h=1.6)
+x, y = at(lna, "IN")
+wire("Metal5", [(x, y), (1.0, y)], 2.0)
+pin("Metal5", "IN", 1.0, y, w=1.0, h=2.0)
+pin("Metal5", "RFIN", 1.0, y - 8.0, w=1.0, h=2.0)
+
+# D: out of the right edge, down to the transformer's primary
+x, y = at(lna, "D")
+D_X = lna.box.right + 2.7
+wire("TopMetal1", [(x, y), (D_X, y), (D_X, 1.0)], WT)
+pin("TopMetal1", "D", D_X, 1.0, w=WT, h=2.0)
+
+# ==============================================================================
+# Quad and tail cell
+# ==============================================================================
+# SA and SB: left out of the quad, down on TopMetal1 to the transformer's secondary
 for net, dx in (("SA", 3.0), ("SB", 7.0)):
     x, y = at(quad, net)
     rx = quad.box.left - dx
     wire("Metal2", [(x, y), (rx, y)], 0.6)
     stack("Metal2", "TopMetal1", rx, y, cols=2, rows=2)
-    wire("TopMetal1", [(rx, y), (rx, HEIGHT - 1.0)], WT)
-    pin("TopMetal1", net, rx, HEIGHT - 1.0, w=WT, h=2.0)
+    wire("TopMetal1", [(rx, y), (rx, 1.0)], WT)
+    pin("TopMetal1", net, rx, 1.0, w=WT, h=2.0)
 
-# CT: up from Cct's strap to the top edge
-# The riser keeps TopMetal1's notch space from Cct's top plate beside it.
+# CT: down from Cct's strap to the bottom edge; the riser keeps TopMetal1's notch space from
+# Cct's top plate beside it
 x, y = at(mixio, "CT")
 x -= 0.8
-wire("TopMetal1", [(x, y), (x, HEIGHT - 1.0)], WT)
-pin("TopMetal1", "CT", x, HEIGHT - 1.0, w=WT, h=2.0)
+wire("TopMetal1", [(x, y), (x, 1.0)], WT)
+pin("TopMetal1", "CT", x, 1.0, w=WT, h=2.0)
 
-# LO: from the trunks over the quad's well to the right edge
-for net, dy in (("LOP", 10.0), ("LON", -10.0)):
-    x, y = at(quad, net)
-    stack("Metal3", "Metal4", x, y + dy, cols=1, rows=2)
-    wire("Metal4", [(x, y + dy), (EDGE_X, y + dy)], 0.6)
-    pin("Metal4", net, EDGE_X, y + dy, w=1.0, h=1.0)
+# LO: from the trunks across the quad's and the tail cell's wells to the right edge
+_, qy = at(quad, "LOP")
+for net, y in (("LOP", qy - 4.0), ("LON", qy - 10.0)):
+    x, _ = at(quad, net)
+    stack("Metal3", "Metal4", x, y, cols=1, rows=2)
+    wire("Metal4", [(x, y), (EDGE_X, y)], 0.6)
+    pin("Metal4", net, EDGE_X, y, w=1.0, h=1.0)
 
-# quad IF lines: right, then down the right side to their pins beside the loads'
-for net, pin_net, dx, drop in (("IFP", "QIFP", 2.5, 4.0), ("IFN", "QIFN", 1.5, 2.5)):
-    x, y = at(quad, net)
-    vx = mixio.box.right + dx
-    wire("Metal2", [(x, y), (vx, y)], 0.6)
-    stack("Metal2", "Metal3", vx, y, cols=1, rows=2)
-    _, ly = at(mixio, "IFP")
-    wire("Metal3", [(vx, y), (vx, ly + drop), (EDGE_X, ly + drop)], W)
-    pin("Metal3", pin_net, EDGE_X, ly + drop, w=1.0, h=0.5)
+# quad IF lines: across the tail cell on Metal4 to their pins, beside the loads' IF pins
+for net, pin_net, y in (("IFP", "QIFP", qy + 7.0), ("IFN", "QIFN", qy + 8.0)):
+    x, yq = at(quad, net)
+    vx = quad.box.right + (2.0 if net == "IFP" else 4.0)
+    wire("Metal2", [(x, yq), (vx, yq)], 0.6)
+    stack("Metal2", "Metal3", vx, yq, cols=1, rows=2)
+    wire("Metal3", [(vx, yq), (vx, y)], W)
+    stack("Metal3", "Metal4", vx, y, cols=1, rows=1)
+    wire("Metal4", [(vx, y), (EDGE_X, y)], W)
+    pin("Metal4", pin_net, EDGE_X, y, w=1.0, h=0.5)
 
 # the loads' IF tracks out to the right edge
 for net in ("IFP", "IFN"):
@@ -298,60 +206,121 @@ for net in ("IFP", "IFN"):
     wire("Metal2", [(x, y), (EDGE_X, y)], 0.5)
     pin("Metal2", net, EDGE_X, y, w=1.0, h=0.5)
 
+# ==============================================================================
+# Power switches over the LNA's top edge
+# ==============================================================================
+cols = {"G": 1.5, "VBN": 3.0, "VBPR": 4.5, "VBP": 6.0}
+px = {}
+for net, dx in cols.items():
+    x, y = at(pwr, net)
+    px[net] = (pwr.box.right + dx, y)
+    wire("Metal2", [(x, y), px[net]], 0.2)
+    down("Metal2", *px[net])
+
+# G: down its column and across to the LNA's gate port, which rises out of the LNA on
+# TopMetal1; VBN and IBN likewise on Metal2
+x, y = at(lna, "G")
+g_top = lna.box.top + 1.5
+wire("TopMetal1", [(x, y), (x, g_top)], WT)
+path([px["G"], (px["G"][0], TRACK["G"]), (x, TRACK["G"]), (x, g_top)])
+stack("Metal5", "TopMetal1", x, g_top, cols=2, rows=2)
+for net, source in (("VBN", px["VBN"]), ("IBN", None)):
+    lx, ly = at(lna, net)
+    top = lna.box.top + (0.6 if net == "IBN" else 1.4)
+    wire("Metal2", [(lx, ly), (lx, top)], 0.2)
+    down("Metal2", lx, top)
+    if source is None:
+        source = at(bias, "IBN")
+        down("Metal2", *source)
+    path([source, (source[0], TRACK[net]), (lx, TRACK[net]), (lx, top)])
+
+# VBPR: the filter's input from the amplifier's output trunk, and the VBPR pin on the right edge
+tx, ty = at(bias, "VBPR")
+path([px["VBPR"], (px["VBPR"][0], ty), (EDGE_X, ty)])
+stack("Metal4", "Metal3", tx, ty, cols=1, rows=1)
+pin("Metal4", "VBPR", EDGE_X, ty, w=1.0, h=0.5)
+
+# GR: MR's gate, up to the channel and along it, then up the right side to its pin beside VBPR's
+x, y = at(mixio, "GR")
+down("Metal3", x, y)
+path([(x, y), (x, TRACK["GR"]), (EDGE_X - 2.0, TRACK["GR"]), (EDGE_X - 2.0, ty - 1.5),
+      (EDGE_X, ty - 1.5)])
+pin("Metal4", "GR", EDGE_X, ty - 1.5, w=1.0, h=0.5)
+
+# VBP: along the channel to the tail cell's VBP line
+x, y = at(mixio, "VBP")
+path([px["VBP"], (px["VBP"][0], TRACK["VBP"]), (x, TRACK["VBP"]), (x, y)])
+stack("Metal5", "Metal2", x, y, cols=1, rows=1)
+
+# X: the amplifier's input down to MR's drain
+x, y = at(bias, "X")
+x_stub = x + 2.5
+wire("Metal2", [(x, y), (x_stub, y)], 0.2)
+down("Metal2", x_stub, y)
+mx, my = at(mixio, "X")
+path([(x_stub, y), (x_stub, TRACK["X"]), (mx, TRACK["X"]), (mx, my)])
+stack("Metal5", "Metal2", mx, my, cols=1, rows=1)
+
+# The switches' bottom ports are 0.6 to 1.6 um apart, so each is carried below the cell on
+# Metal3 to a depth of its own before it turns down to Metal5.
+DEPTH = {"EN_PD": 1.0, "PDB": 2.0, "PD": 1.0, "EN_FC": 2.0}
+
+
+def foot(net):
+    x, y = at(pwr, net)
+    yd = pwr.box.bottom - DEPTH[net]
+    wire("Metal3", [(x, y), (x, yd)], 0.3)
+    down("Metal3", x, yd)
+    return x, yd
+
+
+# PD and PDB: along the channel and up to the bias trunks, whose vias sit at two heights
+for net, dy in (("PD", 20.0), ("PDB", 22.0)):
+    x, y = foot(net)
+    tx, _ = at(bias, net)
+    ty_ = bias.box.bottom + dy
+    path([(x, y), (x, TRACK[net]), (tx, TRACK[net]), (tx, ty_)])
+    stack("Metal5", "Metal3", tx, ty_, cols=1, rows=1)
+
+# enables: along the channel to the left edge
+for net in ("EN_PD", "EN_FC"):
+    x, y = foot(net)
+    path([(x, y), (x, TRACK[net]), (1.0, TRACK[net])])
+    pin("Metal4", net, 1.0, TRACK[net], w=1.0, h=0.5)
+
+# VDDB and VDDSU: the bias's own supply pins, up to the top edge
+for net, pin_net, dy in (("VDD", "VDDB", -4.0), ("VDDSU", "VDDSU", 0.0)):
+    x, y = at(bias, net)
+    y = bias.box.top - 6.0 + dy if net == "VDD" else y
+    down("Metal3", x, y)
+    wire("Metal5", [(x, y), (x, HEIGHT - 1.0)], W)
+    pin("Metal5", pin_net, x, HEIGHT - 1.0, w=0.8, h=1.6)
+
+# ==============================================================================
+# VDD: a channel track joining the switches, the quad and the tail cell, down to the
+# transformer's VDD pin on the bottom edge
+# ==============================================================================
+x, y = at(pwr, "VDD")
+feeds = [(pwr.box.right - 8.0, y), at(quad, "VDD"), (at(mixio, "VDD")[0], qy - 0.5)]
+for fx, fy in feeds:
+    stack("Metal1", "Metal5", fx, fy, cols=1, rows=2)
+    wire("Metal5", [(fx, fy), (fx, TRACK["VDD"])], W)
+    stack("Metal5", "Metal4", fx, TRACK["VDD"], cols=1, rows=1)
+VDD_DROP = quad.box.left - 0.7
+wire("Metal4", [(feeds[0][0], TRACK["VDD"]), (feeds[2][0], TRACK["VDD"])], W)
+stack("Metal4", "Metal5", VDD_DROP, TRACK["VDD"], cols=1, rows=1)
+VDD_PIN = (quad.box.left + 2.4, 1.5)
+wire("Metal5", [(VDD_DROP, TRACK["VDD"]), (VDD_DROP, VDD_PIN[1])], 1.0)
+stack("Metal5", "Metal4", VDD_DROP, VDD_PIN[1], cols=1, rows=2)
+wire("Metal4", [(VDD_DROP, VDD_PIN[1]), VDD_PIN], 1.0)
+stack("Metal4", "TopMetal1", VDD_PIN[0], VDD_PIN[1], cols=2, rows=2)
+pin("TopMetal1", "VDD", VDD_PIN[0], VDD_PIN[1], w=2.0, h=2.0)
+
 # ---- inner nets that the benches set or probe, labelled by their names in the extracted core
 for net in ("VN", "VP"):
     layer, x, y = bias.port(net)
     c.label(layer, f"xb_{net.lower()}", x, y)
 layer, x, y = pwr.port("VBP")
 c.label(layer, "vbp", x, y)
-
-# ==============================================================================
-# LNA
-# ==============================================================================
-# G, VBN and IBN climb in the gap between the LNA and the quad, beside D's riser, and come down
-# onto the LNA's top edge; S and the VSS landing of Ls face the TopMetal1 VSS line below.
-GAP_COL = {"G": lna.box.right + 3.4, "VBN": lna.box.right + 4.2, "IBN": lna.box.right + 5.0}
-TOP_RUN = {"IBN": lna.box.top + 1.0, "VBN": lna.box.top + 2.5, "G": lna.box.top + 4.0}
-
-for net in ("G", "VBN"):
-    x, y = px[net]
-    path([(x, y), (x, RUN[net]), (GAP_COL[net], RUN[net]), (GAP_COL[net], TOP_RUN[net])])
-x, y = at(bias, "IBN")
-down("Metal2", x, y)
-path([(x, y), (x, RUN["IBN"]), (GAP_COL["IBN"], RUN["IBN"]), (GAP_COL["IBN"], TOP_RUN["IBN"])])
-
-for net in ("IBN", "VBN"):
-    x, y = at(lna, net)
-    wire("Metal2", [(x, y), (x, TOP_RUN[net])], 0.2)
-    stack("Metal2", "Metal4", x, TOP_RUN[net], cols=1, rows=1)
-    stack("Metal5", "Metal4", GAP_COL[net], TOP_RUN[net], cols=1, rows=1)
-    wire("Metal4", [(GAP_COL[net], TOP_RUN[net]), (x, TOP_RUN[net])], W)
-x, y = at(lna, "G")
-wire("TopMetal1", [(x, y), (x, TOP_RUN["G"])], WT)
-stack("TopMetal1", "Metal4", x, TOP_RUN["G"], cols=2, rows=2)
-stack("Metal5", "Metal4", GAP_COL["G"], TOP_RUN["G"], cols=1, rows=1)
-wire("Metal4", [(GAP_COL["G"], TOP_RUN["G"]), (x, TOP_RUN["G"])], W)
-
-# D: out of the right edge, up to the transformer's primary
-x, y = at(lna, "D")
-D_X = lna.box.right + 2.7
-wire("TopMetal1", [(x, y), (D_X, y), (D_X, HEIGHT - 1.0)], WT)
-pin("TopMetal1", "D", D_X, HEIGHT - 1.0, w=WT, h=2.0)
-
-# VSS landing of Ls onto the VSS line; S to the left edge beside it
-x, y = at(lna, "VSS")
-wire("TopMetal1", [(x, y), (x, VSS_Y[0])], WT)
-x, y = at(lna, "S")
-wire("Metal5", [(x, y), (x, S_Y)], W)
-stack("Metal5", "Metal4", x, S_Y, cols=1, rows=1)
-wire("Metal4", [(x, S_Y), (1.0, S_Y)], 0.8)
-pin("Metal4", "S", 1.0, S_Y, w=1.0, h=0.8)
-c.label("TopMetal1", "VSS", 1.5, VSS_Y[1] - 1.0)
-
-# IN to the left edge, with RFIN's landing below it
-x, y = at(lna, "IN")
-wire("Metal5", [(x, y), (1.0, y)], 2.0)
-pin("Metal5", "IN", 1.0, y, w=1.0, h=2.0)
-pin("Metal5", "RFIN", 1.0, y - 8.0, w=1.0, h=2.0)
 
 c.write(out)

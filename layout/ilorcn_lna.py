@@ -24,7 +24,7 @@ def gate_contact(x, y):
 
 
 # capacitor sides (um)
-CDC, CEX, CD = 36.5, 12.6, 9.8
+CDC, CEX, CD = 36.5, 12.6, 10.4
 
 # ==============================================================================
 # Device row: dummy, M1 (12 fingers), dummy | dummy, MR, dummy
