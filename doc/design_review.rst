@@ -4,7 +4,9 @@ Design review
 Table 1 holds every finding on the ILO-RCN plan and its first circuit: R1 to R11 from the
 review of the plan, C1 to C3 from its second reading, D1 to D11 from the review of the first
 cut, E1 to E4 from the review of the revised budgets, F1 to F19 from the review of the drawn
-core, the model and the documents, and G0 to G6 from the probe and review of the Q-channel plan. Each row gives the failing case, its
+core, the model and the documents, G0 to G6 from the probe and review of the Q-channel plan, and
+H1 to H16 from the review of the tail's re-cut (a fresh reviewer given the specification, the plan
+and the proposed cut only). Each row gives the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``, or, marked "a later revision",
 when its fix belongs to work that the plan places after this revision (the drawn core, the model
@@ -305,9 +307,10 @@ whether this revision or a later one closes each finding.
      - The bias layout carries switches for its faults (MS3's Metal1 and MS2's poly drawn to the
        VSS track).
      - moderate
-     - Each net to its own track; the patches carry the geometry.
-     - both bias faults still caught
-     - open, a later revision (the whole core drawn)
+     - Each net to its own track (MS3's source strip and MS2's gate end at their VN tracks); the
+       patches change the row list and, for MS2, add the VSS track, in cell and script alike.
+     - both bias faults in CI (startup_injector_to_vss, startup_shutoff_gate_to_vss)
+     - done, this revision
    * - F8
      - min for max in the LNA intercept or in meas/ilorcn_twotone.py passed every test (equal
        lower and upper intercepts in the cases).
@@ -340,9 +343,12 @@ whether this revision or a later one closes each finding.
    * - F12
      - The tail cannot be matched to its reference: MR and MT, R_R and RL lie in different cells.
      - serious
-     - Cells re-cut so that MT and MR share one array and RL and R_R one row, all drawn.
-     - mismatch rows on I_tail and the IF common mode on the extracted cells
-     - open, a later revision
+     - MR and R_R moved into ilorcn_mixio: one PMOS row (two dummies, 14 MT fingers, MR's two,
+       14 MT fingers, two dummies, MR at the centroid) and one rppd row of 24 units (R_R 1-4,
+       RLP, R_R 5-16, RLN, R_R 17-20, a dummy at each end); ilorcn_bias_vr removed.
+     - rows if_common_mode_mc and tail_current_mc (30 samples) and tail_ratio
+       (signoff/ilorcn_mixio.toml), on the extracted core
+     - done, this revision
    * - F13
      - The LNA replica is a lone finger whose ratio rests on DIBL.
      - moderate
@@ -350,7 +356,8 @@ whether this revision or a later one closes each finding.
        each end (doc/blocks/lna.md, section on the layout). A divider holding MR's drain at
        0.8 V cost READY's margin at ss_cold (0.379 to 0.035 us) and did not narrow the spread,
        so the diode stays (doc/blocks/lna.md, Table 2).
-     - lna_current_mc on the extracted cell of commit 935970d (0.410 to 0.609 mA, 30 samples);
+     - lna_current_mc on the extracted cell of commit 935970d (0.410 to 0.609 mA, 30 samples) and
+       on the extracted core in CI;
        wakeup at ss_cold and pd at ff_hot for the divider
      - done, this revision
    * - F14
@@ -359,15 +366,18 @@ whether this revision or a later one closes each finding.
      - moderate
      - Tie ring, LO over the n-well or shielded, thick-metal VSS with one landing for Ls. The
        LNA has its Metal5 VSS over the ring, the replica and Cd, with one TopMetal1 landing for
-       Ls beside the S tab (commit 935970d).
-     - s11 and conv with 50 to 100 pH in the VSS return
-     - open, a later revision (the quad, and the run with inductance in the return)
+       Ls beside the S tab, on the core's bottom edge. The quad has a ptap ring (port VSS) and its
+       well runs on under the LO lines and trunks; the core's LO lines cross the quad's and the
+       tail cell's wells.
+     - ``make vss-return`` (s11 and conv with 50 and 100 pH in the VSS return, doc/layout.md)
+     - done, this revision
    * - F15
      - layout/ilorcn_bias_ref.py is a small channel router with its own spacing checker.
      - style
-     - Keep the row lists, draw each strap by hand, leave spacing to the kit's DRC.
-     - DRC and LVS of ilorcn_bias
-     - open, a later revision
+     - The row lists stay; the channel tracks and trunks are tables drawn by hand; the spacing
+       checker is gone.
+     - DRC and LVS of ilorcn_bias (the GDS differs from the earlier one only where F7 moved it)
+     - done, this revision
    * - F16
      - The datasheet showed the typical active current as the worst (2.48 mA at ff_hot).
      - moderate
@@ -444,3 +454,121 @@ whether this revision or a later one closes each finding.
      - I - jQ selects LO+5 MHz, the tone that conv and function treat as wanted.
      - the iq bench's known-answer test
      - open, a later revision (the Q-channel mode)
+   * - H1
+     - In the cut as shown, the quad drove QIFP/QIFN while the loads sat on IFP/IFN, with no join.
+     - serious as written
+     - No change: the excerpt left out ilorcn_analog's join of QIFP/QIFN to IFP/IFN at its ports,
+       which the macro has always had.
+     - every transient row (conv, function, idd) at five corners
+     - done, this revision
+   * - H2
+     - Once GR and VBPR are joined in drawn metal, the assembled core's flat extraction leaves no
+       point to break the V/R loop.
+     - moderate
+     - GR and VBPR are separate pins of ilorcn_core, joined in ilorcn_analog; benches/vrloop.sp
+       injects between them on the extracted core.
+     - vr_loop_stability at five corners, vr_loop_stability_mc
+     - done, this revision
+   * - H3
+     - The V/R phase margin falls with the X route's capacitance (72.6 deg with 200 fF, 49 deg
+       with 1 pF, ss_cold); the 78 deg of the amplifier's comment was stale.
+     - minor
+     - The X route of the assembled core carries 23 fF (extracted); the comment names the bench,
+       not a figure.
+     - vr_loop_stability on the extracted core
+     - done, this revision
+   * - H4
+     - Coupling onto X: 5 fF from a 1 V line gives about 0.1 mV of IF common mode; an LO line
+       beside X would put LO on the amplifier's gate.
+     - minor
+     - X runs on its own track in the channel and crosses the LO lines once, on Metal5 over
+       their Metal4, where it drops onto MR's drain: 0.16 fF to LOP and 0.36 fF to LON against
+       23 fF to the rails (extracted), about 5 mV of LO at X.
+     - offset and idd on the extracted core
+     - done, this revision
+   * - H5
+     - MT:14*MR moves from +2.6% to -5.0% as CT goes from 0.6 to 0.9 V, four to seven times the
+       random spread.
+     - minor
+     - The ratio is a row on the tail cell in the macro's wiring (0.95 to 1.05; 0.964 least at
+       ss_cold, where MT's Vsd is 0.27 V against MR's 0.40 V).
+     - tail_ratio (signoff/ilorcn_mixio.toml)
+     - done, this revision
+   * - H6
+     - The PMOS row cancels a linear gradient only; its outer MT fingers sat one dummy from the
+       diffusion end.
+     - minor
+     - Two dummies at each end; MR at the centroid; the well edge more than 4 um from MT.
+     - DRC and LVS of ilorcn_mixio
+     - done, this revision
+   * - H7
+     - The rppd row: strap and return resistance are not extracted (0.185% of tail a strap ohm,
+       0.19% of IF common mode a return ohm).
+     - minor
+     - No change: the extraction is capacitance only, as the plan sets; the straps are Metal1 at
+       the heads' full width and the RL returns run straight to the tie under the row.
+     - none (capacitance-only extraction)
+     - open: no run can show it on this extraction
+   * - H8
+     - The dummies are not in the netlist, so LVS might fail.
+     - moderate
+     - No change: the match drops shorted dummies.
+     - DRC and LVS of ilorcn_mixio and ilorcn_core
+     - done, this revision
+   * - H9
+     - R_R's ground is the tail cell's, which carries the tail current, while VREF's is the
+       bias's (1 mV between them moves the tail 0.13%).
+     - minor
+     - The two cells' VSS are joined by the Metal1 rail and line of the core; the resistance is
+       not extracted.
+     - none (capacitance-only extraction)
+     - open: no run can show it on this extraction
+   * - H10
+     - A mismatch row on the tail cell alone would miss the amplifier, which sets most of the
+       tail's spread (9.1 mV sigma at X).
+     - minor
+     - The mismatch rows sample the whole extracted core: tail_current_mc and if_common_mode_mc.
+     - tail_current_mc, if_common_mode_mc (30 samples)
+     - done, this revision
+   * - H11
+     - The bias cell's own current no longer holds MR, so the start-up row cannot see the V/R
+       loop settle a few percent wrong.
+     - moderate
+     - Row vr_loop_startup: the tail current in the secondary's halves after the ramps and PD
+       release over its operating point.
+     - vr_loop_startup at five corners
+     - done, this revision
+   * - H12
+     - The plan's cells table, benches and configurations name the old cut.
+     - moderate
+     - The README's blocks table, the benches and every configuration follow the cut; the plan
+       itself is the project's requirement and is not edited here.
+     - signoff run of every configuration in CI
+     - done, this revision
+   * - H13
+     - I_tail*RL is not the IF common mode, which is I_tail*RL/2 = 0.28 V.
+     - minor
+     - Comment corrected in cells/ilorcn_mixio.spice.
+     - if_common_mode
+     - done, this revision
+   * - H14
+     - The cut leaves no room for the Q channel's two more load units, and a switched part of MT
+       must stay symmetric about MR.
+     - minor
+     - No change now; the Q-channel revision redraws the row and splits MT symmetrically.
+     - none
+     - open, a later revision (the Q-channel mode)
+   * - H15
+     - Power-down of the new cut: every path off (ff_hot: tail cell 131 nA, bias 46 nA, switches
+       7 nA).
+     - none
+     - No change.
+     - powerdown_current on the extracted core
+     - done, this revision
+   * - H16
+     - Style: ilorcn_pwr had no banner and named the removed ilorcn_bias; stale figures in
+       comments.
+     - style
+     - Banner added, names and figures corrected.
+     - none
+     - done, this revision

@@ -135,20 +135,23 @@ One block a file under cells/, each size explained beside the device:
 | Cell | Ports | Holds |
 |---|---|---|
 | ilorcn_lna | IN G S D IBN VBN VSS | M1, Cdc, Cex, drain tuning Cd, replica diode turning IBN into VBN |
-| ilorcn_quad | SA SB LOP LON IFP IFN VDD | M2..M5 (bulk VDD) |
-| ilorcn_mixio | CT IFP IFN VBP VDD VSS | tail MT, Cct, RL |
-| ilorcn_bias | VDD VDDSU VSS PD PDB IBN VBPR | two leaf cells: ilorcn_bias_ref (constant-gm core, start-up on VDDSU, IBN mirror, VREF, error amplifier) and ilorcn_bias_vr (the V/R replica MR and R_R) |
+| ilorcn_quad | SA SB LOP LON IFP IFN VDD VSS | M2..M5 (bulk VDD) in a substrate-tie ring (VSS) |
+| ilorcn_mixio | CT IFP IFN VBP GR X VDD VSS | the tail MT with its V/R reference unit MR (gate GR, drain X) in one PMOS array, Cct, RL and the R_R string in one rppd row |
+| ilorcn_bias_ref | VDD VDDSU VSS PD PDB IBN VBPR X | constant-gm core, start-up on VDDSU, IBN mirror, VREF, the V/R error amplifier (input X, output VBPR) |
 | ilorcn_pwr | VDD VSS EN_PD EN_FC PD PDB VBN G VBPR VBP | inverters, gate feed and tail filter rppd with cap_cmim, fast-charge and power-down switches |
+| ilorcn_core | VDD VDDB VDDSU VSS RFIN IN S D SA CT SB LOP LON QIFP QIFN IFP IFN GR VBPR EN_PD EN_FC | the five drawn cells placed and wired (layout/ilorcn_core.py), every block but the coils |
 | ilorcn_coils | (subcircuits) | lumped Lg, Ls and the transformer, Q = 10 at 5.5 GHz |
-| ilorcn_analog | VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC | the leaves and coils wired, wire loads between blocks (through ilorcn_analog_open) |
+| ilorcn_analog | VDD VSS RFIN LOP LON IFP IFN EN_PD EN_FC | the core and the coils (through ilorcn_analog_open) |
 | ilorcn | VDD VSS RFIN LOP LON IFP IFN EN CLK FCN0..3 READY | analog part, sequencer, kit buffers (the wiring is ilorcn_open, whose port VDDD supplies the sequencer and its buffers) |
 
-The ports are those of the plan. Three additions inside cells: ilorcn_lna holds the drain tuning
-capacitor Cd of resonator 1; ilorcn_bias is a wrapper of two drawn leaf cells (reference and
-V/R replica), so that its loop can be broken by benches/vrloop.sp on the extracted netlists; and ilorcn_analog.spice holds the macro's
-one wiring as ilorcn_analog_open, which also brings out the LNA drain D and the quad's IF ports
-QIFP/QIFN, so that the nf and stab benches place their probes and ports on the very wiring of
-ilorcn_analog (which joins QIFP/QIFN to IFP/IFN). The sequencer (rtl/ilorcn_seq.sv)
+The ports are those of the plan, with the tail's matched set cut into one cell: MR and R_R sit
+in ilorcn_mixio beside the MT and RL units they are matched to, and the amplifier stays in the
+bias reference. ilorcn_lna holds the drain tuning capacitor Cd of resonator 1. The drawn core
+brings out three pin pairs that ilorcn_analog joins: QIFP/QIFN (the quad's drains) with IFP/IFN
+(the loads), so that the nf bench meters the switch channels' RF current, GR (MR's gate) with
+VBPR, so that benches/vrloop.sp breaks the V/R loop on the extracted core, and VDDB (the bias
+reference's supply) and VDDSU (its start-up branch) with VDD, so that the start-up bench meters
+them. ilorcn_analog_open also brings out the LNA drain D for the probes of the stab bench. The sequencer (rtl/ilorcn_seq.sv)
 appears as `.subckt ilorcn_seq` twice with the same ports: cells/ilorcn_seq_cosim.spice (the RTL
 in Icarus through d_cosim, in the wake-up bench) and build/seq/ilorcn_seq.spice (its Yosys netlist
 of kit cells, in the power-down and active-current benches). Design notes: doc/blocks/.
