@@ -403,3 +403,36 @@ Figures here are from the kit's DRC deck (`signoff run signoff/ilorcn_pwr.toml`)
 - **A delay cell between sync1 and sync2.** Hold repair with a 0.1 ns margin put an
   sg13g2_dlygate4sd3_1 on the synchroniser's own path, which shortens sync1's resolution time.
   Fix: the net sync1 is dont_touch. Its hold slack after routing is 0.083 ns at the fast corner.
+
+## Tail cell and the assembled core
+Figures here are from `signoff run` of the cell's or the core's configuration and from
+`signoff sim signoff/ilorcn.toml BENCH --corner tt` on the extracted core, 2026-12-24.
+- **M2.d on the tail cell's Metal1 to Metal3 stacks** (the IF heads and X's foot). The stack's
+  Metal2 island is under 0.144 um2. Fix: a 0.7 um x 0.4 um Metal2 pad with each such stack.
+- **The core's X route open.** The Metal2 stub into the tail cell ended 1.0 um short of the X
+  track, whose left end is 2.65 um inside the cell's outline, so LVS found MA1's gate apart from
+  MR's drain. Fix: the stub runs 8 um along the track from the port's label.
+- **TM1.b between D's riser and the LNA's TopMetal1, and between CT's riser and Cct's top
+  plate.** A 2 um TopMetal1 riser 1 um from a plate of the same net leaves a notch under 1.64 um.
+  Fix: the risers stand 1.7 um clear (D at the LNA's edge plus 2.7 um, CT 0.8 um left of its
+  strap).
+- **Via stacks in the channel shorted to neighbour tracks** (VDD to QIFN, VBP to QIFP, GR's
+  Metal4 pad too close to QIFN). A stack at a port puts a 0.44 um pad on every metal between its
+  ends. Fix: the tracks that cross a port's column keep 0.2 um from its pads (the quad's IF lines
+  7 and 8 um above the quad's centre, the tail cell's VDD feed at 21.5 um) and the switches'
+  bottom ports, 0.6 um apart, turn down at two depths.
+- **The first floorplan put G on a 170 um route beside VBN.** With the power switches in the
+  bottom band beside the bias, G and VBN climbed to the LNA's top edge side by side: 49 fF on G,
+  17 fF of it to VBN, against 2.7 fF in the switch cell alone. The 5 MHz NF rose to 10.15 dB at
+  ss_hot (stretch row 10 dB missed) and the 1 MHz NF to 12.52 dB, with conv 15.51 dB at ff_hot.
+  Fix: the RF band along the bottom edge with the switches over the LNA's top edge: G 25 fF with
+  2.4 fF to VBN, the 5 MHz NF 9.94 dB and the 1 MHz NF 12.24 dB at ss_hot (Cd 10.4u, l2 1.8 nH).
+- **Inner nets lost in the extracted core.** The wake-up and active-current decks set nodes
+  inside the bias by the schematic's path (xcore.xb.vn); the flat extraction names that net
+  xb_vn, and signoff translates such paths for a cell instantiated by the deck itself only. Fix:
+  the decks that reach the core through ilorcn_analog name the extracted nets; the core's top
+  cell labels xb_vn, xb_vp and vbp, which the start-up and loop benches set.
+- **The extracted core slowed the transient benches** (conv 105.7 s against 83.3 s for the
+  previous core at tt, measured the same hour). Cause: 809 wiring capacitors, two thirds of them
+  under 0.05 fF (0.4% of the wiring), and shorted dummies kept as devices. Fix: layout/pex_merge.py
+  leaves both out (conv 89.5 s, gain unchanged at 17.16 dB).

@@ -1,11 +1,12 @@
 # Bias: constant-gm reference, start-up, IBN and the V/R tail generator
 
-Cell: `cells/ilorcn_bias.spice`, ports `VDD VDDSU VSS PD PDB IBN VBPR`. It holds two
-subcircuits, `ilorcn_bias_ref` (core, start-up, IBN, VREF, error amplifier) and
-`ilorcn_bias_vr` (MR and R_R), so that benches/vrloop.sp can break the V/R loop between them.
-Both are drawn (section Layout). The figures of the sections before it are schematic
-simulations; those of the layout section say whether they come from the schematic or the
-extracted layout.
+Cell: `cells/ilorcn_bias_ref.spice`, ports `VDD VDDSU VSS PD PDB IBN VBPR X` (core, start-up,
+IBN, VREF, error amplifier). The V/R loop's replica MR and its resistor R_R were a second cell,
+ilorcn_bias_vr, until the tail was re-cut: they now lie in ilorcn_mixio, in one array with MT and
+one row with RL (doc/blocks/mixer.md, section 5), and the core (ilorcn_core) joins X and VBPR.
+The loop is broken on the extracted core between the pins VBPR and GR. The sections before the
+layout section describe the loop as it was run before the re-cut, with MR and R_R in
+ilorcn_bias_vr (schematic simulations); the same devices now run in the tail cell.
 
 ## Topology
 - Core: beta multiplier, K = 4. MN1 diode (5u/1u), MN2 (20u/1u) with RS (rppd 0.5u x 15.5u,
@@ -280,9 +281,12 @@ The idd bench took twice as long on the one-finger netlist (73 MOS instances in 
 24 in ilorcn_bias_vr) under a 5.5 GHz LO; the merged netlist has 25 and 1.
 
 ## Open points
+- The layout sections above describe ilorcn_bias_vr as it was drawn before the re-cut; its
+  devices are now drawn in ilorcn_mixio, and layout/ilorcn_bias_ref.py draws its tracks and
+  trunks from hand-written tables (no router, no spacing checker of its own).
 - IBN moves 16 to 40 uA over the corners, as a constant-gm current does (1/(mu*RS^2)).
 - The start-up after PD release takes 0.92 us at ss_cold on the extracted layout with the real
   neighbours and fast-charge off, and 0.58 us with fast-charge held on (Table 7a), over the
   0.3 us that the wake-up budget gives the bias start. The wake-up row judges the macro's own
   sequence.
-- RL in ilorcn_mixio must be drawn as the R_R unit is (rppd PCell, w=1.7u, l=3.1u, unrotated).
+- RL and R_R are now one row of the same unit (rppd PCell, w=1.7u, l=3.1u, unrotated).

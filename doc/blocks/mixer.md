@@ -1,13 +1,15 @@
 # Mixer: PMOS switching quad, tail, centre-tap decoupling and IF loads
 
 The mixer is a double-balanced PMOS switching quad (`cells/ilorcn_quad.spice`, ports
-`SA SB LOP LON IFP IFN VDD`) fed at the secondary's centre tap CT by the PMOS tail MT
-(`cells/ilorcn_mixio.spice`, ports `CT IFP IFN VBP VDD VSS`), with rppd loads RL. The RF current
+`SA SB LOP LON IFP IFN VDD VSS`) fed at the secondary's centre tap CT by the PMOS tail MT
+(`cells/ilorcn_mixio.spice`, ports `CT IFP IFN VBP GR X VDD VSS`), with rppd loads RL. The RF current
 enters at SA/SB; M2 (SA to IFP, LOP), M3 (SA to IFN, LON), M4 (SB to IFP, LON) and M5 (SB to IFN,
 LOP) commutate it into RL. The LO is DC coupled: common mode 0.30 V, gates at 0 V (on) or 0.6 V
 (off). Every switch is its own instance, so mismatch is drawn per device. I_tail*RL is held by
-the V/R generator in ilorcn_bias: MR there is one unit of MT and R_R is 20 segments of RL's
-geometry, so I_tail*RL = (14/20)*(2/3)*VDD (doc/blocks/bias.md). Section 2 is on the extracted core,
+the V/R loop: MR is one unit of MT and R_R is 20 units of RL, both in ilorcn_mixio beside the
+devices they are matched to, and the error amplifier in ilorcn_bias_ref forces MR's drain X to
+VREF = (2/3)*VDD, so I_tail*RL = (14/20)*(2/3)*VDD and the IF common mode is half of it
+(doc/blocks/bias.md). Section 2 is on the extracted core,
 section 3 schematic, and section 4 says which of its figures are extracted.
 
 ## 1. Sizes
@@ -17,13 +19,14 @@ Table 1 gives each device and the reason for its size.
 | Item | Value | Why |
 |---|---|---|
 | M2..M5 | sg13_lv_pmos 192u/0.3u, 24 fingers of 8u, bulk VDD, each as two 96u halves | L sets the switches' flicker at the IF with the LO static; W*L is the most gate area that the 50-ohm LO still switches (section 2) |
-| MT | sg13_lv_pmos 224u/0.5u, 28 fingers (14 units of 16u/0.5u) | 1.09 mA at tt in state A; Vsd 0.273 V against Vsd,sat 0.190 V at ss_cold with the LO at its DC level |
+| MT | sg13_lv_pmos 224u/0.5u, 28 fingers (14 units of 16u/0.5u), two halves of 14 on either side of MR | 1.05 mA at tt with the LO at its DC level (benches/tail.sp, extracted); Vsd 0.272 V at ss_cold |
+| MR | sg13_lv_pmos 16u/0.5u, 2 fingers (one unit of MT) | I_R = VREF/R_R, about 76 uA at tt |
+| R_R | 20 rppd units of RL in series | RL/R_R = 1/20 |
 | Cct | cap_cmim 25u x 25u (about 0.95 pF) | about 30 ohm at 5.5 GHz on the centre tap |
 | RL | rppd 1.7u x 3.1u (about 514 ohm), one a side | I_tail*RL = 0.56 V with the 1.09 mA tail; the unit segment of R_R |
-| Wire loads | cparasitic: CT 10 fF, VBP 5 fF, IFP, IFN 15 fF (mixio) | estimates until drawn; the quad's gave way to its extraction (section 4) |
 
-No tuning capacitor sits across SA-SB: the secondary, 1.55 nH in ilorcn_xfmr, resonates the
-quad's input.
+No tuning capacitor sits across SA-SB: the secondary, 1.8 nH in ilorcn_xfmr (1.55 nH before
+the core was assembled, section 4.2), resonates the quad's input.
 
 ## 2. Noise, linear input and gain
 
@@ -168,9 +171,11 @@ cross the other net's line, and has a Metal3 trunk of the same length (LOP on th
 right), which one pair of channel lines crosses. No net of the signal path runs beside the LO
 lines.
 
-The cell has no substrate tap and no VSS port, since DRC and LVS pass without them. Magic leaves
-the substrate as an untied node, which the simulations tie to ground. It carries 17 fF in all,
-6 fF from each LO line.
+Outside its well the cell has a 1 um ring of ptap1 on its port VSS, and the well runs on under
+the LO lines and their trunks, so that they face VDD and not the substrate. Before the ring the
+substrate was an untied node that carried 17 fF, 6 fF from each LO line; now each LO line has
+3.9 fF to VSS and 23 fF to VDD (`make pex`, 2026-12-24), and the share row moved from -7.24 to
+-7.25 dB at ss_hot. Table 10 is from the cell before the ring.
 
 Table 10 gives the extracted wiring capacitance of each port, the sum of the Cw elements on that
 net in build/signoff/ilorcn_quad/netlists/ilorcn_quad.spice after `signoff run
@@ -259,3 +264,30 @@ simulates the merged form (doc/layout.md, section 2), in which the row reads -5.
 -5.07 and -6.06 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (CI run of commit 69caebc,
 `signoff run signoff/ilorcn_quad.toml`), 0.5 to 0.7 dB less loss than the one-finger form, whose
 model gives the switches more gate capacitance. The limit holds on both.
+
+## 5. Tail cell layout
+
+The tail, its V/R reference and the loads are one drawn cell, ilorcn_mixio (`layout/ilorcn_mixio.py`,
+72.3 um x 35.8 um), so that the ratios that set the tail current and the IF common mode get the
+help of layout. Table 11 lists its two matched arrays.
+
+| Array | Content, left to right | Matching |
+|---|---|---|
+| PMOS row, one n-well in an ntap1 ring | two dummies, MT half a (14 fingers of 8u/0.5u), MR (2 fingers), MT half b (14 fingers), two dummies | every finger the same W, L and orientation; MR at the row's centroid, the halves mirror images about it; the well edge over 4 um from MT |
+| rppd row over a ptap1 strip | dummy, R_R 1-4, RL (IFP), R_R 5-16, RL (IFN), R_R 17-20, dummy | 24 equal units of 1.7u x 3.1u at a 2.0 um pitch, unrotated; the RL pair's centroid is the string's |
+
+Sources go down to the ring's lower side (VDD), MT's drains to a Metal2 strap on each half,
+joined on Metal3 over MR into CT, MR's drain to its own strap (X), the halves' gates to the VBP
+line and MR's to GR on Metal3. The string's links alternate between the units' upper and lower
+heads; with four R_R units outside each RL both jumps over an RL fall on the lower heads, on
+Metal2, away from the IF connections on the upper heads. X, IFP and IFN run on Metal2 tracks
+between the rows. Cct (25u x 25u) stands to the right with its top plate on CT (TopMetal1) and
+its bottom plate on the row's tie.
+
+The cell's own configuration (signoff/ilorcn_mixio.toml) judges the ratio I_tail/(14*I_R) in
+the macro's wiring with the LO at its DC level (benches/tail.sp, the bias, the switches, the LNA,
+the coils and the quad as schematics around the extracted cell): 0.991 at tt, 0.964 at ss_cold
+and 1.008 at ff_hot (`signoff sim signoff/ilorcn_mixio.toml tail`, commit ffcac3a, one-dummy
+rows). What is left of the 1:14 is the difference of Vsd between MR (0.40 to 0.44 V, at VREF)
+and MT (0.27 to 0.50 V, at CT). Mismatch of the whole loop, amplifier included, is judged on the
+extracted core by the rows tail_current_mc and if_common_mode_mc of signoff/ilorcn.toml.
