@@ -329,7 +329,8 @@ def table_linearity(model):
     return "\n".join(lines)
 
 
-LAYOUTS = ["ilorcn_lna", "ilorcn_quad", "ilorcn_bias_ref", "ilorcn_seq"]
+LAYOUTS = ["ilorcn_core", "ilorcn_lna", "ilorcn_quad", "ilorcn_mixio", "ilorcn_bias_ref", "ilorcn_pwr",
+           "ilorcn_seq"]
 
 
 def layout_images(img, out):
@@ -356,10 +357,9 @@ V/R-biased tail, power-down and fast-charge switches and a wake-up sequencer. Th
 50 ohm, the IF is differential from 1 to 5 MHz, and nothing is trimmed.
 
 Every figure below comes from {run_name} (`signoff run signoff/ilorcn.toml`, five corners) or from
-the recorded runs that it names. "Extracted core" means that the LNA, the quad, the bias and the
-power switches are simulated as their extracted layouts (capacitance only, doc/layout.md) while
-the mixer's tail and loads (ilorcn_mixio) are a schematic with estimated wire loads and the coils
-are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
+the recorded runs that it names. "Extracted core" means that the drawn analog core (every block but
+the coils, with the wiring between the blocks) is simulated as its extracted layout (capacitance
+only, doc/layout.md) and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
 with parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
 
 ## 1. Pins
@@ -444,9 +444,14 @@ marked. It is the figure of doc/rcn-sweep.md, from {rcn_run}.
 
 {layouts}
 
-Figure 6 shows the drawn cells of the core (layout/, `make layout-png`; areas and extraction in
-doc/layout.md) and the sequencer routed by the kit's stock OpenROAD flow (`make seq-flow-png`,
-doc/blocks/seq.md). The coils stay lumped outside the drawn core.
+Figure 6 shows the assembled analog core first, then its five drawn cells (layout/,
+`make layout-png`), each with rulers that give its size in um, and the sequencer routed by the
+kit's stock OpenROAD flow (`make seq-flow-png`, doc/blocks/seq.md), which stands beside the core.
+The core holds every block but the coils. Its RF band runs along the bottom edge, where the coils
+land: the LNA (S and the VSS landing of Ls, then D), the quad (SB, SA, the transformer's VDD) and
+the tail cell (CT). The power switches sit over the LNA's gate and the bias beside them; RFIN and
+IN (Lg) and the enables are on the left edge, the LO and IF pins on the right. doc/layout.md gives
+the floorplan, the pins, the cells' areas and the extraction.
 
 ## 10. Open items
 

@@ -108,7 +108,8 @@ def least_on_current(lop, lon, lop_switches, lon_switches, swing=ON_SWING):
 # the switches by their connections (gate, IF side, source side) and the input device
 QUAD_SWITCHES = {"i2": ("lop", "ifp", "sa"), "i3": ("lon", "ifn", "sa"),
                  "i4": ("lon", "ifp", "sb"), "i5": ("lop", "ifn", "sb")}
-QUAD_PATH, LNA_PATH = "xa.xq", "xa.xlna"
+CORE_PATH = "xa.xcore"
+QUAD_PATH, LNA_PATH = CORE_PATH + ".xq", CORE_PATH + ".xlna"
 SAVE_MARK, LET_MARK = "*+save channel currents", "*+let channel currents"
 
 
@@ -143,21 +144,28 @@ def channel_probes(netlist, bench):
     """{vector: [device internals]} of the channel currents that a bench reads: the quad's four
     switches (each the sum of its devices, halves in the schematic, one merged device extracted),
     or the LNA's input device. Names follow the netlist, so the schematic and the extracted
-    cells give the same vectors."""
+    core give the same vectors. In the schematic the core holds the quad and the LNA as
+    instances XQ and XLNA; the extracted core is flat, its switches' drains on the core's pins
+    QIFP and QIFN and the LNA's gate on its inner net G."""
+    flat = not re.search(r"^\.subckt\s+ilorcn_quad\b", netlist, re.M | re.I)
     if bench == "lna":
-        found = [f"@n.{LNA_PATH}.{n}.n{model}[ids]" for n, (d, g, s, b), model in subckt_devices(netlist, "ilorcn_lna")
+        cell, path = ("ilorcn_core", CORE_PATH) if flat else ("ilorcn_lna", LNA_PATH)
+        found = [f"@n.{path}.{n}.n{model}[ids]" for n, (d, g, s, b), model in subckt_devices(netlist, cell)
                  if model == "sg13_lv_nmos" and g == "g" and {d, s} == {"d", "s"}]
         if len(found) != 1:
-            raise MeasError(f"{len(found)} input devices (gate G, drain and source D and S) in ilorcn_lna")
+            raise MeasError(f"{len(found)} input devices (gate G, drain and source D and S) in {cell}")
         return {"id": found}
+    cell, path = ("ilorcn_core", CORE_PATH) if flat else ("ilorcn_quad", QUAD_PATH)
     probes = {vector: [] for vector in QUAD_SWITCHES}
-    for n, (d, g, s, b), model in subckt_devices(netlist, "ilorcn_quad"):
+    for n, (d, g, s, b), model in subckt_devices(netlist, cell):
         for vector, (gate, if_side, source_side) in QUAD_SWITCHES.items():
+            if flat:
+                if_side = "q" + if_side
             if model == "sg13_lv_pmos" and g == gate and {d, s} == {if_side, source_side}:
-                probes[vector].append(f"@n.{QUAD_PATH}.{n}.n{model}[ids]")
+                probes[vector].append(f"@n.{path}.{n}.n{model}[ids]")
     empty = [v for v, names in probes.items() if not names]
     if empty:
-        raise MeasError(f"no switch of ilorcn_quad for {', '.join(empty)}")
+        raise MeasError(f"no switch of {cell} for {', '.join(empty)}")
     return probes
 
 

@@ -100,7 +100,7 @@ def test_layout_pictures_must_exist(tmp_path):
         ds.layout_images(img, out)
     (img / f"layout_{ds.LAYOUTS[-1]}.png").write_bytes(b"")
     lines = ds.layout_images(img, out).splitlines()
-    assert lines[0] == "![ilorcn_lna](img/layout_ilorcn_lna.png)" and len(lines) == len(ds.LAYOUTS)
+    assert lines[0] == "![ilorcn_core](img/layout_ilorcn_core.png)" and len(lines) == len(ds.LAYOUTS)
 
 
 # ---- two-tone levels of the macro

@@ -404,24 +404,29 @@ def test_window_command_line_passes_and_fails_on_a_missing_or_garbled_point(tmp_
 
 
 def test_probes_follow_the_netlist(tmp_path):
-    schematic = (ROOT / "cells" / "ilorcn_quad.spice").read_text() + (ROOT / "cells" / "ilorcn_lna.spice").read_text()
+    schematic = "".join((ROOT / "cells" / f"ilorcn_{c}.spice").read_text() for c in ("quad", "lna", "core"))
     probes = tt.channel_probes(schematic, "macro")
-    assert probes["i2"] == ["@n.xa.xq.xm2a.nsg13_lv_pmos[ids]", "@n.xa.xq.xm2b.nsg13_lv_pmos[ids]"]
-    assert probes["i5"] == ["@n.xa.xq.xm5a.nsg13_lv_pmos[ids]", "@n.xa.xq.xm5b.nsg13_lv_pmos[ids]"]
-    assert tt.channel_probes(schematic, "lna") == {"id": ["@n.xa.xlna.xm1.nsg13_lv_nmos[ids]"]}
-    # extracted: merged devices, drain and source swapped, a shorted dummy
-    extracted = (".subckt ilorcn_quad SA SB LOP LON IFP IFN VDD\n"
-                 "X0 SB LON IFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
-                 "X1 SA LOP IFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
-                 "X3 SA LON IFN VDD sg13_lv_pmos w=0.000192\n+ ng=24 l=0.3u\n"
-                 "X6 IFN LOP SB VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
-                 "X41 VDD VDD VDD VDD sg13_lv_pmos w=6.4e-05 ng=8 l=0.3u\n.ends ilorcn_quad\n")
+    assert probes["i2"] == ["@n.xa.xcore.xq.xm2a.nsg13_lv_pmos[ids]", "@n.xa.xcore.xq.xm2b.nsg13_lv_pmos[ids]"]
+    assert probes["i5"] == ["@n.xa.xcore.xq.xm5a.nsg13_lv_pmos[ids]", "@n.xa.xcore.xq.xm5b.nsg13_lv_pmos[ids]"]
+    assert tt.channel_probes(schematic, "lna") == {"id": ["@n.xa.xcore.xlna.xm1.nsg13_lv_nmos[ids]"]}
+    # extracted core: flat, merged devices, drain and source swapped, a shorted dummy
+    extracted = (".subckt ilorcn_core VDD VSS SA SB LOP LON QIFP QIFN IFP IFN D S\n"
+                 "X0 SB LON QIFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X1 SA LOP QIFP VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X3 SA LON QIFN VDD sg13_lv_pmos w=0.000192\n+ ng=24 l=0.3u\n"
+                 "X6 QIFN LOP SB VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X7 IFN LOP SB VDD sg13_lv_pmos w=0.000192 ng=24 l=0.3u\n"
+                 "X41 VDD VDD VDD VDD sg13_lv_pmos w=6.4e-05 ng=8 l=0.3u\n"
+                 "X261 D g S VSS sg13_lv_nmos w=7.2e-05 ng=12 l=0.13u\n"
+                 "X262 ibn vbn VSS VSS sg13_lv_nmos w=6e-06 ng=1 l=0.13u\n.ends ilorcn_core\n")
     probes = tt.channel_probes(extracted, "mixer")
-    assert {v: n[0].split(".")[3] for v, n in probes.items()} == {"i2": "x1", "i3": "x3", "i4": "x0", "i5": "x6"}
+    assert probes == {"i2": ["@n.xa.xcore.x1.nsg13_lv_pmos[ids]"], "i3": ["@n.xa.xcore.x3.nsg13_lv_pmos[ids]"],
+                      "i4": ["@n.xa.xcore.x0.nsg13_lv_pmos[ids]"], "i5": ["@n.xa.xcore.x6.nsg13_lv_pmos[ids]"]}
+    assert tt.channel_probes(extracted, "lna") == {"id": ["@n.xa.xcore.x261.nsg13_lv_nmos[ids]"]}
     with pytest.raises(MeasError, match="i5"):
-        tt.channel_probes(extracted.replace("X6 IFN LOP SB", "X6 IFN LON SB"), "macro")
-    with pytest.raises(MeasError, match="no subcircuit ilorcn_lna"):
-        tt.channel_probes(extracted, "lna")
+        tt.channel_probes(extracted.replace("X6 QIFN LOP SB", "X6 QIFN LON SB"), "macro")
+    with pytest.raises(MeasError, match="no subcircuit ilorcn_core"):
+        tt.channel_probes(extracted.replace("ilorcn_core", "other"), "lna")
 
 
 def test_deck_fills_the_marks_and_drops_the_parameters_given():
@@ -432,7 +437,7 @@ def test_deck_fills_the_marks_and_drops_the_parameters_given():
     out = tt.build_deck(deck, header, netlist, "kit.spice", "/repo", "macro").splitlines()
     assert ".param flo=5.495e9 df=5e6" in out and ".param prf=-25.0" in out
     assert ".include /repo/cells/ilorcn_analog.spice" in out and ".include kit.spice" in out
-    assert "let i3 = @n.xa.xq.xm3a.nsg13_lv_pmos[ids] + @n.xa.xq.xm3b.nsg13_lv_pmos[ids]" in out
-    assert out.index(".save @n.xa.xq.xm2a.nsg13_lv_pmos[ids]") < out.index(".control")
+    assert "let i3 = @n.xa.xcore.xq.xm3a.nsg13_lv_pmos[ids] + @n.xa.xcore.xq.xm3b.nsg13_lv_pmos[ids]" in out
+    assert out.index(".save @n.xa.xcore.xq.xm2a.nsg13_lv_pmos[ids]") < out.index(".control")
     with pytest.raises(MeasError, match="exactly once"):
         tt.build_deck(deck.replace(tt.LET_MARK, ""), header, netlist, "kit.spice", "/repo", "macro")
