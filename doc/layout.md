@@ -1,39 +1,75 @@
 # Layout of the core
 
-The LNA core, the switching quad, the bias and the power switches are drawn, each by a short
-KLayout script under layout/ that places the kit's PCells (library SG13_dev) one at a time and
-draws the few wires that its cell needs. `make layout` writes build/gds/CELL.gds, which is never
-committed. The coils and the tail and IF loads (ilorcn_mixio) stay schematic, the coils as lumped
-models and ilorcn_mixio with its estimated wire loads, and the wire loads between blocks stay in
-ilorcn_analog. The bias is drawn as its two leaf cells, the reference
-(ilorcn_bias_ref) and the V/R replica (ilorcn_bias_vr), so that benches/vrloop.sp can break the
-V/R loop between them on the extracted netlists.
+Every analog block of ILO-RCN is drawn: the LNA, the quad, the tail cell (the tail MT with its
+V/R reference MR, the loads RL with the R_R string, Cct), the bias reference and the power
+switches, each by a short KLayout script under layout/ that places the kit's PCells (library
+SG13_dev) one at a time and draws the few wires that its cell needs. layout/ilorcn_core.py then
+reads the five cells' GDS, flattens each into the core with its port labels removed, places them
+and draws the wires between them by hand, net by net, from the cells' port labels. The coils stay
+lumped outside the core. `make layout` writes build/gds/CELL.gds, which is never committed, and
+`make pex` the extracted netlists that every configuration simulates.
 
-Figure 1 to Figure 5 show the cells (`make layout-png`, layout/plot_layout.py, from the GDS).
+Figure 1 shows the assembled core and Figures 2 to 6 its cells (`make layout-png`,
+layout/plot_layout.py, from the GDS, with rulers in um).
+
+![ilorcn_core](img/layout_ilorcn_core.png)
+
+Figure 1. ilorcn_core, 243.5 um x 134.0 um: the RF band along the bottom edge (LNA, quad, tail
+cell), the power switches over the LNA and the bias beside them, the channel of Metal4 tracks
+between the bands.
 
 ![ilorcn_lna](img/layout_ilorcn_lna.png)
 
-Figure 1. ilorcn_lna: Cdc on the left, M1 and its replica on one row in a ptap1 ring, Cex below,
+Figure 2. ilorcn_lna: Cdc on the left, M1 and its replica on one row in a ptap1 ring, Cex below,
 Cd right, the Metal5 VSS strap to the landing of Ls at the bottom edge.
 
 ![ilorcn_quad](img/layout_ilorcn_quad.png)
 
-Figure 2. ilorcn_quad: the 2x4 common centroid of the switch halves with dummies at the row ends.
+Figure 3. ilorcn_quad: the 2x4 common centroid of the switch halves with dummies at the row ends,
+in its n-well and ntap1 ring, with the well carried under the LO lines and a ptap1 ring outside.
+
+![ilorcn_mixio](img/layout_ilorcn_mixio.png)
+
+Figure 4. ilorcn_mixio: the PMOS row (dummies, MT, MR at the centroid, MT, dummies) in its
+well ring over the rppd row of R_R and RL, Cct on the right.
 
 ![ilorcn_bias_ref](img/layout_ilorcn_bias_ref.png)
 
-Figure 3. ilorcn_bias_ref: constant-gm core, start-up, IBN mirror, VREF string, error amplifier, CC.
-
-![ilorcn_bias_vr](img/layout_ilorcn_bias_vr.png)
-
-Figure 4. ilorcn_bias_vr: MR and the twenty R_R units, each drawn as the IF load unit RL.
+Figure 5. ilorcn_bias_ref: constant-gm core, start-up, IBN mirror, VREF string, error amplifier, CC.
 
 ![ilorcn_pwr](img/layout_ilorcn_pwr.png)
 
-Figure 5. ilorcn_pwr: the 2 pF tail cap on the left, the switch rows at the lower right, the six
+Figure 6. ilorcn_pwr: the 2 pF tail cap on the left, the switch rows at the lower right, the six
 rppd pieces of the two filters above them.
 
-## 1. Checks and rows of the drawn cells
+## 1. Floorplan and pins
+
+The RF band runs along the bottom edge, where the coils land. The LNA sits at the left with S
+and the VSS landing of Ls on its lower edge, IN on its left and D on its right; the quad follows
+with SA and SB facing the LNA, and the tail cell with CT on its Cct. The power switches stand over
+the LNA's top edge, where G, VBN and IBN leave the LNA, so that G, the LNA's RF gate node,
+carries 25 fF of wiring (2.4 fF of it to VBN). The bias stands beside them. Between the bands a
+channel of Metal4 tracks carries the nets between cells, with Metal5 crossing it; VSS is a
+Metal1 rail along the bottom edge and a Metal1 line under the upper band, joined at the left
+edge, and VDD a channel track. Table 1 lists the pins.
+
+| Pin | Edge | Layer | Note |
+|---|---|---|---|
+| RFIN, IN | left | Metal5 | Lg lands between them; RFIN is the macro's RF pin |
+| S, VSS | bottom, under the LNA | Metal5, TopMetal1 | Ls lands between them; this VSS landing is the LNA's |
+| D | bottom | TopMetal1 | the transformer's primary |
+| SB, SA, VDD, CT | bottom | TopMetal1 | the secondary and its centre tap, the primary's supply |
+| LOP, LON | right | Metal4 | over the quad's and the tail cell's wells |
+| QIFP, QIFN, IFP, IFN | right | Metal4, Metal2 | joined one level up (the nf bench meters the switch channels between them) |
+| VBPR, GR | right | Metal4 | joined one level up (benches/vrloop.sp breaks the V/R loop between them) |
+| VDDB, VDDSU | top | Metal5 | the bias reference's supply and start-up branch, joined to VDD one level up |
+| EN_PD, EN_FC | left | Metal4 | from the sequencer's kit buffers |
+| VSS | bottom | Metal1 | the rail |
+
+The core's top cell also labels three inner nets by their names in the extracted netlist (xb_vn,
+xb_vp, vbp), on which the start-up and loop benches set nodes.
+
+## 2. Checks and rows of the drawn cells
 
 Each drawn cell has its own configuration of kind analog (signoff/ilorcn_lna.toml,
 signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml, signoff/ilorcn_pwr.toml) that CI runs: zero errors in the kit's
@@ -60,7 +96,7 @@ devices at the cells' edges, gave -11.85 dB (ff_hot), -6.25 dB (ss_hot) and 0.99
 The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
 doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
 
-## 2. Extracted netlist
+## 3. Extracted netlist
 
 `make pex` runs Magic's extraction (`signoff extract signoff/parts/extract.toml CELL`, build/extracted)
 and merges the fingers of each MOS back into one multi-finger device (layout/pex_merge.py, tests
@@ -127,7 +163,7 @@ schematic.
 The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
 one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 3.
 
-## 3. Retuning
+## 4. Retuning
 
 Removing the schematic's estimated wire loads and adding the extracted wiring moved the input
 match up in frequency. Cex, the tuning capacitor of the match, went from 12u to 12.6u on the
@@ -135,7 +171,33 @@ merged netlist (doc/blocks/lna.md, Table 6). The rebalanced core (L1 3.0 nH) the
 10.4u on the extracted core, at the corners and the crossings together (doc/blocks/lna.md,
 Table 4). At ff_hot the macro's S11 went from -8.95 dB with Cex at 12u (`signoff sim`) to -10.60 dB with 12.6u (CI run of commit 69caebc).
 
-## 4. Planted layout fault
+The assembled core needed a second retuning. Its extracted wiring between the cells, and the
+secondary's landing on SA and SB through TopMetal1 risers, moved both resonators: on the core
+as first assembled the secondary's 1.55 nH gave the 1 MHz NF 12.52 dB at ss_hot. A sweep of the
+secondary (l2 1.45 to 1.85 nH, nf at five corners, first floorplan) gave the least worst-corner
+NF from 1.75 nH up (12.40 dB at 1.75, 12.39 dB at 1.85), and the secondary is now 1.8 nH. Table 5
+gives Cd on the final core with l2 1.8 nH (`signoff sim signoff/ilorcn.toml nf`, extracted core of
+commit 49d5276 rebuilt at each Cd, 2026-12-24).
+
+| Cd | 1 MHz NF, worst (corner) | 5 MHz NF, worst (corner) | implied gain, least (corner) | linear input, least (corner) |
+|---|---|---|---|---|
+| 10.1u | 12.17 dB (ss_hot) | 9.90 dB (ss_hot) | 15.37 dB (ff_hot) | 37.8 mV (ss_cold) |
+| 10.4u | 12.24 dB (ss_hot) | 9.94 dB (ss_hot) | 15.88 dB (ff_hot) | 38.6 mV (ss_cold) |
+| 10.7u | 12.49 dB (ss_hot) | 10.12 dB (ss_hot) | 16.29 dB (ff_hot) | 40.6 mV (ss_cold) |
+
+Cd stays at 10.4u, which balances the slow corners' noise against the fast corners' gain; the
+crossings at 10.4u give 11.75 dB at worst (ss_highv_cold).
+
+## 5. Ground return
+
+The LNA's VSS is Metal5 over its ring, its replica and Cd, with one TopMetal1 landing for the
+ground end of Ls beside S on the core's bottom edge, and the rest of the core's VSS reaches that
+landing through the Metal1 rail. The extraction is capacitance only, so the inductance of the
+ground return is not in the core's netlist. `make vss-return` (mk/vssret.mk, char/vssret.toml)
+runs s11 and conv with an inductor Lret between the macro's VSS pin and the board's ground, shared
+by Ls's return and every other current of the macro.
+
+## 6. Planted layout fault
 
 tests/faults/lna_feeds_stacked.patch is a deliberate slip in layout/ilorcn_lna.py: the LNA's S
 and D ports carried out to the coils' side as wide feeds stacked on Metal4 and Metal5. DRC and
