@@ -255,6 +255,8 @@ def netlist_sentence(run):
     if not run["extracted"]:
         return "Every cell is simulated as its schematic."
     cells = ", ".join(run["extracted"])
+    if not run["schematic"]:
+        return f"The drawn cells ({cells}) are simulated as their extracted netlists (capacitance only)."
     rest = ", ".join(run["schematic"])
     return (f"The drawn cells ({cells}) are simulated as their extracted netlists (capacitance only), "
             f"the others ({rest}) as schematics with estimated wire loads.")

@@ -139,3 +139,13 @@ def test_generator_fails_and_writes_nothing(tmp_path):
     assert rcn.main([str(folder), "--commit", "abc1234", "--cells", str(CELLS), "--out", str(out),
                      "--img", str(tmp_path / "rcn.png")]) == 1
     assert not out.exists() and not (tmp_path / "rcn.png").exists()
+
+
+def test_netlist_sentence_of_a_wholly_extracted_core():
+    run = {"extracted": ["ilorcn_core"], "schematic": []}
+    assert rcn.netlist_sentence(run) == ("The drawn cells (ilorcn_core) are simulated as their extracted "
+                                         "netlists (capacitance only).")
+    mixed = {"extracted": ["ilorcn_lna"], "schematic": ["ilorcn_pwr"]}
+    assert rcn.netlist_sentence(mixed).endswith("the others (ilorcn_pwr) as schematics with estimated wire loads.")
+    assert rcn.netlist_sentence({"extracted": [], "schematic": ["ilorcn_core"]}) == \
+        "Every cell is simulated as its schematic."
