@@ -33,11 +33,20 @@ test: all meas-test model-test rcn-sweep signoff
 meas-test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/: the crossings and the drawn cells' own first, the
-# specification's last.
+# Every configuration in signoff/, all at once: the specification's run leaves most cores idle
+# while its faults rerun their benches, and the small ones fill them. Each run's output goes to
+# its own log, printed in turn when all have ended, the specification's last; any failed run
+# fails the target.
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml))) $(CONFIG)
+SIGNOFF_LOGS := build/signoff-logs
 signoff: all
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p $(SIGNOFF_LOGS); status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 $(BENCHES): all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
