@@ -22,7 +22,7 @@ c = draw.Cell("ilorcn_core")
 class Leaf:
     """A drawn cell flattened into the core, with its port labels kept as points."""
 
-    def __init__(self, name, x, y, rot=0, mirror=False):
+    def __init__(self, name, x, y):
         src = db.Layout()
         src.read(os.path.join(gds, f"{name}.gds"))
         top = src.top_cell()
@@ -41,10 +41,8 @@ class Leaf:
         cell = c.ly.create_cell(name)
         cell.copy_tree(top)
         cell.flatten(True)
-        # placed so that the rotated outline's lower left corner lands on (x, y)
-        turn = db.DCplxTrans(1.0, rot, mirror, 0, 0)
-        moved = box.transformed(turn)
-        self.trans = db.DCplxTrans(1.0, rot, mirror, x - moved.left, y - moved.bottom)
+        # placed with the outline's lower left corner on (x, y)
+        self.trans = db.DCplxTrans(1.0, 0, False, x - box.left, y - box.bottom)
         c.top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.box = box.transformed(self.trans)
 

@@ -114,7 +114,8 @@ common mode (doc/lo-cm-sweep.md); `make two-tone-macro` runs the whole macro's t
 extracted core at five corners and judges its fit window (about 26 CPU-minutes), `make two-tone`
 adds the LNA and mixer-stage runs (127 CPU-minutes in all, 33 minutes with TWOTONE_JOBS=7), and `make two-tone-doc` writes
 doc/two-tone.md; `make gate-injection` compares a switch's gate injection with the LO static and
-running (doc/blocks/mixer.md); `make seq` builds the sequencer for
+running (doc/blocks/mixer.md); `make vss-return` runs s11 and conv with 50 and 100 pH between the
+macro's VSS and ground (doc/layout.md, section 5); `make seq` builds the sequencer for
 d_cosim and as kit cells and `make seq-test` runs its Icarus bench; `make seq-flow` takes it
 through the kit's stock OpenROAD flow into build/seq_flow and times the routed layout at the slow
 and fast corners (the bench seq_flow, doc/blocks/seq.md); `make model` builds the real-number
@@ -158,8 +159,8 @@ of kit cells, in the power-down and active-current benches). Design notes: doc/b
 
 ## Layout of the repository
 
-cells/ holds the SPICE cells, layout/ the KLayout scripts of the drawn cells with their pictures
-and the finger merge of their extractions, rtl/ and tb/ the SystemVerilog, syn/ the Yosys script,
+cells/ holds the SPICE cells, layout/ the KLayout scripts of the drawn cells and of the assembled
+core with their pictures and the finger merge of their extractions, rtl/ and tb/ the SystemVerilog, syn/ the Yosys script,
 flow/ the sequencer's OpenROAD flow settings, constraints and timing script, and model/ the
 real-number model and its run. benches/ holds the ngspice decks (one figure set each) and the
 command benches' scripts (idd.sh, model.sh), meas/ the Python measurement code and the datasheet
