@@ -72,29 +72,26 @@ xb_vp, vbp), on which the start-up and loop benches set nodes.
 ## 2. Checks and rows of the drawn cells
 
 Each drawn cell has its own configuration of kind analog (signoff/ilorcn_lna.toml,
-signoff/ilorcn_quad.toml, signoff/ilorcn_bias.toml, signoff/ilorcn_pwr.toml) that CI runs: zero errors in the kit's
-KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and one row on
-the block alone at the five corners on the extracted netlist. Table 1 lists them.
+ilorcn_quad.toml, ilorcn_mixio.toml, ilorcn_bias.toml, ilorcn_pwr.toml) that CI runs: zero errors
+in the kit's KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and
+one row on the block alone at the five corners on the extracted cell, whose bench instantiates
+the neighbour cells' schematics around it. The specification's configuration lists the core as
+its drawn leaf (signoff/parts/drawn.toml), so its rows run on the extracted core. Table 2 gives
+the figures of `signoff run` of each configuration on commit 59ae841 (2026-12-24), the core's
+from its DRC, LVS and extraction on the same commit.
 
-Table 1 gives the figures of the CI run of commit 39599e8 (extracted, merged form), whose benches
-instantiate the neighbour cells' schematics around the drawn cell. The ilorcn_pwr row is from
-`signoff run signoff/ilorcn_pwr.toml` at commit d9bc049.
-
-| Cell | Area (um2) | Wiring (fF) | Row | Limit | Worst (corner) |
+| Cell | Area (um2) | Wiring, merged (fF) | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|
-| ilorcn_lna | 2518 | 60.2 | lna_s11 | at most -9 dB | -10.77 dB (ff_hot) |
-| ilorcn_quad | 1685 | 186.7 | quad_channel_share | at least -8 dB | -7.24 dB (ss_hot) |
-| ilorcn_bias_ref, ilorcn_bias_vr | 6352, 616 | 218.8, 17.0 | bias_cell_startup | 0.99 to 1.01 | 0.999998 (ff_cold) |
-| ilorcn_pwr | 2148 | 61.8 | pwr_pd_current | at most 0.03 uA | 0.00695 uA (ff_hot) |
+| ilorcn_core | 32642 | 771.5 | the specification's rows | | |
+| ilorcn_lna | 2518 | 60.0 | lna_s11 | at most -9 dB | -11.60 dB (ff_hot) |
+| ilorcn_quad | 2034 | 188.3 | quad_channel_share | at least -8 dB | -7.25 dB (ss_hot) |
+| ilorcn_mixio | 2592 | 83.1 | tail_ratio | 0.95 to 1.05 | 0.964 (ss_cold) |
+| ilorcn_bias_ref | 6352 | 217.4 | bias_cell_startup | 0.99 to 1.01 | 0.999999 |
+| ilorcn_pwr | 2148 | 61.5 | pwr_pd_current | at most 0.03 uA | 0.00695 uA (ff_hot) |
 
-The ilorcn_lna row is from `signoff run signoff/ilorcn_lna.toml -j 2` on commit 935970d, after
-the replica was redrawn on M1's row with dummies (2624 um2, 55.4 fF and -10.43 dB before).
-
-The CI run of commit 69caebc, before the rebalanced core and with ideal sources and retyped
-devices at the cells' edges, gave -11.85 dB (ff_hot), -6.25 dB (ss_hot) and 0.99999 (ff_hot).
-
-The quad's matching, the LNA's RF nets and the bias's matched pairs are described in
-doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
+The quad's area grew from 1685 um2 with its ptap1 ring and the well carried under its LO lines.
+The quad's matching, the LNA's RF nets, the tail cell's arrays and the bias's matched pairs are
+described in doc/blocks/mixer.md, doc/blocks/lna.md and doc/blocks/bias.md.
 
 ## 3. Extracted netlist
 
@@ -115,7 +112,7 @@ the resistor's two pins, and folding it removes nearly all of its capacitance. T
 is already simulated, because the kit's rppd model carries its own body capacitance to the body
 pin (postsim=0). Every other wiring capacitor is kept unchanged, and so is every Rfloat on
 a net that another element reaches (the quad's untied substrate) or on a port. A port reached
-only by capacitors is never folded, because the level above drives it. Table 2 lists the
+only by capacitors is never folded, because the level above drives it. Table 3 lists the
 islands and the wiring capacitance before and after the merge (`make pex` on commit 28cd1bd,
 with the same netlists once ports were exempted, on commit 5ed16b2 for the two cells that the
 rebalanced core redrew, and on commit d9bc049 for ilorcn_pwr).
@@ -131,6 +128,13 @@ rebalanced core redrew, and on commit d9bc049 for ilorcn_pwr).
 | ilorcn_bias_vr, units 1.7u x 3.1u (5ed16b2) | 22 | 33.3 | 17.0 |
 | ilorcn_pwr (d9bc049) | 6 (the rppd pieces of the gate feed and the tail filter) | 77.5 | 61.8 |
 
+Last, the merge leaves out every device whose terminals are all on one net (the shorted dummies,
+which carry nothing) and every wiring capacitor under 0.05 fF. In the assembled core these small
+capacitors were 538 of 809, 3.2 fF of 808 fF (0.4%), and with the dummies they took conv at tt
+from 105.7 s to 89.5 s at the same gain (17.16 dB). The core keeps 771.5 of Magic's 865.9 fF.
+The ilorcn_bias_vr rows of Table 3 are from before the re-cut, which moved its devices into
+ilorcn_mixio.
+
 The sign-off refuses a netlist that keeps under half of the wiring that Magic finds. The body
 pieces grow with the rppd's area, so R_R units of 2u x 3.7u (the same resistance as 1.7u x 3.1u)
 left 19.05 of 40.78 fF and were refused; the narrower units keep 51%.
@@ -143,7 +147,7 @@ against the schematic's 8, and the conv bench then took 272 s at tt against 88 s
 with the extracted LNA and quad, 2026-12-23). It also changes the figures, because the kit's
 model treats one multi-finger device (the form of the schematic and of the kit's PCell) and
 twelve or twenty-four one-finger devices differently: the kit's notes give the one-finger form up
-to 20% more gate capacitance. Table 3 compares the two forms at tt (`signoff sim ... --corner tt`
+to 20% more gate capacitance. Table 4 compares the two forms at tt (`signoff sim ... --corner tt`
 with the merged netlist, and with Magic's netlist given in its place; Cex 12u for the macro rows,
 12.6u for the cell rows).
 
@@ -157,11 +161,11 @@ with the merged netlist, and with Magic's netlist given in its place; Cex 12u fo
 | lna_s11.s11_max_db, Cex 12.6u | -17.69 dB | -20.16 dB |
 | quad.share_db | -5.62 dB | -6.28 dB |
 
-The macro rows of Table 3 were run with the LNA and the quad extracted and the bias still
+The macro rows of Table 4 were run with the LNA and the quad extracted and the bias still
 schematic.
 
 The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
-one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 3.
+one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 4.
 
 ## 4. Retuning
 
