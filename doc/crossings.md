@@ -109,3 +109,36 @@ crossing than at every sign-off corner: the IF common mode at ss_bcs_cold (247.8
 (ss_highv_cold), under the 12.29 dB of ss_hot, and the row noise_figure_1mhz_cross holds it to
 13 dB at every crossing in CI. The larger primary lowers the LNA's least mu from 1.255 to 1.160
 (ss_hot), still above the 1.0 of the row.
+
+## 5. Assembled core
+
+The assembled core (every analog block drawn and extracted with the wiring between the blocks,
+the tail re-cut with MR and R_R beside MT and RL, the secondary at 1.8 nH) was run once more at
+the crossings with `signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME --samples 0` on the
+extracted core of commit 59ae841, 2026-12-24, outside CI. Table 5 lists the figures beside the
+worst of the five sign-off corners from `signoff run signoff/ilorcn.toml` on the same cells
+(commit 4f2ea25, whose core is the same netlist).
+
+| Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
+|---|---|---|---|---|---|---|
+| s11.s11_max_db | -11.74 | -17.20 | -13.08 | -18.79 | -12.85 | -11.53 (ff_hot) |
+| stab.mu_min | 1.204 | 1.226 | 1.229 | 1.199 | 1.231 | 1.190 (ss_hot) |
+| nf.nf_dsb_db (5 MHz) | 9.27 | 9.03 | 8.90 | 9.32 | 8.43 | 9.94 (ss_hot) |
+| nf.nf_dsb_1mhz_db | 11.53 | 11.75 | 11.66 | 11.48 | 10.97 | 12.24 (ss_hot) |
+| nf.vlin_mv | 44.4 | 41.3 | 44.2 | 40.4 | 43.2 | 38.6 (ss_cold) |
+| offset.vcm_dc_mv | 257.3 | 283.3 | **247.8** | 289.2 | 255.4 | 250.1 (ss_cold) to 287.6 (ff_hot) |
+| offset.ilna_ma | 0.746 | 0.338 | 0.365 | 0.679 | 0.445 | 0.299 (ss_cold) to 0.816 (ff_hot) |
+| offset.itail_ma | 1.098 | 1.018 | 1.069 | 1.025 | 1.102 | 0.897 (ss_hot) to 1.238 (ff_cold) |
+| startup.iref_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| startup.tail_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| startup.isu_na | 120.9 | 181.5 | 134.3 | 151.7 | 188.0 | 238.0 (ff_cold) |
+| vrloop.vr_pm_deg | 90.8 | 86.2 | 85.9 | 89.9 | 85.8 | 85.2 (ff_cold) |
+| wakeup.t_wake_us | 0.338 | 0.585 | 0.565 | 0.362 | 0.398 | 0.691 (ss_cold) |
+| pd.ipd_ua | 1.173 | 0.0010 | 0.0011 | 1.263 | 0.0092 | 1.263 (ff_hot) |
+
+Nothing stops working at a crossing and every limit is met there. The IF common mode at
+ss_bcs_cold (247.8 mV against 224 mV) is still the one figure worse at a crossing than at every
+sign-off corner, the row if_common_mode_cross. The 1 MHz NF estimate is 11.75 dB at worst
+(ss_highv_cold), under the 12.24 dB of ss_hot, and the row noise_figure_1mhz_cross holds it to
+13 dB at every crossing in CI. The tail current moves with R_R over the corners (0.90 to 1.24 mA)
+while the IF common mode, I_tail*RL/2, stays within 250 to 289 mV.
