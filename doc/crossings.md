@@ -117,7 +117,7 @@ the tail re-cut with MR and R_R beside MT and RL, the secondary at 1.8 nH) was r
 the crossings with `signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME --samples 0` on the
 extracted core of commit 59ae841, 2026-12-24, outside CI. Table 5 lists the figures beside the
 worst of the five sign-off corners from `signoff run signoff/ilorcn.toml` on the same cells
-(commit 4f2ea25, whose core is the same netlist).
+(commit 49d5276, whose core is the same netlist).
 
 | Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
 |---|---|---|---|---|---|---|
