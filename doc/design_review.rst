@@ -270,8 +270,9 @@ whether this revision or a later one closes each finding.
      - method
      - The rows stay defined by the estimate; switch sizes are judged on the transient gain too
        (192u/0.3u kept); the gate-injection comparison is recorded.
-     - ``make gate-injection`` (char/mixer/gate.sp, schematic): 2.51 against 0.870 V/V at tt,
-       2.23 against 0.777 V/V at ss_hot (doc/blocks/mixer.md, section 3.1)
+     - ``make gate-injection`` (char/mixer/gate.sp, schematic): 2.51 against 0.765 V/V at tt,
+       2.23 against 0.695 V/V at ss_hot on the assembled core's cells (doc/blocks/mixer.md,
+       section 3.1)
      - done, this revision
    * - F3
      - ``make rcn-sweep`` stopped on a singular matrix at the ideal bias stand-ins, and its

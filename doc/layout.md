@@ -199,7 +199,27 @@ ground end of Ls beside S on the core's bottom edge, and the rest of the core's 
 landing through the Metal1 rail. The extraction is capacitance only, so the inductance of the
 ground return is not in the core's netlist. `make vss-return` (mk/vssret.mk, char/vssret.toml)
 runs s11 and conv with an inductor Lret between the macro's VSS pin and the board's ground, shared
-by Ls's return and every other current of the macro.
+by Ls's return and every other current of the macro. Table 6 gives the run of commit 88233ac
+(extracted core, 2026-12-24) at tt and at the corners of least gain and worst S11 (ff_hot) and of
+worst noise (ss_hot).
+
+| Corner | Lret | S11, worst 5.4 to 5.6 GHz (dB) | conv gain, 5 MHz IF (dB) |
+|---|---|---|---|
+| tt | none (1 fH) | -17.77 | 17.06 |
+| tt | 50 pH | -16.92 | 17.02 |
+| tt | 100 pH | -15.90 | 16.97 |
+| ff_hot | none (1 fH) | -11.53 | 15.79 |
+| ff_hot | 50 pH | -11.03 | 15.60 |
+| ff_hot | 100 pH | -10.47 | 15.40 |
+| ss_hot | none (1 fH) | -16.98 | 16.25 |
+| ss_hot | 50 pH | -17.76 | 16.37 |
+| ss_hot | 100 pH | -18.41 | 16.48 |
+
+The return's inductance adds to Ls (1.9 nH), so 100 pH moves the match by about 5% of the
+degeneration: S11 worsens by 1.1 dB at ff_hot and improves at ss_hot, where the match sits on
+the other side of the band, and the gain moves by 0.4 dB at most. Every figure keeps the S11 row
+(-8 dB) with 2.5 dB to spare and the gain rows (10 dB, 15 dB stretch) at 100 pH. A package or
+board that puts more than about 100 pH in the return should be recentred with Cex.
 
 ## 6. Planted layout fault
 

@@ -16,8 +16,8 @@ IF and 2f2-f1 at 20 MHz. The DFT bins and every figure below come from meas/ilor
 The benches are command benches (char/twotone.toml, char/twotone/run.sh). The quad's switch
 currents and the LNA's channel current are device internals, which extraction renames, so each
 run finds the devices by their connections in the very netlist that it simulates and fills in
-the probes of its deck. char/ilorcn_twotone.toml simulates the drawn cells as their extracted
-netlists (signoff/parts/drawn.toml) and char/ilorcn_char.toml as schematics.
+the probes of its deck. char/ilorcn_twotone.toml simulates the drawn core as its extracted
+netlist (signoff/parts/drawn.toml) and char/ilorcn_char.toml as its schematic.
 
 ### 1.1 Levels and intercepts
 
@@ -63,7 +63,7 @@ from them and the second-order check, and they are not needed for the macro's ve
 
 ## 2. Runs
 
-The tables below are from `make two-tone TWOTONE_JOBS=7` at commit 8ce4389, run on 2026-12-24. The runs simulated the drawn cells ilorcn_lna, ilorcn_quad, ilorcn_bias_ref, ilorcn_bias_vr as their extracted netlists and ilorcn_mixio, ilorcn_pwr as schematics.
+The tables below are from `make two-tone TWOTONE_JOBS=7` at commit 88233ac, run on 2026-12-24. The runs simulated the drawn core ilorcn_core as its extracted netlist.
 
 ## 3. The macro at the corners
 
@@ -71,136 +71,136 @@ Table 2 lists the macro's IIP3 a tone over each corner's fit window.
 
 | corner | levels fitted (dBm) | least on-switch current at them (uA) | slope fundamental | slope IM3, 5 MHz | slope IM3, 20 MHz | IIP3 (dBm) | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | -33, -31, -29, -27 | 452, 412, 358, 292 | 0.99 | 3.02 | 3.00 | -6.61 | pass |
-| ss_cold | -31, -29 | 268, 231 | 0.99 | 2.76 | 3.03 | -6.63 | pass |
-| ss_hot | -33, -31, -29 | 323, 294, 258 | 0.99 | 2.88 | 3.02 | -5.19 | pass |
-| ff_cold | -35, -33, -31 | 618, 577, 524 | 1.00 | 3.03 | 3.10 | -7.04 | pass |
-| ff_hot | -35, -33, -31 | 601, 563, 517 | 0.99 | 2.95 | 3.00 | -5.98 | pass |
+| tt | -35, -33, -31, -29, -27 | 440, 408, 369, 322, 266 | 0.99 | 2.93 | 3.02 | -7.11 | pass |
+| ss_cold | -33, -31, -29 | 270, 238, 205 | 1.00 | 2.94 | 3.28 | -6.93 | pass |
+| ss_hot | -33, -31, -29 | 312, 283, 246 | 0.99 | 3.03 | 3.11 | -5.37 | pass |
+| ff_cold | -35, -33, -31 | 579, 540, 490 | 1.00 | 3.15 | 3.26 | -7.38 | pass |
+| ff_hot | -35, -33, -31 | 576, 538, 492 | 0.99 | 2.89 | 3.01 | -6.41 | pass |
 
-The verdict line of the run reads: macro: PASS at tt, ss_cold, ss_hot, ff_cold, ff_hot, worst corner ff_cold (IIP3 -7.04 dBm) against -12 dBm; on-switch margin 50 uA, IM3 steps 3 +- 0.3.
+The verdict line of the run reads: macro: PASS at tt, ss_cold, ss_hot, ff_cold, ff_hot, worst corner ff_cold (IIP3 -7.38 dBm) against -12 dBm; on-switch margin 50 uA, IM3 steps 3 +- 0.3.
 
 Table 3 lists the levels run at tt (-35, -33, -31, -29, -27 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -35 | 485.0 | 2.28 | -7.25 | no |
-| -33 | 451.9 | 3.10 | -6.54 | yes |
-| -31 | 411.7 | 2.93 | -6.64 | yes |
-| -29 | 358.1 | 3.07 | -6.59 | yes |
-| -27 | 292.1 | - | -6.67 | yes |
+| -35 | 439.8 | 2.96 | -7.29 | yes |
+| -33 | 407.5 | 2.72 | -7.25 | yes |
+| -31 | 369.1 | 2.91 | -6.98 | yes |
+| -29 | 322.1 | 3.22 | -6.90 | yes |
+| -27 | 266.4 | - | -7.14 | yes |
 
-Fit over -33, -31, -29, -27 dBm: slopes fundamental 0.99, IM3 at 5 MHz 3.02, at 20 MHz 3.00; IIP3 -6.61 dBm (20 MHz product -6.40 dBm); PASS against -12 dBm.
+Fit over -35, -33, -31, -29, -27 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.93, at 20 MHz 3.02; IIP3 -7.11 dBm (20 MHz product -6.67 dBm); PASS against -12 dBm.
 
 Table 4 lists the levels run at ss_cold (-33, -31, -29 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -33 | 299.1 | 2.70 | -7.05 | no |
-| -31 | 268.2 | 2.76 | -6.75 | yes |
-| -29 | 231.3 | - | -6.51 | yes |
+| -33 | 269.6 | 2.77 | -7.04 | yes |
+| -31 | 238.5 | 3.11 | -6.81 | yes |
+| -29 | 204.7 | - | -6.93 | yes |
 
-Fit over -31, -29 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.76, at 20 MHz 3.03; IIP3 -6.63 dBm (20 MHz product -6.03 dBm); PASS against -12 dBm.
+Fit over -33, -31, -29 dBm: slopes fundamental 1.00, IM3 at 5 MHz 2.94, at 20 MHz 3.28; IIP3 -6.93 dBm (20 MHz product -6.22 dBm); PASS against -12 dBm.
 
 Table 5 lists the levels run at ss_hot (-33, -31, -29 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -33 | 322.9 | 2.74 | -5.34 | yes |
-| -31 | 293.7 | 3.03 | -5.09 | yes |
-| -29 | 258.3 | - | -5.13 | yes |
+| -33 | 312.0 | 2.85 | -5.39 | yes |
+| -31 | 282.9 | 3.21 | -5.24 | yes |
+| -29 | 246.1 | - | -5.47 | yes |
 
-Fit over -33, -31, -29 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.88, at 20 MHz 3.02; IIP3 -5.19 dBm (20 MHz product -4.77 dBm); PASS against -12 dBm.
+Fit over -33, -31, -29 dBm: slopes fundamental 0.99, IM3 at 5 MHz 3.03, at 20 MHz 3.11; IIP3 -5.37 dBm (20 MHz product -4.96 dBm); PASS against -12 dBm.
 
 Table 6 lists the levels run at ff_cold (-35, -33, -31 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -35 | 618.2 | 3.03 | -7.01 | yes |
-| -33 | 576.6 | 3.03 | -7.04 | yes |
-| -31 | 524.4 | - | -7.07 | yes |
+| -35 | 579.5 | 3.21 | -7.21 | yes |
+| -33 | 539.8 | 3.08 | -7.43 | yes |
+| -31 | 489.9 | - | -7.50 | yes |
 
-Fit over -35, -33, -31 dBm: slopes fundamental 1.00, IM3 at 5 MHz 3.03, at 20 MHz 3.10; IIP3 -7.04 dBm (20 MHz product -6.65 dBm); PASS against -12 dBm.
+Fit over -35, -33, -31 dBm: slopes fundamental 1.00, IM3 at 5 MHz 3.15, at 20 MHz 3.26; IIP3 -7.38 dBm (20 MHz product -6.90 dBm); PASS against -12 dBm.
 
 Table 7 lists the levels run at ff_hot (-35, -33, -31 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -35 | 601.2 | 3.05 | -5.99 | yes |
-| -33 | 563.4 | 2.85 | -6.05 | yes |
-| -31 | 516.9 | - | -5.91 | yes |
+| -35 | 575.8 | 2.75 | -6.56 | yes |
+| -33 | 538.5 | 3.03 | -6.32 | yes |
+| -31 | 492.0 | - | -6.36 | yes |
 
-Fit over -35, -33, -31 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.95, at 20 MHz 3.00; IIP3 -5.98 dBm (20 MHz product -5.84 dBm); PASS against -12 dBm.
+Fit over -35, -33, -31 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.89, at 20 MHz 3.01; IIP3 -6.41 dBm (20 MHz product -6.13 dBm); PASS against -12 dBm.
 
 ## 4. Stages and cascade
 
-The stage tables are from `make two-tone TWOTONE_JOBS=7` at commit 8ce4389, run on 2026-12-24, as the target prints them.
+The stage tables are from `make two-tone TWOTONE_JOBS=7` at commit 4f2ea25, run on 2026-12-24, as the target prints them.
 
 corner tt: IIP3 in dBm of available power a tone from 50 ohm (levels -35, -33, -31, -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
 |---|---|---|---|---|---|---|---|---|
-| LNA, products at 5.47 and 5.53 GHz | 6.53 | 5.34 to 8.23 | 1.00 | 3.48 and 3.40 | NO | 3.21 to 3.71 | - | - |
-| mixer stage, referred to RFIN | -6.57 | -6.63 to -6.48 | 0.99 | 2.98 | yes | 2.90 to 3.09 | 3.02, -6.36, -0.57 | 226.5 / -52.7 |
-| macro, measured | -6.67 | -7.23 to -6.51 | 0.99 | 2.91 | yes | 2.28 to 3.10 | 2.96, -6.45, -0.62 | 215.0 / -110.2 |
-| cascade, computed from the LNA and the mixer stage | -6.77 | - | - | - | - | - | - | - |
-The cascade is set by the mixer (95% of 1/IIP3); the macro measures +0.10 dB against the cascade computed.
+| LNA, products at 5.47 and 5.53 GHz | 6.28 | 5.20 to 8.16 | 1.00 | 3.44 and 3.35 | NO | 3.16 to 3.72 | - | - |
+| mixer stage, referred to RFIN | -6.93 | -7.08 to -6.71 | 0.99 | 3.02 | yes | 2.63 to 3.17 | 3.03, -6.78, -0.46 | 195.6 / -86.5 |
+| macro, measured | -7.07 | -7.26 to -6.86 | 0.99 | 2.96 | yes | 2.72 to 3.22 | 3.04, -6.72, -0.87 | 199.1 / -83.6 |
+| cascade, computed from the LNA and the mixer stage | -7.14 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (95% of 1/IIP3); the macro measures +0.07 dB against the cascade computed.
 
 corner ss_cold: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
 |---|---|---|---|---|---|---|---|---|
-| LNA, products at 5.47 and 5.53 GHz | 2.91 | 2.64 to 4.27 | 1.00 | 2.66 and 2.73 | NO | 2.65 to 2.73 | - | - |
-| mixer stage, referred to RFIN | -6.01 | -6.20 to -5.77 | 0.98 | 2.79 | NO | 2.73 to 2.84 | 2.81, -5.88, -0.52 | 130.6 / -154.0 |
-| macro, measured | -6.25 | -6.46 to -5.98 | 0.98 | 2.76 | NO | 2.69 to 2.83 | 2.87, -5.96, -0.81 | 137.5 / -156.0 |
-| cascade, computed from the LNA and the mixer stage | -6.53 | - | - | - | - | - | - | - |
-The cascade is set by the mixer (89% of 1/IIP3); the macro measures +0.28 dB against the cascade computed.
+| LNA, products at 5.47 and 5.53 GHz | 2.32 | 2.11 to 3.34 | 1.00 | 2.70 and 2.79 | NO | 2.66 to 2.80 | - | - |
+| mixer stage, referred to RFIN | -6.54 | -6.64 to -6.40 | 0.98 | 2.88 | NO | 2.81 to 2.94 | 2.90, -6.42, -0.50 | 114.0 / -132.5 |
+| macro, measured | -6.81 | -6.88 to -6.68 | 0.98 | 2.90 | yes | 2.83 to 2.97 | 2.99, -6.55, -0.76 | 114.9 / -128.6 |
+| cascade, computed from the LNA and the mixer stage | -7.07 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (88% of 1/IIP3); the macro measures +0.27 dB against the cascade computed.
 
 corner ss_hot: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
 |---|---|---|---|---|---|---|---|---|
-| LNA, products at 5.47 and 5.53 GHz | 4.88 | 4.57 to 5.40 | 0.99 | 3.25 and 3.29 | NO | 3.12 to 3.39 | - | - |
-| mixer stage, referred to RFIN | -5.00 | -5.02 to -4.95 | 0.97 | 2.97 | yes | 2.93 to 3.01 | 2.97, -4.89, -0.51 | 159.3 / -24.7 |
-| macro, measured | -5.04 | -5.06 to -5.02 | 0.97 | 2.98 | yes | 2.98 to 2.99 | 3.05, -4.89, -0.60 | 171.0 / -13.2 |
-| cascade, computed from the LNA and the mixer stage | -5.42 | - | - | - | - | - | - | - |
-The cascade is set by the mixer (91% of 1/IIP3); the macro measures +0.38 dB against the cascade computed.
+| LNA, products at 5.47 and 5.53 GHz | 4.33 | 4.08 to 4.93 | 0.99 | 3.26 and 3.24 | NO | 3.21 to 3.31 | - | - |
+| mixer stage, referred to RFIN | -5.37 | -5.40 to -5.35 | 0.97 | 3.02 | yes | 2.99 to 3.05 | 3.04, -5.26, -0.50 | 147.4 / -37.1 |
+| macro, measured | -5.43 | -5.47 to -5.40 | 0.97 | 3.03 | yes | 3.03 to 3.04 | 3.10, -5.26, -0.64 | 156.4 / -29.9 |
+| cascade, computed from the LNA and the mixer stage | -5.81 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (90% of 1/IIP3); the macro measures +0.39 dB against the cascade computed.
 
 corner ff_cold: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
 |---|---|---|---|---|---|---|---|---|
-| LNA, products at 5.47 and 5.53 GHz | 6.91 | 6.08 to 10.30 | 1.00 | 2.11 and 1.53 | NO | 1.13 to 2.30 | - | - |
-| mixer stage, referred to RFIN | -6.93 | -7.01 to -6.88 | 0.98 | 3.01 | yes | 2.89 to 3.13 | 3.02, -6.84, -0.29 | 307.0 / -46.1 |
-| macro, measured | -7.03 | -7.05 to -7.00 | 0.99 | 3.03 | yes | 3.00 to 3.05 | 3.10, -6.86, -0.45 | 286.8 / -74.4 |
-| cascade, computed from the LNA and the mixer stage | -7.10 | - | - | - | - | - | - | - |
-The cascade is set by the mixer (96% of 1/IIP3); the macro measures +0.07 dB against the cascade computed.
+| LNA, products at 5.47 and 5.53 GHz | 8.08 | 6.84 to 10.60 | 1.00 | 1.62 and 1.42 | NO | 0.92 to 2.05 | - | - |
+| mixer stage, referred to RFIN | -7.50 | -7.60 to -7.38 | 0.99 | 3.11 | NO | 3.08 to 3.14 | 3.14, -7.40, -0.33 | 270.7 / -115.1 |
+| macro, measured | -7.66 | -7.83 to -7.46 | 0.99 | 3.18 | NO | 3.14 to 3.23 | 3.21, -7.45, -0.52 | 260.3 / -122.3 |
+| cascade, computed from the LNA and the mixer stage | -7.62 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (97% of 1/IIP3); the macro measures -0.04 dB against the cascade computed.
 
 corner ff_hot: IIP3 in dBm of available power a tone from 50 ohm (levels -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
 |---|---|---|---|---|---|---|---|---|
-| LNA, products at 5.47 and 5.53 GHz | 6.22 | 5.99 to 6.61 | 1.00 | 3.18 and 3.22 | NO | 3.14 to 3.25 | - | - |
-| mixer stage, referred to RFIN | -5.78 | -5.80 to -5.76 | 0.98 | 2.98 | yes | 2.97 to 3.00 | 3.00, -5.68, -0.36 | 318.5 / -6.4 |
-| macro, measured | -5.71 | -5.72 to -5.70 | 0.98 | 3.00 | yes | 2.99 to 3.01 | 3.02, -5.66, -0.27 | 306.6 / -4.2 |
-| cascade, computed from the LNA and the mixer stage | -6.05 | - | - | - | - | - | - | - |
-The cascade is set by the mixer (94% of 1/IIP3); the macro measures +0.34 dB against the cascade computed.
+| LNA, products at 5.47 and 5.53 GHz | 6.07 | 5.77 to 6.63 | 1.00 | 3.27 and 3.28 | NO | 3.22 to 3.33 | - | - |
+| mixer stage, referred to RFIN | -6.43 | -6.47 to -6.40 | 0.98 | 3.04 | yes | 3.02 to 3.06 | 3.04, -6.34, -0.32 | 294.1 / -18.1 |
+| macro, measured | -6.38 | -6.46 to -6.33 | 0.98 | 3.06 | yes | 3.02 to 3.11 | 3.10, -6.29, -0.36 | 283.1 / -8.2 |
+| cascade, computed from the LNA and the mixer stage | -6.67 | - | - | - | - | - | - | - |
+The cascade is set by the mixer (95% of 1/IIP3); the macro measures +0.28 dB against the cascade computed.
 
 Summary: IIP3 in dBm a tone
 | corner | LNA | mixer stage, referred to RFIN | cascade computed | macro measured | set by | slopes outside 0.1 | least on-switch current at the top level, macro / mixer stage (uA) | IIP3 from the 20 MHz product, mixer stage / macro |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.53 | -6.57 | -6.77 | -6.67 | mixer | LNA | 215.0 / 226.5 | -6.36 / -6.45 |
-| ss_cold | 2.91 | -6.01 | -6.53 | -6.25 | mixer | LNA, mixer stage, macro | 137.5 / 130.6 | -5.88 / -5.96 |
-| ss_hot | 4.88 | -5.00 | -5.42 | -5.04 | mixer | LNA | 171.0 / 159.3 | -4.89 / -4.89 |
-| ff_cold | 6.91 | -6.93 | -7.10 | -7.03 | mixer | LNA | 286.8 / 307.0 | -6.84 / -6.86 |
-| ff_hot | 6.22 | -5.78 | -6.05 | -5.71 | mixer | LNA | 306.6 / 318.5 | -5.68 / -5.66 |
+| tt | 6.28 | -6.93 | -7.14 | -7.07 | mixer | LNA | 199.1 / 195.6 | -6.78 / -6.72 |
+| ss_cold | 2.32 | -6.54 | -7.07 | -6.81 | mixer | LNA, mixer stage | 114.9 / 114.0 | -6.42 / -6.55 |
+| ss_hot | 4.33 | -5.37 | -5.81 | -5.43 | mixer | LNA | 156.4 / 147.4 | -5.26 / -5.26 |
+| ff_cold | 8.08 | -7.50 | -7.62 | -7.66 | mixer | LNA, mixer stage, macro | 260.3 / 270.7 | -7.40 / -7.45 |
+| ff_hot | 6.07 | -6.43 | -6.67 | -6.38 | mixer | LNA | 283.1 / 294.1 | -6.34 / -6.29 |
 
 In band (tt): the mixer stage at LO+2 and LO+3 MHz against the 10/15 MHz method, IIP3 referred to RFIN
 | level (dBm) | 10/15 MHz, 5 MHz gain (dBm) | 10/15 MHz, 10 MHz gain (dBm) | 2/3 MHz in band (dBm) | method minus in band (dB) |
 |---|---|---|---|---|
-| -25 | -6.48 | -6.57 | -6.40 | -0.08 |
+| -25 | -7.02 | -7.11 | -6.97 | -0.06 |
 
 Second-order products (tt, mixer stage at -25 dBm a tone, 3 mismatch samples)
 | mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz over 20 MHz (dB) | change from none (dB) |
 |---|---|---|---|---|
-| none | 1687.37 | 1616.51 | +0.373 | +0.000 |
-| 1 | 1690.63 | 1652.64 | +0.197 | -0.175 |
-| 2 | 1896.18 | 1822.79 | +0.343 | -0.030 |
-| 3 | 1742.48 | 1668.41 | +0.377 | +0.005 |
+| none | 1895.98 | 1815.11 | +0.379 | +0.000 |
+| 1 | 1957.00 | 1884.12 | +0.330 | -0.049 |
+| 2 | 1908.90 | 1829.00 | +0.371 | -0.007 |
+| 3 | 1956.21 | 1858.72 | +0.444 | +0.065 |
 
 ## 5. Run times
 
@@ -208,19 +208,19 @@ Table 8 lists the CPU time of each group of runs, 7 ngspice runs at a time, one 
 
 | Group | Runs | Wall (s) | CPU (s) |
 |---|---|---|---|
-| edges/twotone_lna | 12 | 118 | 670 |
-| edges/twotone_macro | 12 | 225 | 1324 |
-| edges/twotone_mixer | 12 | 221 | 1294 |
-| gain/twotone_gain | 5 | 91 | 413 |
-| im2/twotone_mixer | 1 | 100 | 276 |
-| inband/twotone_mixer | 1 | 402 | 399 |
-| macro/ff_cold/twotone_macro | 3 | 95 | 272 |
-| macro/ff_hot/twotone_macro | 3 | 86 | 245 |
-| macro/ss_cold/twotone_macro | 3 | 109 | 308 |
-| macro/ss_hot/twotone_macro | 3 | 110 | 306 |
-| macro/tt/twotone_macro | 5 | 128 | 563 |
-| tt/twotone_lna | 6 | 53 | 287 |
-| tt/twotone_macro | 6 | 119 | 609 |
-| tt/twotone_mixer | 6 | 125 | 646 |
+| edges/twotone_lna | 12 | 115 | 588 |
+| edges/twotone_macro | 12 | 186 | 1052 |
+| edges/twotone_mixer | 12 | 207 | 1198 |
+| gain/twotone_gain | 5 | 107 | 472 |
+| im2/twotone_mixer | 1 | 100 | 285 |
+| inband/twotone_mixer | 1 | 326 | 324 |
+| macro/ff_cold/twotone_macro | 3 | 92 | 268 |
+| macro/ff_hot/twotone_macro | 3 | 105 | 293 |
+| macro/ss_cold/twotone_macro | 3 | 92 | 267 |
+| macro/ss_hot/twotone_macro | 3 | 84 | 242 |
+| macro/tt/twotone_macro | 5 | 110 | 510 |
+| tt/twotone_lna | 6 | 57 | 262 |
+| tt/twotone_macro | 6 | 87 | 494 |
+| tt/twotone_mixer | 6 | 120 | 637 |
 
-The runs took 126.8 CPU-minutes in all.
+The runs took 114.8 CPU-minutes in all.

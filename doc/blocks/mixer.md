@@ -124,14 +124,18 @@ on for half of the period and its gm is modulated, so the same source reaches th
 gate of M3 (both halves) on a port of its own, generated from cells/ilorcn_quad.spice and
 cells/ilorcn_analog.spice, and runs char/mixer/gate.sp with 1 mV at 5 MHz in series with that gate,
 the LO static in state A (M3 on) or running as in conv. Table 8 gives the 5 MHz IF over the
-injected voltage (schematic, commit 5ed16b2, 2026-12-23).
+injected voltage (`make gate-injection`, schematic core with the secondary at 1.8 nH, commit
+88233ac, 2026-12-24).
 
 | Corner | LO static (V/V) | LO running (V/V) | Running against static (dB) |
 |---|---|---|---|
-| tt | 2.51 | 0.870 | -9.2 |
-| ss_hot | 2.23 | 0.777 | -9.2 |
+| tt | 2.51 | 0.765 | -10.3 |
+| ss_hot | 2.23 | 0.695 | -10.1 |
 
-The running mixer passes a switch's gate-referred source about 9 dB more weakly than the static
+The run of commit 5ed16b2 (secondary 1.55 nH) gave 2.51 and 0.870 V/V at tt and 2.23 and 0.777
+V/V at ss_hot.
+
+The running mixer passes a switch's gate-referred source about 10 dB more weakly than the static
 estimate assumes, so the flicker share of the 1 MHz estimate overstates the running mixer's. The
 rows stay defined by the estimate. Switch sizes are therefore judged on the transient gain as
 well (section 2), because the estimate alone rewards longer switches that the LO no longer
