@@ -35,6 +35,22 @@ figures() {
   "$@" > "$name.txt" || fail "$name: the measurement failed"
 }
 
+# whole-macro runs: the conv bench's deck (conversion gain at 5 MHz), the nf bench's (the NF
+# estimate) and the wakeup bench's (wake-up delay; ngspice leaves $ROOT unresolved in an included
+# file, so the sequencer's d_cosim wrapper is copied here with the root filled in). They need
+# nothing from the block runs, so they run beside them, one ngspice each.
+deck conv benches/conv.sp
+grep -q '^\.param vrf=6\.3246m ' conv.cir || fail "the gain run's tone is not the -40 dBm one"
+deck nf benches/nf.sp
+sed "s#\$ROOT#$root#g" "$root/cells/ilorcn_seq_cosim.spice" > seq_cosim.spice
+deck wakeup benches/wakeup.sp "s#^\.include .*/ilorcn_seq_cosim\.spice\$#.include seq_cosim.spice#"
+grep -q '^\.include seq_cosim\.spice$' wakeup.cir || fail "the wake-up deck does not include the sequencer's copy"
+pids=()
+for name in conv nf wakeup; do
+  run "$name" &
+  pids+=($!)
+done
+
 # LNA stage
 deck model_lna benches/model_lna.sp
 run model_lna
@@ -48,25 +64,14 @@ deck model_mixer benches/model_mixer.sp "s#^\.param prf=-30 df=5e6 gn=0\$#.param
 grep -q "gn=$gn\$" model_mixer.cir || fail "the mixer deck's gn was not set"
 run model_mixer
 
-# conversion gain at 5 MHz, the whole macro (the conv bench's deck)
-deck conv benches/conv.sp
-grep -q '^\.param vrf=6\.3246m ' conv.cir || fail "the gain run's tone is not the -40 dBm one"
-run conv
+# the whole-macro runs' figures
+for pid in "${pids[@]}"; do
+  wait "$pid" || fail "a whole-macro run failed (conv.log, nf.log, wakeup.log)"
+done
 figures gain $python "$root/meas/ilorcn_meas.py" gain conv.dat --start 100e-9 --length 200e-9 \
   --tone gain_db 5.500e9 5e6
-
-# NF estimate (the nf bench's deck)
-deck nf benches/nf.sp
-run nf
 figures nf $python "$root/meas/ilorcn_meas.py" nf --ac-rf nf_ac_rf.dat --noise-rf nf_noise_rf.dat \
   --noise-if nf_noise_if.dat --z-if nf_z_if.dat --lo 5.495e9 --if 5e6 --main-if 5e6
-
-# wake-up delay (the wakeup bench's deck); ngspice leaves $ROOT unresolved in an included file,
-# so the sequencer's d_cosim wrapper is copied here with the root filled in
-sed "s#\$ROOT#$root#g" "$root/cells/ilorcn_seq_cosim.spice" > seq_cosim.spice
-deck wakeup benches/wakeup.sp "s#^\.include .*/ilorcn_seq_cosim\.spice\$#.include seq_cosim.spice#"
-grep -q '^\.include seq_cosim\.spice$' wakeup.cir || fail "the wake-up deck does not include the sequencer's copy"
-run wakeup
 figures wake $python "$root/meas/ilorcn_meas.py" wake wakeup.dat --vdd "$SIGNOFF_VDD"
 
 # block parameters, then the model
