@@ -154,3 +154,15 @@ def test_limit_text_marks_stretch_rows():
     assert ds.limit_text({"min": 35, "unit": "mV", "stretch": True}) == ">= 35 mV (stretch)"
     assert ds.limit_text({"min": 224, "max": 336, "unit": "mV"}) == "224 to 336 mV"
     assert ds.limit_text({"stretch": True}) == "reported"
+
+
+def test_core_size_from_the_layout_notes(tmp_path):
+    notes = tmp_path / "layout.md"
+    notes.write_text("Figure 1. ilorcn_core, 243.5 um x 134.0 um: the RF band\n\n"
+                     "| Cell | Area (um2) |\n|---|---|\n| ilorcn_core | 32642 | 771.5 |\n| ilorcn_lna | 2518 |\n")
+    assert ds.read_core_size(notes) == (243.5, 134.0, 32642)
+    notes.write_text("Figure 1. ilorcn_core, 243.5 um x 134.0 um\n| ilorcn_lna | 2518 |\n")
+    with pytest.raises(MeasError, match="no size"):
+        ds.read_core_size(notes)
+    with pytest.raises(MeasError):
+        ds.read_core_size(tmp_path / "none.md")

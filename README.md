@@ -27,40 +27,41 @@ SPICE on sg13_lv MOS, 1.14 to 1.26 V, -40 to 105 C, with no trim.
 
 ## Results
 
-Table 1 gives the figures of the CI run of commit 39599e8 on 2026-12-23 (`bash .ci/run` on a
+Table 1 gives the figures of the CI run of commit 76b7536 on 2026-12-24 (`bash .ci/run` on a
 clean clone with an empty HOME, which ends in `signoff run signoff/ilorcn.toml`) at the five
 corners of the specification (tt 1.2 V 27 C, ss_cold and ss_hot 1.14 V at -40 and 105 C, ff_cold
 and ff_hot 1.26 V at -40 and 105 C). It is written from that run's spec/values.csv by
-`meas/datasheet.py --table`, as the datasheet's Table 3. "Extracted core" means that the LNA, the
-quad and the bias are simulated as their extracted layouts (doc/layout.md) while ilorcn_mixio,
-ilorcn_pwr, the lumped coils and the sequencer's kit cells stay schematic, so signoff's own table
-labels these rows "on the schematic". "Model" means the real-number model
+`meas/datasheet.py --table`, as the datasheet's Table 3. "Extracted core" means that the drawn
+analog core (every block but the coils, with the wiring between the blocks; doc/layout.md) is
+simulated as its extracted layout, capacitance only, with the coils lumped and the sequencer's
+kit cells as their netlists; signoff's own table labels these rows "on the schematic" because
+the kit's tie cells in the benches are schematics. "Model" means the real-number model
 (model/ilorcn_model.sv) with parameters from block runs on the extracted core at the same corner
 (doc/blocks/model.md). Rows marked stretch are printed and gate nothing.
 
 | Parameter | tt | Worst (corner) | Limit | From |
 |---|---|---|---|---|
-| Voltage conversion gain, differential IF over RF at the matched input, 5 MHz IF, -40 dBm | 17.611 | 16.067 (ff_hot) | >= 10 dB | extracted core |
-| Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | 17.618 | 16.047 (ff_hot) | >= 10 dB | extracted core |
-| Worst S11 from 5.4 to 5.6 GHz, LO held static | -15.6 | -10.84 (ff_hot) | <= -8 dB | extracted core |
-| DSB noise figure at 5 MHz IF, estimated from .noise with the switches held in one state | 8.7892 | 9.9171 (ss_hot) | <= 13 dB | extracted core |
-| DSB noise figure at 1 MHz IF, the low end of the IF band, estimated from .noise with the switches held in one state | 11.303 | 12.286 (ss_hot) | <= 13 dB | extracted core |
-| Linear input I_tail/(2*X_ch): peak RF voltage at the matched input at which the switch channels' RF current reaches half the tail current | 37.918 | 36.623 (ss_cold) | >= 35 mV (stretch) | extracted core |
-| Two-tone IIP3 of the cascade, from the model with per-corner block parameters | -6.7779 | -7.6428 (ff_cold) | >= -18 dBm | model |
-| Model against transistors: absolute difference in conversion gain | 0.009 | 0.0314 (ff_hot) | <= 1 dB | model and extracted core |
-| Active supply current, LO running, LO drive excluded | 1.7329 | 1.7329 | <= 2 mA | extracted core |
-| Active supply current at every corner, LO running, LO drive excluded | 1.7329 | 2.259 (ff_hot, missed) | <= 2 mA (stretch) | extracted core |
-| Power-down supply current of the whole macro, sequencer as kit cells, CLK running, LO at its DC level | 0.012454 | 1.2628 (ff_hot) | <= 2 uA | extracted core, sequencer as kit cells |
-| Enable to LNA current and IF common mode within 1% of final, LO at its DC level | 0.44334 | 0.69612 (ss_cold) | <= 2 us | extracted core |
+| Voltage conversion gain, differential IF over RF at the matched input, 5 MHz IF, -40 dBm | 17.057 | 15.787 (ff_hot) | >= 10 dB | extracted core |
+| Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | 17.064 | 15.777 (ff_hot) | >= 10 dB | extracted core |
+| Worst S11 from 5.4 to 5.6 GHz, LO held static | -17.772 | -11.531 (ff_hot) | <= -8 dB | extracted core |
+| DSB noise figure at 5 MHz IF, estimated from .noise with the switches held in one state | 8.9065 | 9.9351 (ss_hot) | <= 13 dB | extracted core |
+| DSB noise figure at 1 MHz IF, the low end of the IF band, estimated from .noise with the switches held in one state | 11.367 | 12.239 (ss_hot) | <= 13 dB | extracted core |
+| Linear input I_tail/(2*X_ch): peak RF voltage at the matched input at which the switch channels' RF current reaches half the tail current | 40.049 | 38.647 (ss_cold) | >= 35 mV (stretch) | extracted core |
+| Two-tone IIP3 of the cascade, from the model with per-corner block parameters | -7.2807 | -7.9118 (ff_cold) | >= -18 dBm | model |
+| Model against transistors: absolute difference in conversion gain | 0.0053 | 0.0191 (ss_hot) | <= 1 dB | model and extracted core |
+| Active supply current, LO running, LO drive excluded | 1.7336 | 1.7336 | <= 2 mA | extracted core |
+| Active supply current at every corner, LO running, LO drive excluded | 1.7336 | 2.2587 (ff_hot, missed) | <= 2 mA (stretch) | extracted core |
+| Power-down supply current of the whole macro, sequencer as kit cells, CLK running, LO at its DC level | 0.012414 | 1.2625 (ff_hot) | <= 2 uA | extracted core, sequencer as kit cells |
+| Enable to LNA current and IF common mode within 1% of final, LO at its DC level | 0.44065 | 0.69146 (ss_cold) | <= 2 us | extracted core |
 | Enable to READY with the default FCN, EN rising just after a CLK falling edge (the longest synchronisation in the RTL) | 1.0753 | 1.0754 (ss_hot) | <= 2 us | extracted core, sequencer RTL |
-| READY never rises before the LNA current and the IF common mode are within 1% of final and stay there (t_ready - t_wake) | 0.63199 | 0.37924 (ss_cold) | >= 0 us | extracted core, sequencer RTL |
-| Least mu-factor of the LNA two-port from 100 MHz to 10 GHz | 1.1845 | 1.16 (ss_hot) | >= 1 | extracted core |
-| Phase margin of the tail's V/R feedback loop, the smaller of fast-charge off and on | 89.172 | 86.498 (ff_cold) | >= 45 deg | extracted core |
-| Bias cell's own supply current (start-up branch excluded) after supply ramps from zero and after PD release, over its operating point: the ratio farthest from 1 | 1 | 1 (ff_hot) | 0.99 to 1.01 | extracted core |
-| Start-up branch current from VDDSU once started, after supply ramps and PD release; the limit is 0.5% of the core's least own current (98.5 uA, ss_cold) | 143.38 | 238.03 (ff_cold) | <= 500 nA | extracted core |
-| IF common mode (I_tail*RL/2) with the LO at its DC level, within +-20% of its 280 mV design value at every corner | 269.81 | 250.09 (ss_cold) | 224 to 336 mV | extracted core |
-| IF DC offset, LO static in state A: standard deviation over 30 fixed-seed samples | - | 2.922 | reported | extracted core, 30 mismatch samples |
-| IF DC offset, LO static in state B: standard deviation over 30 fixed-seed samples | - | 2.7573 | reported | extracted core, 30 mismatch samples |
+| READY never rises before the LNA current and the IF common mode are within 1% of final and stay there (t_ready - t_wake) | 0.63469 | 0.3839 (ss_cold) | >= 0 us | extracted core, sequencer RTL |
+| Least mu-factor of the LNA two-port from 100 MHz to 10 GHz | 1.2141 | 1.1896 (ss_hot) | >= 1 | extracted core |
+| Phase margin of the tail's V/R feedback loop, the smaller of fast-charge off and on | 88.077 | 85.153 (ff_cold) | >= 45 deg | extracted core |
+| Bias cell's own supply current (start-up branch excluded) after supply ramps from zero and after PD release, over its operating point: the ratio farthest from 1 | 1 | 1 (tt) | 0.99 to 1.01 | extracted core |
+| Start-up branch current from VDDSU once started, after supply ramps and PD release; the limit is under 0.5% of the least current of the reference with its V/R replica (117 uA at ss_cold: 50 uA in ilorcn_bias_ref, 67 uA in MR) | 143.38 | 238.03 (ff_cold) | <= 500 nA | extracted core |
+| IF common mode (I_tail*RL/2) with the LO at its DC level, within +-20% of its 280 mV design value at every corner | 269.8 | 250.07 (ss_cold) | 224 to 336 mV | extracted core |
+| IF DC offset, LO static in state A: standard deviation over 30 fixed-seed samples | - | 2.7059 | reported | extracted core, 30 mismatch samples |
+| IF DC offset, LO static in state B: standard deviation over 30 fixed-seed samples | - | 1.9066 | reported | extracted core, 30 mismatch samples |
 | Sequencer: failed checks of the self-checking bench around its model | 0 | 0 | <= 0 | RTL (Icarus) |
 | Sequencer: outputs unknown after reset in Icarus | 0 | 0 | <= 0 | RTL (Icarus) |
 | Sequencer layout: worst setup slack over slow and fast corners | 37.205 | 37.205 | >= 0 ns | routed layout (OpenROAD) |
@@ -68,21 +69,20 @@ labels these rows "on the schematic". "Model" means the real-number model
 | Sequencer layout: violations after detailed routing | 0 | 0 | <= 0 | routed layout (OpenROAD) |
 
 The run ended SIGNOFF PASS with nothing in signoff/pending. The drawn cells' own configurations
-(signoff/ilorcn_lna.toml, ilorcn_quad.toml, ilorcn_bias.toml) and the crossings
-(signoff/ilorcn_cross.toml, doc/crossings.md) ended SIGNOFF PASS in the same run, the crossings
-with the 1 MHz NF held to 13 dB at every crossing. All four planted faults of
-signoff/ilorcn.toml were caught, each by the row of its cause: lna_replica_width_zero by iip3
-(-20.66 dBm at ss_cold), seq_sync_stage_skipped by seq_bench, startup_injector_to_vss by
-bias_startup and startup_shutoff_gate_to_vss by bias_startup_branch; the LNA's configuration
-caught its layout fault lna_feeds_stacked. The whole macro's transistor two-tone on the extracted
-core (`make two-tone`, doc/two-tone.md) gives IIP3 from -5.19 to -7.04 dBm (ff_cold), fitted
-only over levels where no on-switch current falls under 50 uA and the IM3 slope stays within
-3 +- 0.3; the mixer stage sets it at every corner, as the model's cascade does. `signoff run signoff/ilorcn.toml --release`, run in the CI clone of commit 8ce4389
-(the same circuits, benches and model as 39599e8, whose later commits changed the measurement
-code's structure, the datasheet generator and documents only), ended SIGNOFF PASS with exit 0 in
-17 min 47 s: every check passed under the release bars, nothing stood open, and the four faults
-were caught. CI on a clean clone of 8ce4389 exited 0 in 18 min 55 s (72.8 CPU-minutes). The
-datasheet is doc/datasheet.md.
+(signoff/ilorcn_lna.toml, ilorcn_quad.toml, ilorcn_mixio.toml, ilorcn_bias.toml,
+ilorcn_pwr.toml) and the crossings (signoff/ilorcn_cross.toml, doc/crossings.md) ended SIGNOFF
+PASS in the same run, the crossings with the 1 MHz NF held to 13 dB at every crossing (11.75 dB
+at worst). All four planted faults of signoff/ilorcn.toml were caught, each by the row of its
+cause: lna_replica_width_zero by iip3, seq_sync_stage_skipped by seq_bench,
+startup_injector_to_vss by bias_startup and startup_shutoff_gate_to_vss by bias_startup_branch;
+the LNA's configuration caught its layout fault lna_feeds_stacked. The mismatch rows on the
+extracted core hold: the tail current 1.012 to 1.073 mA (tail_current_mc), the IF common mode
+259.8 to 276.6 mV (if_common_mode_mc) and the LNA current 0.450 to 0.628 mA (lna_current_mc)
+over 30 fixed-seed samples. The whole macro's transistor two-tone on the extracted core (`make
+two-tone`, doc/two-tone.md) gives IIP3 from -5.37 to -7.38 dBm (ff_cold), fitted only over levels
+where no on-switch current falls under 50 uA and the IM3 slope stays within 3 +- 0.3; the mixer
+stage sets it at every corner, as the model's cascade does. CI on the clean clone exited 0 in
+16 min 49 s (92.0 CPU-minutes). The datasheet is doc/datasheet.md.
 Only **SIGNOFF PASS** is signed off: until then the run ends SIGNOFF OPEN, with each open item
 listed.
 
@@ -112,7 +112,7 @@ network with the LO static (part of `make test`) and `make rcn-record` writes do
 `make fcn-sweep` steps the fast-charge count (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO
 common mode (doc/lo-cm-sweep.md); `make two-tone-macro` runs the whole macro's two-tone on the
 extracted core at five corners and judges its fit window (about 26 CPU-minutes), `make two-tone`
-adds the LNA and mixer-stage runs (127 CPU-minutes in all, 33 minutes with TWOTONE_JOBS=7), and `make two-tone-doc` writes
+adds the LNA and mixer-stage runs (115 CPU-minutes in all, 34 minutes with TWOTONE_JOBS=7), and `make two-tone-doc` writes
 doc/two-tone.md; `make gate-injection` compares a switch's gate injection with the LO static and
 running (doc/blocks/mixer.md); `make vss-return` runs s11 and conv with 50 and 100 pH between the
 macro's VSS and ground (doc/layout.md, section 5); `make seq` builds the sequencer for
