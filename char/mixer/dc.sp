@@ -37,9 +37,9 @@ Cif ifp ifn 2p
 .control
 op
 let cm = (v(ifp)+v(ifn))/2
-let it = -i(vmt)*1e3
+let it = (lsa#branch + lsb#branch)*1e3
 let vsd = v(vddm)-v(ct)
-let vdsat = @n.xio.xmt.nsg13_lv_pmos[vdss]
+let vdsat = @n.xio.xmta.nsg13_lv_pmos[vdss]
 let ib = -(i(vdd)+i(vsu))*1e6
 let ibn = i(vibn)*1e6
 echo "mix_cm_dc_v = $&cm"
@@ -52,7 +52,7 @@ alter vlop dc=0.6
 alter vlon dc=0
 op
 let cm = (v(ifp)+v(ifn))/2
-let it = -i(vmt)*1e3
+let it = (lsa#branch + lsb#branch)*1e3
 echo "mix_cm_a_v = $&cm"
 echo "mix_itail_a_ma = $&it"
 ac lin 1 5.5g 5.5g

@@ -27,7 +27,7 @@ Vqp qifp ifp 0
 Vqn qifn ifn 0
 .control
 op
-let itail = abs(@n.xa.xm.xmt.nsg13_lv_pmos[ids])
+let itail = l.xa.xt.l2b#branch - l.xa.xt.l2a#branch
 set itv = "$&itail"
 ac lin 1 5.5e9 5.5e9
 let icoil = -(l.xa.xt.l2a#branch + l.xa.xt.l2b#branch)/2

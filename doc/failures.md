@@ -436,3 +436,11 @@ Figures here are from `signoff run` of the cell's or the core's configuration an
   previous core at tt, measured the same hour). Cause: 809 wiring capacitors, two thirds of them
   under 0.05 fF (0.4% of the wiring), and shorted dummies kept as devices. Fix: layout/pex_merge.py
   leaves both out (conv 89.5 s, gain unchanged at 17.16 dB).
+- **CI over its time with the assembled core** (20 min 48 s against 19 min 19 s before, CI run
+  of commit 5a1e762). Cause: the planted replica fault reruns the model bench at five corners
+  two at a time, and the model bench ran its five decks one after another (about 200 s a corner).
+  Fix: the model bench runs its three whole-macro decks beside its block runs (CI 16 min 49 s,
+  commit 76b7536), at the price of 92.0 CPU-minutes against 82.2 (doc/runtime.md).
+- **The tail bench's reference current had the wrong sign** (ratio -0.034). Vmx's branch current
+  is positive into its plus node, so I_R is i(Vmx) less the tail, not its negative. Fix in
+  benches/tail.sp before the row was first judged.
