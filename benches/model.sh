@@ -21,12 +21,17 @@ deck() {
     sed -e "s#\$ROOT#$root#g" -e "s#\.\./cells/#$root/cells/#g" ${3:+-e "$3"} "$root/$2"; } > "$1.cir"
 }
 
-# run NAME: ngspice in batch; its log must hold no error and no failed measure
+# check NAME STATUS: ngspice's exit status, and its log must hold no error and no failed measure
+check() {
+  [ "$2" -eq 0 ] || fail "ngspice exited with $2 ($1.log)"
+  ! grep -Eq '^Error|failed!' "$1.log" || fail "ngspice reported an error or a failed measure ($1.log)"
+}
+
+# run NAME: ngspice in batch, checked
 run() {
   local status=0
   ngspice -b "$1.cir" > "$1.log" 2>&1 || status=$?
-  [ "$status" -eq 0 ] || fail "ngspice exited with $status ($1.log)"
-  ! grep -Eq '^Error|failed!' "$1.log" || fail "ngspice reported an error or a failed measure ($1.log)"
+  check "$1" "$status"
 }
 
 # figures NAME COMMAND...: a measurement's figures into NAME.txt (the last step prints them all)
@@ -45,10 +50,13 @@ deck nf benches/nf.sp
 sed "s#\$ROOT#$root#g" "$root/cells/ilorcn_seq_cosim.spice" > seq_cosim.spice
 deck wakeup benches/wakeup.sp "s#^\.include .*/ilorcn_seq_cosim\.spice\$#.include seq_cosim.spice#"
 grep -q '^\.include seq_cosim\.spice$' wakeup.cir || fail "the wake-up deck does not include the sequencer's copy"
-pids=()
+# Each background job is the ngspice process itself, so that a failure of the block runs below
+# stops them too.
+declare -A pids
+trap 'kill "${pids[@]}" 2>/dev/null || true' EXIT
 for name in conv nf wakeup; do
-  run "$name" &
-  pids+=($!)
+  ngspice -b "$name.cir" > "$name.log" 2>&1 &
+  pids[$name]=$!
 done
 
 # LNA stage
@@ -65,8 +73,10 @@ grep -q "gn=$gn\$" model_mixer.cir || fail "the mixer deck's gn was not set"
 run model_mixer
 
 # the whole-macro runs' figures
-for pid in "${pids[@]}"; do
-  wait "$pid" || fail "a whole-macro run failed (conv.log, nf.log, wakeup.log)"
+for name in conv nf wakeup; do
+  status=0
+  wait "${pids[$name]}" || status=$?
+  check "$name" "$status"
 done
 figures gain $python "$root/meas/ilorcn_meas.py" gain conv.dat --start 100e-9 --length 200e-9 \
   --tone gain_db 5.500e9 5e6
