@@ -4,10 +4,11 @@ Design review
 Table 1 holds every finding on the ILO-RCN plan and its first circuit: R1 to R11 from the
 review of the plan, C1 to C3 from its second reading, D1 to D11 from the review of the first
 cut, E1 to E4 from the review of the revised budgets, F1 to F19 from the review of the drawn
-core, the model and the documents, G0 to G6 from the probe and review of the Q-channel plan, and
+core, the model and the documents, G0 to G6 from the probe and review of the Q-channel plan,
 H1 to H16 from the review of the tail's re-cut (a fresh reviewer given the specification, the plan
-and the proposed cut only). Each row gives the failing case, its
-severity, the fix (or the reason for none), the test or run that covers it and where it stands.
+and the proposed cut only), and I1 from a reading of the documents against the assembled core.
+Each row gives the failing case, its severity, the fix (or the reason for none), the test or
+run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``, or, marked "a later revision",
 when its fix belongs to work that the plan places after this revision (the drawn core, the model
 from block runs, the buyer's datasheet); every row and part of the specification is built and
@@ -571,5 +572,12 @@ whether this revision or a later one closes each finding.
        comments.
      - style
      - Banner added, names and figures corrected.
+     - none
+     - done, this revision
+   * - I1
+     - Layout notes said both finger forms pass; on the current core the one-finger form misses
+       the 1 MHz NF row at ss_hot.
+     - documents
+     - Text corrected; "Extracted core" now says fingers are merged.
      - none
      - done, this revision

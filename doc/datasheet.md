@@ -10,7 +10,8 @@ V/R-biased tail, power-down and fast-charge switches and a wake-up sequencer. Th
 Every figure below comes from the CI run of commit 76b7536 on 2026-12-24 (`signoff run signoff/ilorcn.toml`, five corners) or from
 the recorded runs that it names. "Extracted core" means that the drawn analog core (every block but
 the coils, with the wiring between the blocks) is simulated as its extracted layout (capacitance
-only, doc/layout.md) and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
+only, doc/layout.md), with each MOS's fingers merged into one multi-finger instance, the form of
+the kit's PCell (doc/layout.md, section 3), and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
 with parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
 
 ## 1. Pins

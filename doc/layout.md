@@ -164,8 +164,9 @@ with the merged netlist, and with Magic's netlist given in its place; Cex 12u fo
 The macro rows of Table 4 were run with the LNA and the quad extracted and the bias still
 schematic.
 
-The merged form gives the lower conversion gain and the worse S11 and is the one signed off; the
-one-finger form gives the worse quad share and 1 MHz NF. Both hold every limit in Table 4.
+Table 4 is from an earlier core. On the current core the one-finger form gives the lower
+conversion gain and misses the 1 MHz NF row at ss_hot. The merged form is the form of the kit's
+PCell and of its model (ng), and it is the one signed off.
 
 ## 4. Retuning
 
