@@ -377,8 +377,9 @@ Every figure below comes from {run_name} (`signoff run signoff/ilorcn.toml`, fiv
 the recorded runs that it names. "Extracted core" means that the drawn analog core (every block but
 the coils, with the wiring between the blocks) is simulated as its extracted layout (capacitance
 only, doc/layout.md), with each MOS's fingers merged into one multi-finger instance, the form of
-the kit's PCell (doc/layout.md, section 3), and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
-with parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
+the kit's PCell (doc/layout.md, section 3), and the coils are lumped with Q = 10. "Model" means
+the real-number model (model/ilorcn_model.sv) with parameters from block runs on the extracted
+core at the same corner (doc/blocks/model.md).
 
 ## 1. Pins
 

@@ -34,11 +34,11 @@ and ff_hot 1.26 V at -40 and 105 C). It is written from that run's spec/values.c
 `meas/datasheet.py --table`, as the datasheet's Table 3. "Extracted core" means that the drawn
 analog core (every block but the coils, with the wiring between the blocks; doc/layout.md) is
 simulated as its extracted layout, capacitance only, with each MOS's fingers merged into one
-multi-finger instance, the form of the kit's PCell (doc/layout.md, section 3), with the coils lumped and the sequencer's
-kit cells as their netlists; signoff's own table labels these rows "on the schematic" because
-the kit's tie cells in the benches are schematics. "Model" means the real-number model
-(model/ilorcn_model.sv) with parameters from block runs on the extracted core at the same corner
-(doc/blocks/model.md). Rows marked stretch are printed and gate nothing.
+multi-finger instance, the form of the kit's PCell (doc/layout.md, section 3), with the coils
+lumped and the sequencer's kit cells as their netlists; signoff's own table labels these rows
+"on the schematic" because the kit's tie cells in the benches are schematics. "Model" means the
+real-number model (model/ilorcn_model.sv) with parameters from block runs on the extracted core
+at the same corner (doc/blocks/model.md). Rows marked stretch are printed and gate nothing.
 
 | Parameter | tt | Worst (corner) | Limit | From |
 |---|---|---|---|---|

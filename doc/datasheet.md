@@ -11,8 +11,9 @@ Every figure below comes from the CI run of commit 76b7536 on 2026-12-24 (`signo
 the recorded runs that it names. "Extracted core" means that the drawn analog core (every block but
 the coils, with the wiring between the blocks) is simulated as its extracted layout (capacitance
 only, doc/layout.md), with each MOS's fingers merged into one multi-finger instance, the form of
-the kit's PCell (doc/layout.md, section 3), and the coils are lumped with Q = 10. "Model" means the real-number model (model/ilorcn_model.sv)
-with parameters from block runs on the extracted core at the same corner (doc/blocks/model.md).
+the kit's PCell (doc/layout.md, section 3), and the coils are lumped with Q = 10. "Model" means
+the real-number model (model/ilorcn_model.sv) with parameters from block runs on the extracted
+core at the same corner (doc/blocks/model.md).
 
 ## 1. Pins
 
