@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 # make          the sequencer for d_cosim and as kit cells, the model, the layouts and extraction
 # make function the main job: the whole analog macro at tt (make BENCH for any bench at tt)
-# make test     measurement and model tests, the RCN sweep, then every sign-off configuration
+# make test     measurement and model tests, the RCN sweep, the latch-up check, then every sign-off
+#               configuration
 # Recorded runs, not in CI: rcn-record, fcn-sweep, lo-cm-sweep, two-tone, seq-flow, datasheet.
 
 SHELL   := /bin/bash
@@ -28,7 +29,7 @@ $(VENV)/ready: requirements.txt
 
 -include mk/*.mk
 
-test: all meas-test model-test rcn-sweep signoff
+test: all meas-test model-test rcn-sweep lu-check signoff
 
 meas-test:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,8 @@ review of the plan, C1 to C3 from its second reading, D1 to D11 from the review 
 cut, E1 to E4 from the review of the revised budgets, F1 to F19 from the review of the drawn
 core, the model and the documents, G0 to G6 from the probe and review of the Q-channel plan,
 H1 to H16 from the review of the tail's re-cut (a fresh reviewer given the specification, the plan
-and the proposed cut only), and I1 from a reading of the documents against the assembled core.
+and the proposed cut only), I1 from a reading of the documents against the assembled core, and
+J1 from a reading of the kit's latch-up rule against the drawn cells.
 Each row gives the failing case, its severity, the fix (or the reason for none), the test or
 run that covers it and where it stands.
 A row is open when its remainder stands in ``signoff/pending``, or, marked "a later revision",
@@ -580,4 +581,17 @@ whether this revision or a later one closes each finding.
      - documents
      - Text corrected; "Extracted core" now says fingers are merged.
      - none
+     - done, this revision
+   * - J1
+     - LU.b in ilorcn_bias_ref: the bottom 1 um of its core NMOS row (six devices) lay 20.8 um
+       from the bottom substrate tie and 21.0 um from the one above, over the kit's 20 um. The
+       kit's DRC deck, which signoff runs, flags an active only when no part of it is within
+       20 um of a tie, and passed the cell.
+     - serious
+     - A substrate tie up the right side of the cell's NMOS rows, joined to the tie above; the
+       row's far end is 18.2 um from it. No device moved; the merged extraction's wiring changed
+       by 0.015 fF at most between any two nets.
+     - ``make lu-check`` (layout/lu_check.py, every part of each NMOS active in every drawn cell
+       and the core; tests/test_lu_check.py), in CI; ``signoff run signoff/ilorcn_bias.toml``
+       (DRC, LVS, extraction, start-up row)
      - done, this revision

@@ -325,6 +325,18 @@ cell.pcell("ptap1", PT_X1, PTAP_Y, w=f"{RIGHT_X - PT_X1:.2f}u", l="1u")
 rect("Metal1", "VSS", PT_X1 + 0.21, PTAP_Y + 0.08, RIGHT_X - 0.21, PTAP_Y + 0.92)
 tie_via("VSS", "Metal1", TRUNK_X["VSS"], PTAP_Y + 0.5)
 
+# substrate tie up the right side of rows A to C
+# Row B's bottom edge lies 20.8 um from the bottom tie and 21.0 um from the one above, over the
+# 20 um of LU.b, so a tie runs up the rows' right side, 18.2 um from row B's far end.
+LU_B_UM = 20.0
+VT_X = B[-1].x2 + 0.8
+VT_Y1, VT_Y2 = A_Y, PTAP_Y - 0.4
+cell.pcell("ptap1", VT_X, VT_Y1, w="1u", l=f"{VT_Y2 - VT_Y1:.2f}u")
+rect("Metal1", "VSS", VT_X + 0.08, VT_Y1 + 0.21, VT_X + 0.92, PTAP_Y + 0.5)
+# pSD over the gap to the tie above, which would otherwise leave the two pSD edges too close
+cell.rect("pSD", VT_X - 0.03, VT_Y2 - 0.1, VT_X + 1.03, PTAP_Y + 0.1)
+assert B[0].x1 + LU_B_UM > VT_X and max(m.x2 for m in A + C) < VT_X - 0.8
+
 # the PMOS rows' well, tied at its bottom and top edges to VDD
 WELL_X1, WELL_X2 = ROWS_X - 1.8, RIGHT_X
 cell.rect("NWell", WELL_X1, WELL_Y, WELL_X2, TOP_Y)

@@ -22,6 +22,12 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd out=$@
 
+# LU.b as the kit's rules write it, on every part of each NMOS active (layout/lu_check.py): the
+# kit's DRC deck, which signoff runs, passes an active with any part near a tie
+.PHONY: lu-check
+lu-check: $(GDS)
+	klayout -zz -r layout/lu_check.py -rd gds="$(GDS)"
+
 # layout pictures
 LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/img/layout_%.png) doc/img/layout_$(CORE).png
 .PHONY: layout-png

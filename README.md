@@ -106,6 +106,9 @@ an exact copy of the locked file) and the open items (`signoff/pending`). `make 
 every configuration in signoff/: the crossings (`signoff/ilorcn_cross.toml`, doc/crossings.md)
 and then the specification (`signoff/ilorcn.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.
+Before it, `make test` runs `make lu-check`, the kit's latch-up rule LU.b on every part of each
+NMOS active of the drawn cells and the core (layout/lu_check.py), which the kit's DRC deck checks
+only per active (doc/layout.md, section 2).
 
 Other targets: `make BENCH` runs one bench at the typical corner (function, conv, s11, nf, idd,
 pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k of the coupling

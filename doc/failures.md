@@ -325,6 +325,12 @@ Figures here are from the kit's DRC deck, LVS and the extracted layout unless st
 - **M1.d, M2.d and M4.d** on isolated via islands (gate contacts, tie vias, the capacitor's via
   stacks). Fix: pads to the minimum area.
 - **LU.a on MS1**, 40.7 um long and tied at one end. Fix: a well tie under its whole length.
+- **LU.b on the core NMOS row**, found by a reading of the kit's rules against the drawn cell
+  after the kit's DRC deck had passed it: the bottom 1 um of the row's six devices lay 20.8 um
+  from the bottom substrate tie and 21.0 um from the one above. Cause: the deck flags an NMOS
+  active only when no part of it is within 20 um of a tie, and the rows' upper parts were. Fix: a
+  substrate tie up the right side of the NMOS rows, and `make lu-check` (layout/lu_check.py),
+  which judges every part of each active, in CI.
 - **M2.b, M3.b and V2.b, then an open VREF.** The VREF stub and MA2's gate track met one trunk
   0.4 um apart; with the trunk removed the stub stopped short of the track, so LVS lost VREF and
   the block bench's operating point failed at ss_cold. Fix: the stub runs on into the track.

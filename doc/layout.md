@@ -78,7 +78,10 @@ one row on the block alone at the five corners on the extracted cell, whose benc
 the neighbour cells' schematics around it. The specification's configuration lists the core as
 its drawn leaf (signoff/parts/drawn.toml), so its rows run on the extracted core. Table 2 gives
 the figures of `signoff run` of each configuration on commit 59ae841 (2026-12-24), the core's
-from its DRC, LVS and extraction on the same commit.
+from its DRC, LVS and extraction on the same commit. `make lu-check` (layout/lu_check.py, part
+of `make test`) judges the kit's latch-up rule LU.b as written, on every part of each NMOS active
+of each drawn cell and of the core: the kit's deck passes an active of which any part lies within
+20 um of a substrate tie.
 
 | Cell | Area (um2) | Wiring, merged (fF) | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|

@@ -141,7 +141,10 @@ stack outside the MIM). The middle holds one vertical Metal3 trunk per net. The 
 devices in rows, bottom to top: MS1 (0.15u/40u) in a well strip of its own with a tie under its
 whole length, the switches (MS3, MS4, MS2, MND1, then MSWC and MSWA as one three-finger device
 on shared VSS strips), the core NMOS, the amplifier NMOS, the substrate and well ties, the
-amplifier's PMOS load, the core PMOS with the IBN mirror, and the power-down PMOS. Each row
+amplifier's PMOS load, the core PMOS with the IBN mirror, and the power-down PMOS. A substrate
+tie runs up the right side of the three NMOS rows into the one above them, so that no part of
+the core NMOS row lies more than 20 um from a tie (LU.b; its bottom edge is 20.8 um from the
+bottom tie and 21.0 um from the one above, its far left end 18.2 um from this one). Each row
 takes its sources and drains up on Metal1 and its gates down on poly, to Metal2 tracks in the
 channel between rows, and each track ends on the trunk of its net. VDDSU is a port and a net of
 its own (MS1's source and MS3's drain only, with its own tracks and trunk).
