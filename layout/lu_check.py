@@ -59,7 +59,8 @@ def main(paths):
             print(f"{name}: LU.b has nothing to judge, no N+ active outside the wells")
             continue
         if not parts:
-            print(f"{name}: LU.b met, every part of every NMOS active within {LU_B_UM:g} um of a tie")
+            print(f"{name}: LU.b met, every part of every NMOS active within {LU_B_UM:g} um "
+                  "of a tie")
             continue
         status = 1
         print(f"{name}: LU.b missed, {len(parts)} part(s) of NMOS actives farther than "

@@ -24,8 +24,9 @@ TWOTONE_VOID    := gave no value|ngspice: Error|exited with|no line 'name = numb
 TWOTONE_MEAS    := $(PYTHON) meas/ilorcn_twotone.py
 TWOTONE_DOC     := $(PYTHON) meas/two_tone_doc.py
 
-# macro levels a corner: 2 dB steps, fewer at the edge corners; one macro point takes about 100 to
-# 110 CPU-s on the extracted core, so the 17 points take about 30 CPU-minutes
+# macro levels a corner: 2 dB steps, fewer at the edge corners; one macro point took about 80
+# CPU-s on the extracted core in the run of doc/two-tone.md, so the 17 points take about 22
+# CPU-minutes
 TWOTONE_MACRO_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 TWOTONE_MACRO_tt      := -35,-33,-31,-29,-27
 TWOTONE_MACRO_ss_cold := -33,-31,-29

@@ -36,7 +36,8 @@ def cases(tmp_path_factory):
 
 
 def check(*paths):
-    run = subprocess.run(["klayout", "-zz", "-r", CHECK, "-rd", "gds=" + " ".join(map(str, paths))],
+    gds = " ".join(map(str, paths))
+    run = subprocess.run(["klayout", "-zz", "-r", CHECK, "-rd", f"gds={gds}"],
                          capture_output=True, text=True)
     return run.returncode, run.stdout
 
@@ -45,15 +46,18 @@ def report(out, name):
     """The lines that the check printed for the cell NAME."""
     lines = out.splitlines()
     start = next(k for k, line in enumerate(lines) if line.startswith(f"{name}:"))
-    end = next((k for k in range(start + 1, len(lines)) if not lines[k].startswith(" ")), len(lines))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith(" "):
+        end += 1
     return "\n".join(lines[start:end])
 
 
 def test_far_parts_are_found_and_one_miss_fails_the_run(cases):
     code, out = check(*(cases / f"{name}.gds" for name in ("left", "right", "well", "both")))
     assert code == 1
-    assert report(out, "left") == ("left: LU.b missed, 1 part(s) of NMOS actives farther than 20 um "
-                                   "from every substrate tie:\n  at (24.50, 0.50) um, 11.00 x 1.00 um")
+    assert report(out, "left") == (
+        "left: LU.b missed, 1 part(s) of NMOS actives farther than 20 um from every "
+        "substrate tie:\n  at (24.50, 0.50) um, 11.00 x 1.00 um")
     assert report(out, "right").endswith("\n  at (5.50, 0.50) um, 11.00 x 1.00 um")
     assert report(out, "well").endswith("\n  at (24.50, 0.50) um, 11.00 x 1.00 um")
     assert "LU.b met" in report(out, "both")

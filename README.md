@@ -27,7 +27,7 @@ SPICE on sg13_lv MOS, 1.14 to 1.26 V, -40 to 105 C, with no trim.
 
 ## Results
 
-Table 1 gives the figures of the CI run of commit 76b7536 on 2026-12-24 (`bash .ci/run` on a
+Table 1 gives the figures of the CI run of commit 01ea7bb on 2026-12-25 (`bash .ci/run` on a
 clean clone with an empty HOME, which ends in `signoff run signoff/ilorcn.toml`) at the five
 corners of the specification (tt 1.2 V 27 C, ss_cold and ss_hot 1.14 V at -40 and 105 C, ff_cold
 and ff_hot 1.26 V at -40 and 105 C). It is written from that run's spec/values.csv by
@@ -43,12 +43,12 @@ at the same corner (doc/blocks/model.md). Rows marked stretch are printed and ga
 | Parameter | tt | Worst (corner) | Limit | From |
 |---|---|---|---|---|
 | Voltage conversion gain, differential IF over RF at the matched input, 5 MHz IF, -40 dBm | 17.057 | 15.787 (ff_hot) | >= 10 dB | extracted core |
-| Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | 17.064 | 15.777 (ff_hot) | >= 10 dB | extracted core |
+| Whole macro: least voltage conversion gain at 1 and 5 MHz IF, -40 dBm RF, every corner | 17.064 | 15.776 (ff_hot) | >= 10 dB | extracted core |
 | Worst S11 from 5.4 to 5.6 GHz, LO held static | -17.772 | -11.531 (ff_hot) | <= -8 dB | extracted core |
 | DSB noise figure at 5 MHz IF, estimated from .noise with the switches held in one state | 8.9065 | 9.9351 (ss_hot) | <= 13 dB | extracted core |
 | DSB noise figure at 1 MHz IF, the low end of the IF band, estimated from .noise with the switches held in one state | 11.367 | 12.239 (ss_hot) | <= 13 dB | extracted core |
 | Linear input I_tail/(2*X_ch): peak RF voltage at the matched input at which the switch channels' RF current reaches half the tail current | 40.049 | 38.647 (ss_cold) | >= 35 mV (stretch) | extracted core |
-| Two-tone IIP3 of the cascade, from the model with per-corner block parameters | -7.2807 | -7.9118 (ff_cold) | >= -18 dBm | model |
+| Two-tone IIP3 of the cascade, from the model with per-corner block parameters | -7.2807 | -7.9119 (ff_cold) | >= -18 dBm | model |
 | Model against transistors: absolute difference in conversion gain | 0.0053 | 0.0191 (ss_hot) | <= 1 dB | model and extracted core |
 | Active supply current, LO running, LO drive excluded | 1.7336 | 1.7336 | <= 2 mA | extracted core |
 | Active supply current at every corner, LO running, LO drive excluded | 1.7336 | 2.2587 (ff_hot, missed) | <= 2 mA (stretch) | extracted core |
@@ -115,8 +115,9 @@ pd, wakeup, stab, startup, offset, vrloop, seq_sim); `make rcn-sweep` sweeps k o
 network with the LO static (part of `make test`) and `make rcn-record` writes doc/rcn-sweep.md;
 `make fcn-sweep` steps the fast-charge count (doc/fcn-sweep.md); `make lo-cm-sweep` steps the LO
 common mode (doc/lo-cm-sweep.md); `make two-tone-macro` runs the whole macro's two-tone on the
-extracted core at five corners and judges its fit window (about 26 CPU-minutes), `make two-tone`
-adds the LNA and mixer-stage runs (115 CPU-minutes in all, 34 minutes with TWOTONE_JOBS=7), and `make two-tone-doc` writes
+extracted core at five corners and judges its fit window (about 22 CPU-minutes), `make two-tone`
+adds the LNA and mixer-stage runs (97 CPU-minutes in all, 26 minutes with TWOTONE_JOBS=6, run of
+commit 01ea7bb in doc/two-tone.md), and `make two-tone-doc` writes
 doc/two-tone.md; `make gate-injection` compares a switch's gate injection with the LO static and
 running (doc/blocks/mixer.md); `make vss-return` runs s11 and conv with 50 and 100 pH between the
 macro's VSS and ground (doc/layout.md, section 5); `make seq` builds the sequencer for

@@ -115,9 +115,9 @@ crossing than at every sign-off corner: the IF common mode at ss_bcs_cold (247.8
 The assembled core (every analog block drawn and extracted with the wiring between the blocks,
 the tail re-cut with MR and R_R beside MT and RL, the secondary at 1.8 nH) was run once more at
 the crossings with `signoff sim signoff/ilorcn_cross.toml BENCH --corner NAME --samples 0` on the
-extracted core of commit 59ae841, 2026-12-24, outside CI. Table 5 lists the figures beside the
-worst of the five sign-off corners from `signoff run signoff/ilorcn.toml` on the same cells
-(commit 49d5276, whose core is the same netlist).
+extracted core of commit 01ea7bb, 2026-12-25, outside CI. Table 5 lists the figures beside the
+worst of the five sign-off corners from `signoff run signoff/ilorcn.toml` in the CI run of the
+same commit.
 
 | Figure | ff_lowv_hot | ss_highv_cold | ss_bcs_cold | ff_wcs_hot | ff_lowv_cold | Worst sign-off corner |
 |---|---|---|---|---|---|---|

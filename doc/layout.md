@@ -74,11 +74,11 @@ xb_vp, vbp), on which the start-up and loop benches set nodes.
 Each drawn cell has its own configuration of kind analog (signoff/ilorcn_lna.toml,
 ilorcn_quad.toml, ilorcn_mixio.toml, ilorcn_bias.toml, ilorcn_pwr.toml) that CI runs: zero errors
 in the kit's KLayout DRC deck, an LVS match (Magic and Netgen), capacitance-only extraction, and
-one row on the block alone at the five corners on the extracted cell, whose bench instantiates
-the neighbour cells' schematics around it. The specification's configuration lists the core as
-its drawn leaf (signoff/parts/drawn.toml), so its rows run on the extracted core. Table 2 gives
-the figures of `signoff run` of each configuration on commit 59ae841 (2026-12-24), the core's
-from its DRC, LVS and extraction on the same commit. `make lu-check` (layout/lu_check.py, part
+one row on the block alone at the five corners on the extracted cell, whose bench instantiates the
+neighbour cells' schematics around it. The specification's configuration lists the core as its
+drawn leaf (signoff/parts/drawn.toml), so its rows run on the extracted core. Table 2 gives the
+figures of `signoff run` of each configuration in the CI run of commit 01ea7bb (2026-12-25), the
+core's from its DRC, LVS and extraction in the same run. `make lu-check` (layout/lu_check.py, part
 of `make test`) judges the kit's latch-up rule LU.b as written, on every part of each NMOS active
 of each drawn cell and of the core: the kit's deck passes an active of which any part lies within
 20 um of a substrate tie.
@@ -203,8 +203,8 @@ ground end of Ls beside S on the core's bottom edge, and the rest of the core's 
 landing through the Metal1 rail. The extraction is capacitance only, so the inductance of the
 ground return is not in the core's netlist. `make vss-return` (mk/vssret.mk, char/vssret.toml)
 runs s11 and conv with an inductor Lret between the macro's VSS pin and the board's ground, shared
-by Ls's return and every other current of the macro. Table 6 gives the run of commit 88233ac
-(extracted core, 2026-12-24) at tt and at the corners of least gain and worst S11 (ff_hot) and of
+by Ls's return and every other current of the macro. Table 6 gives the run of commit 01ea7bb
+(extracted core, 2026-12-25) at tt and at the corners of least gain and worst S11 (ff_hot) and of
 worst noise (ss_hot).
 
 | Corner | Lret | S11, worst 5.4 to 5.6 GHz (dB) | conv gain, 5 MHz IF (dB) |

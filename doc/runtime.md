@@ -2,55 +2,52 @@
 
 ## 1. Whole CI run
 
-The CI run of commit 76b7536 on 2026-12-24 (`bash .ci/run` on a clean clone with an empty HOME,
-on this 8-core machine) took 16 min 49 s of wall time and 92.0 CPU-minutes (5431 s user, 90 s
+The CI run of commit 01ea7bb on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME,
+on this 8-core machine) took 12 min 45 s of wall time and 70.0 CPU-minutes (4121 s user, 79 s
 system, `time`). It simulates the assembled analog core as its extracted layout, runs the
 real-number model's bench at five corners and its planted fault, which reruns that bench at five
 corners, and every configuration in signoff/ at once (`make signoff`): the cells' own and the
-crossings' end within the first minute, while the specification's run took 535 s for its rows
-and 386 s for its four faults. Before the signoff runs, the build (layouts, extraction, the
-sequencer and the model) and the tests took 1 min 26 s. On a 2-core machine the same CPU time
-needs about 46 minutes, within CI's 120.
+crossings' end within the first minute, while the specification's run took 414 s for its rows
+and 284 s for its four faults. Before the signoff runs, the build (layouts, extraction, the
+sequencer and the model), the tests and the latch-up check took 1 min 6 s. On a 2-core machine
+the same CPU time needs about 35 minutes, within CI's 120.
 
-The CI run of commit 5a1e762, the same circuits with the model bench's runs one after another,
-took 20 min 48 s and 82.2 CPU-minutes (spec 572 s, faults 595 s): the faults' rerun of the model
-bench, two corners at a time, was the longest part. The model bench now runs its three
-whole-macro decks beside its block runs, one ngspice each, which brought the wall time under the
-19 min 19 s of the CI run of commit 4ffd22e (74.7 CPU-minutes, before the core was assembled).
-The cost is CPU time: while every corner of every bench runs at once the machine is
-oversubscribed, and each run takes longer (function 411 to 439 s against 298 to 308 s in the
-run of 5a1e762), so the CPU-minutes rose from 82.2 to 92.0, over the plan's 90.
+Wall and CPU time vary by about a fifth from run to run on this machine. The CI runs of the same
+circuits before the bias reference's added substrate tie took 15 min 7 s and 80.9 CPU-minutes
+(commit 3fb8d36), 17 min 52 s and 98.0 CPU-minutes (commit f6c35d1) and 16 min 49 s and 92.0
+CPU-minutes (commit 76b7536). The model bench runs its three whole-macro decks beside its block
+runs, one ngspice each. While every corner of every bench runs at once the machine is
+oversubscribed and each run takes longer than alone.
 
 ## 2. Benches
 
-Table 1 lists each bench at the five corners beside its budget, from the CI run of 76b7536. Each
+Table 1 lists each bench at the five corners beside its budget, from the CI run of 01ea7bb. Each
 figure is the time in seconds from the run's deck (or command) being written to the last file of
 its folder, with one ngspice thread a run (the model bench runs up to four at once) and every
 run of the specification's configuration started as cores allow.
 
 | Bench | Budget (a corner) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function | 4 min | 411.2 | 416.9 | 426.6 | 439.0 | 420.9 |
-| model (command: five block runs and the model) | 2 min | 152.2 | 171.6 | 166.1 | 174.9 | 144.6 |
-| conv | 1.5 min | 107.8 | 114.5 | 106.1 | 99.2 | 101.1 |
-| idd | 0.5 min | 61.0 | 55.1 | 54.4 | 51.8 | 51.6 |
-| seq_flow (once, OpenROAD on two threads) | 0.5 min | 70.0 | - | - | - | - |
-| wakeup | 1 min | 13.5 | 15.6 | 14.8 | 15.8 | 14.9 |
-| pd | 0.5 min | 10.5 | 16.1 | 8.5 | 10.3 | 9.6 |
-| startup | 0.5 min | 4.0 | 3.7 | 4.1 | 5.5 | 4.4 |
-| nf | 0.5 min | 0.8 | 1.3 | 1.5 | 1.1 | 1.1 |
-| stab | 0.5 min | 0.8 | 0.9 | 0.9 | 0.7 | 1.1 |
-| vrloop | 0.5 min | 0.9 | 1.0 | 0.9 | 0.8 | 0.6 |
-| offset (one run) | 0.5 min | 0.8 | 0.8 | 0.6 | 0.8 | 0.6 |
-| s11 | 0.5 min | 0.4 | 0.4 | 0.5 | 0.4 | 0.4 |
+| function | 4 min | 301.7 | 313.4 | 312.2 | 299.7 | 313.0 |
+| model (command: five block runs and the model) | 2 min | 132.9 | 136.7 | 135.4 | 128.6 | 119.7 |
+| conv | 1.5 min | 72.7 | 74.6 | 70.2 | 79.0 | 79.5 |
+| idd | 0.5 min | 47.5 | 47.0 | 42.9 | 41.6 | 45.4 |
+| seq_flow (once, OpenROAD on two threads) | 0.5 min | 66.8 | - | - | - | - |
+| wakeup | 1 min | 12.3 | 12.0 | 14.8 | 12.6 | 12.6 |
+| pd | 0.5 min | 11.3 | 13.4 | 8.4 | 7.3 | 7.7 |
+| startup | 0.5 min | 3.5 | 3.7 | 3.4 | 3.7 | 3.5 |
+| nf | 0.5 min | 0.6 | 0.7 | 0.8 | 0.7 | 0.7 |
+| stab | 0.5 min | 0.8 | 0.8 | 0.6 | 0.7 | 0.8 |
+| vrloop | 0.5 min | 0.9 | 0.6 | 0.8 | 0.8 | 0.6 |
+| offset (one run) | 0.5 min | 0.7 | 0.5 | 0.6 | 0.9 | 0.5 |
+| s11 | 0.5 min | 0.4 | 0.3 | 0.5 | 0.5 | 0.4 |
 | seq_sim (once) | 0.5 min | 0.1 | - | - | - | - |
 
-The function bench is over its own 4-minute budget, the model bench over its 2 minutes, and
-idd, conv and seq_flow over theirs. Run alone at tt, conv took 89.5 s and function 312 s on the
-assembled core against 83.3 s and 305 s for the core of commit 4ffd22e on the same day
-(`signoff sim signoff/ilorcn.toml BENCH --corner tt`), so most of the excess above is the
-oversubscription. The 30-sample mismatch runs at tt (offset, startup, vrloop) and the crossings'
-rows run besides.
+The function bench is over its own 4-minute budget, the model bench over its 2 minutes, and idd
+and seq_flow over theirs, while conv is within its 1.5 minutes in this run. Run alone at tt, conv
+took 89.5 s and function 312 s on the assembled core (`signoff sim signoff/ilorcn.toml BENCH
+--corner tt`, 2026-12-24), so function is over its budget when run alone as well. The 30-sample
+mismatch runs at tt (offset, startup, vrloop) and the crossings' rows run besides.
 
 ## 3. Method
 

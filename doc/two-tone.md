@@ -63,7 +63,7 @@ from them and the second-order check, and they are not needed for the macro's ve
 
 ## 2. Runs
 
-The tables below are from `make two-tone TWOTONE_JOBS=7` at commit 88233ac, run on 2026-12-24. The runs simulated the drawn core ilorcn_core as its extracted netlist.
+The tables below are from `make two-tone TWOTONE_JOBS=6` at commit 01ea7bb, run on 2026-12-25. The runs simulated the drawn core ilorcn_core as its extracted netlist.
 
 ## 3. The macro at the corners
 
@@ -115,7 +115,7 @@ Table 6 lists the levels run at ff_cold (-35, -33, -31 dBm a tone).
 
 | level (dBm) | least on-switch current (uA) | IM3 step slope to the next level | IIP3 at the level (dBm) | in the fit |
 |---|---|---|---|---|
-| -35 | 579.5 | 3.21 | -7.21 | yes |
+| -35 | 579.5 | 3.22 | -7.21 | yes |
 | -33 | 539.8 | 3.08 | -7.43 | yes |
 | -31 | 489.9 | - | -7.50 | yes |
 
@@ -133,7 +133,7 @@ Fit over -35, -33, -31 dBm: slopes fundamental 0.99, IM3 at 5 MHz 2.89, at 20 MH
 
 ## 4. Stages and cascade
 
-The stage tables are from `make two-tone TWOTONE_JOBS=7` at commit 4f2ea25, run on 2026-12-24, as the target prints them.
+The stage tables are from `make two-tone TWOTONE_JOBS=6` at commit 01ea7bb, run on 2026-12-25, as the target prints them.
 
 corner tt: IIP3 in dBm of available power a tone from 50 ohm (levels -35, -33, -31, -29, -27, -25 dBm)
 | stage | IIP3, fit (dBm) | IIP3, per level (dBm) | slope fund | slope IM3 | slopes hold | IM3 step slopes | 20 MHz product: slope, IIP3 (dBm), against the 5 MHz one (dB) | least on-switch current at the top level, device / port (uA) |
@@ -197,30 +197,30 @@ In band (tt): the mixer stage at LO+2 and LO+3 MHz against the 10/15 MHz method,
 Second-order products (tt, mixer stage at -25 dBm a tone, 3 mismatch samples)
 | mismatch sample | 5 MHz bin (uV) | 20 MHz bin (uV) | 5 MHz over 20 MHz (dB) | change from none (dB) |
 |---|---|---|---|---|
-| none | 1895.98 | 1815.11 | +0.379 | +0.000 |
+| none | 1895.99 | 1815.11 | +0.379 | +0.000 |
 | 1 | 1957.00 | 1884.12 | +0.330 | -0.049 |
 | 2 | 1908.90 | 1829.00 | +0.371 | -0.007 |
 | 3 | 1956.21 | 1858.72 | +0.444 | +0.065 |
 
 ## 5. Run times
 
-Table 8 lists the CPU time of each group of runs, 7 ngspice runs at a time, one thread each.
+Table 8 lists the CPU time of each group of runs, 6 ngspice runs at a time, one thread each.
 
 | Group | Runs | Wall (s) | CPU (s) |
 |---|---|---|---|
-| edges/twotone_lna | 12 | 115 | 588 |
-| edges/twotone_macro | 12 | 186 | 1052 |
-| edges/twotone_mixer | 12 | 207 | 1198 |
-| gain/twotone_gain | 5 | 107 | 472 |
-| im2/twotone_mixer | 1 | 100 | 285 |
-| inband/twotone_mixer | 1 | 326 | 324 |
-| macro/ff_cold/twotone_macro | 3 | 92 | 268 |
-| macro/ff_hot/twotone_macro | 3 | 105 | 293 |
-| macro/ss_cold/twotone_macro | 3 | 92 | 267 |
-| macro/ss_hot/twotone_macro | 3 | 84 | 242 |
-| macro/tt/twotone_macro | 5 | 110 | 510 |
-| tt/twotone_lna | 6 | 57 | 262 |
-| tt/twotone_macro | 6 | 87 | 494 |
-| tt/twotone_mixer | 6 | 120 | 637 |
+| edges/twotone_lna | 12 | 80 | 447 |
+| edges/twotone_macro | 12 | 196 | 984 |
+| edges/twotone_mixer | 12 | 165 | 932 |
+| gain/twotone_gain | 5 | 84 | 391 |
+| im2/twotone_mixer | 1 | 87 | 248 |
+| inband/twotone_mixer | 1 | 291 | 287 |
+| macro/ff_cold/twotone_macro | 3 | 84 | 241 |
+| macro/ff_hot/twotone_macro | 3 | 79 | 228 |
+| macro/ss_cold/twotone_macro | 3 | 80 | 232 |
+| macro/ss_hot/twotone_macro | 3 | 83 | 239 |
+| macro/tt/twotone_macro | 5 | 85 | 404 |
+| tt/twotone_lna | 6 | 42 | 227 |
+| tt/twotone_macro | 6 | 92 | 496 |
+| tt/twotone_mixer | 6 | 85 | 482 |
 
-The runs took 114.8 CPU-minutes in all.
+The runs took 97.3 CPU-minutes in all.
