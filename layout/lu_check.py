@@ -39,8 +39,7 @@ def far_parts(path):
     ptap = (activ & psd & outside_wells).merged()
     radius = LU_B_UM / layout.dbu
     disk = pya.Polygon.ellipse(pya.Box(-radius, -radius, radius, radius), DISK_POINTS)
-    reach = ptap.minkowski_sum(disk).merged() if not ptap.is_empty() else pya.Region()
-    far = (nact - reach).merged()
+    far = (nact - ptap.minkowski_sum(disk)).merged()
     return top.name, layout.dbu, [p.bbox() for p in far.each()]
 
 

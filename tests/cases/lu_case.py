@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------
+#------------------------------------------------------------------------------
 # lu_case.py   Small layouts for the tests of layout/lu_check.py
-# ------------------------------------------------------------------------------
+#------------------------------------------------------------------------------
 # klayout -zz -r tests/cases/lu_case.py -rd dir=DIR -rd cases="NAME=LAYER:x1,y1,x2,y2+... ..."
 # writes DIR/NAME.gds with top cell NAME for each case. LAYER is Activ, pSD or NWell; coordinates
 # in um; shapes are drawn in the order given.
